@@ -1,0 +1,49 @@
+# SG13G2 current-mode cell library
+
+CELLS := cml_bias cml_buf_x1
+PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+GDS := $(CELLS:%=build/gds/%.gds)
+CDL := $(CELLS:%=build/netlist/%.cdl)
+
+.PHONY: all gds netlists extract lef views test unit signoff clean
+
+all: netlists gds extract lef
+
+# Layouts from the Ruby macros
+.SECONDEXPANSION:
+gds: $(GDS)
+
+build/gds/%.gds: cells/$$*/$$*.rb layout/template.rb rules/template.yml
+	klayout -zz -r $< -rd out=$@
+
+# Schematic netlists from xschem
+netlists:
+	scripts/netlist.sh -o build/netlist $(CELLS)
+
+# Extracted netlists for characterisation
+extract: gds
+	signoff extract signoff/cml.toml $(CELLS)
+
+# LEF abstracts from Magic
+lef: gds
+	$(PYTHON) -m cmlcells lef --out build/lef $(CELLS)
+
+# Copy the built views over the committed ones
+views: netlists lef
+	cp build/netlist/*.cdl netlist/
+	cp build/lef/*.lef lef/
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: gds
+	signoff run signoff/cml.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build

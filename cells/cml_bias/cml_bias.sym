@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -70 -50 70 -50 {}
+L 4 70 -50 70 50 {}
+L 4 70 50 -70 50 {}
+L 4 -70 50 -70 -50 {}
+L 4 -100 -10 -70 -10 {}
+L 4 70 -10 100 -10 {}
+L 4 0 -80 0 -50 {}
+L 4 0 50 0 80 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=IREF dir=in}
+B 5 97.5 -12.5 102.5 -7.5 {name=VB dir=out}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VCC dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VEE dir=inout}
+T {IREF} -65 -16 0 0 0.2 0.2 {}
+T {VB} 65 -16 0 1 0.2 0.2 {}
+T {VCC} -10 -46 0 0 0.2 0.2 {}
+T {VEE} -10 34 0 0 0.2 0.2 {}
+T {@symname} -30 16 0 0 0.25 0.25 {}
+T {@name} 75 -70 0 0 0.2 0.2 {}

@@ -1,0 +1,1 @@
+"""Current-mode cell library drivers."""

@@ -1,0 +1,28 @@
+"""Command dispatcher."""
+
+import argparse
+import importlib
+import sys
+
+# Subcommands and their modules
+COMMANDS = {
+    "vce": "cmlcells.vce",
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m cmlcells",
+        description="Drivers of the current-mode cell library.",
+    )
+    parser.add_argument("command", choices=sorted(COMMANDS))
+    parser.add_argument("arguments", nargs=argparse.REMAINDER)
+    options = parser.parse_args(argv)
+
+    # Hand the rest of the line to the subcommand
+    module = importlib.import_module(COMMANDS[options.command])
+    return module.main(options.arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

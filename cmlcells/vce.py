@@ -1,0 +1,535 @@
+"""DC collector-emitter voltage bench."""
+
+import argparse
+import itertools
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from cmlcells.spice import SpiceError, parse_number, read_instance, read_subckts, run_ngspice
+
+PROJECT = Path(__file__).resolve().parent.parent
+TABLE = PROJECT / "cells" / "library.yml"
+
+# Sweep and fixture
+TEMPERATURES = (-40.0, 27.0, 125.0)
+SUPPLIES = (2.375, 2.625)
+NOMINAL_SUPPLY = 2.5
+SWING = 0.32
+REFERENCE_CURRENT = 100e-6
+FOLLOWER_CURRENT = 0.3e-3
+MIRROR = "cml_bias"
+DEVICE_MODEL = "npn13g2"
+INSTANCE = "xdut"
+TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+@dataclass
+class Device:
+    name: str
+    collector: str
+    base: str
+    emitter: str
+    substrate: str
+
+
+@dataclass
+class Reading:
+    device: str
+    vce: float
+    state: str
+    temperature: float
+    supply: float
+
+    @property
+    def where(self):
+        return f"{self.state}, {self.temperature:g} °C, VCC {self.supply:.3f} V"
+
+
+@dataclass
+class Run:
+    folder: Path
+    deck: str
+    temperature: float
+    supply: float
+    states: list
+    devices: list
+    probes: list
+    nets: dict
+
+
+# Netlist parsing
+
+def parse_devices(netlist_text, cell):
+    """List the npn13G2 devices of a cell, nested subcircuits flattened.
+
+    Nodes are named in the cell's scope: a port by its name, an inner node by
+    its path (e1, xl1.n), ground as 0.
+    """
+    if not netlist_text.strip():
+        raise SpiceError("the netlist is empty")
+    subckts = read_subckts(netlist_text)
+    top = subckts.get(cell.lower())
+    if top is None:
+        raise SpiceError(f"the netlist has no .subckt {cell}")
+
+    devices = []
+    scope = {port: port for port in top.ports}
+    _collect(subckts, top, scope, "", devices, [top.name.lower()])
+    if not devices:
+        raise SpiceError(f".subckt {cell} holds no npn13G2")
+    return devices
+
+
+def _collect(subckts, subckt, scope, prefix, devices, stack):
+    def resolve(node):
+        if node in ("0", "gnd"):
+            return "0"
+        return scope.get(node, prefix + node)
+
+    for line in subckt.lines:
+        if line[0] not in "xX":
+            continue
+        instance = read_instance(line)
+        model = instance.model.lower()
+        name = prefix + instance.name
+
+        # Record a device
+        if model == DEVICE_MODEL:
+            if len(instance.nodes) != 4:
+                raise SpiceError(
+                    f"{name} in {subckt.name}: npn13G2 needs 4 nodes (C B E S), "
+                    f"found {len(instance.nodes)}"
+                )
+            devices.append(Device(name, *(resolve(node) for node in instance.nodes)))
+            continue
+
+        # Descend into a subcircuit of the netlist
+        child = subckts.get(model)
+        if child is None:
+            continue
+        if model in stack:
+            raise SpiceError(f"{subckt.name} instances itself through {instance.model}")
+        if len(instance.nodes) != len(child.ports):
+            raise SpiceError(
+                f"{name} in {subckt.name}: {len(instance.nodes)} nodes "
+                f"for the {len(child.ports)} ports of {child.name}"
+            )
+        child_scope = {port: resolve(node) for port, node in zip(child.ports, instance.nodes)}
+        _collect(subckts, child, child_scope, name.lower() + ".", devices, stack + [model])
+
+
+# Cell table
+
+def read_table(path=TABLE):
+    try:
+        with open(path) as handle:
+            return yaml.safe_load(handle)["cells"]
+    except (OSError, KeyError, TypeError, yaml.YAMLError) as error:
+        raise SpiceError(f"cannot read the cell table {path}: {error}") from None
+
+
+def input_states(entry):
+    """List the legal input states as (label, {pin: True when high}), one side of each pair high."""
+    pins = entry.get("pins") or {}
+    inputs = [pin for pin, info in pins.items()
+              if info.get("direction") == "input" and info.get("level") in ("L0", "L1")]
+    pairs = [pair for pair in entry.get("pairs") or []
+             if all(pins.get(pin, {}).get("direction") == "input" for pin in pair)]
+
+    # Check that every logic input has a pair
+    paired = [pin for pair in pairs for pin in pair]
+    for pin in inputs:
+        if pin not in paired:
+            raise SpiceError(f"input {pin} is in no pair of the cell table")
+    for pair in pairs:
+        if len(pair) != 2:
+            raise SpiceError(f"pair {pair} does not hold two pins")
+
+    if not pairs:
+        return [("dc", {})]
+    states = []
+    for sides in itertools.product((1, 0), repeat=len(pairs)):
+        label = " ".join(f"{pair[0]}={side}" for pair, side in zip(pairs, sides))
+        levels = {}
+        for pair, side in zip(pairs, sides):
+            levels[pair[0]] = bool(side)
+            levels[pair[1]] = not side
+        states.append((label, levels))
+    return states
+
+
+# Deck
+
+def port_nets(entry):
+    """Map each port (lower case) to its net in the fixture."""
+    pins = entry.get("pins") or {}
+    nets = {}
+    for port in entry["ports"]:
+        info = pins.get(port)
+        if port.upper() == "VCC":
+            nets[port.lower()] = "vcc"
+        elif port.upper() == "VEE":
+            nets[port.lower()] = "vee"
+        elif info is None:
+            raise SpiceError(f"port {port} has no pin entry in the cell table")
+        elif info.get("direction") == "output":
+            nets[port.lower()] = "out_" + port.lower()
+        elif info.get("level") == "bias":
+            nets[port.lower()] = "vb"
+        elif info.get("level") == "current":
+            nets[port.lower()] = "iref"
+        elif info.get("level") in ("L0", "L1"):
+            nets[port.lower()] = "in_" + port.lower()
+        else:
+            raise SpiceError(f"port {port}: no fixture for {info}")
+    return nets
+
+
+def probe(node, nets):
+    if node == "0":
+        return None
+    if node in nets:
+        return nets[node]
+    return f"{INSTANCE}.{node}"
+
+
+def build_deck(cell, entry, devices, states, header, netlists, temperature, supply):
+    """Write the fixture deck for one temperature and supply; return it with its probe list."""
+    nets = port_nets(entry)
+    pins = entry.get("pins") or {}
+    lines = [
+        f"VCE bench {cell} at {temperature:g} C and VCC {supply:.3f} V",
+        *header,
+        *(f'.include "{path}"' for path in netlists),
+        f".temp {temperature:g}",
+        f"vvcc vcc 0 {supply}",
+        "vvee vee 0 0",
+    ]
+
+    # Feed the mirror
+    if "iref" in nets.values() or "vb" in nets.values():
+        lines.append(f"iref vcc iref {REFERENCE_CURRENT:g}")
+    if "vb" in nets.values():
+        lines.append(f"xbias iref vb vcc vee {MIRROR}")
+
+    # Drive the inputs
+    low = supply - SWING
+    first_levels = states[0][1]
+    sources = []
+    for port in entry["ports"]:
+        info = pins.get(port) or {}
+        if info.get("direction") != "input" or info.get("level") not in ("L0", "L1"):
+            continue
+        net = nets[port.lower()]
+        source = "vin_" + port.lower()
+        level = supply if first_levels[port] else low
+        sources.append((port, source))
+        if info["level"] == "L0":
+            lines.append(f"{source} {net} vee {level}")
+        else:
+            base = "base_" + port.lower()
+            lines.append(f"{source} {base} vee {level}")
+            lines.append(f"xfollow_{port.lower()} vcc {base} {net} vee npn13G2 Nx=1")
+            lines.append(f"ifollow_{port.lower()} {net} vee {FOLLOWER_CURRENT:g}")
+
+    # Place the cell
+    lines.append(f"{INSTANCE} " + " ".join(nets[port.lower()] for port in entry["ports"]) + f" {cell}")
+
+    # Probe every device node once
+    probes = []
+    for device in devices:
+        for node in (device.collector, device.emitter):
+            vector = probe(node, nets)
+            if vector is not None and vector not in probes:
+                probes.append(vector)
+
+    # Solve each state
+    lines += [".control", "set num_threads=1"]
+    for index, (label, levels) in enumerate(states):
+        lines.append(f"* state {index}: {label}")
+        for port, source in sources:
+            lines.append(f"alter {source} dc={supply if levels[port] else low}")
+        # Drop old plots, so that a failed op leaves no stale values to print.
+        lines += ["destroy all", "op", f"echo @state {index}"]
+        for number, vector in enumerate(probes):
+            lines.append(f"let p{number} = v({vector})")
+        lines.append("print " + " ".join(f"p{number}" for number in range(len(probes))))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), probes
+
+
+# Log parsing
+
+def parse_op_log(log_text, state_count, probe_count):
+    """Read the probe voltages of every state from an ngspice log."""
+    values = [dict() for _ in range(state_count)]
+    state = None
+    for line in log_text.splitlines():
+        text = line.strip()
+        if text.startswith("@state"):
+            state = int(parse_number(text.split()[1], "state"))
+            if not 0 <= state < state_count:
+                raise SpiceError(f"unexpected state {state} in the log")
+            continue
+        if state is None or "=" not in text:
+            continue
+        name, _, value = (part.strip() for part in text.partition("="))
+        if name.startswith("p") and name[1:].isdigit():
+            values[state][int(name[1:])] = parse_number(value, f"state {state} probe {name}")
+
+    # Check that every state printed every probe
+    for index, found in enumerate(values):
+        missing = [number for number in range(probe_count) if number not in found]
+        if missing:
+            raise SpiceError(f"state {index}: no value for {len(missing)} of {probe_count} probes")
+    return [[found[number] for number in range(probe_count)] for found in values]
+
+
+def node_voltage(run, row, node):
+    vector = probe(node, run.nets)
+    return 0.0 if vector is None else row[run.probes.index(vector)]
+
+
+def readings(run, voltages):
+    result = []
+    for (label, _), row in zip(run.states, voltages):
+        for device in run.devices:
+            vce = node_voltage(run, row, device.collector) - node_voltage(run, row, device.emitter)
+            result.append(Reading(device.name, vce, label, run.temperature, run.supply))
+    return result
+
+
+def check_temperature(log_text, temperature):
+    # The sign-off header carries its own .temp, so check that the deck's one took effect.
+    found = [parse_number(match, "TEMP") for match in TEMPERATURE_LINE.findall(log_text)]
+    if not found:
+        raise SpiceError("the log names no analysis temperature")
+    if any(abs(value - temperature) > 1e-6 for value in found):
+        raise SpiceError(f"ngspice ran at {found[0]:g} °C, not {temperature:g} °C")
+
+
+def run_job(run):
+    """Run one deck; a process pool can map this over the runs, one folder each."""
+    log = run_ngspice(run.folder, run.deck)
+    try:
+        check_temperature(log, run.temperature)
+        voltages = parse_op_log(log, len(run.states), len(run.probes))
+    except SpiceError as error:
+        raise SpiceError(f"{error}, see {run.folder / 'run.log'}") from None
+    return readings(run, voltages)
+
+
+# Judging
+
+def worst(results):
+    if not results:
+        raise SpiceError("no readings to judge")
+    reading = max(results, key=lambda item: item.vce)
+    return reading.device, reading.vce, reading.where
+
+
+def least(results):
+    if not results:
+        raise SpiceError("no readings to judge")
+    reading = min(results, key=lambda item: item.vce)
+    return reading.device, reading.vce, reading.where
+
+
+def figure(value):
+    return f"{value:.4f}"
+
+
+def exceeds(vce, limit):
+    # Judge the value as printed, so that --limit and the sign-off row agree.
+    return float(figure(vce)) > limit
+
+
+def device_table(cell, results, corner=None):
+    title = f"# VCE of {cell}" + (f" at corner {corner}" if corner else "")
+    lines = [
+        title,
+        "",
+        "| Device | Largest VCE (V) | At | Least VCE (V) | At |",
+        "|---|---|---|---|---|",
+    ]
+    names = list(dict.fromkeys(reading.device for reading in results))
+    for name in names:
+        own = [reading for reading in results if reading.device == name]
+        _, high, high_where = worst(own)
+        _, low, low_where = least(own)
+        lines.append(f"| {name} | {figure(high)} | {high_where} | {figure(low)} | {low_where} |")
+    return "\n".join(lines) + "\n"
+
+
+def report(cell, results, table_path, limit=None, corner=None, out=sys.stdout):
+    """Print the figures, write the device table and return the exit code."""
+    device, high, where = worst(results)
+    low_device, low, low_where = least(results)
+    print(f"vce_max = {figure(high)}", file=out)
+    print(f"vce_min = {figure(low)}", file=out)
+    print(f"* worst {device} at {figure(high)} V in state {where}", file=out)
+    print(f"* least {low_device} at {figure(low)} V in state {low_where}", file=out)
+
+    # Write the device table
+    table_path = Path(table_path)
+    table_path.parent.mkdir(parents=True, exist_ok=True)
+    table_path.write_text(device_table(cell, results, corner))
+    print(f"* table {table_path}", file=out)
+
+    if limit is not None and exceeds(high, limit):
+        print(f"vce: {device} at {figure(high)} V exceeds the limit of {limit:.2f} V", file=sys.stderr)
+        return 1
+    return 0
+
+
+# Command line
+
+def option_or_environment(value, variable, what, flag):
+    if value:
+        return value
+    value = os.environ.get(variable, "").strip()
+    if not value:
+        raise SpiceError(f"no {what}: give {flag} or set {variable}")
+    return value
+
+
+def float_option(value, variable):
+    if value is not None:
+        return value
+    text = os.environ.get(variable, "").strip()
+    return parse_number(text, variable) if text else None
+
+
+def header_lines(header):
+    """Take a header as a file to include, or as SPICE lines given in the variable itself."""
+    if "\n" in header or re.match(r"\s*\.[a-zA-Z]+\s", header):
+        return header.splitlines()
+    path = Path(header).resolve()
+    if not path.is_file():
+        raise SpiceError(f"header {header} does not exist")
+    if not path.read_text().strip():
+        raise SpiceError(f"header {header} is empty")
+    return [f'.include "{path}"']
+
+
+def netlist_files(given):
+    """Read the netlist files; a variable may name several, separated by spaces."""
+    paths = []
+    for item in given:
+        paths += [Path(part).resolve() for part in item.split()]
+    if not paths:
+        raise SpiceError("no netlist given")
+    texts = []
+    for path in paths:
+        if not path.is_file():
+            raise SpiceError(f"netlist {path} does not exist")
+        text = path.read_text()
+        if not text.strip():
+            raise SpiceError(f"netlist {path} is empty")
+        texts.append(text)
+    return paths, "\n".join(texts)
+
+
+def plan(cell, entry, netlists, netlist_text, header, workdir, temperatures, supplies):
+    devices = parse_devices(netlist_text, cell)
+
+    # Check the netlist against the cell table
+    top = read_subckts(netlist_text)[cell.lower()]
+    table_ports = [port.lower() for port in entry["ports"]]
+    if top.ports != table_ports:
+        raise SpiceError(
+            f".subckt {cell} has ports {' '.join(top.ports)}, "
+            f"the cell table {' '.join(table_ports)}"
+        )
+    expected = {name.lower(): count for name, count in (entry.get("devices") or {}).items()}
+    if DEVICE_MODEL in expected and expected[DEVICE_MODEL] != len(devices):
+        raise SpiceError(
+            f"{cell}: {len(devices)} npn13G2 in the netlist, {expected[DEVICE_MODEL]} in the cell table"
+        )
+    if "vb" in port_nets(entry).values() and MIRROR not in read_subckts(netlist_text):
+        raise SpiceError(
+            f"no .subckt {MIRROR} in the netlists: give its file with a second --netlist, "
+            f"or list {MIRROR} in the bench's cell"
+        )
+
+    # Lay out one run per temperature and supply
+    states = input_states(entry)
+    runs = []
+    for temperature in temperatures:
+        for supply in supplies:
+            deck, probes = build_deck(cell, entry, devices, states, header, netlists,
+                                      temperature, supply)
+            folder = Path(workdir) / "vce" / f"t{temperature:g}_v{supply:.3f}"
+            runs.append(Run(folder, deck, temperature, supply, states, devices, probes,
+                            port_nets(entry)))
+    return runs
+
+
+def bench(cell, netlists, header, workdir, supply=None, temperature=None, table=TABLE, out=sys.stdout):
+    """Run the sweep and return every reading; raise SpiceError on any failure."""
+    cells = read_table(table)
+    if cell not in cells:
+        raise SpiceError(f"cell {cell} is not in the cell table {table}")
+    entry = cells[cell]
+    paths, netlist_text = netlist_files(netlists)
+    header = header_lines(header)
+
+    # Add the corner's own supply and temperature to the sweep
+    supplies = sorted(set(SUPPLIES) | {NOMINAL_SUPPLY if supply is None else supply})
+    temperatures = sorted(set(TEMPERATURES) | ({temperature} if temperature is not None else set()))
+
+    runs = plan(cell, entry, paths, netlist_text, header, workdir, temperatures, supplies)
+    results = []
+    for run, found in zip(runs, map(run_job, runs)):
+        high = max(found, key=lambda item: item.vce)
+        low = min(found, key=lambda item: item.vce)
+        state_count = f"{len(run.states)} state" + ("s" if len(run.states) != 1 else "")
+        print(
+            f"* run {run.folder.name}: {state_count}, {len(run.devices)} devices, "
+            f"VCE {figure(low.vce)} V ({low.device}) to {figure(high.vce)} V ({high.device})",
+            file=out, flush=True,
+        )
+        results += found
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m cmlcells vce",
+        description="DC VCE of every npn13G2 of a cell over temperature, supply and input state.",
+    )
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--netlist", action="append", default=[],
+                        help="netlist file, repeatable (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--header", help="model header file (default: $SIGNOFF_HEADER)")
+    parser.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="corner supply (default: $SIGNOFF_VDD, else 2.5)")
+    parser.add_argument("--temp", type=float, help="corner temperature (default: $SIGNOFF_TEMP)")
+    parser.add_argument("--limit", type=float, help="exit 1 when vce_max exceeds this, in V")
+    parser.add_argument("--table", default=str(TABLE), help="cell table")
+    options = parser.parse_args(argv)
+
+    try:
+        netlists = options.netlist or [option_or_environment(None, "SIGNOFF_NETLIST", "netlist", "--netlist")]
+        header = option_or_environment(options.header, "SIGNOFF_HEADER", "model header", "--header")
+        workdir = option_or_environment(options.workdir, "SIGNOFF_DIR", "work folder", "--workdir")
+        supply = float_option(options.vdd, "SIGNOFF_VDD")
+        temperature = float_option(options.temp, "SIGNOFF_TEMP")
+        if supply is None:
+            print(f"* no corner supply given, {NOMINAL_SUPPLY} V taken", flush=True)
+
+        results = bench(options.cell, netlists, header, workdir, supply, temperature, options.table)
+        return report(options.cell, results, Path(workdir) / "vce_table.md", options.limit,
+                      os.environ.get("SIGNOFF_CORNER"))
+    except (SpiceError, OSError) as error:
+        print(f"vce: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

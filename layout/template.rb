@@ -1,0 +1,296 @@
+# Shared layout template for the CML cells
+
+require 'yaml'
+require 'fileutils'
+
+module CmlTemplate
+
+  ROOT = File.expand_path('..', __dir__)
+
+  # Kit layers as layer, datatype
+  LAYERS = {
+    'Activ' => [1, 0], 'GatPoly' => [5, 0], 'Cont' => [6, 0], 'nSD' => [7, 0],
+    'nSD.block' => [7, 21], 'Metal1' => [8, 0], 'Metal1.pin' => [8, 2], 'Metal1.text' => [8, 25],
+    'pSD' => [14, 0], 'Via1' => [19, 0], 'Metal2' => [10, 0], 'Metal2.pin' => [10, 2],
+    'Metal2.text' => [10, 25], 'TRANS' => [26, 0], 'SalBlock' => [28, 0], 'Via2' => [29, 0],
+    'Metal3' => [30, 0], 'Metal3.pin' => [30, 2], 'Metal3.text' => [30, 25], 'NWell' => [31, 0],
+    'EmWind' => [33, 0], 'Substrate' => [40, 0], 'Via3' => [49, 0], 'Metal4' => [50, 0],
+    'PolyRes' => [128, 0], 'EXTBlock' => [111, 0], 'prBoundary' => [189, 4],
+    'TopMetal1' => [126, 0]
+  }
+
+  # Complete parameter sets of the kit PCells. A missing key or a binary string
+  # makes the Python PCell return an empty cell without an error.
+  PCELL_DEFAULTS = {
+    'npn13G2' => {
+      'cdf_version' => '8', 'Display' => 'Selected', 'model' => 'npn13G2', 'Nx' => 1, 'Ny' => 1,
+      'le' => '0.9u', 'we' => '0.07u', 'STI' => '0.44u', 'baspolyx' => '0.3u', 'bipwinx' => '0.07u',
+      'bipwiny' => '0.1u', 'empolyx' => '0.15u', 'empolyy' => '0.18u', 'Icmax' => '3m',
+      'Iarea' => '3m', 'area' => '1', 'bn' => 'sub!', 'm' => '1', 'trise' => '',
+      'Text' => 'npn13G2', 'CMetY1' => '0.0', 'CMetY2' => '0.0'
+    },
+    'rppd' => {
+      'cdf_version' => '8', 'Display' => 'Selected', 'Calculate' => 'l', 'Recommendation' => 'No',
+      'model' => 'res_rppd', 'R' => '397', 'w' => '0.50u', 'l' => '0.50u', 'b' => '0',
+      'ps' => '0.18u', 'Imax' => '0.6m', 'bn' => 'sub!', 'Wmin' => '0.50u', 'Lmin' => '0.50u',
+      'PSmin' => '0.18u', 'Rspec' => '260.0', 'Rkspec' => '0.0', 'Rzspec' => '35e-6',
+      'tc1' => '170e-6', 'tc2' => '0.4e-6', 'PWB' => 'No', 'm' => '1', 'trise' => '0.0',
+      'NumberOfSegments' => 1, 'SegmentConnection' => 'Serial', 'SegmentSpacing' => '2u'
+    },
+    'rsil' => {
+      'cdf_version' => '8', 'Display' => 'Selected', 'Calculate' => 'l', 'model' => 'res_rsil',
+      'R' => '24.9', 'w' => '0.50u', 'l' => '0.50u', 'ps' => '0.18u', 'Imax' => '1.0m',
+      'bn' => 'sub!', 'Wmin' => '0.50u', 'Lmin' => '0.50u', 'PSmin' => '0.18u', 'Rspec' => '7.0',
+      'Rkspec' => '0.0', 'Rzspec' => '4.5e-6', 'tc1' => '3100e-6', 'tc2' => '0.30e-6', 'm' => '1',
+      'trise' => '0.0', 'NumberOfSegments' => 1, 'SegmentConnection' => 'Serial',
+      'SegmentSpacing' => '2u'
+    },
+    'ptap1' => {
+      'Calculate' => 'R,A', 'R' => '263', 'w' => '0.78u', 'l' => '0.78u',
+      'A' => '6.083999999999999e-13', 'Perim' => '3.1199999999999998e-06', 'Rspec' => '0.980n'
+    },
+    'ntap1' => {
+      'Calculate' => 'R,A', 'R' => '263', 'w' => '0.78u', 'l' => '0.78u',
+      'A' => '6.083999999999999e-13', 'Perim' => '3.1199999999999998e-06', 'Rspec' => '0.980n'
+    },
+    'via_stack' => {
+      'b_layer' => 'Metal1', 't_layer' => 'Metal2', 'vn_columns' => 2, 'vn_rows' => 2,
+      'vt1_columns' => 1, 'vt1_rows' => 1, 'vt2_columns' => 1, 'vt2_rows' => 1
+    }
+  }
+
+  METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2']
+
+  def self.rules
+    @rules ||= YAML.load_file(File.join(ROOT, 'rules', 'template.yml'))
+  end
+
+  # Strings must be UTF-8; integer parameters stay integers
+  def self.utf8(value)
+    value.is_a?(Integer) ? value : value.to_s.dup.force_encoding('UTF-8')
+  end
+
+  # Return a cell drawn from a kit PCell with its complete parameter set
+  def self.pcell(layout, name, params = {})
+    defaults = PCELL_DEFAULTS[name] or raise ArgumentError, "no parameter set for PCell #{name}"
+    unknown = params.keys.map(&:to_s) - defaults.keys
+    raise ArgumentError, "unknown parameters for #{name}: #{unknown.join(', ')}" unless unknown.empty?
+    full = {}
+    defaults.each { |key, value| full[key.to_s.dup.force_encoding('UTF-8')] = utf8(value) }
+    params.each { |key, value| full[key.to_s.dup.force_encoding('UTF-8')] = utf8(value) }
+    pcell_checked(layout, name, full)
+  end
+
+  # Place a PCell from exactly the given parameters and refuse an empty result
+  def self.pcell_checked(layout, name, params)
+    cell = layout.create_cell(name, 'SG13_dev', params)
+    raise "PCell #{name} could not be created (is KLAYOUT_PATH the kit's klayout folder?)" if cell.nil?
+    if cell.bbox.empty?
+      raise "PCell #{name} came back empty: check its parameter set #{params.keys.sort.join(' ')}"
+    end
+    cell
+  end
+
+  # Layout in the kit's technology
+  def self.new_layout
+    layout = RBA::Layout.new
+    layout.dbu = 0.001
+    layout.technology_name = 'sg13g2'
+    layout
+  end
+
+  def self.layer(layout, name)
+    ld = LAYERS[name] or raise ArgumentError, "unknown layer #{name}"
+    layout.layer(ld[0], ld[1])
+  end
+
+  def self.box(x1, y1, x2, y2)
+    RBA::DBox.new([x1, x2].min, [y1, y2].min, [x1, x2].max, [y1, y2].max)
+  end
+
+  def self.add_box(cell, name, x1, y1, x2, y2)
+    cell.shapes(layer(cell.layout, name)).insert(box(x1, y1, x2, y2))
+  end
+
+  def self.place(cell, child, x, y, mirror_x = false)
+    trans = RBA::DCplxTrans.new(1.0, 0.0, mirror_x, x, y)
+    cell.insert(RBA::DCellInstArray.new(child.cell_index, trans))
+  end
+
+  # Cell outline
+  def self.check_width(width)
+    site = rules['site']['width']
+    sites = (width / site).round
+    raise "cell width #{width} is not a whole number of #{site} um sites" if (sites * site - width).abs > 1e-6
+    sites
+  end
+
+  def self.boundary(cell, width)
+    check_width(width)
+    add_box(cell, 'prBoundary', 0, 0, width, rules['site']['height'])
+  end
+
+  # Rails, centred on the cell edges
+  def self.rails(cell, width)
+    half = rules['rails']['width'] / 2.0
+    height = rules['site']['height']
+    add_box(cell, 'Metal1', 0, -half, width, half)
+    add_box(cell, 'Metal1', 0, height - half, width, height + half)
+    pin(cell, 'Metal1', 'VEE', 0, -half, width, half)
+    pin(cell, 'Metal1', 'VCC', 0, height - half, width, height + half)
+  end
+
+  # Substrate tie under the VEE rail, kept off the cell edges so that
+  # the contact bars of abutted and flipped neighbours stay apart
+  def self.ptap_strip(cell, width)
+    tap = rules['ptap']
+    length = width - 2 * tap['end_margin']
+    device = pcell(cell.layout, 'ptap1', 'w' => "#{format('%.3f', length)}u", 'l' => "#{tap['length']}u")
+    place(cell, device, tap['end_margin'], tap['offset'])
+
+    # Extend its pSD to the edge, where the flipped row's pSD meets it
+    edge = tap['end_margin'] - 0.03
+    add_box(cell, 'pSD', edge, 0, width - edge, tap['offset'] + 0.1)
+    device
+  end
+
+  # Bias track on Metal3 across the full width
+  def self.bias_track(cell, width)
+    track = rules['bias_track']
+    y = track['center']
+    half = track['width'] / 2.0
+    add_box(cell, track['layer'], 0, y - half, width, y + half)
+    pin(cell, track['layer'], track['net'], 0, y - half, width, y + half)
+  end
+
+  # Pin shape and label on the kit's pin and text purposes
+  def self.pin(cell, metal, net, x1, y1, x2, y2)
+    add_box(cell, metal, x1, y1, x2, y2)
+    add_box(cell, "#{metal}.pin", x1, y1, x2, y2)
+    b = box(x1, y1, x2, y2)
+    text = RBA::DText.new(net, RBA::DTrans.new(b.center.x, b.center.y))
+    cell.shapes(layer(cell.layout, "#{metal}.text")).insert(text)
+  end
+
+  # Signal pin on Metal2 centred on a track
+  def self.signal_pin(cell, net, x, y1, y2)
+    pins = rules['pins']
+    pitch = rules['tracks']['metal2_pitch']
+    raise "pin #{net} at x=#{x} is off the #{pitch} um track grid" if ((x / pitch) - (x / pitch).round).abs > 1e-6
+    raise "pin #{net} is shorter than #{pins['min_length']} um" if (y2 - y1).abs < pins['min_length'] - 1e-9
+    track = rules['bias_track']
+    low = [y1, y2].min
+    if low < track['center'] + track['width'] / 2.0 + pins['bias_clearance'] - 1e-9
+      raise "pin #{net} comes within #{pins['bias_clearance']} um of the bias track"
+    end
+    half = pins['min_width'] / 2.0 + 0.04
+    pin(cell, 'Metal2', net, x - half, y1, x + half, y2)
+  end
+
+  # Number of cuts that a current needs
+  def self.cuts_for(current_ma, per_cut_ma)
+    [1, (current_ma / per_cut_ma - 1e-9).ceil].max
+  end
+
+  # Via stack from the kit's PCell, with enough cuts for the current
+  def self.via_stack(cell, x, y, bottom, top, current_ma = 0.0, columns = nil, rows = 1)
+    need = cuts_for(current_ma, rules['current_density']['via_ma'])
+    columns ||= [need, 2].max
+    columns = [columns, (need.to_f / rows).ceil].max
+    params = {
+      'b_layer' => bottom, 't_layer' => top, 'vn_columns' => columns, 'vn_rows' => rows,
+      'vt1_columns' => 1, 'vt1_rows' => 1, 'vt2_columns' => 1, 'vt2_rows' => 1
+    }
+    stack = pcell(cell.layout, 'via_stack', params)
+    place(cell, stack, x, y)
+
+    # Pad the metals between the ends up to the kit's least area
+    inner = METALS[(METALS.index(bottom) + 1)...METALS.index(top)]
+    b = stack.dbbox
+    half_x = [b.width / 2.0, 0.25].max
+    half_y = [b.height / 2.0, 0.25].max
+    inner.each { |metal| add_box(cell, metal, x - half_x, y - half_y, x + half_x, y + half_y) }
+    stack
+  end
+
+  # Write the top cell alone
+  def self.write(layout, top, path)
+    dir = File.dirname(path)
+    FileUtils.mkdir_p(dir)
+    options = RBA::SaveLayoutOptions.new
+    options.format = 'GDS2'
+    layout.write(path, options)
+    puts "wrote #{path} (#{top.name}, #{format('%.2f', top.dbbox.width)} x #{format('%.2f', rules['site']['height'])} um)"
+  end
+
+  def self.output_path(default)
+    defined?($out) && $out ? $out : default
+  end
+end
+
+module CmlTemplate
+  EMITTER_PITCH = 1.85
+
+  # Place an npn13G2 centred at x, with its emitter row at y
+  def self.npn(cell, x, y, nx = 1)
+    device = pcell(cell.layout, 'npn13G2', 'Nx' => nx)
+    offset = (nx - 1) * EMITTER_PITCH / 2.0
+    place(cell, device, x - offset, y)
+    Npn.new(x, y, nx)
+  end
+
+  # Terminal shapes of a placed npn13G2, in cell coordinates
+  class Npn
+    attr_reader :x, :y, :nx
+
+    def initialize(x, y, nx)
+      @x, @y, @nx = x, y, nx
+    end
+
+    def half_span
+      (nx - 1) * EMITTER_PITCH / 2.0
+    end
+
+    def left
+      x - half_span - 3.35
+    end
+
+    def right
+      x + half_span + 3.35
+    end
+
+    def bottom
+      y - 3.33
+    end
+
+    def top
+      y + 3.78
+    end
+
+    def collector_strip
+      top_edge = nx == 1 ? 1.25 : 1.46
+      CmlTemplate.box(x - half_span - 0.925, y + 1.01, x + half_span + 0.925, y + top_edge)
+    end
+
+    def base_strip
+      CmlTemplate.box(x - half_span - 0.975, y - 1.26, x + half_span + 0.975, y - 1.02)
+    end
+
+    def emitter_bar
+      CmlTemplate.box(x - half_span - 0.925, y - 0.785, x + half_span + 0.925, y + 0.77)
+    end
+  end
+
+  # Place an rppd centred at x with its body starting at y; returns its head boxes
+  def self.rppd(cell, x, y, w, l)
+    device = pcell(cell.layout, 'rppd', 'w' => "#{w}u", 'l' => "#{l}u")
+    place(cell, device, x - w / 2.0, y)
+    bottom = box(x - w / 2.0 + 0.02, y - 0.43, x + w / 2.0 - 0.02, y - 0.13)
+    top = box(x - w / 2.0 + 0.02, y + l + 0.13, x + w / 2.0 - 0.02, y + l + 0.43)
+    [bottom, top]
+  end
+
+  def self.wire(cell, metal, x1, y1, x2, y2)
+    add_box(cell, metal, x1, y1, x2, y2)
+  end
+end

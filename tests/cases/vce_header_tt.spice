@@ -1,0 +1,3 @@
+* Typical models, a test input of the VCE bench
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
