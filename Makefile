@@ -18,7 +18,8 @@ all: netlists gds extract lef
 gds: $(GDS)
 
 build/gds/%.gds: cells/$$*/$$*.rb layout/template.rb rules/template.yml
-	klayout -zz -r $< -rd out=$@
+	@# The kit's PCell library preprocesses into TMPDIR, so give every run its own
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r $< -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 # Schematic netlists from xschem
 netlists:
@@ -40,10 +41,10 @@ views: netlists lef
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: all
 	signoff run signoff/cml.toml
 
-test: unit signoff
+test: all unit signoff
 
 clean:
 	rm -rf build

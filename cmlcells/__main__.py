@@ -6,6 +6,7 @@ import sys
 
 # Subcommands and their modules
 COMMANDS = {
+    "lef": "cmlcells.lef",
     "vce": "cmlcells.vce",
 }
 

@@ -15,13 +15,22 @@ sys.path.insert(0, str(ROOT))
 
 from cmlcells import mirror  # noqa: E402
 
-CELLS = ROOT / "tests" / "cases" / "mirror_cells.sp"
+# Design values from the committed schematics, runs on the extracted layouts
+SCHEMATICS = [ROOT / "netlist" / "cml_bias.cdl", ROOT / "netlist" / "cml_buf_x1.cdl"]
+EXTRACTED = [ROOT / "build" / "extracted" / "cml_bias.spice", ROOT / "build" / "extracted" / "cml_buf_x1.spice"]
+
+
+def netlist_text(paths):
+    missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
+    if missing:
+        pytest.fail(f"missing {', '.join(missing)}: run make first")
+    return "\n".join(path.read_text() for path in paths)
 BENCHES = ROOT / "benches"
 IREF = 100e-6
 
 
 def hand_solution(celsius):
-    netlist = CELLS.read_text()
+    netlist = netlist_text(SCHEMATICS)
     re_ref = mirror.rppd_resistance(mirror.instance_line(netlist, "cml_bias", "XRE"))
     re_tail = mirror.rppd_resistance(mirror.instance_line(netlist, "cml_buf_x1", "XRE"))
     nx_ref = mirror.instance_parameters(mirror.instance_line(netlist, "cml_bias", "XQR"))[3]["nx"]
@@ -42,7 +51,7 @@ def run_deck(deck, folder, hbt="hbt_typ", res="res_typ", celsius=27, supply=2.5)
     shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
     title, body = (BENCHES / deck).read_text().split("\n", 1)
     header = [f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {res}", f".temp {celsius}", f".param vdd={supply}"]
-    (folder / "run.sp").write_text("\n".join([title, *header, CELLS.read_text(), body.replace("{vdd}", str(supply))]))
+    (folder / "run.sp").write_text("\n".join([title, *header, netlist_text(EXTRACTED), body.replace("{vdd}", str(supply))]))
 
     # run in batch on one thread
     environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
@@ -68,7 +77,7 @@ def test_solver_paper_case():
 
 
 def test_solver_on_cell_resistors():
-    netlist = CELLS.read_text()
+    netlist = netlist_text(SCHEMATICS)
     re_ref = mirror.rppd_resistance(mirror.instance_line(netlist, "cml_bias", "XRE"))
     re_tail = mirror.rppd_resistance(mirror.instance_line(netlist, "cml_buf_x1", "XRE"))
     current = hand_solution(27)

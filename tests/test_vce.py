@@ -19,7 +19,17 @@ CASES = ROOT / "tests" / "cases"
 SCHEMATIC = CASES / "vce_buf_schematic.spice"
 HEADER = CASES / "vce_header_tt.spice"
 
-# Hand values at 27 °C, interpolated in log(I) from the kit's VBE table
+# Netlists that make extracts from the layouts
+EXTRACTED = [ROOT / "build" / "extracted" / "cml_buf_x1.spice", ROOT / "build" / "extracted" / "cml_bias.spice"]
+
+
+def extracted_netlists():
+    missing = [str(path.relative_to(ROOT)) for path in EXTRACTED if not path.is_file()]
+    if missing:
+        pytest.fail(f"missing {', '.join(missing)}: run make first")
+    return EXTRACTED
+
+# VBE at 27 °C from the hbt_typ table, interpolated in log(I)
 VBE_AT_300_UA = 0.824
 VBE_AT_1_MA = 0.875
 TAIL_CURRENT = 0.59e-3
@@ -163,7 +173,10 @@ def test_no_netlist_given(tmp_path):
 # ngspice runs
 
 def test_tail_device_against_hand_value(tmp_path):
-    results = vce.bench("cml_buf_x1", [str(SCHEMATIC)], str(HEADER), tmp_path, supply=2.5)
+    netlists = extracted_netlists()
+    print("netlists", *(path.relative_to(ROOT) for path in netlists))
+    results = vce.bench("cml_buf_x1", [str(path) for path in netlists], str(HEADER),
+                        tmp_path, supply=2.5)
     tail = [item for item in results
             if item.device == "XQT" and item.temperature == 27 and item.supply == 2.5]
     hand = 2.5 - 2 * vbe(0.6e-3) - TAIL_CURRENT * TAIL_RESISTOR
@@ -174,8 +187,9 @@ def test_tail_device_against_hand_value(tmp_path):
         assert abs(item.vce - hand) < 0.030
 
 
-def test_schematic_command(tmp_path):
-    completed = run_command("--cell", "cml_buf_x1", "--netlist", SCHEMATIC, "--header", HEADER,
+def test_command_on_extracted(tmp_path):
+    netlists = [argument for path in extracted_netlists() for argument in ("--netlist", path)]
+    completed = run_command("--cell", "cml_buf_x1", *netlists, "--header", HEADER,
                             "--workdir", tmp_path, "--vdd", 2.5, "--limit", 1.40)
     assert completed.returncode == 0
     figures = dict(line.split(" = ") for line in completed.stdout.splitlines() if " = " in line

@@ -27,8 +27,8 @@ helper = T.npn(cell, xc, 25.4)
 re_bottom, re_top = T.rppd(cell, xc, 1.95, 0.5, 2.6)
 pull_left = T.rppd(cell, xc - side, 2.9, 0.5, 9.5)
 pull_right = T.rppd(cell, xc + side, 2.9, 0.5, 9.5)
-load_left = T.rppd(cell, xc - side, 30.5, 0.5, 4.0)
-load_right = T.rppd(cell, xc + side, 30.5, 0.5, 4.0)
+load_left = T.rppd(cell, xc - side, 29.5, 0.5, 6.0)
+load_right = T.rppd(cell, xc + side, 29.5, 0.5, 6.0)
 
 # Reference emitter resistor
 T.wire(cell, 'Metal1', xc - 0.23, 0.5, xc + 0.23, re_bottom.top)

@@ -25,7 +25,7 @@ N 100 -60 160 -60 {lab=VEE}
 N 100 60 160 60 {lab=VEE}
 C {sg13g2_pr/rppd.sym} 300 -240 0 0 {name=RH1
 w=0.5e-6
-l=4e-6
+l=6e-6
 model=rppd
 body=VEE
 spiceprefix=X
@@ -34,7 +34,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=RH2
 w=0.5e-6
-l=4e-6
+l=6e-6
 model=rppd
 body=VEE
 spiceprefix=X

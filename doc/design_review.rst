@@ -1,0 +1,168 @@
+Design review
+=============
+
+This table keeps every finding against the library's architecture, from the review of the plan onwards. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet names the row of ``signoff/pending`` that stands for it until then.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 6 26 24 24
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - Mirror reference device over the VCE limit
+     - high
+     - With a beta helper the reference VCE is VBE(ref) + VBE(helper), 1.52 V at tt and 1.67 V at -40 °C.
+     - cml_bias has the diode XQD between IREF and the reference collector, and the helper collector goes to VCC through XRH1 and XRH2.
+     - Spec row ``bias_vce`` (bench ``vce_bias``) on the extracted cml_bias at tt and ss, each at -40, 27 and 125 °C and 2.375 and 2.625 V.
+   * - 2
+     - Mirror ratio is not the resistor ratio
+     - medium
+     - A 6 to 1 resistor ratio with equal single-emitter devices gives 0.44 mA, not 0.6 mA.
+     - Equal current density. The reference XQR is Nx = 1 at 100 uA and every x1 tail is Nx = 6 at 0.6 mA, with emitter resistors of 1492 ohm and 249 ohm.
+     - Spec row ``bias_tail`` at tt and ss over -40 to 125 °C and both supply ends. ``tests/test_mirror.py`` compares the extracted run with the hand solution of the mirror equation.
+   * - 3
+     - Liberty measured differently from the arc re-simulation
+     - high
+     - Crossing-point delays and slews on the stated swing miss 5 % or 2 ps against single-ended re-simulation.
+     - Single-ended arcs on each pin's own settled levels, ``levels`` on every output.
+     - ``signoff/pending`` rows ``cml:liberty`` and ``cml:arcs`` until characterisation lands. ``levels`` is already set on every pin of cml_buf_x1.
+   * - 4
+     - CI time budget does not close
+     - high
+     - 131 minutes on a 2-core machine.
+     - Budget in CPU-minutes, closed on 2 cores with 10 minutes to spare.
+     - ``doc/budget.md``, measured on 8 cores and under ``taskset -c 0,1``.
+   * - 5
+     - Upset search cannot decide at its upper end
+     - high
+     - 5 pC stops ngspice, and nodes that never upset are undecided.
+     - Bracket 0.1 fC to 1 pC with the ends tried first.
+     - ``signoff/pending`` row ``plan:study:seu``.
+   * - 6
+     - Charge check fails inside the judging window
+     - medium
+     - The pulse integral to 200 ps is 97.96 % of Q.
+     - Runs last until strike + 10 tau_f and until the pulse is below 1 % of the tail.
+     - ``signoff/pending`` row ``plan:study:seu``.
+   * - 7
+     - Bisection stop rule too coarse
+     - medium
+     - 2 % of the bracket is 100 fC.
+     - Bisect in log(Q) to 2 % of the bound, at most 12 steps.
+     - ``signoff/pending`` row ``plan:study:seu``.
+   * - 8
+     - Rail current and IR drop
+     - high
+     - Six x1 cells on a 1.80 um rail fed from one end drop 25 mV on VEE.
+     - TopMetal1 straps at most 30 um apart, vias and contacts counted by current, ``cmlcells rails``.
+     - Via stacks are sized by ``CmlTemplate.via_stack`` from their current. ``signoff/pending`` rows ``plan:check:rails`` and ``cml:routed``.
+   * - 9
+     - Level check looked one way only
+     - medium
+     - A collector output on a select pair passes an L1-to-L0-only check.
+     - A driver's level must equal the level of every input it drives.
+     - ``signoff/pending`` row ``plan:check:levels``.
+   * - 10
+     - Cherry Hooper second stage near the limit
+     - medium
+     - With RL1 = RF the off device sees 1.50 V at wcs and -40 °C.
+     - RL1 at most 0.6 RF.
+     - ``signoff/pending`` row ``plan:cell:cml_chbuf_x1``.
+   * - 11
+     - Follower current source saturates when cold
+     - medium
+     - A diode above the source gives VCE 0.15 V at 2.375 V and -40 °C.
+     - An rppd resistor dropping about 0.45 V instead of the diode.
+     - ``signoff/pending`` row ``plan:cell:cml_ef_x1``.
+   * - 12
+     - Swing window does not close
+     - medium
+     - At bcs and -40 °C a 300 mV design swings 241 mV.
+     - Nominal swing 320 mV. The loads of cml_buf_x1 are 1.78 um by 1 um rppd.
+     - ``signoff/pending`` rows ``cml:spec:buf_swing`` and ``plan:check:sweep``.
+
+Second review of the plan
+-------------------------
+
+These cases came from a second reading of the plan and the specification. Each was tried with the shortest run that shows it, or worked out where the part does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 6 26 24 24
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - No cold or high-supply corner in sign-off
+     - high
+     - The DC limits hold at every corner, but sign-off ran 27 °C at 2.5 V and 125 °C at 2.375 V only. A follower source that reaches 1.44 V at 2.625 V and 125 °C would pass.
+     - The VCE bench solves every cell at -40, 27 and 125 °C and at 2.375 and 2.625 V within each corner. Every DC spec row (tail, swing, follower current, mirror) carries ``at`` over the same temperatures and supplies. The bcs models are run only by the sweep, which is not written yet.
+     - Spec rows ``buf_vce``, ``bias_vce`` and ``bias_tail`` in every CI run. ``signoff/pending`` row ``plan:check:sweep`` for the bcs models.
+   * - S2
+     - Diode above the Cherry Hooper second-stage tail collapses it when cold
+     - high
+     - ``tests/cases/chbuf_diode_tail.sp`` on the extracted cml_buf_x1 at hbt_wcs, res_wcs, -40 °C and 2.375 V gave a tail of 0.405 mA with the base high at VCC - 0.45 V, against 0.593 mA with the base at VCC. The tail node sat at 0.126 V.
+     - The second stage gets a series resistor sized for 2.375 V at -40 °C and for VCE at 2.625 V and 125 °C, not a diode.
+     - ``signoff/pending`` row ``plan:cell:cml_chbuf_x1``.
+   * - S3
+     - Divider upset test misses lost clock cycles
+     - high
+     - A strike that loses two input cycles resumes in the expected phase and is judged good, so the result alternates with charge and 1 pC can read as '> 1 pC'.
+     - Count output edges from before the strike to the end of the run against an unstruck run, and step the charge upwards to bracket the first upset before bisecting.
+     - ``signoff/pending`` row ``plan:study:seu``.
+   * - S4
+     - Follower limits measured into an input it may not drive
+     - medium
+     - An L1 output into a cml_buf_x1 input breaks the level rule and leaves the load pair without current.
+     - L1 outputs are loaded by the CK input of a biased cml_latch_x1 and 10 fF. The ``ef_delay`` row says so.
+     - ``signoff/pending`` row ``plan:bench:follower_load``.
+   * - S5
+     - 4:1 multiplexer clock phase and bit order undefined
+     - medium
+     - A CKQ made by the library divider and follower comes up to 45 ps late, and the first rank pairing sends D0, D2, D1, D3.
+     - Define the serial bit order and the allowed CKQ delay, place the retiming latches for that window and bench both ends.
+     - ``signoff/pending`` row ``plan:cell:mux4``.
+
+Changes during the build
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 6 26 24 24
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - B1
+     - A ptap strip centred on the cell edge breaks abutment
+     - high
+     - With the strip across the full width and centred on the VEE edge, the contact bars of flipped and abutted neighbours overlapped (CntB.a1, CntB.b, CntB.b2), and a strip inside the edge left a pSD notch of 0.18 um against the flipped row (pSD.b).
+     - The ptap1 strip lies 0.12 um above the cell's bottom edge and 0.30 um in from each side, and a pSD box carries its implant down to the edge, where the flipped row's pSD meets it.
+     - signoff ``abutment`` and ``drc`` on every cell.
+   * - B2
+     - Mirror helper over the VCE limit when hot
+     - high
+     - With a 4.4 kohm helper load the VCE bench found XQH at 1.42 V at 125 °C and 2.625 V on the schematic at tt.
+     - The helper load is two 6 um rppd in series (about 6.5 kohm), so that it drops about 0.56 V at the helper's 86 uA.
+     - Spec row ``bias_vce``.
+   * - B3
+     - Parallel layout builds raced in the kit's PCell library
+     - medium
+     - Two KLayout runs at once both preprocess the kit's PCell code into the same file of the system's temporary folder, and one of them failed with a missing file during a fault build.
+     - The Makefile gives every KLayout run its own TMPDIR.
+     - signoff ``faults``, whose entries build in parallel.
