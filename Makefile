@@ -48,3 +48,18 @@ test: all unit signoff
 
 clean:
 	rm -rf build
+
+# Device stacks of the tallest cells, checked by the kit's DRC
+PROBE_CELLS := stack_latch_x1 stack_latch_h
+RUN_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+
+.PHONY: probe
+
+build/probe/stack_probe.gds: layout/stack_probe.rb layout/template.rb rules/template.yml
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r $< -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
+
+# Density rules are for finished tiles, not cells
+probe: build/probe/stack_probe.gds
+	for cell in $(PROBE_CELLS); do \
+		$(PYTHON) $(RUN_DRC) --path=$< --topcell=$$cell --run_dir=build/probe/drc_$$cell --mp=2 --no_density || exit 1; \
+	done

@@ -166,3 +166,9 @@ Changes during the build
      - Two KLayout runs at once both preprocess the kit's PCell code into the same file of the system's temporary folder, and one of them failed with a missing file during a fault build.
      - The Makefile gives every KLayout run its own TMPDIR.
      - signoff ``faults``, whose entries build in parallel.
+   * - B4
+     - Cell height to be confirmed before it is frozen
+     - medium
+     - The plan set 37.80 um from a count of the x1 latch stack only.
+     - The device stacks of the x1 latch and of a hardened latch with ptap and ntap guard rings were placed by ``layout/stack_probe.rb``. The hardened stack leaves 0.35 um under the VCC rail, so 37.80 um (90 tracks) is kept and frozen. A later change of height needs a row here.
+     - ``make probe``, kit DRC clean on both stacks, recorded in ``doc/template.md``.

@@ -11,20 +11,31 @@ module StackProbe
   CLOCK_Y = 15.1
   ROW_Y = 23.2
   LOAD_Y = 28.2
+
+  # Least vertical gap next to a guard ring
   DEVICE_GAP = 1.0
 
   # Horizontal pitch of two Nx=1 devices, 8 sites
   PAIR_PITCH = 7.68
 
   # Guard ring spacings
-  RING_GAP = 0.10
+  # The ptap ring's pSD overlaps the npn's by 0.01 um, as pSD.b allows no gap
+  # below 0.31 um. The ntap1 nBuLay keeps 0.50 um from P+ Activ (NBL.f) and half
+  # of NBL.b from the cell edge, so that abutted rings stay 1.50 um apart.
+  RING_GAP = 0.02
+  PSD_OVER = 0.03
   NWELL_OVER = 0.24
-  NWELL_TO_PTAP = 0.24
+  NWELL_TO_PTAP = 0.50
+  NWELL_TO_EDGE = 0.75
   JOINT = 0.06
 
   # npn13G2 bbox about its emitter row
+  NPN_HALF = 3.35
   NPN_BOTTOM = 3.33
   NPN_TOP = 3.78
+
+  # Least edge space between the hold pair devices
+  HOLD_GAP = 5.0
 
   # rppd bbox beyond its body
   RPPD_OVER = 0.61
@@ -37,15 +48,16 @@ module StackProbe
     T.rules['site']['height'] - rail_top
   end
 
-  # Guard ring from tap PCells. Columns run the full height and rows sit between
-  # them, a joint apart, because abutted contact arrays would break the Cont space.
+  # Guard ring from tap PCells
+  # Columns run the full height and rows sit between them a joint apart, because
+  # contact arrays that abut come closer than the Cont space.
   def self.tap_ring(cell, kind, columns, y1, y2, width)
     layout = cell.layout
     metal = T.layer(layout, 'Metal1')
     pieces = columns.map do |x1, x2|
       device = T.pcell(layout, kind, 'w' => "#{format('%.3f', x2 - x1)}u", 'l' => "#{format('%.3f', y2 - y1)}u")
       T.place(cell, device, x1, y1)
-      [x1, x2, device.dbbox(metal)]
+      [x1, x2, device.dbbox(metal).moved(x1, y1)]
     end
 
     pieces.each_cons(2) do |(_, left_x2, left_metal), (right_x1, _, right_metal)|
@@ -58,7 +70,7 @@ module StackProbe
         # Fill the joints on Activ, Metal1 and pSD
         T.add_box(cell, 'Activ', left_x2, y, right_x1, y + width)
         T.add_box(cell, 'Metal1', left_metal.left, y + row_metal.bottom, right_metal.right, y + row_metal.top)
-        T.add_box(cell, 'pSD', left_x2, y - 0.03, right_x1, y + width + 0.03) if kind == 'ptap1'
+        T.add_box(cell, 'pSD', left_x2, y - PSD_OVER, right_x1, y + width + PSD_OVER) if kind == 'ptap1'
       end
     end
   end
@@ -128,14 +140,28 @@ module StackProbe
   # Hardened latch with guard rings
   def self.latch_h(layout)
     cell = layout.create_cell('stack_latch_h')
-    width = 43 * T.rules['site']['width']
-    xc = width / 2.0
+    site = T.rules['site']['width']
+    pitch = T.rules['tracks']['metal2_pitch']
     ptap = T.rules['ptap']['length']
     ntap = T.rules['ntap_ring']['width']
+
+    # Storage row about the axis, hold pair inside on the Metal2 grid
+    hold_dx = ((HOLD_GAP / 2.0 + NPN_HALF) / pitch - 1e-6).ceil * pitch
+    data_dx = hold_dx + PAIR_PITCH
+    inner = hold_dx - NPN_HALF - RING_GAP
+    middle = (hold_dx + data_dx) / 2.0
+    middle_bar = PAIR_PITCH - 2 * (NPN_HALF + RING_GAP)
+    outer = data_dx + NPN_HALF + RING_GAP
+    edge = outer + ptap + NWELL_TO_PTAP + NWELL_OVER
+
+    # Width from the ntap well and its edge space
+    well_half = edge + ntap + NWELL_OVER
+    width = ((2 * (well_half + NWELL_TO_EDGE)) / site - 1e-6).ceil * site
+    xc = width / 2.0
     frame(cell, width)
 
     # Two tails side by side, each with its emitter resistor
-    tail_dx = 18 * T.rules['site']['width'] / 2.0
+    tail_dx = 9 * site
     [-1, 1].each do |side|
       T.rppd(cell, xc + side * tail_dx, RE_Y, 1.0, 0.69)
       T.npn(cell, xc + side * tail_dx, TAIL_Y, 6)
@@ -144,47 +170,37 @@ module StackProbe
     # Clock pair
     [-1, 1].each { |side| T.npn(cell, xc + side * PAIR_PITCH / 2.0, CLOCK_Y) }
 
-    # Ring stack around the storage row, from the npn bbox outwards
+    # Ring reach beyond the npn bbox
     ptap_reach = RING_GAP + ptap
     ntap_reach = ptap_reach + NWELL_TO_PTAP + NWELL_OVER + ntap
     well_reach = ntap_reach + NWELL_OVER
 
-    # Put the row so that the ntap well clears the clock pair
-    clock_top = CLOCK_Y + NPN_TOP
-    row_y = (clock_top + DEVICE_GAP + well_reach + NPN_BOTTOM).round(2)
+    # Raise the row until the ntap well clears the clock pair
+    row_y = (CLOCK_Y + NPN_TOP + DEVICE_GAP + well_reach + NPN_BOTTOM).round(2)
     row_bottom = row_y - NPN_BOTTOM
     row_top = row_y + NPN_TOP
-
-    # Hold pair next to the axis, data pair outside
-    hold_dx = 13 * T.rules['site']['width'] / 2.0
-    data_dx = hold_dx + PAIR_PITCH
     [-1, 1].each do |side|
       T.npn(cell, xc + side * hold_dx, row_y)
       T.npn(cell, xc + side * data_dx, row_y)
     end
 
-    # ptap ring around each storage device, one ring per output node
-    half = 3.35
-    inner = hold_dx - half - RING_GAP
-    middle = (hold_dx + half + data_dx - half) / 2.0
-    outer = data_dx + half + RING_GAP
+    # ptap ring around each storage device, one shared bar between the two of a node
     [-1, 1].each do |side|
-      columns = [[inner - ptap, inner], [middle - ptap / 2.0, middle + ptap / 2.0], [outer, outer + ptap]]
+      columns = [[inner - ptap, inner], [middle - middle_bar / 2.0, middle + middle_bar / 2.0], [outer, outer + ptap]]
       columns = columns.map { |a, b| [xc + side * a, xc + side * b].sort }.sort
       tap_ring(cell, 'ptap1', columns, row_bottom - ptap_reach, row_top + ptap_reach, ptap)
     end
 
     # ntap ring tied to VCC around both nodes and between them
-    edge = outer + ptap + NWELL_TO_PTAP + NWELL_OVER
     columns = [[xc - edge - ntap, xc - edge], [xc - ntap / 2.0, xc + ntap / 2.0], [xc + edge, xc + edge + ntap]]
     tap_ring(cell, 'ntap1', columns, row_bottom - ntap_reach, row_top + ntap_reach, ntap)
 
     # Loads over the node centres
     load_y = row_top + well_reach + DEVICE_GAP + RPPD_OVER
-    [-1, 1].each { |side| T.rppd(cell, xc + side * (hold_dx + data_dx) / 2.0, load_y, 2.0, 1.78) }
+    [-1, 1].each { |side| T.rppd(cell, xc + side * middle, load_y, 2.0, 1.78) }
 
-    hold_gap = 2 * (hold_dx - half)
-    puts format('stack_latch_h    row at %.2f um, hold pair %.2f um apart edge to edge', row_y, hold_gap)
+    puts format('stack_latch_h    row at %.2f um, hold pair %.2f um apart edge to edge, ntap well %.2f um from the edges',
+                row_y, 2 * (hold_dx - NPN_HALF), xc - well_half)
     check_symmetry(cell, width)
     report(cell, width)
     cell

@@ -14,6 +14,12 @@ CI must finish within 60 minutes, and the budget must close on a 2-core machine 
 
 On 2 cores the sign-off's checks took, as it printed them: drc 18 s, logic 19 s, spec 21 s, abutment 12 s, faults 6 s, lvs and pex 1 s each. They overlap, so the wall time is less than their sum. A set-up on a fresh machine adds the download of the two Python packages and of the apt lists, about a minute.
 
+## Runs outside CI
+
+| Step | Command | 8 cores | 2 cores |
+|---|---|---|---|
+| template height probe, two stacks through the kit's DRC | `make probe` | 1 min 47 s (machine shared with other runs) | 44 s and 45 s a stack, as `run_drc.py` printed |
+
 ## Projected for the whole library
 
 | Step | Work when all planned cells exist | Wall, 2 cores |

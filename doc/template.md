@@ -1,0 +1,75 @@
+# Cell template
+
+Every cell of the library is drawn on one template, a row of 0.96 um sites that is 37.80 um tall. VEE runs along the bottom edge and VCC along the top, both on Metal1 and centred on the edge, so that flipped rows share their rails. A ptap1 strip under the VEE rail ties the substrate, and the VB bias track on Metal3 runs just above it across the full width. The devices of a cell are stacked between the rails, with the tail at the bottom and the loads at the top.
+
+The numbers live in `rules/template.yml`. `layout/template.rb` reads them and draws the outline, rails, ptap strip, bias track, pins and via stacks, so your layout macro places only the devices and the wiring. Every width must be a whole number of sites, which puts the cell's mirror axis on a Metal2 track.
+
+## Rule table
+
+| Rule | Value in `rules/template.yml` |
+|---|---|
+| Site | CMLSite, 0.96 um wide, class CORE, symmetry Y |
+| Height | 37.80 um (10 kit rows) |
+| Tracks | 90 Metal1 tracks at 0.42 um, Metal2 tracks at 0.48 um from offset 0 |
+| Rails | Metal1, 1.80 um wide, centred on the cell edge (VEE rail top at 0.90 um, VCC rail bottom at 36.90 um) |
+| Bias track | VB on Metal3, 0.50 um wide, centred 2.10 um above the cell bottom, across the full width, 1.00 um space to other Metal3 |
+| Pins | Metal2 on the track grid, at least 0.20 um wide and 1.00 um long, at least 1.00 um from the bias track |
+| ptap strip | ptap1, 0.78 um tall, 0.12 um above the cell bottom, 0.30 um in from each side, with its pSD carried down to the edge |
+| ntap ring | ntap1, at least 1.00 um wide, only in the hardened cells |
+| Via count | one via per 0.4 mA of the path's current |
+| Contact count | one contact per 0.3 mA of the path's current |
+
+For the tail currents of the library these counts give 2 vias and 2 contacts at 0.6 mA, and 3 vias and 4 contacts at 1.2 mA (as `CmlTemplate.cuts_for` computes them). `CmlTemplate.via_stack` applies the via count for you when you pass it the current. The kit's rppd head carries one contact bar across the resistor width. The template counts a bar as its length over the 0.16 um contact width, so the head of a 1 um wide rppd counts as 5 contacts and that of a 0.5 um wide one as 2.
+
+## Device stacks of the tallest cells
+
+The height was checked against the two tallest planned cells, the x1 series-gated D latch and the hardened latch. `layout/stack_probe.rb` draws their device stacks as two top cells, `stack_latch_x1` and `stack_latch_h`, with the frame, devices, loads and guard rings but no wiring. The lower part of each stack uses the vertical pitches of `cml_buf_x1` (tail emitter resistor at 1.95 um, tail emitters at 7.0 um, clock pair at 15.1 um).
+
+| Cell | Stack from the bottom | Width |
+|---|---|---|
+| `stack_latch_x1` | rppd 1u by 0.69u, npn13G2 Nx=6 tail (0.6 mA), clock pair, data pair inside and hold pair outside at 23.2 um, two rppd 1u by 1.78u loads | 30.72 um (32 sites) |
+| `stack_latch_h` | two rppd 1u by 0.69u under two npn13G2 Nx=6 tails side by side (1.2 mA), clock pair, hold pair inside and data pair outside at 25.99 um within the guard rings, two rppd 2u by 1.78u loads | 42.24 um (44 sites) |
+
+The stack top is the highest edge of any device, pSD and EXTBlock included. The height is measured from the top of the VEE rail, and the spare height is what is left below the VCC rail.
+
+| Cell | Stack top | Height above the VEE rail | Spare under the VCC rail | Least height that fits |
+|---|---|---|---|---|
+| `stack_latch_x1` | 30.59 um | 29.69 um | 6.31 um | 75 tracks (31.50 um) |
+| `stack_latch_h` | 36.55 um | 35.65 um | 0.35 um | 90 tracks (37.80 um) |
+
+These figures are printed by the probe macro, which also mirrors each of the rule table's symmetry layers about the cell's axis and stops on any difference. Both cells passed that check.
+
+```
+KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/stack_probe.rb -rd out=build/probe/stack_probe.gds
+```
+
+The hardened latch sets the height. Its 0.35 um of spare is less than one 0.42 um track, so it fits in 90 tracks but not in 89, and the height of 37.80 um is confirmed. The x1 latch would fit in 75 tracks.
+
+## Guard rings
+
+In the hardened latch the hold pair sits next to the axis, 5.78 um apart edge to edge, and the data pair sits outside it. Each storage device has its own ptap1 ring, and the two devices of one output node share the bar between them. An ntap1 ring for VCC, 1.00 um wide, encloses both node rings and runs down the axis between them. The rings add 2.78 um above and below the storage row, which is most of the difference between the two stacks.
+
+The rings are built from ptap1 and ntap1 PCells. Columns run the full height and rows sit 0.06 um from them, and drawn Activ, Metal1 and pSD close each joint. You cannot simply abut the pieces, because their contact arrays would come closer than the 0.18 um Cont space. The ring Metal1 is closed, so any route into the ring must cross it on Metal2 or above.
+
+| Space | Drawn | Reason |
+|---|---|---|
+| npn pSD edge to ptap ring Activ | 0.02 um | the two pSD regions must overlap (pSD.b) |
+| ptap ring Activ to ntap NWell and nBuLay | 0.50 um | NBL.f |
+| ntap NWell and nBuLay to the cell edge | 1.07 um | at least half of NBL.b (1.50 um), for abutted hardened cells |
+| ntap well to the clock pair and to the loads | 1.00 um | the library's device gap |
+
+## DRC
+
+Each top cell is checked with the kit's DRC deck on its own. Density rules are left out with `--no_density`, because they apply to finished tiles and not to single cells.
+
+```
+python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/probe/stack_probe.gds \
+    --topcell=NAME --run_dir=build/probe/drc_NAME --mp=2 --no_density
+```
+
+| Cell | Result | Run time on 8 cores | Run time on 2 cores |
+|---|---|---|---|
+| `stack_latch_x1` | no violations | 44.4 s | 43.9 s |
+| `stack_latch_h` | no violations | 45.0 s | 45.1 s |
+
+The run times are the totals that `run_drc.py` prints. The 2-core figures come from the same command under `taskset -c 0,1`. You find the marker database of a run in `build/probe/drc_NAME/`, and you can open it in KLayout's marker browser. `make probe` builds the GDS and runs both checks in turn, and it stops at the first cell with a violation.
