@@ -10,6 +10,7 @@ from pathlib import Path
 
 import yaml
 
+from cmlcells import table
 from cmlcells.spice import SpiceError, parse_number, read_instance, read_subckts, run_ngspice
 
 PROJECT = Path(__file__).resolve().parent.parent
@@ -127,9 +128,8 @@ def _collect(subckts, subckt, scope, prefix, devices, stack):
 
 def read_table(path=TABLE):
     try:
-        with open(path) as handle:
-            return yaml.safe_load(handle)["cells"]
-    except (OSError, KeyError, TypeError, yaml.YAMLError) as error:
+        return table.load(path)
+    except (OSError, ValueError, yaml.YAMLError) as error:
         raise SpiceError(f"cannot read the cell table {path}: {error}") from None
 
 

@@ -290,6 +290,17 @@ module CmlTemplate
     [bottom, top]
   end
 
+  # Tie an npn's base strip to its collector strip on both sides
+  def self.diode_tie(cell, device)
+    [-1, 1].each do |side|
+      inner = device.x + side * (device.half_span + 1.3)
+      outer = device.x + side * (device.half_span + 1.6)
+      wire(cell, 'Metal1', device.x, device.base_strip.bottom, outer, device.base_strip.top)
+      wire(cell, 'Metal1', device.x, device.collector_strip.bottom, outer, device.collector_strip.top)
+      wire(cell, 'Metal1', inner, device.base_strip.bottom, outer, device.collector_strip.top)
+    end
+  end
+
   def self.wire(cell, metal, x1, y1, x2, y2)
     add_box(cell, metal, x1, y1, x2, y2)
   end

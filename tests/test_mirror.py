@@ -81,7 +81,7 @@ def test_solver_on_cell_resistors():
     re_ref = mirror.rppd_resistance(mirror.instance_line(netlist, "cml_bias", "XRE"))
     re_tail = mirror.rppd_resistance(mirror.instance_line(netlist, "cml_buf_x1", "XRE"))
     current = hand_solution(27)
-    print(f"cell by hand: RE,ref {re_ref:.1f} ohm, RE,tail {re_tail:.1f} ohm, I {current * 1e3:.4f} mA")
+    print(f"mirror equation on the schematic values: RE,ref {re_ref:.1f} ohm, RE,tail {re_tail:.1f} ohm, I {current * 1e3:.4f} mA")
     assert re_ref == pytest.approx(1492, rel=1e-3)
     assert re_tail == pytest.approx(249.4, rel=1e-3)
     assert current == pytest.approx(0.599e-3, rel=5e-3)

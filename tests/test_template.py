@@ -15,8 +15,10 @@ CASE = ROOT / "tests" / "cases" / "template_incomplete_pcell.rb"
 def run_macro(macro):
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not on PATH")
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set")
     environment = dict(os.environ)
-    environment["KLAYOUT_PATH"] = str(Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    environment["KLAYOUT_PATH"] = str(Path(environment["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout")
     with tempfile.TemporaryDirectory() as folder:
         environment["TMPDIR"] = folder
         print("running klayout -zz -r", macro.relative_to(ROOT))

@@ -50,14 +50,8 @@ T.wire(cell, 'Metal1', xc - 0.6, strip.bottom, xc + 0.6, strip.top + 1.0)
 T.via_stack(cell, xc, strip.top + 0.7, 'Metal1', 'Metal2')
 T.wire(cell, 'Metal2', xc - 0.4, strip.top + 0.5, xc + 0.4, diode.y)
 
-# Diode base tied to its collector on both sides
-[-1, 1].each do |direction|
-  inner = xc + direction * 1.3
-  outer = xc + direction * 1.6
-  T.wire(cell, 'Metal1', xc, diode.base_strip.bottom, outer, diode.base_strip.top)
-  T.wire(cell, 'Metal1', xc, diode.collector_strip.bottom, outer, diode.collector_strip.top)
-  T.wire(cell, 'Metal1', inner, diode.base_strip.bottom, outer, diode.collector_strip.top)
-end
+# Diode base tied to its collector
+T.diode_tie(cell, diode)
 
 # IREF: diode collector to the helper base, with the input pin
 T.wire(cell, 'Metal1', xc - 0.4, diode.collector_strip.bottom, xc + 0.4, helper.base_strip.top)

@@ -45,14 +45,8 @@ T.wire(cell, 'Metal1', xc - 0.8, strip.bottom, xc + 0.8, strip.top + 1.2)
 T.via_stack(cell, xc, strip.top + 0.8, 'Metal1', 'Metal2', tail_ma)
 T.wire(cell, 'Metal2', xc - 0.5, strip.top + 0.5, xc + 0.5, diode.y)
 
-# Diode base tied to its collector on both sides
-[-1, 1].each do |side|
-  inner = xc + side * 1.3
-  outer = xc + side * 1.6
-  T.wire(cell, 'Metal1', xc, diode.base_strip.bottom, outer, diode.base_strip.top)
-  T.wire(cell, 'Metal1', xc, diode.collector_strip.bottom, outer, diode.collector_strip.top)
-  T.wire(cell, 'Metal1', inner, diode.base_strip.bottom, outer, diode.collector_strip.top)
-end
+# Diode base tied to its collector
+T.diode_tie(cell, diode)
 
 # Diode collector up to the pair emitters
 strip = diode.collector_strip

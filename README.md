@@ -15,7 +15,7 @@ Every cell also has VCC, VEE and, except the mirror, the bias input VB. Inputs a
 
 ## Setting up
 
-You need a Debian machine with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and KLayout, Magic, Netgen, xschem and ngspice on the PATH. You also need `signoff`, the sign-off command that judges the library. The project cannot be signed off without it.
+You need a Debian machine with the IHP SG13G2 kit in the folder that `$PDK_ROOT` names, and KLayout, Magic, Netgen, xschem and ngspice on the PATH. You also need `signoff`, the sign-off command that judges the library. The project cannot be signed off without it.
 
 Install the Python packages that the drivers and tests import:
 
