@@ -163,6 +163,14 @@ module CmlTemplate
     pin(cell, track['layer'], track['net'], 0, y - half, width, y + half)
   end
 
+  # Outline, rails, ptap strip and bias track of a cell
+  def self.frame(cell, width)
+    boundary(cell, width)
+    rails(cell, width)
+    ptap_strip(cell, width)
+    bias_track(cell, width)
+  end
+
   # Pin shape and label on the kit's pin and text purposes
   def self.pin(cell, metal, net, x1, y1, x2, y2)
     add_box(cell, metal, x1, y1, x2, y2)

@@ -12,11 +12,7 @@ side = 5.0
 height = T.rules['site']['height']
 track_y = T.rules['bias_track']['center']
 
-# Frame
-T.boundary(cell, width)
-T.rails(cell, width)
-T.ptap_strip(cell, width)
-T.bias_track(cell, width)
+T.frame(cell, width)
 
 # Reference, diode and helper on the axis
 reference = T.npn(cell, xc, 9.0)

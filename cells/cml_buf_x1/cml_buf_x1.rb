@@ -10,11 +10,7 @@ width = 18.24
 xc = width / 2.0
 tail_ma = 0.6
 
-# Frame
-T.boundary(cell, width)
-T.rails(cell, width)
-T.ptap_strip(cell, width)
-T.bias_track(cell, width)
+T.frame(cell, width)
 
 # Devices, tail at the bottom
 tail = T.npn(cell, xc, 7.0, 6)
