@@ -14,17 +14,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from cmlcells import mirror  # noqa: E402
+import built  # noqa: E402
 
 # Design values from the committed schematics, runs on the extracted layouts
 SCHEMATICS = [ROOT / "netlist" / "cml_bias.cdl", ROOT / "netlist" / "cml_buf_x1.cdl"]
-EXTRACTED = [ROOT / "build" / "extracted" / "cml_bias.spice", ROOT / "build" / "extracted" / "cml_buf_x1.spice"]
 
 
 def netlist_text(paths):
-    missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
-    if missing:
-        pytest.fail(f"missing {', '.join(missing)}: run make first")
-    return "\n".join(path.read_text() for path in paths)
+    return "\n".join(path.read_text() for path in built.require(paths))
+
+
 BENCHES = ROOT / "benches"
 IREF = 100e-6
 
@@ -51,7 +50,7 @@ def run_deck(deck, folder, hbt="hbt_typ", res="res_typ", celsius=27, supply=2.5)
     shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
     title, body = (BENCHES / deck).read_text().split("\n", 1)
     header = [f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {res}", f".temp {celsius}", f".param vdd={supply}"]
-    (folder / "run.sp").write_text("\n".join([title, *header, netlist_text(EXTRACTED), body.replace("{vdd}", str(supply))]))
+    (folder / "run.sp").write_text("\n".join([title, *header, netlist_text(built.extracted("cml_bias", "cml_buf_x1")), body.replace("{vdd}", str(supply))]))
 
     # run in batch on one thread
     environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}

@@ -14,20 +14,11 @@ sys.path.insert(0, str(ROOT))
 
 from cmlcells import vce  # noqa: E402
 from cmlcells.spice import SpiceError, failure_lines  # noqa: E402
+import built  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SCHEMATIC = CASES / "vce_buf_schematic.spice"
 HEADER = CASES / "vce_header_tt.spice"
-
-# Netlists that make extracts from the layouts
-EXTRACTED = [ROOT / "build" / "extracted" / "cml_buf_x1.spice", ROOT / "build" / "extracted" / "cml_bias.spice"]
-
-
-def extracted_netlists():
-    missing = [str(path.relative_to(ROOT)) for path in EXTRACTED if not path.is_file()]
-    if missing:
-        pytest.fail(f"missing {', '.join(missing)}: run make first")
-    return EXTRACTED
 
 # VBE at 27 °C from the hbt_typ table, interpolated in log(I)
 VBE_AT_300_UA = 0.824
@@ -173,7 +164,7 @@ def test_no_netlist_given(tmp_path):
 # ngspice runs
 
 def test_tail_device_against_hand_value(tmp_path):
-    netlists = extracted_netlists()
+    netlists = built.extracted("cml_buf_x1", "cml_bias")
     print("netlists", *(path.relative_to(ROOT) for path in netlists))
     results = vce.bench("cml_buf_x1", [str(path) for path in netlists], str(HEADER),
                         tmp_path, supply=2.5)
@@ -188,7 +179,7 @@ def test_tail_device_against_hand_value(tmp_path):
 
 
 def test_command_on_extracted(tmp_path):
-    netlists = [argument for path in extracted_netlists() for argument in ("--netlist", path)]
+    netlists = [argument for path in built.extracted("cml_buf_x1", "cml_bias") for argument in ("--netlist", path)]
     completed = run_command("--cell", "cml_buf_x1", *netlists, "--header", HEADER,
                             "--workdir", tmp_path, "--vdd", 2.5, "--limit", 1.40)
     assert completed.returncode == 0
