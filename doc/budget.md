@@ -11,6 +11,7 @@ CI must finish within 60 minutes, and the budget must close on a 2-core machine 
 | unit tests | `python3 -m pytest -q tests` | 7 s | 9 s |
 | sign-off | `signoff run signoff/cml.toml` | 14 s | 28 s |
 | total | | 31 s | 48 s |
+| whole `.ci/run` on a clean clone, with the packages already present | `CI=true HOME=/nonexistent bash .ci/run` | 27 s | not timed |
 
 On 2 cores the sign-off's checks took, as it printed them: drc 18 s, logic 19 s, spec 21 s, abutment 12 s, faults 6 s, lvs and pex 1 s each. They overlap, so the wall time is less than their sum. A set-up on a fresh machine adds the download of the two Python packages and of the apt lists, about a minute.
 
