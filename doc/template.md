@@ -73,3 +73,28 @@ python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/
 | `stack_latch_h` | no violations | 45.0 s | 45.1 s |
 
 The run times are the totals that `run_drc.py` prints. The 2-core figures come from the same command under `taskset -c 0,1`. You find the marker database of a run in `build/probe/drc_NAME/`, and you can open it in KLayout's marker browser. `make probe` builds the GDS and runs both checks in turn, and it stops at the first cell with a violation.
+
+## Template decks
+
+Two KLayout decks check what the kit's DRC deck cannot know about the template. `make decks` runs both on every built cell, and `make test` runs them before the unit tests.
+
+```
+klayout -b -r decks/bias_track.drc -rd input="build/gds/cml_buf_x1.gds build/gds/cml_bias.gds"
+klayout -b -r decks/symmetry.drc -rd input="build/gds/cml_buf_x1.gds"
+```
+
+`decks/bias_track.drc` takes the Metal3 shapes that carry the VB label as the track. The track must be centred 2.10 um above the cell bottom, 0.50 um wide and run from edge to edge of the prBoundary. Via pads that join tail bases to the track only add metal beside it, so the deck measures the track by its innermost edges above and below the centre line. The cell width must be a whole number of 0.96 um sites, and any other Metal3 must keep 1.00 um from the track.
+
+`decks/symmetry.drc` mirrors the flattened cell about the vertical axis of its prBoundary and compares it with itself on every layer of `symmetry_layers`. Whatever one half holds that the other half's mirror image lacks is a residue. Residues are listed largest first, with their layer, area and place. Metal layers are left out, so wiring may differ between the halves.
+
+Both decks print one line a cell and exit with 1 when a cell fails or a file cannot be read, and with 2 on a usage or rule table error. `tests/cases/decks_planted.rb` plants one fault at a time into a built cell, and `tests/test_decks.py` checks that each planted case fails with its own fault named.
+
+| Planted case | Must fail |
+|---|---|
+| track shifted up by one grid step (0.005 um) | bias_track |
+| track one grid step narrower or wider | bias_track |
+| prBoundary one grid step wider, off the site pitch | bias_track and symmetry |
+| other Metal3 0.995 um from the track | bias_track |
+| other Metal3 exactly 1.00 um from the track | passes |
+| one npn13G2 of one half moved by 0.1 um or by one grid step | symmetry |
+| no prBoundary, or no VB track | bias_track (both) and symmetry (the first) |
