@@ -144,11 +144,16 @@ def kit_folder():
 
 
 def run_ngspice(folder, deck_text, timeout=RUN_TIMEOUT_SECONDS):
-    """Run one deck in batch in its own folder; return the log text or raise SpiceError."""
+    """Run one deck in batch in its own folder; return its printed output or raise SpiceError.
+
+    Standard output and standard error are kept apart, because ngspice's notes on
+    standard error can land inside a printed value when both share one pipe.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "deck.sp"
     log = folder / "run.log"
+    errors = folder / "run.err"
     deck.write_text(deck_text)
 
     # Put the kit's init file beside the deck
@@ -163,7 +168,7 @@ def run_ngspice(folder, deck_text, timeout=RUN_TIMEOUT_SECONDS):
             env=environment,
             stdin=subprocess.DEVNULL,
             stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
+            stderr=subprocess.PIPE,
             text=True,
             timeout=timeout,
         )
@@ -172,11 +177,13 @@ def run_ngspice(folder, deck_text, timeout=RUN_TIMEOUT_SECONDS):
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice ran over {timeout} s in {folder}") from None
     log.write_text(completed.stdout)
+    errors.write_text(completed.stderr)
 
-    # Judge the log and the exit status
-    failures = failure_lines(completed.stdout)
-    if failures:
-        raise SpiceError(f"ngspice reported {failures[0]!r} (exit {completed.returncode}), see {log}")
+    # Judge both streams and the exit status
+    for text, path in ((completed.stdout, log), (completed.stderr, errors)):
+        failures = failure_lines(text)
+        if failures:
+            raise SpiceError(f"ngspice reported {failures[0]!r} (exit {completed.returncode}), see {path}")
     if completed.returncode != 0:
         raise SpiceError(f"ngspice exited with {completed.returncode}, see {log}")
     return completed.stdout

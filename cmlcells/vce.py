@@ -26,6 +26,11 @@ FOLLOWER_CURRENT = 0.3e-3
 MIRROR = "cml_bias"
 DEVICE_MODEL = "npn13g2"
 INSTANCE = "xdut"
+# Hold states: transient length, the point it is compared with, and the settling bound in V
+HOLD_STEP = "2p"
+HOLD_TIME = "1n"
+HOLD_CHECK = "0.8n"
+SETTLED = 1e-3
 TEMPERATURE_LINE = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 
@@ -52,6 +57,13 @@ class Reading:
 
 
 @dataclass
+class State:
+    label: str
+    levels: dict
+    stored: object = None
+
+
+@dataclass
 class Run:
     folder: Path
     deck: str
@@ -61,6 +73,8 @@ class Run:
     devices: list
     probes: list
     nets: dict
+    stored_pair: tuple = None
+    functions: list = None
 
 
 # Netlist parsing
@@ -163,6 +177,133 @@ def input_states(entry):
     return states
 
 
+def storage(entry):
+    """Read the stored output pair and the hold condition of a sequential cell, or None."""
+    spec = entry.get("storage")
+    if spec is None:
+        return None
+    pins = entry.get("pins") or {}
+    pair = spec.get("pair") if isinstance(spec, dict) else None
+    hold = spec.get("hold") if isinstance(spec, dict) else None
+    if (not isinstance(pair, list) or len(pair) != 2
+            or any(pins.get(pin, {}).get("direction") != "output" for pin in pair)):
+        raise SpiceError(f"storage pair {pair} must name two outputs of the cell")
+    if not isinstance(hold, dict) or not hold:
+        raise SpiceError(f"storage needs a hold condition such as {{CK: 0}}, found {hold}")
+    for pin, value in hold.items():
+        if pins.get(pin, {}).get("direction") != "input" or value not in (0, 1):
+            raise SpiceError(f"hold condition {pin}={value} must set an input to 0 or 1")
+    return tuple(pair), hold
+
+
+def solved_states(entry):
+    """List the states to solve; a hold state is solved once with each stored value."""
+    states = [State(label, levels) for label, levels in input_states(entry)]
+    spec = storage(entry)
+    if spec is None:
+        return states
+    (true_pin, _), hold = spec
+    result = []
+    for state in states:
+        if all(state.levels[pin] == bool(value) for pin, value in hold.items()):
+            for stored in (True, False):
+                result.append(State(f"{state.label} {true_pin}={int(stored)}", state.levels, stored))
+        else:
+            result.append(state)
+    return result
+
+
+# Output function
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([01])|(.))")
+
+
+def evaluate(expression, levels):
+    """Evaluate a Liberty function over input levels: ! before &, then ^, then |."""
+    tokens = []
+    for name, constant, symbol in TOKEN.findall(expression):
+        if name:
+            if name not in levels:
+                raise SpiceError(f"function {expression!r} names {name}, which is no input of the cell")
+            tokens.append(levels[name])
+        elif constant:
+            tokens.append(constant == "1")
+        elif symbol in "!&|^()":
+            tokens.append(symbol)
+        elif symbol.strip():
+            raise SpiceError(f"function {expression!r}: cannot read {symbol!r}")
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        if position >= len(tokens):
+            raise SpiceError(f"function {expression!r} ends too early")
+        position += 1
+        return tokens[position - 1]
+
+    def unary():
+        token = take()
+        if token == "!":
+            return not unary()
+        if token == "(":
+            value = either()
+            if take() != ")":
+                raise SpiceError(f"function {expression!r}: unbalanced parentheses")
+            return value
+        if isinstance(token, bool):
+            return token
+        raise SpiceError(f"function {expression!r}: unexpected {token!r}")
+
+    def both():
+        value = unary()
+        while peek() == "&":
+            take()
+            value = unary() and value
+        return value
+
+    def differ():
+        value = both()
+        while peek() == "^":
+            take()
+            value = both() != value
+        return value
+
+    def either():
+        value = differ()
+        while peek() == "|":
+            take()
+            value = differ() or value
+        return value
+
+    value = either()
+    if position != len(tokens):
+        raise SpiceError(f"function {expression!r}: unexpected {tokens[position]!r}")
+    return value
+
+
+def output_functions(entry):
+    """List (true output, complement output, function) for each output pair with a combinational function."""
+    pins = entry.get("pins") or {}
+    functions = (entry.get("liberty") or {}) if isinstance(entry.get("liberty"), dict) else {}
+    inputs = {pin for pin, info in pins.items() if info.get("direction") == "input"}
+    result = []
+    for pair in entry.get("pairs") or []:
+        if not all(pins.get(pin, {}).get("direction") == "output" for pin in pair):
+            continue
+        expression = functions.get(pair[0])
+        if not isinstance(expression, str):
+            continue
+        names = set(re.findall(r"[A-Za-z_]\w*", expression))
+        if not names <= inputs:
+            # A function of stored state (a latch's IQ) is judged by the hold check instead.
+            continue
+        result.append((pair[0], pair[1], expression))
+    return result
+
+
 # Deck
 
 def port_nets(entry):
@@ -198,8 +339,13 @@ def probe(node, nets):
     return f"{INSTANCE}.{node}"
 
 
-def build_deck(cell, entry, devices, states, header, netlists, temperature, supply):
-    """Write the fixture deck for one temperature and supply; return it with its probe list."""
+def build_deck(cell, entry, devices, states, header, netlists, temperature, supply, stored=None):
+    """Write the fixture deck for one temperature and supply; return it with its probe list.
+
+    stored, True or False, starts the stored pair at that value. A hold state is then
+    solved by a transient from that start, because a DC solution of a cross-coupled
+    pair can land on its balanced point whatever .nodeset asks (seen at 125 °C).
+    """
     nets = port_nets(entry)
     pins = entry.get("pins") or {}
     lines = [
@@ -219,7 +365,7 @@ def build_deck(cell, entry, devices, states, header, netlists, temperature, supp
 
     # Drive the inputs
     low = supply - SWING
-    first_levels = states[0][1]
+    first_levels = states[0].levels
     sources = []
     for port in entry["ports"]:
         info = pins.get(port) or {}
@@ -240,8 +386,22 @@ def build_deck(cell, entry, devices, states, header, netlists, temperature, supp
     # Place the cell
     lines.append(f"{INSTANCE} " + " ".join(nets[port.lower()] for port in entry["ports"]) + f" {cell}")
 
-    # Probe every device node once
+    # Start the stored pair at the value asked
     probes = []
+    spec = storage(entry)
+    if stored is not None:
+        if spec is None:
+            raise SpiceError(f"{cell} has no storage entry to start from")
+        true_net, complement_net = (nets[pin.lower()] for pin in spec[0])
+        start_true, start_complement = (supply, low) if stored else (low, supply)
+        lines.append(f".ic v({true_net})={start_true:g} v({complement_net})={start_complement:g}")
+        probes += [true_net, complement_net]
+
+    # Probe the outputs that a function judges, then every device node once
+    for true_pin, complement_pin, _ in output_functions(entry):
+        for pin in (true_pin, complement_pin):
+            if nets[pin.lower()] not in probes:
+                probes.append(nets[pin.lower()])
     for device in devices:
         for node in (device.collector, device.emitter):
             vector = probe(node, nets)
@@ -250,23 +410,33 @@ def build_deck(cell, entry, devices, states, header, netlists, temperature, supp
 
     # Solve each state
     lines += [".control", "set num_threads=1"]
-    for index, (label, levels) in enumerate(states):
-        lines.append(f"* state {index}: {label}")
+    for index, state in enumerate(states):
+        lines.append(f"* state {index}: {state.label}")
         for port, source in sources:
-            lines.append(f"alter {source} dc={supply if levels[port] else low}")
-        # Drop old plots, so that a failed op leaves no stale values to print.
-        lines += ["destroy all", "op", f"echo @state {index}"]
+            lines.append(f"alter {source} dc={supply if state.levels[port] else low}")
+
+        # Drop old plots, so that a failed run leaves no stale values to print
+        lines.append("destroy all")
+        if state.stored is None:
+            lines += ["op", f"echo @state {index}"]
+            for number, vector in enumerate(probes):
+                lines.append(f"let p{number} = v({vector})")
+            lines.append("print " + " ".join(f"p{number}" for number in range(len(probes))))
+            continue
+
+        # Hold state: let it settle from the stored start, read the end and an earlier point
+        lines += [f"tran {HOLD_STEP} {HOLD_TIME}", f"echo @state {index}"]
         for number, vector in enumerate(probes):
-            lines.append(f"let p{number} = v({vector})")
-        lines.append("print " + " ".join(f"p{number}" for number in range(len(probes))))
+            lines.append(f"meas tran p{number} find v({vector}) at={HOLD_TIME}")
+            lines.append(f"meas tran s{number} find v({vector}) at={HOLD_CHECK}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines), probes
 
 
 # Log parsing
 
-def parse_op_log(log_text, state_count, probe_count):
-    """Read the probe voltages of every state from an ngspice log."""
+def parse_op_log(log_text, state_count, probe_count, prefix="p", wanted=None):
+    """Read the probe voltages of every state, or of the states in wanted, from an ngspice log."""
     values = [dict() for _ in range(state_count)]
     state = None
     for line in log_text.splitlines():
@@ -279,15 +449,17 @@ def parse_op_log(log_text, state_count, probe_count):
         if state is None or "=" not in text:
             continue
         name, _, value = (part.strip() for part in text.partition("="))
-        if name.startswith("p") and name[1:].isdigit():
-            values[state][int(name[1:])] = parse_number(value, f"state {state} probe {name}")
+        if name.startswith(prefix) and name[len(prefix):].isdigit():
+            values[state][int(name[len(prefix):])] = parse_number(value, f"state {state} probe {name}")
 
     # Check that every state printed every probe
     for index, found in enumerate(values):
+        if wanted is not None and index not in wanted:
+            continue
         missing = [number for number in range(probe_count) if number not in found]
         if missing:
             raise SpiceError(f"state {index}: no value for {len(missing)} of {probe_count} probes")
-    return [[found[number] for number in range(probe_count)] for found in values]
+    return [[found.get(number) for number in range(probe_count)] for found in values]
 
 
 def node_voltage(run, row, node):
@@ -297,11 +469,58 @@ def node_voltage(run, row, node):
 
 def readings(run, voltages):
     result = []
-    for (label, _), row in zip(run.states, voltages):
+    for state, row in zip(run.states, voltages):
         for device in run.devices:
             vce = node_voltage(run, row, device.collector) - node_voltage(run, row, device.emitter)
-            result.append(Reading(device.name, vce, label, run.temperature, run.supply))
+            result.append(Reading(device.name, vce, state.label, run.temperature, run.supply))
     return result
+
+
+def check_settled(run, final, earlier):
+    """Fail a hold state that still moved over the last part of its transient."""
+    for state, end, before in zip(run.states, final, earlier):
+        if state.stored is None:
+            continue
+        moved = max(abs(a - b) for a, b in zip(end, before))
+        if moved > SETTLED:
+            raise SpiceError(
+                f"state {state.label} at {run.temperature:g} °C, VCC {run.supply:.3f} V: "
+                f"not settled, a node moved {1000 * moved:.2f} mV after {HOLD_CHECK}"
+            )
+
+
+def check_function(run, voltages):
+    """List the states whose output pair disagrees with the cell table's function."""
+    wrong = []
+    for state, row in zip(run.states, voltages):
+        for true_pin, complement_pin, expression in run.functions or []:
+            true_net, complement_net = (run.nets[pin.lower()] for pin in (true_pin, complement_pin))
+            difference = row[run.probes.index(true_net)] - row[run.probes.index(complement_net)]
+            expected = evaluate(expression, state.levels)
+            if (difference if expected else -difference) < SWING / 2:
+                wrong.append(
+                    f"state {state.label} at {run.temperature:g} °C, VCC {run.supply:.3f} V: "
+                    f"{true_pin} should be {int(expected)} ({true_pin} = {expression}), but "
+                    f"v({true_net}) - v({complement_net}) = {difference:.3f} V"
+                )
+    return wrong
+
+
+def check_stored(run, voltages):
+    """List the hold states whose solution lost the value it was started from."""
+    wrong = []
+    for state, row in zip(run.states, voltages):
+        if state.stored is None:
+            continue
+        true_net, complement_net = run.stored_pair
+        difference = row[run.probes.index(true_net)] - row[run.probes.index(complement_net)]
+        if (difference if state.stored else -difference) < SWING / 2:
+            wrong.append(
+                f"state {state.label} at {run.temperature:g} °C, VCC {run.supply:.3f} V: "
+                f"the cell did not hold the value it was started from "
+                f"(v({true_net}) - v({complement_net}) = {difference:.3f} V)"
+            )
+    return wrong
 
 
 def check_temperature(log_text, temperature):
@@ -319,9 +538,14 @@ def run_job(run):
     try:
         check_temperature(log, run.temperature)
         voltages = parse_op_log(log, len(run.states), len(run.probes))
+        holds = {index for index, state in enumerate(run.states) if state.stored is not None}
+        if holds:
+            earlier = parse_op_log(log, len(run.states), len(run.probes), "s", holds)
+            check_settled(run, voltages, earlier)
+        wrong = check_stored(run, voltages) + check_function(run, voltages)
     except SpiceError as error:
         raise SpiceError(f"{error}, see {run.folder / 'run.log'}") from None
-    return readings(run, voltages)
+    return readings(run, voltages), wrong
 
 
 # Judging
@@ -366,14 +590,21 @@ def device_table(cell, results, corner=None):
     return "\n".join(lines) + "\n"
 
 
-def report(cell, results, table_path, limit=None, corner=None, out=sys.stdout):
-    """Print the figures, write the device table and return the exit code."""
+def report(cell, results, table_path, limit=None, corner=None, out=sys.stdout, wrong=()):
+    """Print the figures, write the device table and return the exit code.
+
+    A state whose outputs are wrong is counted in wrong_states, which a spec row
+    judges, so the run itself still exits 0 unless a limit is given.
+    """
     device, high, where = worst(results)
     low_device, low, low_where = least(results)
     print(f"vce_max = {figure(high)}", file=out)
     print(f"vce_min = {figure(low)}", file=out)
+    print(f"wrong_states = {len(wrong)}", file=out)
     print(f"* worst {device} at {figure(high)} V in state {where}", file=out)
     print(f"* least {low_device} at {figure(low)} V in state {low_where}", file=out)
+    for message in wrong:
+        print(f"* wrong {message}", file=out)
 
     # Write the device table
     table_path = Path(table_path)
@@ -383,6 +614,9 @@ def report(cell, results, table_path, limit=None, corner=None, out=sys.stdout):
 
     if limit is not None and exceeds(high, limit):
         print(f"vce: {device} at {figure(high)} V exceeds the limit of {limit:.2f} V", file=sys.stderr)
+        return 1
+    if limit is not None and wrong:
+        print(f"vce: {len(wrong)} states with wrong outputs", file=sys.stderr)
         return 1
     return 0
 
@@ -457,21 +691,37 @@ def plan(cell, entry, netlists, netlist_text, header, workdir, temperatures, sup
             f"or list {MIRROR} in the bench's cell"
         )
 
-    # Lay out one run per temperature and supply
-    states = input_states(entry)
+    # Group the states by the value that the stored pair starts from
+    states = solved_states(entry)
+    spec = storage(entry)
+    if spec is None:
+        groups = [("", None, states)]
+    else:
+        groups = [
+            ("_q1", True, [state for state in states if state.stored is not False]),
+            ("_q0", False, [state for state in states if state.stored is False]),
+        ]
+    nets = port_nets(entry)
+    stored_pair = tuple(nets[pin.lower()] for pin in spec[0]) if spec else None
+
+    # Lay out one run per temperature, supply and starting value
     runs = []
     for temperature in temperatures:
         for supply in supplies:
-            deck, probes = build_deck(cell, entry, devices, states, header, netlists,
-                                      temperature, supply)
-            folder = Path(workdir) / "vce" / f"t{temperature:g}_v{supply:.3f}"
-            runs.append(Run(folder, deck, temperature, supply, states, devices, probes,
-                            port_nets(entry)))
+            for suffix, stored, group in groups:
+                deck, probes = build_deck(cell, entry, devices, group, header, netlists,
+                                          temperature, supply, stored)
+                folder = Path(workdir) / "vce" / f"t{temperature:g}_v{supply:.3f}{suffix}"
+                runs.append(Run(folder, deck, temperature, supply, group, devices, probes,
+                                nets, stored_pair, output_functions(entry)))
     return runs
 
 
 def bench(cell, netlists, header, workdir, supply=None, temperature=None, table=TABLE, out=sys.stdout):
-    """Run the sweep and return every reading; raise SpiceError on any failure."""
+    """Run the sweep; return every reading and the states with wrong outputs.
+
+    Raise SpiceError on any failed run.
+    """
     cells = read_table(table)
     if cell not in cells:
         raise SpiceError(f"cell {cell} is not in the cell table {table}")
@@ -485,7 +735,9 @@ def bench(cell, netlists, header, workdir, supply=None, temperature=None, table=
 
     runs = plan(cell, entry, paths, netlist_text, header, workdir, temperatures, supplies)
     results = []
-    for run, found in zip(runs, map(run_job, runs)):
+    wrong = []
+    for run, (found, errors) in zip(runs, map(run_job, runs)):
+        wrong += errors
         high = max(found, key=lambda item: item.vce)
         low = min(found, key=lambda item: item.vce)
         state_count = f"{len(run.states)} state" + ("s" if len(run.states) != 1 else "")
@@ -495,7 +747,7 @@ def bench(cell, netlists, header, workdir, supply=None, temperature=None, table=
             file=out, flush=True,
         )
         results += found
-    return results
+    return results, wrong
 
 
 def main(argv=None):
@@ -523,9 +775,9 @@ def main(argv=None):
         if supply is None:
             print(f"* no corner supply given, {NOMINAL_SUPPLY} V taken", flush=True)
 
-        results = bench(options.cell, netlists, header, workdir, supply, temperature, options.table)
+        results, wrong = bench(options.cell, netlists, header, workdir, supply, temperature, options.table)
         return report(options.cell, results, Path(workdir) / "vce_table.md", options.limit,
-                      os.environ.get("SIGNOFF_CORNER"))
+                      os.environ.get("SIGNOFF_CORNER"), wrong=wrong)
     except (SpiceError, OSError) as error:
         print(f"vce: {error}", file=sys.stderr)
         return 2

@@ -166,8 +166,9 @@ def test_no_netlist_given(tmp_path):
 def test_tail_device_against_hand_value(tmp_path):
     netlists = built.extracted("cml_buf_x1", "cml_bias")
     print("netlists", *(path.relative_to(ROOT) for path in netlists))
-    results = vce.bench("cml_buf_x1", [str(path) for path in netlists], str(HEADER),
-                        tmp_path, supply=2.5)
+    results, wrong = vce.bench("cml_buf_x1", [str(path) for path in netlists], str(HEADER),
+                               tmp_path, supply=2.5)
+    assert wrong == []
     tail = [item for item in results
             if item.device == "XQT" and item.temperature == 27 and item.supply == 2.5]
     hand = 2.5 - 2 * vbe(0.6e-3) - TAIL_CURRENT * TAIL_RESISTOR
@@ -186,17 +187,166 @@ def test_command_on_extracted(tmp_path):
     figures = dict(line.split(" = ") for line in completed.stdout.splitlines() if " = " in line
                    and not line.startswith("*"))
     print("figures", figures)
-    assert set(figures) == {"vce_max", "vce_min"}
+    assert set(figures) == {"vce_max", "vce_min", "wrong_states"}
+    assert figures["wrong_states"] == "0"
     assert 0.0 < float(figures["vce_min"]) < float(figures["vce_max"]) < 1.40
     table = (tmp_path / "vce_table.md").read_text()
     assert all(f"| {name} |" in table for name in ("XQ1", "XQ2", "XQD", "XQT"))
 
 
 def test_lower_level_inputs_through_followers(tmp_path):
-    results = vce.bench("vce_lower_pair", [str(CASES / "vce_lower_pair.spice"), str(SCHEMATIC)],
-                        str(HEADER), tmp_path, supply=2.5, table=CASES / "vce_lower_pair.yml")
+    results, _ = vce.bench("vce_lower_pair", [str(CASES / "vce_lower_pair.spice"), str(SCHEMATIC)],
+                           str(HEADER), tmp_path, supply=2.5, table=CASES / "vce_lower_pair.yml")
     tail = [item for item in results
             if item.device == "XQT" and item.temperature == 27 and item.supply == 2.5]
     hand = 2.5 - vbe(0.3e-3) - vbe(0.6e-3) - TAIL_CURRENT * TAIL_RESISTOR
     print(f"XQT behind L1 inputs at 27 °C and 2.5 V: bench {tail[0].vce:.4f} V, hand {hand:.4f} V")
     assert abs(tail[0].vce - hand) < 0.030
+
+
+# Sequential cells
+
+LATCH = CASES / "vce_latch_schematic.spice"
+
+
+def latch_run(states):
+    return vce.Run(Path("."), "", 27.0, 2.5, states, [], ["out_q", "out_q_n"], {}, ("out_q", "out_q_n"))
+
+
+def test_latch_states_cover_both_stored_values():
+    entry = vce.read_table()["cml_latch_x1"]
+    labels = [state.label for state in vce.solved_states(entry)]
+    print("states", labels)
+    assert sorted(labels) == sorted([
+        "D=1 CK=1", "D=0 CK=1",
+        "D=1 CK=0 Q=1", "D=1 CK=0 Q=0", "D=0 CK=0 Q=1", "D=0 CK=0 Q=0",
+    ])
+
+
+@pytest.mark.parametrize("stored, difference, held", [
+    (True, 0.161, True), (True, 0.159, False), (False, -0.161, True), (False, -0.159, False),
+    (True, -0.30, False), (False, 0.30, False),
+])
+def test_stored_value_bound(stored, difference, held):
+    print(f"stored {int(stored)}, v(q) - v(q_n) = {difference} V")
+    run = latch_run([vce.State("D=1 CK=0 Q=1", {}, stored)])
+    wrong = vce.check_stored(run, [[2.5, 2.5 - difference]])
+    print("wrong", wrong)
+    assert (wrong == []) == held
+    assert all("did not hold" in message for message in wrong)
+
+
+@pytest.mark.parametrize("moved, settled", [(0.00099, True), (0.00101, False)])
+def test_settling_bound(moved, settled):
+    print(f"a hold state that moved {1000 * moved:.2f} mV in its last 0.2 ns")
+    run = latch_run([vce.State("D=1 CK=0 Q=1", {}, True)])
+    final, earlier = [[2.5, 2.18]], [[2.5 - moved, 2.18]]
+    if settled:
+        vce.check_settled(run, final, earlier)
+    else:
+        with pytest.raises(SpiceError, match="not settled"):
+            vce.check_settled(run, final, earlier)
+
+
+@pytest.mark.parametrize("storage, message", [
+    ({"pair": ["D", "D_N"], "hold": {"CK": 0}}, "must name two outputs"),
+    ({"pair": ["Q"], "hold": {"CK": 0}}, "must name two outputs"),
+    ({"pair": ["Q", "Q_N"]}, "needs a hold condition"),
+    ({"pair": ["Q", "Q_N"], "hold": {"Q": 0}}, "must set an input"),
+    ({"pair": ["Q", "Q_N"], "hold": {"CK": 2}}, "must set an input"),
+    ("Q Q_N", "must name two outputs"),
+])
+def test_garbled_storage_entry(storage, message):
+    entry = dict(vce.read_table()["cml_latch_x1"], storage=storage)
+    print("storage", storage)
+    with pytest.raises(SpiceError, match=message):
+        vce.solved_states(entry)
+
+
+def test_latch_holds_both_values_on_schematic(tmp_path):
+    results, wrong = vce.bench("cml_latch_x1", [str(LATCH), str(SCHEMATIC)], str(HEADER), tmp_path, supply=2.5)
+    assert wrong == []
+    states = sorted({item.state for item in results})
+    print("solved", states)
+    assert len(states) == 6
+    tail = [item for item in results if item.device == "XQT" and item.temperature == 27
+            and item.supply == 2.5 and "CK=0" in item.state]
+    hand = 2.5 - vbe(0.3e-3) - vbe(0.6e-3) - TAIL_CURRENT * TAIL_RESISTOR
+    print(f"XQT in hold at 27 °C and 2.5 V: bench {', '.join(f'{item.vce:.4f}' for item in tail)} V, "
+          f"hand {hand:.4f} V")
+    assert len(tail) == 4
+    for item in tail:
+        assert abs(item.vce - hand) < 0.030
+
+
+def test_latch_that_cannot_hold_is_counted(tmp_path):
+    arguments = ["--cell", "cml_latch_x1", "--netlist", CASES / "vce_latch_no_hold.spice",
+                 "--netlist", SCHEMATIC, "--header", HEADER, "--workdir", tmp_path, "--vdd", 2.5]
+    completed = run_command(*arguments)
+    assert completed.returncode == 0
+    wrong = [line for line in completed.stdout.splitlines() if line.startswith("* wrong")]
+    assert "wrong_states = 36" in completed.stdout
+    assert len(wrong) == 36
+    assert all("did not hold the value it was started from" in line for line in wrong)
+
+    # A limit turns the count into a failed run
+    assert run_command(*arguments, "--limit", 1.40).returncode == 1
+
+
+# Output function
+
+@pytest.mark.parametrize("levels, value", [
+    ({"S": True, "D1": True, "D0": False}, True), ({"S": True, "D1": False, "D0": True}, False),
+    ({"S": False, "D1": True, "D0": False}, False), ({"S": False, "D1": False, "D0": True}, True),
+])
+def test_selector_function(levels, value):
+    print(levels)
+    assert vce.evaluate("(D1 & S) | (D0 & !S)", levels) is value
+
+
+@pytest.mark.parametrize("expression, value", [("A ^ B | C", False), ("!A & B", False), ("A | B & C", True),
+                                               ("!(A | C)", False), ("1 & !0", True)])
+def test_function_precedence(expression, value):
+    levels = {"A": True, "B": True, "C": False}
+    print(expression, levels)
+    assert vce.evaluate(expression, levels) is value
+
+
+@pytest.mark.parametrize("expression, message", [
+    ("A & X", "names X"), ("A & (B", "unbalanced|ends too early"), ("A B", "unexpected"),
+    ("A + B", "cannot read"), ("A &", "ends too early"),
+])
+def test_garbled_function(expression, message):
+    with pytest.raises(SpiceError, match=message):
+        vce.evaluate(expression, {"A": True, "B": False})
+
+
+@pytest.mark.parametrize("difference, expected, right", [
+    (0.161, True, True), (0.159, True, False), (-0.161, False, True), (-0.159, False, False),
+    (-0.30, True, False), (0.30, False, False),
+])
+def test_function_bound(difference, expected, right):
+    print(f"Y should be {int(expected)}, v(y) - v(y_n) = {difference} V")
+    run = vce.Run(Path("."), "", 27.0, 2.5, [vce.State("A=1", {"A": expected, "A_N": not expected})],
+                  [], ["out_y", "out_y_n"], {"y": "out_y", "y_n": "out_y_n"}, None, [("Y", "Y_N", "A")])
+    wrong = vce.check_function(run, [[2.5, 2.5 - difference]])
+    print("wrong", wrong)
+    assert (wrong == []) == right
+
+
+def test_swapped_selector_is_counted(tmp_path):
+    netlist = tmp_path / "swapped.spice"
+    text = (ROOT / "netlist" / "cml_mux2_x1.cdl").read_text()
+    swapped = {"D0": "S", "D0_N": "S_N", "S": "D0", "S_N": "D0_N"}
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in ("XQ01", "XQ02", "XQS1", "XQS2"):
+            words[2] = swapped[words[2]]
+        lines.append(" ".join(words))
+    netlist.write_text("\n".join(lines) + "\n")
+    results, wrong = vce.bench("cml_mux2_x1", [str(netlist), str(SCHEMATIC)], str(HEADER), tmp_path,
+                               supply=2.5)
+    print(len(wrong), "wrong states, first:", wrong[:1])
+    assert wrong
+    assert all("Y should be" in message for message in wrong)
