@@ -85,3 +85,80 @@ def main(argv=None):
             raise SystemExit(f'lef: {name} is not in cells/library.yml')
         write_cell(name, cells[name], rules, Path(args.gds).resolve(), out_dir)
     return 0
+
+
+# Antenna gate areas against the schematic
+
+# Base area that Magic gives an npn13G2, read from the committed abstracts: one
+# Nx=1 base (cml_bias VB, XQR) and the Nx=6 tail base (cml_buf_x1 VB, XQT).
+SINGLE_BASE_UM2 = 5.5718
+EXTRA_EMITTER_UM2 = 5.2739
+AREA_TOLERANCE = 1e-3
+
+
+def base_area(nx):
+    return SINGLE_BASE_UM2 + (nx - 1) * EXTRA_EMITTER_UM2
+
+
+def antenna_areas(lef_text):
+    """Read ANTENNAGATEAREA of every pin of a LEF macro."""
+    areas = {}
+    pin = None
+    for number, line in enumerate(lef_text.splitlines(), start=1):
+        words = line.split()
+        if words[:1] == ['PIN'] and len(words) == 2:
+            pin = words[1]
+            areas[pin] = 0.0
+        elif words[:1] == ['END'] and pin is not None and words[1:] == [pin]:
+            pin = None
+        elif words[:1] == ['ANTENNAGATEAREA']:
+            if pin is None or len(words) != 3 or words[2] != ';':
+                raise ValueError(f'line {number}: cannot read {line.strip()!r}')
+            try:
+                areas[pin] += float(words[1])
+            except ValueError:
+                raise ValueError(f'line {number}: cannot read {line.strip()!r}') from None
+    if not areas:
+        raise ValueError('the LEF holds no PIN')
+    return areas
+
+
+def schematic_bases(cdl_text, cell):
+    """Sum the npn13G2 base areas on every port of a cell's schematic netlist."""
+    from .spice import read_instance, read_subckts
+
+    subckt = read_subckts(cdl_text).get(cell.lower())
+    if subckt is None:
+        raise ValueError(f'no .subckt {cell} in the netlist')
+    areas = {port: 0.0 for port in subckt.ports}
+    for line in subckt.lines:
+        if line[0] not in 'xX':
+            continue
+        instance = read_instance(line)
+        if instance.model.lower() != 'npn13g2':
+            continue
+        nx = 1
+        for word in line.split():
+            if word.lower().startswith('nx='):
+                nx = int(word.split('=', 1)[1])
+        base = instance.nodes[1].lower()
+        if base in areas:
+            areas[base] += base_area(nx)
+    return areas
+
+
+def antenna_mismatches(lef_text, cdl_text, cell):
+    """List the pins whose LEF gate area is not the sum of their schematic npn13G2 bases."""
+    found = {pin.lower(): area for pin, area in antenna_areas(lef_text).items()}
+    expected = schematic_bases(cdl_text, cell)
+    problems = []
+    for port, area in expected.items():
+        if port not in found:
+            problems.append(f'{port}: in the schematic, not in the LEF')
+            continue
+        if abs(found[port] - area) > AREA_TOLERANCE * max(area, 1.0):
+            problems.append(f'{port}: LEF {found[port]:.4f} um2, schematic bases {area:.4f} um2')
+    for pin in found:
+        if pin not in expected:
+            problems.append(f'{pin}: in the LEF, not in the schematic')
+    return problems
