@@ -6,6 +6,7 @@ import sys
 
 # Subcommands and their modules
 COMMANDS = {
+    "headroom": "cmlcells.headroom",
     "lef": "cmlcells.lef",
     "vce": "cmlcells.vce",
 }
