@@ -1,6 +1,6 @@
 # SG13G2 current-mode cell library
 
-CELLS := cml_bias cml_buf_x1
+CELLS := cml_bias cml_buf_x1 cml_ef_x1 cml_latch_x1 cml_mux2_x1
 PYTHON ?= python3
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
@@ -11,7 +11,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/netlist/%.cdl)
 
-.PHONY: all gds netlists extract lef views test unit signoff clean
+.PHONY: all gds netlists extract lef decks views test unit signoff clean
 
 all: netlists gds extract lef
 
@@ -35,6 +35,11 @@ extract: gds
 lef: gds
 	$(PYTHON) -m cmlcells lef --out build/lef $(CELLS)
 
+# Template checks on the built layouts
+decks: gds
+	klayout -b -r decks/bias_track.drc -rd input="$(GDS)"
+	klayout -b -r decks/symmetry.drc -rd input="$(GDS)"
+
 # Copy the built views over the committed ones
 views: netlists lef
 	cp build/netlist/*.cdl netlist/
@@ -46,7 +51,7 @@ unit:
 signoff: all
 	signoff run signoff/cml.toml
 
-test: all unit signoff
+test: all decks unit signoff
 
 clean:
 	rm -rf build

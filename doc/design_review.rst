@@ -172,3 +172,39 @@ Changes during the build
      - The plan set 37.80 um from a count of the x1 latch stack only.
      - The device stacks of the x1 latch and of a hardened latch with ptap and ntap guard rings were placed by ``layout/stack_probe.rb``. The hardened stack leaves 0.35 um under the VCC rail, so 37.80 um (90 tracks) is kept and frozen. A later change of height needs a row here.
      - ``make probe``, kit DRC clean on both stacks, recorded in ``doc/template.md``.
+   * - B5
+     - A latch in hold can be solved at its balanced point
+     - high
+     - On the schematic latch at 125 °C the DC solution of every hold state came out with Q equal to Q_N, whatever .nodeset asked, so the VCE bench would have judged a state that no latch reaches.
+     - Each hold state is solved by a 1 ns transient that starts from the stored value (.ic on Q and Q_N), read at its end and compared with 0.8 ns. A node that still moves by more than 1 mV fails the run, and a state whose Q and Q_N differ by less than half the swing, with the wrong sign, is counted as wrong. Every hold state is solved with each stored value, so D is once equal to it and once opposite.
+     - ``tests/test_vce.py`` (schematic latch in both stored values, a latch that cannot hold, the settling and stored-value bounds); spec row ``latch_states``.
+   * - B6
+     - L1 levels need the VBE of the corner
+     - medium
+     - The L1 pins of the follower, latch and selector sit one VBE below the L0 levels, and VBE of a single-emitter npn13G2 at 0.3 mA is 0.824 V with typ models at 27 °C but 0.746 V with wcs models at 125 °C.
+     - Each CI corner carries a parameter ``vbe`` (0.82 V at tt, 0.75 V at ss), read from a DC sweep of one npn13G2 at VCE = 1.2 V, and the ``levels`` of every L1 pin are written from it.
+     - signoff ``logic`` on cml_ef_x1, cml_latch_x1 and cml_mux2_x1 at both corners.
+   * - B7
+     - The selector swap fault stops the logic check's simulator
+     - medium
+     - With the select pair swapped for the D0 pair, a select device is driven from L0 into deep saturation, and ngspice stopped the logic check's transient at its first time point at tt and ss. signoff counts a crash as no catch.
+     - The fault stays as ``mux_select_swap_logic`` with a ``tool:`` row in ``signoff/pending``. The VCE bench now also compares the output pair of every solved state with the cell table's function and prints ``wrong_states``, which a spec row of each logic cell bounds at 0, and the same patch is entered as ``mux_select_swap_states``.
+     - signoff ``faults`` (``mux_select_swap_states`` caught); spec rows ``buf_states``, ``ef_states``, ``latch_states``, ``mux_states``; ``tests/test_vce.py`` (function bounds, a swapped selector netlist).
+   * - B8
+     - ngspice notes broke a printed value
+     - medium
+     - A note on standard error (dynamic gmin stepping) landed inside a ``print`` line on standard output when both shared one pipe, and the bench failed on an unreadable value.
+     - ngspice's standard output and standard error are captured apart (``run.log`` and ``run.err``), both are scanned for failures, and values are read from standard output only.
+     - ``tests/test_vce.py::test_swapped_selector_is_counted``, the run where it was seen.
+   * - B9
+     - Follower source saturation needs its own row
+     - medium
+     - Design review row 11 asks for a minimum-VCE row on cml_ef_x1, and the specification had none.
+     - Spec row ``ef_vce_min``: the least VCE of any npn13G2 in cml_ef_x1 over the sweep at least 0.40 V. The row covers the follower sources, as row 11 asks. The least VCE of every other cell is listed in ``doc/headroom.md``, and in the latch and selector it belongs to devices that carry no current in that state.
+     - Spec row ``ef_vce_min`` at tt and ss.
+   * - B10
+     - signoff's lef check counts no npn13G2 base as a gate
+     - low
+     - On cml_latch_x1 Magic writes ANTENNAGATEAREA 5.5718 um2 on Q and Q_N, the base of the hold device on each, and signoff compares it with the W*L of the schematic devices on the pin, which is only the rppd load body (1.78 um2).
+     - A ``tool:`` row in ``signoff/pending``. ``cmlcells.lef.antenna_mismatches`` checks every pin's ANTENNAGATEAREA against the npn13G2 bases on its net in the schematic, and stands in.
+     - ``tests/test_lef_antenna.py`` on every committed abstract.

@@ -1,0 +1,103 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cml_ef_x1: CML emitter follower} -240 -400 0 0 0.4 0.4 {}
+N 100 -300 200 -300 {lab=VCC}
+N 200 -300 300 -300 {lab=VCC}
+N 100 -300 100 -270 {lab=VCC}
+N 300 -300 300 -270 {lab=VCC}
+N 200 -330 200 -300 {lab=VCC}
+N 100 -240 200 -240 {lab=VEE}
+N 200 -240 300 -240 {lab=VEE}
+N 100 -210 100 -180 {lab=Y}
+N 300 -210 300 -180 {lab=Y_N}
+N 100 -120 100 -90 {lab=S1}
+N 300 -120 300 -90 {lab=S2}
+N 100 -60 200 -60 {lab=VEE}
+N 200 -60 300 -60 {lab=VEE}
+N 100 -30 100 0 {lab=E1}
+N 300 -30 300 0 {lab=E2}
+N 100 60 100 90 {lab=VEE}
+N 300 60 300 90 {lab=VEE}
+N 100 90 200 90 {lab=VEE}
+N 200 90 300 90 {lab=VEE}
+C {sg13g2_pr/npn13G2.sym} 80 -240 0 0 {name=QF1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {sg13g2_pr/npn13G2.sym} 320 -240 0 1 {name=QF2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {sg13g2_pr/rppd.sym} 100 -150 0 0 {name=RH1
+w=0.5e-6
+l=2.7e-6
+model=rppd
+body=VEE
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=RH2
+w=0.5e-6
+l=2.7e-6
+model=rppd
+body=VEE
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/npn13G2.sym} 80 -60 0 0 {name=QS1
+model=npn13G2
+spiceprefix=X
+Nx=3
+}
+C {sg13g2_pr/npn13G2.sym} 320 -60 0 1 {name=QS2
+model=npn13G2
+spiceprefix=X
+Nx=3
+}
+C {sg13g2_pr/rppd.sym} 100 30 0 0 {name=RE1
+w=0.5e-6
+l=0.69e-6
+model=rppd
+body=VEE
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rppd.sym} 300 30 0 0 {name=RE2
+w=0.5e-6
+l=0.69e-6
+model=rppd
+body=VEE
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 200 -330 1 0 {name=l1 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 60 -240 0 0 {name=l2 sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 340 -240 0 1 {name=l3 sig_type=std_logic lab=A_N}
+C {devices/lab_pin.sym} 200 -240 1 0 {name=l4 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 100 -195 0 0 {name=l5 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 300 -195 0 1 {name=l6 sig_type=std_logic lab=Y_N}
+C {devices/lab_pin.sym} 100 -105 0 0 {name=l7 sig_type=std_logic lab=S1}
+C {devices/lab_pin.sym} 300 -105 0 1 {name=l8 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 60 -60 0 0 {name=l9 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 340 -60 0 1 {name=l10 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 200 -60 1 0 {name=l11 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 100 -15 0 0 {name=l12 sig_type=std_logic lab=E1}
+C {devices/lab_pin.sym} 300 -15 0 1 {name=l13 sig_type=std_logic lab=E2}
+C {devices/lab_pin.sym} 200 90 3 0 {name=l14 sig_type=std_logic lab=VEE}
+C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=A}
+C {devices/ipin.sym} -200 -270 0 0 {name=p2 lab=A_N}
+C {devices/opin.sym} -180 -240 0 0 {name=p3 lab=Y}
+C {devices/opin.sym} -180 -210 0 0 {name=p4 lab=Y_N}
+C {devices/ipin.sym} -200 -180 0 0 {name=p5 lab=VB}
+C {devices/iopin.sym} -220 -150 0 0 {name=p6 lab=VCC}
+C {devices/iopin.sym} -220 -120 0 0 {name=p7 lab=VEE}

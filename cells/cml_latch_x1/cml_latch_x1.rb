@@ -1,0 +1,116 @@
+# cml_latch_x1 layout
+
+require_relative '../../layout/template'
+
+T = CmlTemplate
+layout = T.new_layout
+cell = layout.create_cell('cml_latch_x1')
+
+width = 32 * T.rules['site']['width']
+xc = width / 2.0
+pitch = 7.68
+tail_ma = 0.6
+height = T.rules['site']['height']
+track_y = T.rules['bias_track']['center']
+
+T.frame(cell, width)
+
+# Devices, tail at the bottom
+tail = T.npn(cell, xc, 7.0, 6)
+clock_left = T.npn(cell, xc - pitch / 2.0, 15.1)
+clock_right = T.npn(cell, xc + pitch / 2.0, 15.1)
+hold_left = T.npn(cell, xc - pitch * 1.5, 23.2)
+data_left = T.npn(cell, xc - pitch / 2.0, 23.2)
+data_right = T.npn(cell, xc + pitch / 2.0, 23.2)
+hold_right = T.npn(cell, xc + pitch * 1.5, 23.2)
+re_heads = T.rppd(cell, xc, 1.95, 1.0, 0.69)
+load_left = T.rppd(cell, data_left.x, 28.2, 1.0, 1.78)
+load_right = T.rppd(cell, data_right.x, 28.2, 1.0, 1.78)
+
+# Tail emitter resistor to VEE and to the tail emitters
+bottom, top = re_heads
+T.wire(cell, 'Metal1', xc - 0.5, 0.5, xc + 0.5, bottom.top)
+T.via_stack(cell, xc, top.center.y, 'Metal1', 'Metal2', tail_ma)
+T.wire(cell, 'Metal2', xc - 0.5, top.bottom, xc + 0.5, tail.emitter_bar.center.y)
+
+# Tail base to the bias track
+[-1, 1].each do |side|
+  x = xc + side * 4.5
+  T.wire(cell, 'Metal1', x - 0.3, track_y - 0.3, x + 0.3, tail.base_strip.top)
+  T.via_stack(cell, x, track_y, 'Metal1', 'Metal3')
+end
+
+# Tail collector up to the clock pair emitters
+strip = tail.collector_strip
+T.wire(cell, 'Metal1', xc - 0.8, strip.bottom, xc + 0.8, strip.top + 1.2)
+T.via_stack(cell, xc, strip.top + 0.8, 'Metal1', 'Metal2', tail_ma)
+T.wire(cell, 'Metal2', xc - 0.5, strip.top + 0.5, xc + 0.5, clock_left.y + 0.4)
+T.wire(cell, 'Metal2', clock_left.x, clock_left.y - 0.4, clock_right.x, clock_left.y + 0.4)
+
+# Clock inputs on the clock pair bases
+[[clock_left, 'CK'], [clock_right, 'CK_N']].each do |device, net|
+  x = device.x
+  T.wire(cell, 'Metal1', x - 0.3, device.y - 2.8, x + 0.3, device.base_strip.top)
+  T.via_stack(cell, x, device.y - 2.4, 'Metal1', 'Metal2')
+  T.signal_pin(cell, net, x, device.y - 3.4, device.y - 1.4)
+end
+
+# Clock collector stubs
+[clock_left, clock_right].each do |device|
+  strip = device.collector_strip
+  T.wire(cell, 'Metal1', device.x - 0.8, strip.bottom, device.x + 0.8, strip.top + 1.2)
+end
+stub_y = clock_left.collector_strip.top + 0.8
+
+# Hold pair emitters to the right clock collector
+T.via_stack(cell, clock_right.x, stub_y, 'Metal1', 'Metal2', tail_ma)
+T.wire(cell, 'Metal2', hold_left.x - 0.5, stub_y - 0.3, hold_right.x + 0.5, stub_y + 0.3)
+[hold_left, hold_right].each do |device|
+  T.wire(cell, 'Metal2', device.x - 0.5, stub_y - 0.3, device.x + 0.5, device.y)
+end
+
+# Data pair emitters to the left clock collector
+# It crosses the hold run on Metal1, which keeps Metal3 free for access to the pins.
+T.wire(cell, 'Metal1', clock_left.x, stub_y - 0.3, xc + 0.5, stub_y + 0.3)
+T.wire(cell, 'Metal1', xc - 0.5, stub_y - 0.3, xc + 0.5, stub_y + 1.45)
+T.via_stack(cell, xc, stub_y + 1.05, 'Metal1', 'Metal2', tail_ma)
+T.wire(cell, 'Metal2', xc - 0.5, stub_y + 0.75, xc + 0.5, data_left.y + 0.4)
+T.wire(cell, 'Metal2', data_left.x, data_left.y - 0.4, data_right.x, data_left.y + 0.4)
+
+# Data inputs on the data pair bases
+[[data_left, 'D'], [data_right, 'D_N']].each do |device, net|
+  x = device.x
+  T.wire(cell, 'Metal1', x - 0.3, device.y - 2.8, x + 0.3, device.base_strip.top)
+  T.via_stack(cell, x, device.y - 2.4, 'Metal1', 'Metal2')
+  T.signal_pin(cell, net, x, device.y - 3.4, device.y - 1.4)
+end
+
+# Collectors to the loads, loads to VCC
+bar_y = data_left.collector_strip.top + 0.6
+[[hold_left, data_left, load_left, 'Q_N'], [hold_right, data_right, load_right, 'Q']].each do |hold, data, heads, net|
+  bottom, top = heads
+  x = data.x
+  T.wire(cell, 'Metal1', x - 0.5, data.collector_strip.bottom, x + 0.5, bottom.top)
+  T.wire(cell, 'Metal1', x - 0.5, top.bottom, x + 0.5, height - 0.5)
+  T.wire(cell, 'Metal1', hold.x - 0.5, hold.collector_strip.bottom, hold.x + 0.5, bar_y + 0.3)
+  T.wire(cell, 'Metal1', hold.x, bar_y - 0.3, x, bar_y + 0.3)
+  T.via_stack(cell, x, 26.0, 'Metal1', 'Metal2')
+  T.signal_pin(cell, net, x, 24.8, 27.2)
+end
+
+# Hold pair bases cross-coupled to the opposite outputs
+# Each base leaves on Metal1 at the cell side. Q is reached on Metal2 in the gap
+# between the emitter Metal2 and the output pins, Q_N on Metal2 above the pins.
+pin_half = T.rules['pins']['min_width'] / 2.0 + 0.04
+[[hold_left, -1, 24.385, 25.0], [hold_right, 1, 27.65, 27.0]].each do |hold, side, y, pin_end|
+  x = hold.x + side * 1.92
+  output = side < 0 ? data_right : data_left
+  base = hold.base_strip
+  T.wire(cell, 'Metal1', hold.x, base.bottom, x - side * 0.2, base.top)
+  T.wire(cell, 'Metal1', x - 0.2, base.bottom, x + 0.2, y + 0.25)
+  T.via_stack(cell, x, y, 'Metal1', 'Metal2')
+  T.wire(cell, 'Metal2', x, y - 0.12, output.x - side * pin_half, y + 0.12)
+  T.wire(cell, 'Metal2', output.x - pin_half, y, output.x + pin_half, pin_end)
+end
+
+T.write(layout, cell, T.output_path(File.join(T::ROOT, 'build', 'gds', 'cml_latch_x1.gds')))

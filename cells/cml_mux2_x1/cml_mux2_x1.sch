@@ -1,0 +1,135 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cml_mux2_x1: CML 2:1 selector} -240 -400 0 0 0.4 0.4 {}
+N 100 -300 400 -300 {lab=VCC}
+N 400 -300 700 -300 {lab=VCC}
+N 100 -300 100 -270 {lab=VCC}
+N 700 -300 700 -270 {lab=VCC}
+N 400 -330 400 -300 {lab=VCC}
+N 100 -210 100 -180 {lab=Y_N}
+N 700 -210 700 -180 {lab=Y}
+N 300 -200 300 -180 {lab=Y}
+N 500 -200 500 -180 {lab=Y_N}
+N 100 -150 200 -150 {lab=VEE}
+N 200 -150 300 -150 {lab=VEE}
+N 500 -150 600 -150 {lab=VEE}
+N 600 -150 700 -150 {lab=VEE}
+N 100 -120 100 -90 {lab=E1}
+N 300 -120 300 -90 {lab=E1}
+N 100 -90 200 -90 {lab=E1}
+N 200 -90 300 -90 {lab=E1}
+N 200 -90 200 -60 {lab=E1}
+N 500 -120 500 -90 {lab=E0}
+N 700 -120 700 -90 {lab=E0}
+N 500 -90 600 -90 {lab=E0}
+N 600 -90 700 -90 {lab=E0}
+N 600 -90 600 -60 {lab=E0}
+N 200 -30 260 -30 {lab=VEE}
+N 540 -30 600 -30 {lab=VEE}
+N 200 0 200 30 {lab=T}
+N 600 0 600 30 {lab=T}
+N 200 30 400 30 {lab=T}
+N 400 30 600 30 {lab=T}
+N 400 30 400 60 {lab=T}
+N 400 90 460 90 {lab=VEE}
+N 400 120 400 150 {lab=ET}
+N 400 210 400 240 {lab=VEE}
+C {sg13g2_pr/rppd.sym} 100 -240 0 0 {name=RL1
+w=1e-6
+l=1.78e-6
+model=rppd
+body=VEE
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rppd.sym} 700 -240 0 0 {name=RL2
+w=1e-6
+l=1.78e-6
+model=rppd
+body=VEE
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/npn13G2.sym} 480 -150 0 0 {name=Q01
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {sg13g2_pr/npn13G2.sym} 720 -150 0 1 {name=Q02
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {sg13g2_pr/npn13G2.sym} 80 -150 0 0 {name=Q11
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {sg13g2_pr/npn13G2.sym} 320 -150 0 1 {name=Q12
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {sg13g2_pr/npn13G2.sym} 180 -30 0 0 {name=QS1
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {sg13g2_pr/npn13G2.sym} 620 -30 0 1 {name=QS2
+model=npn13G2
+spiceprefix=X
+Nx=1
+}
+C {sg13g2_pr/npn13G2.sym} 380 90 0 0 {name=QT
+model=npn13G2
+spiceprefix=X
+Nx=6
+}
+C {sg13g2_pr/rppd.sym} 400 180 0 0 {name=RE
+w=1e-6
+l=0.69e-6
+model=rppd
+body=VEE
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 400 -330 1 0 {name=l1 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 100 -195 0 0 {name=l2 sig_type=std_logic lab=Y_N}
+C {devices/lab_pin.sym} 700 -195 0 1 {name=l3 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 300 -200 3 0 {name=l4 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 500 -200 3 0 {name=l5 sig_type=std_logic lab=Y_N}
+C {devices/lab_pin.sym} 60 -150 0 0 {name=l6 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 340 -150 0 1 {name=l7 sig_type=std_logic lab=D1_N}
+C {devices/lab_pin.sym} 460 -150 0 0 {name=l8 sig_type=std_logic lab=D0}
+C {devices/lab_pin.sym} 740 -150 0 1 {name=l9 sig_type=std_logic lab=D0_N}
+C {devices/lab_pin.sym} 200 -150 1 0 {name=l10 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 600 -150 1 0 {name=l11 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 100 -90 0 0 {name=l12 sig_type=std_logic lab=E1}
+C {devices/lab_pin.sym} 700 -90 0 1 {name=l13 sig_type=std_logic lab=E0}
+C {devices/lab_pin.sym} 260 -30 0 1 {name=l14 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 540 -30 0 0 {name=l15 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 160 -30 0 0 {name=l16 sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 640 -30 0 1 {name=l17 sig_type=std_logic lab=S_N}
+C {devices/lab_pin.sym} 400 30 3 0 {name=l18 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 360 90 0 0 {name=l19 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 460 90 0 1 {name=l20 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 400 135 0 1 {name=l21 sig_type=std_logic lab=ET}
+C {devices/lab_pin.sym} 400 240 3 0 {name=l22 sig_type=std_logic lab=VEE}
+C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=D0}
+C {devices/ipin.sym} -200 -270 0 0 {name=p2 lab=D0_N}
+C {devices/ipin.sym} -200 -240 0 0 {name=p3 lab=D1}
+C {devices/ipin.sym} -200 -210 0 0 {name=p4 lab=D1_N}
+C {devices/ipin.sym} -200 -180 0 0 {name=p5 lab=S}
+C {devices/ipin.sym} -200 -150 0 0 {name=p6 lab=S_N}
+C {devices/opin.sym} -180 -120 0 0 {name=p7 lab=Y}
+C {devices/opin.sym} -180 -90 0 0 {name=p8 lab=Y_N}
+C {devices/ipin.sym} -200 -60 0 0 {name=p9 lab=VB}
+C {devices/iopin.sym} -220 -30 0 0 {name=p10 lab=VCC}
+C {devices/iopin.sym} -220 0 0 0 {name=p11 lab=VEE}
