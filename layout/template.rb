@@ -312,4 +312,42 @@ module CmlTemplate
   def self.wire(cell, metal, x1, y1, x2, y2)
     add_box(cell, metal, x1, y1, x2, y2)
   end
+
+  # Heights of the x1 tail: emitter resistor body and emitter row
+  TAIL_RESISTOR_Y = 1.95
+  TAIL_Y = 7.0
+
+  # Place the x1 tail, an Nx=6 npn13G2 over its emitter resistor, wired to VEE
+  def self.tail(cell, x, current_ma)
+    bottom, top = rppd(cell, x, TAIL_RESISTOR_Y, 1.0, 0.69)
+    device = npn(cell, x, TAIL_Y, 6)
+    wire(cell, 'Metal1', x - 0.5, 0.5, x + 0.5, bottom.top)
+    via_stack(cell, x, top.center.y, 'Metal1', 'Metal2', current_ma)
+    wire(cell, 'Metal2', x - 0.5, top.bottom, x + 0.5, device.emitter_bar.center.y)
+    device
+  end
+
+  # Drop a base strip at x down to the bias track
+  def self.bias_tap(cell, x, top)
+    track_y = rules['bias_track']['center']
+    wire(cell, 'Metal1', x - 0.3, track_y - 0.3, x + 0.3, top)
+    via_stack(cell, x, track_y, 'Metal1', 'Metal3')
+  end
+
+  # Carry a collector up on Metal2 to the height y, with vias for the current
+  def self.riser(cell, device, y, current_ma)
+    strip = device.collector_strip
+    x = device.x
+    wire(cell, 'Metal1', x - 0.8, strip.bottom, x + 0.8, strip.top + 1.2)
+    via_stack(cell, x, strip.top + 0.8, 'Metal1', 'Metal2', current_ma)
+    wire(cell, 'Metal2', x - 0.5, strip.top + 0.5, x + 0.5, y)
+  end
+
+  # Input pin on Metal2 under a device, joined to its base strip
+  def self.base_pin(cell, device, net)
+    x = device.x
+    wire(cell, 'Metal1', x - 0.3, device.y - 2.8, x + 0.3, device.base_strip.top)
+    via_stack(cell, x, device.y - 2.4, 'Metal1', 'Metal2')
+    signal_pin(cell, net, x, device.y - 3.4, device.y - 1.4)
+  end
 end

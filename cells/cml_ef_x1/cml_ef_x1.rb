@@ -10,7 +10,6 @@ width = 21.12
 xc = width / 2.0
 follower_ma = 0.3
 height = T.rules['site']['height']
-track_y = T.rules['bias_track']['center']
 
 T.frame(cell, width)
 
@@ -42,11 +41,7 @@ columns.each do |side, input, output|
   T.wire(cell, 'Metal2', xs - 0.5, re_top.bottom, xs + 0.5, source.emitter_bar.center.y)
 
   # Take the source base down to the bias track on both sides
-  [-1, 1].each do |end_side|
-    x = xs + end_side * 2.2
-    T.wire(cell, 'Metal1', x - 0.3, track_y - 0.3, x + 0.3, source.base_strip.top)
-    T.via_stack(cell, x, track_y, 'Metal1', 'Metal3')
-  end
+  [-1, 1].each { |end_side| T.bias_tap(cell, xs + end_side * 2.2, source.base_strip.top) }
 
   # Run the source collector up to the headroom resistor
   T.wire(cell, 'Metal1', xs - 0.4, source.collector_strip.bottom, xs + 0.4, rh_bottom.bottom - 0.2)

@@ -11,49 +11,29 @@ xc = width / 2.0
 pitch = 7.68
 tail_ma = 0.6
 height = T.rules['site']['height']
-track_y = T.rules['bias_track']['center']
 
 T.frame(cell, width)
 
 # Devices, tail at the bottom
-tail = T.npn(cell, xc, 7.0, 6)
+tail = T.tail(cell, xc, tail_ma)
 clock_left = T.npn(cell, xc - pitch / 2.0, 15.1)
 clock_right = T.npn(cell, xc + pitch / 2.0, 15.1)
 hold_left = T.npn(cell, xc - pitch * 1.5, 23.2)
 data_left = T.npn(cell, xc - pitch / 2.0, 23.2)
 data_right = T.npn(cell, xc + pitch / 2.0, 23.2)
 hold_right = T.npn(cell, xc + pitch * 1.5, 23.2)
-re_heads = T.rppd(cell, xc, 1.95, 1.0, 0.69)
 load_left = T.rppd(cell, data_left.x, 28.2, 1.0, 1.78)
 load_right = T.rppd(cell, data_right.x, 28.2, 1.0, 1.78)
 
-# Tail emitter resistor to VEE and to the tail emitters
-bottom, top = re_heads
-T.wire(cell, 'Metal1', xc - 0.5, 0.5, xc + 0.5, bottom.top)
-T.via_stack(cell, xc, top.center.y, 'Metal1', 'Metal2', tail_ma)
-T.wire(cell, 'Metal2', xc - 0.5, top.bottom, xc + 0.5, tail.emitter_bar.center.y)
-
 # Tail base to the bias track
-[-1, 1].each do |side|
-  x = xc + side * 4.5
-  T.wire(cell, 'Metal1', x - 0.3, track_y - 0.3, x + 0.3, tail.base_strip.top)
-  T.via_stack(cell, x, track_y, 'Metal1', 'Metal3')
-end
+[-1, 1].each { |side| T.bias_tap(cell, xc + side * 4.5, tail.base_strip.top) }
 
 # Tail collector up to the clock pair emitters
-strip = tail.collector_strip
-T.wire(cell, 'Metal1', xc - 0.8, strip.bottom, xc + 0.8, strip.top + 1.2)
-T.via_stack(cell, xc, strip.top + 0.8, 'Metal1', 'Metal2', tail_ma)
-T.wire(cell, 'Metal2', xc - 0.5, strip.top + 0.5, xc + 0.5, clock_left.y + 0.4)
+T.riser(cell, tail, clock_left.y + 0.4, tail_ma)
 T.wire(cell, 'Metal2', clock_left.x, clock_left.y - 0.4, clock_right.x, clock_left.y + 0.4)
 
 # Clock inputs on the clock pair bases
-[[clock_left, 'CK'], [clock_right, 'CK_N']].each do |device, net|
-  x = device.x
-  T.wire(cell, 'Metal1', x - 0.3, device.y - 2.8, x + 0.3, device.base_strip.top)
-  T.via_stack(cell, x, device.y - 2.4, 'Metal1', 'Metal2')
-  T.signal_pin(cell, net, x, device.y - 3.4, device.y - 1.4)
-end
+[[clock_left, 'CK'], [clock_right, 'CK_N']].each { |device, net| T.base_pin(cell, device, net) }
 
 # Clock collector stubs
 [clock_left, clock_right].each do |device|
@@ -78,12 +58,7 @@ T.wire(cell, 'Metal2', xc - 0.5, stub_y + 0.75, xc + 0.5, data_left.y + 0.4)
 T.wire(cell, 'Metal2', data_left.x, data_left.y - 0.4, data_right.x, data_left.y + 0.4)
 
 # Data inputs on the data pair bases
-[[data_left, 'D'], [data_right, 'D_N']].each do |device, net|
-  x = device.x
-  T.wire(cell, 'Metal1', x - 0.3, device.y - 2.8, x + 0.3, device.base_strip.top)
-  T.via_stack(cell, x, device.y - 2.4, 'Metal1', 'Metal2')
-  T.signal_pin(cell, net, x, device.y - 3.4, device.y - 1.4)
-end
+[[data_left, 'D'], [data_right, 'D_N']].each { |device, net| T.base_pin(cell, device, net) }
 
 # Collectors to the loads, loads to VCC
 bar_y = data_left.collector_strip.top + 0.6

@@ -15,36 +15,21 @@ height = T.rules['site']['height']
 T.frame(cell, width)
 
 # Place the devices, tail at the bottom, XQ11 and XQ12 left, XQ01 and XQ02 right
-tail = T.npn(cell, xc, 7.0, 6)
+tail = T.tail(cell, xc, tail_ma)
 qs1 = T.npn(cell, xc - pitch / 2.0, 15.1)
 qs2 = T.npn(cell, xc + pitch / 2.0, 15.1)
 q12 = T.npn(cell, xc - pitch * 1.5, 23.2)
 q11 = T.npn(cell, xc - pitch / 2.0, 23.2)
 q02 = T.npn(cell, xc + pitch / 2.0, 23.2)
 q01 = T.npn(cell, xc + pitch * 1.5, 23.2)
-re_heads = T.rppd(cell, xc, 1.95, 1.0, 0.69)
 load_left = T.rppd(cell, q11.x, 28.2, 1.0, 1.78)
 load_right = T.rppd(cell, q02.x, 28.2, 1.0, 1.78)
 
-# Tie the tail emitter resistor to VEE and to the tail emitters
-bottom, top = re_heads
-T.wire(cell, 'Metal1', xc - 0.5, 0.5, xc + 0.5, bottom.top)
-T.via_stack(cell, xc, top.center.y, 'Metal1', 'Metal2', tail_ma)
-T.wire(cell, 'Metal2', xc - 0.5, top.bottom, xc + 0.5, tail.emitter_bar.center.y)
-
 # Bring the tail base to the bias track
-track_y = T.rules['bias_track']['center']
-[-1, 1].each do |side|
-  x = xc + side * 4.5
-  T.wire(cell, 'Metal1', x - 0.3, track_y - 0.3, x + 0.3, tail.base_strip.top)
-  T.via_stack(cell, x, track_y, 'Metal1', 'Metal3')
-end
+[-1, 1].each { |side| T.bias_tap(cell, xc + side * 4.5, tail.base_strip.top) }
 
 # Run the tail collector up to the select emitters
-strip = tail.collector_strip
-T.wire(cell, 'Metal1', xc - 0.8, strip.bottom, xc + 0.8, strip.top + 1.2)
-T.via_stack(cell, xc, strip.top + 0.8, 'Metal1', 'Metal2', tail_ma)
-T.wire(cell, 'Metal2', xc - 0.5, strip.top + 0.5, xc + 0.5, qs1.y + 0.4)
+T.riser(cell, tail, qs1.y + 0.4, tail_ma)
 T.wire(cell, 'Metal2', qs1.x, qs1.y - 0.4, qs2.x, qs1.y + 0.4)
 
 # Raise the select collectors to the upper pair emitters
@@ -61,20 +46,10 @@ T.wire(cell, 'Metal2', qs1.x, qs1.y - 0.4, qs2.x, qs1.y + 0.4)
 end
 
 # Connect the select inputs to the lower pair bases
-[[qs1, 'S'], [qs2, 'S_N']].each do |device, net|
-  x = device.x
-  T.wire(cell, 'Metal1', x - 0.3, 12.4, x + 0.3, device.base_strip.top)
-  T.via_stack(cell, x, 12.8, 'Metal1', 'Metal2')
-  T.signal_pin(cell, net, x, 11.8, 13.8)
-end
+[[qs1, 'S'], [qs2, 'S_N']].each { |device, net| T.base_pin(cell, device, net) }
 
 # Connect the data inputs to the upper pair bases
-[[q12, 'D1_N'], [q11, 'D1'], [q02, 'D0_N'], [q01, 'D0']].each do |device, net|
-  x = device.x
-  T.wire(cell, 'Metal1', x - 0.3, 20.4, x + 0.3, device.base_strip.top)
-  T.via_stack(cell, x, 20.8, 'Metal1', 'Metal2')
-  T.signal_pin(cell, net, x, 19.8, 21.8)
-end
+[[q12, 'D1_N'], [q11, 'D1'], [q02, 'D0_N'], [q01, 'D0']].each { |device, net| T.base_pin(cell, device, net) }
 
 # Tie the inner collectors to the loads and the loads to VCC
 [[q11, load_left], [q02, load_right]].each do |device, heads|
