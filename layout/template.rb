@@ -343,6 +343,28 @@ module CmlTemplate
     wire(cell, 'Metal2', x - 0.5, strip.top + 0.5, x + 0.5, y)
   end
 
+  # Rows of the series-gated stack and the pitch of its devices
+  LOWER_Y = 15.1
+  UPPER_Y = 23.2
+  LOAD_Y = 28.2
+  STACK_PITCH = 7.68
+  SeriesStack = Struct.new(:tail, :lower, :upper, :loads)
+
+  # Place the x1 series-gated stack about x: tail, lower pair, a row of four upper
+  # devices and the two loads over the inner ones, with the tail wired up to the
+  # lower pair emitters and its base on the bias track
+  def self.series_stack(cell, x, current_ma)
+    tail_device = tail(cell, x, current_ma)
+    lower = [-0.5, 0.5].map { |offset| npn(cell, x + offset * STACK_PITCH, LOWER_Y) }
+    upper = [-1.5, -0.5, 0.5, 1.5].map { |offset| npn(cell, x + offset * STACK_PITCH, UPPER_Y) }
+    loads = upper[1..2].map { |device| rppd(cell, device.x, LOAD_Y, 1.0, 1.78) }
+
+    [-1, 1].each { |side| bias_tap(cell, x + side * 4.5, tail_device.base_strip.top) }
+    riser(cell, tail_device, LOWER_Y + 0.4, current_ma)
+    wire(cell, 'Metal2', lower[0].x, LOWER_Y - 0.4, lower[1].x, LOWER_Y + 0.4)
+    SeriesStack.new(tail_device, lower, upper, loads)
+  end
+
   # Input pin on Metal2 under a device, joined to its base strip
   def self.base_pin(cell, device, net)
     x = device.x

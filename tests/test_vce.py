@@ -42,6 +42,17 @@ def run_command(*arguments):
     return completed
 
 
+def check_tail(results, hand, count, where, within):
+    """Compare every XQT reading at 27 °C and 2.5 V (in states naming within) with a hand value."""
+    tail = [item for item in results if item.device == "XQT" and item.temperature == 27
+            and item.supply == 2.5 and within in item.state]
+    print(f"XQT{where} at 27 °C and 2.5 V: bench {', '.join(f'{item.vce:.4f}' for item in tail)} V, "
+          f"hand {hand:.4f} V")
+    assert len(tail) == count
+    for item in tail:
+        assert abs(item.vce - hand) < 0.030
+
+
 def reading(device, value, state="A=1"):
     return vce.Reading(device, value, state, 27.0, 2.5)
 
@@ -169,14 +180,7 @@ def test_tail_device_against_hand_value(tmp_path):
     results, wrong = vce.bench("cml_buf_x1", [str(path) for path in netlists], str(HEADER),
                                tmp_path, supply=2.5)
     assert wrong == []
-    tail = [item for item in results
-            if item.device == "XQT" and item.temperature == 27 and item.supply == 2.5]
-    hand = 2.5 - 2 * vbe(0.6e-3) - TAIL_CURRENT * TAIL_RESISTOR
-    print(f"XQT at 27 °C and 2.5 V: bench {', '.join(f'{item.vce:.4f}' for item in tail)} V, "
-          f"hand {hand:.4f} V")
-    assert len(tail) == 2
-    for item in tail:
-        assert abs(item.vce - hand) < 0.030
+    check_tail(results, 2.5 - 2 * vbe(0.6e-3) - TAIL_CURRENT * TAIL_RESISTOR, 2, "", within="A=")
 
 
 def test_command_on_extracted(tmp_path):
@@ -197,11 +201,8 @@ def test_command_on_extracted(tmp_path):
 def test_lower_level_inputs_through_followers(tmp_path):
     results, _ = vce.bench("vce_lower_pair", [str(CASES / "vce_lower_pair.spice"), str(SCHEMATIC)],
                            str(HEADER), tmp_path, supply=2.5, table=CASES / "vce_lower_pair.yml")
-    tail = [item for item in results
-            if item.device == "XQT" and item.temperature == 27 and item.supply == 2.5]
-    hand = 2.5 - vbe(0.3e-3) - vbe(0.6e-3) - TAIL_CURRENT * TAIL_RESISTOR
-    print(f"XQT behind L1 inputs at 27 °C and 2.5 V: bench {tail[0].vce:.4f} V, hand {hand:.4f} V")
-    assert abs(tail[0].vce - hand) < 0.030
+    check_tail(results, 2.5 - vbe(0.3e-3) - vbe(0.6e-3) - TAIL_CURRENT * TAIL_RESISTOR, 2,
+               " behind L1 inputs", within="CK=")
 
 
 # Sequential cells
@@ -269,14 +270,8 @@ def test_latch_holds_both_values_on_schematic(tmp_path):
     states = sorted({item.state for item in results})
     print("solved", states)
     assert len(states) == 6
-    tail = [item for item in results if item.device == "XQT" and item.temperature == 27
-            and item.supply == 2.5 and "CK=0" in item.state]
-    hand = 2.5 - vbe(0.3e-3) - vbe(0.6e-3) - TAIL_CURRENT * TAIL_RESISTOR
-    print(f"XQT in hold at 27 °C and 2.5 V: bench {', '.join(f'{item.vce:.4f}' for item in tail)} V, "
-          f"hand {hand:.4f} V")
-    assert len(tail) == 4
-    for item in tail:
-        assert abs(item.vce - hand) < 0.030
+    check_tail(results, 2.5 - vbe(0.3e-3) - vbe(0.6e-3) - TAIL_CURRENT * TAIL_RESISTOR, 4, " in hold",
+               within="CK=0")
 
 
 def test_latch_that_cannot_hold_is_counted(tmp_path):

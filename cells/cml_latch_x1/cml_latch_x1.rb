@@ -8,29 +8,16 @@ cell = layout.create_cell('cml_latch_x1')
 
 width = 32 * T.rules['site']['width']
 xc = width / 2.0
-pitch = 7.68
 tail_ma = 0.6
 height = T.rules['site']['height']
 
 T.frame(cell, width)
 
-# Devices, tail at the bottom
-tail = T.tail(cell, xc, tail_ma)
-clock_left = T.npn(cell, xc - pitch / 2.0, 15.1)
-clock_right = T.npn(cell, xc + pitch / 2.0, 15.1)
-hold_left = T.npn(cell, xc - pitch * 1.5, 23.2)
-data_left = T.npn(cell, xc - pitch / 2.0, 23.2)
-data_right = T.npn(cell, xc + pitch / 2.0, 23.2)
-hold_right = T.npn(cell, xc + pitch * 1.5, 23.2)
-load_left = T.rppd(cell, data_left.x, 28.2, 1.0, 1.78)
-load_right = T.rppd(cell, data_right.x, 28.2, 1.0, 1.78)
-
-# Tail base to the bias track
-[-1, 1].each { |side| T.bias_tap(cell, xc + side * 4.5, tail.base_strip.top) }
-
-# Tail collector up to the clock pair emitters
-T.riser(cell, tail, clock_left.y + 0.4, tail_ma)
-T.wire(cell, 'Metal2', clock_left.x, clock_left.y - 0.4, clock_right.x, clock_left.y + 0.4)
+# Place the stack, data pair inside and hold pair outside
+stack = T.series_stack(cell, xc, tail_ma)
+clock_left, clock_right = stack.lower
+hold_left, data_left, data_right, hold_right = stack.upper
+load_left, load_right = stack.loads
 
 # Clock inputs on the clock pair bases
 [[clock_left, 'CK'], [clock_right, 'CK_N']].each { |device, net| T.base_pin(cell, device, net) }

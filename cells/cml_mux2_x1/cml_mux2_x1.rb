@@ -8,29 +8,16 @@ cell = layout.create_cell('cml_mux2_x1')
 
 width = 32 * T.rules['site']['width']
 xc = width / 2.0
-pitch = 7.68
 tail_ma = 0.6
 height = T.rules['site']['height']
 
 T.frame(cell, width)
 
-# Place the devices, tail at the bottom, XQ11 and XQ12 left, XQ01 and XQ02 right
-tail = T.tail(cell, xc, tail_ma)
-qs1 = T.npn(cell, xc - pitch / 2.0, 15.1)
-qs2 = T.npn(cell, xc + pitch / 2.0, 15.1)
-q12 = T.npn(cell, xc - pitch * 1.5, 23.2)
-q11 = T.npn(cell, xc - pitch / 2.0, 23.2)
-q02 = T.npn(cell, xc + pitch / 2.0, 23.2)
-q01 = T.npn(cell, xc + pitch * 1.5, 23.2)
-load_left = T.rppd(cell, q11.x, 28.2, 1.0, 1.78)
-load_right = T.rppd(cell, q02.x, 28.2, 1.0, 1.78)
-
-# Bring the tail base to the bias track
-[-1, 1].each { |side| T.bias_tap(cell, xc + side * 4.5, tail.base_strip.top) }
-
-# Run the tail collector up to the select emitters
-T.riser(cell, tail, qs1.y + 0.4, tail_ma)
-T.wire(cell, 'Metal2', qs1.x, qs1.y - 0.4, qs2.x, qs1.y + 0.4)
+# Place the stack, XQ11 and XQ12 left, XQ01 and XQ02 right
+stack = T.series_stack(cell, xc, tail_ma)
+qs1, qs2 = stack.lower
+q12, q11, q02, q01 = stack.upper
+load_left, load_right = stack.loads
 
 # Raise the select collectors to the upper pair emitters
 # The risers sit beside the axis to keep clear of the input pins under the
