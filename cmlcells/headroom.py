@@ -2,6 +2,7 @@
 
 import argparse
 import datetime
+import hashlib
 import json
 import re
 import subprocess
@@ -75,13 +76,27 @@ def bench_cells(config):
     return found
 
 
-def collect(run, config):
+def check_inputs(inputs, root=PROJECT):
+    """Fail when a file that the run read has changed since, so that the page names its sources."""
+    if not inputs:
+        raise HeadroomError("the report lists no inputs")
+    for name, digest in sorted(inputs.items()):
+        path = Path(root) / name
+        if not path.is_file():
+            raise HeadroomError(f"{name}, an input of the run, is gone")
+        if hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            raise HeadroomError(f"{name} has changed since the run: run signoff again")
+
+
+def collect(run, config, root=PROJECT):
     report = Path(run) / "report.json"
     if not report.is_file():
         raise HeadroomError(f"no report {report}: run signoff first")
-    verdict = json.loads(report.read_text()).get("verdict")
+    content = json.loads(report.read_text())
+    verdict = content.get("verdict")
     if not verdict:
         raise HeadroomError(f"{report} holds no verdict")
+    check_inputs(content.get("inputs"), root)
     tables = []
     for bench, cell in bench_cells(config):
         for corner in CORNERS:
@@ -108,7 +123,9 @@ def document(verdict, tables, day, version):
         "least BVCEO of the kit's process specification, at every corner, temperature and supply and in every "
         "legal input state. The VCE bench (`python3 -m cmlcells vce`) solves each cell on its extracted netlist, "
         "fed from the bias mirror, at -40 °C, 27 °C and 125 °C and at 2.375 V, 2.5 V and 2.625 V within each "
-        "corner's models. L1 inputs are driven through an emitter follower, as a cell would drive them. A latch "
+        "corner's models, typical HBT and resistor models at tt and wcs ones at ss. L1 inputs are driven through "
+        "an emitter follower, as a cell would drive them. The mirror has no inputs, so its one state is labelled "
+        "dc. A latch "
         "is solved in hold with each stored value, once with D equal to it and once with D opposite, by a "
         "transient from the stored value that must settle and keep it.",
         "",
@@ -116,7 +133,8 @@ def document(verdict, tables, day, version):
         "data device of a latch in hold, may sit lower without harm.",
         "",
         f"The tables were printed by the VCE bench in the sign-off run `signoff run signoff/cml.toml` of {day} "
-        f"(run folder `build/signoff/cml`, verdict {verdict}), on the sources of `{version}`. "
+        f"(run folder `build/signoff/cml`, verdict {verdict}), on the sources of `{version}`, whose files "
+        "equal those that the run read. "
         "They were collected into this page by `python3 -m cmlcells headroom`, which generates it; do not "
         "edit it by hand.",
         "",

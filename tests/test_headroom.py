@@ -1,5 +1,6 @@
 """Headroom page tests."""
 
+import hashlib
 import json
 import sys
 from pathlib import Path
@@ -31,7 +32,10 @@ def make_run(folder, table=TABLE, corners=headroom.CORNERS, verdict="OPEN"):
         path = folder / "spec" / "vce_buf" / corner / "vce_table.md"
         path.parent.mkdir(parents=True)
         path.write_text(table)
-    (folder / "report.json").write_text(json.dumps({"verdict": verdict}))
+    source = folder / "cell.rb"
+    source.write_text("# a source the run read\n")
+    inputs = {"cell.rb": hashlib.sha256(source.read_bytes()).hexdigest()}
+    (folder / "report.json").write_text(json.dumps({"verdict": verdict, "inputs": inputs}))
     config = folder / "cml.toml"
     config.write_text(CONFIG)
     return config
@@ -39,7 +43,7 @@ def make_run(folder, table=TABLE, corners=headroom.CORNERS, verdict="OPEN"):
 
 def test_tables_collected(tmp_path):
     config = make_run(tmp_path)
-    verdict, tables = headroom.collect(tmp_path, config)
+    verdict, tables = headroom.collect(tmp_path, config, tmp_path)
     print("collected", [(cell, corner, len(rows)) for cell, corner, rows in tables])
     assert verdict == "OPEN"
     assert [(cell, corner) for cell, corner, _ in tables] == [("cml_buf_x1", "tt"), ("cml_buf_x1", "ss")]
@@ -63,6 +67,8 @@ def test_largest_and_least_in_either_order(order):
     ("empty table", "holds no device"),
     ("no report", "no report"),
     ("no verdict", "holds no verdict"),
+    ("changed input", "has changed since the run"),
+    ("lost input", "is gone"),
 ])
 def test_bad_run_fails(tmp_path, case, message):
     table = TABLE
@@ -78,9 +84,13 @@ def test_bad_run_fails(tmp_path, case, message):
     config = make_run(tmp_path, table, corners, "" if case == "no verdict" else "OPEN")
     if case == "no report":
         (tmp_path / "report.json").unlink()
+    elif case == "changed input":
+        (tmp_path / "cell.rb").write_text("# edited after the run\n")
+    elif case == "lost input":
+        (tmp_path / "cell.rb").unlink()
     print("case", case)
     with pytest.raises(headroom.HeadroomError, match=message):
-        headroom.collect(tmp_path, config)
+        headroom.collect(tmp_path, config, tmp_path)
 
 
 def test_configuration_without_bench_fails(tmp_path):
