@@ -1,0 +1,122 @@
+# Headroom
+
+Every npn13G2 of the library must stay at or below a DC collector-emitter voltage of 1.40 V, the least BVCEO of the kit's process specification, at every corner, temperature and supply and in every legal input state. The VCE bench (`python3 -m cmlcells vce`) solves each cell on its extracted netlist, fed from the bias mirror, at -40 °C, 27 °C and 125 °C and at 2.375 V, 2.5 V and 2.625 V within each corner's models, typical HBT and resistor models at tt and wcs ones at ss. L1 inputs are driven through an emitter follower, as a cell would drive them. The mirror has no inputs, so its one state is labelled dc. A latch is solved in hold with each stored value, once with D equal to it and once with D opposite, by a transient from the stored value that must settle and keep it.
+
+The least VCE shows how far a device is from saturation. A device that carries no current, such as a data device of a latch in hold, may sit lower without harm.
+
+The tables were printed by the VCE bench in the sign-off run `signoff run signoff/cml.toml` of 2026-12-22 (run folder `build/signoff/cml`, verdict OPEN), on the sources of `605788c`, whose files equal those that the run read. They were collected into this page by `python3 -m cmlcells headroom`, which generates it; do not edit it by hand.
+
+## Summary
+
+| Cell | Corner | Largest VCE (V) | Device | At | Least VCE (V) | Device | At |
+|---|---|---|---|---|---|---|---|
+| cml_buf_x1 | tt | 0.9375 | XQT | A=1, 125 °C, VCC 2.625 V | 0.4194 | XQT | A=1, -40 °C, VCC 2.375 V |
+| cml_buf_x1 | ss | 0.9178 | XQ1 | A=0, -40 °C, VCC 2.625 V | 0.3829 | XQT | A=1, -40 °C, VCC 2.375 V |
+| cml_bias | tt | 1.2512 | XQH | dc, 125 °C, VCC 2.625 V | 0.6818 | XQR | dc, 125 °C, VCC 2.625 V |
+| cml_bias | ss | 1.2106 | XQH | dc, 125 °C, VCC 2.625 V | 0.6909 | XQR | dc, 125 °C, VCC 2.625 V |
+| cml_ef_x1 | tt | 1.2769 | XQS1 | A=1, 125 °C, VCC 2.625 V | 0.5858 | XQS1 | A=0, -40 °C, VCC 2.375 V |
+| cml_ef_x1 | ss | 1.2096 | XQF1 | A=0, -40 °C, VCC 2.625 V | 0.5168 | XQS1 | A=0, -40 °C, VCC 2.375 V |
+| cml_latch_x1 | tt | 1.2019 | XQC1 | D=1 CK=0 Q=0, -40 °C, VCC 2.375 V | 0.1321 | XQD2 | D=1 CK=0 Q=0, 125 °C, VCC 2.625 V |
+| cml_latch_x1 | ss | 1.2096 | XQC2 | D=1 CK=1, -40 °C, VCC 2.625 V | 0.1176 | XQD1 | D=0 CK=0 Q=1, 125 °C, VCC 2.625 V |
+| cml_mux2_x1 | tt | 1.2009 | XQS1 | D0=1 D1=0 S=0, -40 °C, VCC 2.375 V | 0.1321 | XQ02 | D0=1 D1=0 S=1, 125 °C, VCC 2.625 V |
+| cml_mux2_x1 | ss | 1.2097 | XQS1 | D0=1 D1=0 S=0, -40 °C, VCC 2.375 V | 0.1173 | XQ02 | D0=1 D1=0 S=1, 125 °C, VCC 2.625 V |
+
+## cml_buf_x1 at tt
+
+| Device | Largest VCE (V) | At | Least VCE (V) | At |
+|---|---|---|---|---|
+| XQT | 0.9375 | A=1, 125 °C, VCC 2.625 V | 0.4194 | A=1, -40 °C, VCC 2.375 V |
+| XQD | 0.9041 | A=1, -40 °C, VCC 2.625 V | 0.7688 | A=1, 125 °C, VCC 2.375 V |
+| XQ1 | 0.9058 | A=0, -40 °C, VCC 2.625 V | 0.4518 | A=1, 125 °C, VCC 2.625 V |
+| XQ2 | 0.9058 | A=1, -40 °C, VCC 2.625 V | 0.4518 | A=0, 125 °C, VCC 2.625 V |
+
+## cml_buf_x1 at ss
+
+| Device | Largest VCE (V) | At | Least VCE (V) | At |
+|---|---|---|---|---|
+| XQT | 0.8932 | A=1, 125 °C, VCC 2.625 V | 0.3829 | A=1, -40 °C, VCC 2.375 V |
+| XQD | 0.9159 | A=1, -40 °C, VCC 2.625 V | 0.7844 | A=1, 125 °C, VCC 2.375 V |
+| XQ1 | 0.9178 | A=0, -40 °C, VCC 2.625 V | 0.4362 | A=1, 125 °C, VCC 2.625 V |
+| XQ2 | 0.9178 | A=1, -40 °C, VCC 2.625 V | 0.4362 | A=0, 125 °C, VCC 2.625 V |
+
+## cml_bias at tt
+
+| Device | Largest VCE (V) | At | Least VCE (V) | At |
+|---|---|---|---|---|
+| XQH | 1.2512 | dc, 125 °C, VCC 2.625 V | 0.7337 | dc, -40 °C, VCC 2.375 V |
+| XQD | 0.8535 | dc, -40 °C, VCC 2.625 V | 0.6895 | dc, 125 °C, VCC 2.375 V |
+| XQR | 0.8540 | dc, -40 °C, VCC 2.375 V | 0.6818 | dc, 125 °C, VCC 2.625 V |
+
+## cml_bias at ss
+
+| Device | Largest VCE (V) | At | Least VCE (V) | At |
+|---|---|---|---|---|
+| XQH | 1.2106 | dc, 125 °C, VCC 2.625 V | 0.7016 | dc, -40 °C, VCC 2.375 V |
+| XQD | 0.8605 | dc, -40 °C, VCC 2.375 V | 0.7008 | dc, 125 °C, VCC 2.375 V |
+| XQR | 0.8593 | dc, -40 °C, VCC 2.375 V | 0.6909 | dc, 125 °C, VCC 2.625 V |
+
+## cml_ef_x1 at tt
+
+| Device | Largest VCE (V) | At | Least VCE (V) | At |
+|---|---|---|---|---|
+| XQS1 | 1.2769 | A=1, 125 °C, VCC 2.625 V | 0.5858 | A=0, -40 °C, VCC 2.375 V |
+| XQS2 | 1.2769 | A=0, 125 °C, VCC 2.625 V | 0.5858 | A=1, -40 °C, VCC 2.375 V |
+| XQF1 | 1.2005 | A=0, -40 °C, VCC 2.625 V | 0.7355 | A=1, 125 °C, VCC 2.375 V |
+| XQF2 | 1.2005 | A=1, -40 °C, VCC 2.625 V | 0.7355 | A=0, 125 °C, VCC 2.375 V |
+
+## cml_ef_x1 at ss
+
+| Device | Largest VCE (V) | At | Least VCE (V) | At |
+|---|---|---|---|---|
+| XQS1 | 1.2025 | A=1, 125 °C, VCC 2.625 V | 0.5168 | A=0, -40 °C, VCC 2.375 V |
+| XQS2 | 1.2025 | A=0, 125 °C, VCC 2.625 V | 0.5168 | A=1, -40 °C, VCC 2.375 V |
+| XQF1 | 1.2096 | A=0, -40 °C, VCC 2.625 V | 0.7488 | A=1, 125 °C, VCC 2.375 V |
+| XQF2 | 1.2096 | A=1, -40 °C, VCC 2.625 V | 0.7488 | A=0, 125 °C, VCC 2.375 V |
+
+## cml_latch_x1 at tt
+
+| Device | Largest VCE (V) | At | Least VCE (V) | At |
+|---|---|---|---|---|
+| XQD2 | 0.9058 | D=1 CK=1, -40 °C, VCC 2.625 V | 0.1321 | D=1 CK=0 Q=0, 125 °C, VCC 2.625 V |
+| XQT | 0.9729 | D=1 CK=1, 125 °C, VCC 2.625 V | 0.4429 | D=1 CK=0 Q=1, -40 °C, VCC 2.375 V |
+| XQC1 | 1.2019 | D=1 CK=0 Q=0, -40 °C, VCC 2.375 V | 0.7336 | D=1 CK=1, 125 °C, VCC 2.625 V |
+| XQC2 | 1.2008 | D=1 CK=1, -40 °C, VCC 2.375 V | 0.7327 | D=0 CK=0 Q=1, 125 °C, VCC 2.625 V |
+| XQH1 | 0.9058 | D=1 CK=0 Q=0, -40 °C, VCC 2.625 V | 0.1331 | D=1 CK=1, 125 °C, VCC 2.625 V |
+| XQD1 | 0.9058 | D=0 CK=1, -40 °C, VCC 2.625 V | 0.1322 | D=0 CK=0 Q=1, 125 °C, VCC 2.625 V |
+| XQH2 | 0.9058 | D=0 CK=0 Q=1, -40 °C, VCC 2.625 V | 0.1331 | D=0 CK=1, 125 °C, VCC 2.625 V |
+
+## cml_latch_x1 at ss
+
+| Device | Largest VCE (V) | At | Least VCE (V) | At |
+|---|---|---|---|---|
+| XQD2 | 0.9177 | D=1 CK=1, -40 °C, VCC 2.625 V | 0.1189 | D=1 CK=0 Q=0, 125 °C, VCC 2.625 V |
+| XQT | 0.9314 | D=1 CK=1, 125 °C, VCC 2.625 V | 0.4096 | D=1 CK=1, -40 °C, VCC 2.375 V |
+| XQC1 | 1.2094 | D=0 CK=0 Q=1, -40 °C, VCC 2.375 V | 0.7466 | D=1 CK=1, 125 °C, VCC 2.625 V |
+| XQC2 | 1.2096 | D=1 CK=1, -40 °C, VCC 2.625 V | 0.7451 | D=1 CK=0 Q=0, 125 °C, VCC 2.625 V |
+| XQH1 | 0.9176 | D=1 CK=0 Q=0, -40 °C, VCC 2.625 V | 0.1188 | D=1 CK=1, 125 °C, VCC 2.625 V |
+| XQD1 | 0.9177 | D=0 CK=1, -40 °C, VCC 2.625 V | 0.1176 | D=0 CK=0 Q=1, 125 °C, VCC 2.625 V |
+| XQH2 | 0.9176 | D=1 CK=0 Q=1, -40 °C, VCC 2.625 V | 0.1188 | D=0 CK=1, 125 °C, VCC 2.625 V |
+
+## cml_mux2_x1 at tt
+
+| Device | Largest VCE (V) | At | Least VCE (V) | At |
+|---|---|---|---|---|
+| XQ02 | 0.9058 | D0=1 D1=1 S=0, -40 °C, VCC 2.625 V | 0.1321 | D0=1 D1=0 S=1, 125 °C, VCC 2.625 V |
+| XQT | 0.9729 | D0=1 D1=1 S=1, 125 °C, VCC 2.625 V | 0.4429 | D0=1 D1=1 S=1, -40 °C, VCC 2.375 V |
+| XQS1 | 1.2009 | D0=1 D1=0 S=0, -40 °C, VCC 2.375 V | 0.7336 | D0=1 D1=1 S=1, 125 °C, VCC 2.625 V |
+| XQS2 | 1.2009 | D0=1 D1=0 S=1, -40 °C, VCC 2.375 V | 0.7336 | D0=1 D1=1 S=0, 125 °C, VCC 2.625 V |
+| XQ12 | 0.9058 | D0=1 D1=1 S=1, -40 °C, VCC 2.625 V | 0.1321 | D0=0 D1=1 S=0, 125 °C, VCC 2.625 V |
+| XQ11 | 0.9058 | D0=1 D1=0 S=1, -40 °C, VCC 2.625 V | 0.1321 | D0=1 D1=0 S=0, 125 °C, VCC 2.625 V |
+| XQ01 | 0.9058 | D0=0 D1=1 S=0, -40 °C, VCC 2.625 V | 0.1321 | D0=0 D1=1 S=1, 125 °C, VCC 2.625 V |
+
+## cml_mux2_x1 at ss
+
+| Device | Largest VCE (V) | At | Least VCE (V) | At |
+|---|---|---|---|---|
+| XQ02 | 0.9177 | D0=1 D1=1 S=0, -40 °C, VCC 2.625 V | 0.1173 | D0=1 D1=0 S=1, 125 °C, VCC 2.625 V |
+| XQT | 0.9314 | D0=1 D1=1 S=1, 125 °C, VCC 2.625 V | 0.4096 | D0=1 D1=1 S=1, -40 °C, VCC 2.375 V |
+| XQS1 | 1.2097 | D0=1 D1=0 S=0, -40 °C, VCC 2.375 V | 0.7466 | D0=1 D1=1 S=1, 125 °C, VCC 2.625 V |
+| XQS2 | 1.2097 | D0=1 D1=0 S=1, -40 °C, VCC 2.375 V | 0.7466 | D0=1 D1=1 S=0, 125 °C, VCC 2.625 V |
+| XQ12 | 0.9177 | D0=1 D1=1 S=1, -40 °C, VCC 2.625 V | 0.1173 | D0=0 D1=1 S=0, 125 °C, VCC 2.625 V |
+| XQ11 | 0.9177 | D0=1 D1=0 S=1, -40 °C, VCC 2.625 V | 0.1173 | D0=1 D1=0 S=0, 125 °C, VCC 2.625 V |
+| XQ01 | 0.9177 | D0=0 D1=1 S=0, -40 °C, VCC 2.625 V | 0.1173 | D0=0 D1=1 S=1, 125 °C, VCC 2.625 V |
