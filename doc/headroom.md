@@ -1,10 +1,10 @@
 # Headroom
 
-Every npn13G2 of the library must stay at or below a DC collector-emitter voltage of 1.40 V, the least BVCEO of the kit's process specification, at every corner, temperature and supply and in every legal input state. The VCE bench (`python3 -m cmlcells vce`) solves each cell on its extracted netlist, fed from the bias mirror, at -40 °C, 27 °C and 125 °C and at 2.375 V, 2.5 V and 2.625 V within each corner's models, typical HBT and resistor models at tt and wcs ones at ss. L1 inputs are driven through an emitter follower, as a cell would drive them. The mirror has no inputs, so its one state is labelled dc. A latch is solved in hold with each stored value, once with D equal to it and once with D opposite, by a transient from the stored value that must settle and keep it.
+Every npn13G2 of the library must stay at or below the specification's DC collector-emitter limit of 1.40 V at every corner, temperature and supply and in every legal input state. The VCE bench (`python3 -m cmlcells vce`) solves each cell on its extracted netlist, fed from the bias mirror, at -40 °C, 27 °C and 125 °C and at 2.375 V, 2.5 V and 2.625 V within each corner's models, typical HBT and resistor models at tt and wcs ones at ss. L1 inputs are driven through an emitter follower, as a cell would drive them. The mirror has no inputs, so its one state is labelled dc. A latch is solved in hold with each stored value, once with D equal to it and once with D opposite, by a transient from the stored value that must settle and keep it.
 
 The least VCE shows how far a device is from saturation. A device that carries no current, such as a data device of a latch in hold, may sit lower without harm.
 
-The tables were printed by the VCE bench in the sign-off run `signoff run signoff/cml.toml` of 2026-12-22 (run folder `build/signoff/cml`, verdict OPEN), on the sources of `605788c`, whose files equal those that the run read. They were collected into this page by `python3 -m cmlcells headroom`, which generates it; do not edit it by hand.
+The tables were printed by the VCE bench in the sign-off run `signoff run signoff/cml.toml` of 2026-12-22 (run folder `build/signoff/cml`, verdict OPEN), on the sources of `1ae4f1d`, whose files equal those that the run read. This page is generated from them by `python3 -m cmlcells headroom`, which rewrites it after each sign-off run.
 
 ## Summary
 
