@@ -134,8 +134,7 @@ def document(verdict, tables, day, version):
         f"The tables were printed by the VCE bench in the sign-off run `signoff run signoff/cml.toml` of {day} "
         f"(run folder `build/signoff/cml`, verdict {verdict}), on the sources of `{version}`, whose files "
         "equal those that the run read. "
-        "This page is generated from them by `python3 -m cmlcells headroom`, which rewrites it after each "
-        "sign-off run.",
+        "This page is generated from them by `python3 -m cmlcells headroom`.",
         "",
         "## Summary",
         "",
