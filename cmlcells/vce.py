@@ -257,26 +257,21 @@ def evaluate(expression, levels):
             return token
         raise SpiceError(f"function {expression!r}: unexpected {token!r}")
 
-    def both():
-        value = unary()
-        while peek() == "&":
-            take()
-            value = unary() and value
-        return value
+    # Binary operators, loosest first
+    operators = ("|", "^", "&")
+    combine = {"|": lambda a, b: a or b, "^": lambda a, b: a != b, "&": lambda a, b: a and b}
 
-    def differ():
-        value = both()
-        while peek() == "^":
+    def binary(level):
+        if level == len(operators):
+            return unary()
+        value = binary(level + 1)
+        while peek() == operators[level]:
             take()
-            value = both() != value
+            value = combine[operators[level]](value, binary(level + 1))
         return value
 
     def either():
-        value = differ()
-        while peek() == "|":
-            take()
-            value = differ() or value
-        return value
+        return binary(0)
 
     value = either()
     if position != len(tokens):

@@ -134,8 +134,6 @@ module CmlTemplate
   def self.rails(cell, width)
     half = rules['rails']['width'] / 2.0
     height = rules['site']['height']
-    add_box(cell, 'Metal1', 0, -half, width, half)
-    add_box(cell, 'Metal1', 0, height - half, width, height + half)
     pin(cell, 'Metal1', 'VEE', 0, -half, width, half)
     pin(cell, 'Metal1', 'VCC', 0, height - half, width, height + half)
   end
@@ -159,7 +157,6 @@ module CmlTemplate
     track = rules['bias_track']
     y = track['center']
     half = track['width'] / 2.0
-    add_box(cell, track['layer'], 0, y - half, width, y + half)
     pin(cell, track['layer'], track['net'], 0, y - half, width, y + half)
   end
 

@@ -17,7 +17,7 @@ GENERATOR = ROOT / "tests" / "cases" / "decks_planted.rb"
 BUILT = ROOT / "build" / "gds"
 RULES = yaml.safe_load((ROOT / "rules" / "template.yml").read_text())
 TRACK = RULES["bias_track"]
-GRID = 0.005
+GRID = RULES["grid"]
 
 LINE = re.compile(r"^(\w+) (\S+) (PASS|FAIL|ERROR): (.*?)(?: \(([^()]+)\))?$")
 BOX = re.compile(r"at \(([-\d.]+),([-\d.]+);([-\d.]+),([-\d.]+)\)")

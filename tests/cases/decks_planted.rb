@@ -6,8 +6,7 @@ require_relative '../../layout/template'
 module Planted
   T = CmlTemplate
 
-  # Kit manufacturing grid
-  GRID = 0.005
+  GRID = T.rules['grid']
 
   # Extra shapes of the residue cases, well clear of the devices
   RESIDUE_LAYER = 'Activ'

@@ -8,6 +8,7 @@ The numbers live in `rules/template.yml`. `layout/template.rb` reads them and dr
 
 | Rule | Value in `rules/template.yml` |
 |---|---|
+| Grid | 0.005 um, the kit's manufacturing grid |
 | Site | CMLSite, 0.96 um wide, class CORE, symmetry Y |
 | Height | 37.80 um (10 kit rows) |
 | Tracks | 90 Metal1 tracks at 0.42 um, Metal2 tracks at 0.48 um from offset 0 |
