@@ -11,9 +11,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/netlist/%.cdl)
 
-.PHONY: all gds netlists extract lef decks views test unit signoff clean
+.PHONY: all gds netlists extract lef lib verilog decks views libs test unit signoff clean
 
-all: netlists gds extract lef
+all: netlists gds extract lef lib verilog
 
 # Layouts from the Ruby macros
 .SECONDEXPANSION:
@@ -31,6 +31,14 @@ netlists:
 extract: gds
 	signoff extract signoff/cml.toml $(CELLS)
 
+# Liberty at both corners from the extracted netlists
+lib: extract
+	$(PYTHON) -m cmlcells characterize --out build/lib
+
+# Verilog models with delays from the typical Liberty file
+verilog: lib
+	$(PYTHON) -m cmlcells verilog --lib build/lib/cml_tt.lib --out build/verilog $(CELLS)
+
 # LEF abstracts from Magic
 lef: gds
 	$(PYTHON) -m cmlcells lef --out build/lef $(CELLS)
@@ -44,6 +52,12 @@ decks: gds
 views: netlists lef
 	cp build/netlist/*.cdl netlist/
 	cp build/lef/*.lef lef/
+
+# Copy the built timing views over the committed ones
+libs: lib verilog
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 unit:
 	$(PYTHON) -m pytest -q tests

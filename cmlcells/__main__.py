@@ -6,9 +6,13 @@ import sys
 
 # Subcommands and their modules
 COMMANDS = {
+    "characterize": "cmlcells.characterize",
+    "datasheet": "cmlcells.datasheet",
     "headroom": "cmlcells.headroom",
     "lef": "cmlcells.lef",
+    "toggle": "cmlcells.toggle",
     "vce": "cmlcells.vce",
+    "verilog": "cmlcells.verilog",
 }
 
 

@@ -1,0 +1,923 @@
+"""Liberty characterisation on the extracted netlists."""
+
+import argparse
+import ast
+import itertools
+import math
+import operator
+import os
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from cmlcells import liberty, table
+from cmlcells.spice import SpiceError, kit_folder, run_ngspice
+
+PROJECT = Path(__file__).resolve().parent.parent
+CONFIG = PROJECT / "signoff" / "cml.toml"
+EXTRACTED = PROJECT / "build" / "extracted"
+LEF = PROJECT / "lef"
+MIRROR = "cml_bias"
+
+# Table grid, in ps and fF
+SLEWS_PS = (10.0, 20.0, 40.0)
+LOADS_FF = (5.0, 17.0, 40.0)
+CONSTRAINT_SLEWS_PS = (10.0, 40.0)
+
+# Thresholds as shares of each pin's own settled levels
+LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
+
+# Run timing in ps
+SETTLE_PS = 300.0
+WINDOW_PS = 500.0
+STEP_PS = 0.25
+# Constraint trials start from the operating point, so they need little settling
+CLOSING_PS = 300.0
+TRIAL_WINDOW_PS = 300.0
+TRIAL_STEP_PS = 0.5
+
+# Constraint search: both ends are tried first, then a fixed number of halvings
+SEARCH_RANGE_PS = (-40.0, 40.0)
+SEARCH_STEPS = 8
+
+# An output that moves less than this has not switched
+SWITCHED_V = 0.1
+# The stored pair must be this far apart when a constraint run is judged
+DECIDED_V = 0.15
+# Share of the swing that an output which should stand may move in a hold trial
+STAND_SHARE = 0.5
+
+AC_FREQUENCY = 1e9
+OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7"
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    hbt: str
+    res: str
+    cap: str
+    params: dict = field(default_factory=dict)
+    lib: list = field(default_factory=list)
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    levels: dict
+    fixture: str
+    entry: dict
+    area: float
+
+    @property
+    def pins(self):
+        return self.entry.get("pins") or {}
+
+    def pair_of(self, pin):
+        for pair in self.entry.get("pairs") or []:
+            if pin in pair:
+                return pair
+        return None
+
+    @property
+    def inputs(self):
+        """True input pins of the logic pairs, in port order."""
+        result = []
+        for port in self.ports:
+            pair = self.pair_of(port)
+            if pair and pair[0] == port and self.pins.get(port, {}).get("direction") == "input":
+                result.append(port)
+        return result
+
+    @property
+    def outputs(self):
+        return [port for port in self.ports
+                if self.pins.get(port, {}).get("direction") == "output" and self.pair_of(port)]
+
+    @property
+    def kind(self):
+        functions = self.entry.get("liberty")
+        if not functions:
+            return "bias"
+        if "latch" in functions:
+            return "latch"
+        return "combinational"
+
+
+# Configuration
+
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def level_value(expression, corner):
+    """Evaluate a level such as "vdd - vbe - 0.32" with the corner's supply and parameters."""
+    if isinstance(expression, (int, float)):
+        return float(expression)
+    names = dict(corner.params, vdd=corner.vdd)
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in names:
+                raise SpiceError(f"level {expression!r} names {node.id}, which corner {corner.name} does not give")
+            return float(names[node.id])
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -walk(node.operand)
+        raise SpiceError(f"cannot read the level {expression!r}")
+
+    try:
+        tree = ast.parse(str(expression), mode="eval")
+    except SyntaxError:
+        raise SpiceError(f"cannot read the level {expression!r}") from None
+    return walk(tree)
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise SpiceError(f"cannot read {path}: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{path}: {error}") from None
+
+
+def read_corners(config_path=CONFIG):
+    """Merge the corners of the configuration and its include, by name."""
+    config = read_toml(config_path)
+    sources = [config]
+    if "include" in config:
+        sources.insert(0, read_toml(PROJECT / config["include"]))
+    merged = {}
+    for source in sources:
+        for item in source.get("corner", []):
+            name = item.get("name")
+            if not name:
+                raise SpiceError(f"{config_path}: a corner has no name")
+            merged.setdefault(name, {}).update(item)
+    corners = []
+    for name, item in merged.items():
+        try:
+            corners.append(Corner(name=name, vdd=float(item["vdd"]), temp=float(item["temp"]),
+                                  hbt=item["hbt"], res=item["res"], cap=item["cap"],
+                                  params=dict(item.get("params", {})), lib=list(item.get("lib", []))))
+        except KeyError as error:
+            raise SpiceError(f"corner {name} has no {error.args[0]}") from None
+    if not corners:
+        raise SpiceError(f"{config_path} and its include give no corner")
+    return corners
+
+
+def lef_area(cell, folder=LEF):
+    path = Path(folder) / f"{cell}.lef"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise SpiceError(f"no LEF abstract {path}") from None
+    for line in text.splitlines():
+        tokens = line.split()
+        if len(tokens) >= 4 and tokens[0] == "SIZE" and tokens[2] == "BY":
+            return round(float(tokens[1]) * float(tokens[3].rstrip(";")), 4)
+    raise SpiceError(f"{path} has no SIZE line")
+
+
+def read_cells(config_path=CONFIG, table_path=None, lef_folder=LEF):
+    config = read_toml(config_path)
+    entries = table.load(table_path)
+    names = config.get("library", {}).get("cells")
+    if not names:
+        raise SpiceError(f"{config_path} lists no cells")
+    described = {item.get("name"): item for item in config.get("cell", [])}
+    cells = []
+    for name in names:
+        if name not in entries:
+            raise SpiceError(f"{name} is not in the cell table")
+        item = described.get(name, {})
+        ports = str(item.get("ports", "")).split() or list(entries[name].get("ports", []))
+        if ports != list(entries[name].get("ports", [])):
+            raise SpiceError(f"{name}: ports {ports} differ from the cell table's {entries[name].get('ports')}")
+        cells.append(Cell(name, ports, dict(item.get("levels", {})), item.get("fixture", ""),
+                          entries[name], lef_area(name, lef_folder)))
+    return cells
+
+
+# Stimulus
+
+@dataclass
+class Mark:
+    """An input edge whose outputs are measured."""
+    pin: str
+    start: float
+    ramp: float
+    rising: bool
+    slew: float
+    state: str
+    end: float
+
+
+@dataclass
+class Run:
+    name: str
+    initial: dict
+    edges: dict
+    load: float
+    stop: float
+    marks: list = field(default_factory=list)
+    judged: tuple = None
+    step: float = STEP_PS
+
+
+def ramp_of(slew):
+    return slew / (UPPER - LOWER)
+
+
+def pin_drive(cell, corner, pin):
+    """Return (low, high) of an input pin's drive."""
+    if pin not in cell.levels:
+        raise SpiceError(f"{cell.name}: input {pin} has no levels in the configuration")
+    low, high = (level_value(value, corner) for value in cell.levels[pin])
+    if not high > low:
+        raise SpiceError(f"{cell.name}: levels of {pin} do not rise ({low} to {high} V)")
+    return low, high
+
+
+def waveforms(cell, corner, run):
+    """Piecewise-linear points of every input pin; a complement pin mirrors its partner."""
+    points = {}
+    for primary in cell.inputs:
+        complement = [pin for pin in cell.pair_of(primary) if pin != primary][0]
+        for pin, invert in ((primary, False), (complement, True)):
+            low, high = pin_drive(cell, corner, pin)
+            value = run.initial[primary] != invert
+            level = high if value else low
+            series = [(0.0, level)]
+            for start, new, ramp in sorted(run.edges.get(primary, [])):
+                target = high if (new != invert) else low
+                series.append((start, level))
+                series.append((start + ramp, target))
+                level = target
+            points[pin] = series
+    return points
+
+
+def pwl_text(series):
+    items = []
+    for time, volts in series:
+        items.append(f"{time * 1e-12:.6e} {volts:.6f}")
+    items.append(f"1 {series[-1][1]:.6f}")
+    return " ".join(items)
+
+
+def header(corner):
+    models = kit_folder() / "libs.tech" / "ngspice" / "models"
+    process = {"typ": "tt", "wcs": "ss", "bcs": "ff"}.get(corner.hbt, "tt")
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{corner.res}",
+        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+        f".lib {models}/cornerHBT.lib hbt_{corner.hbt}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+    ]
+    lines += [f".param {name}={value:g}" for name, value in corner.params.items()]
+    return lines
+
+
+def netlist_includes(cell, folder=EXTRACTED):
+    lines = []
+    for name in dict.fromkeys([cell.name, MIRROR]):
+        path = Path(folder) / f"{name}.spice"
+        if not path.is_file():
+            raise SpiceError(f"no extracted netlist {path}; run make extract")
+        lines.append(f'.include "{path}"')
+    return lines
+
+
+def circuit(cell, corner, folder=EXTRACTED):
+    """The cell in its fixture, its VCC on a supply of its own so its power can be read."""
+    nodes = []
+    for port in cell.ports:
+        nodes.append("vccd" if port == "VCC" else port.lower())
+    lines = netlist_includes(cell, folder)
+    lines.append(f"xdut {' '.join(nodes)} {cell.name}")
+    lines.append(f"vvccd vccd 0 {corner.vdd:g}")
+    lines.append(f"vvcc vcc 0 {corner.vdd:g}")
+    lines.append("vvee vee 0 0")
+    lines += [line for line in cell.fixture.splitlines() if line.strip()]
+    return lines
+
+
+def transient_deck(cell, corner, runs, folder=EXTRACTED):
+    lines = [f"* {cell.name} at {corner.name}"] + header(corner) + circuit(cell, corner, folder)
+    first = waveforms(cell, corner, runs[0])
+    for pin, series in first.items():
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({pwl_text(series)})")
+    for pin in cell.outputs:
+        lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {runs[0].load:g}f")
+    lines.append(OPTIONS)
+
+    vectors = [f"v({pin.lower()})" for pin in first] + [f"v({pin.lower()})" for pin in cell.outputs]
+    vectors += [f"i(v{pin.lower()})" for pin in first] + ["i(vvccd)"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, run in enumerate(runs):
+        for pin, series in waveforms(cell, corner, run).items():
+            values = " ".join(f"{time * 1e-12:.6e} {volts:.6f}" for time, volts in series)
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {values} 1 {series[-1][1]:.6f} ]")
+        for pin in cell.outputs:
+            lines.append(f"alter cload_{pin.lower()} = {run.load * 1e-15:.6e}")
+        lines.append(f"tran {run.step:g}p {run.stop:g}p 0 {run.step:g}p")
+        lines.append(f"wrdata run{index}.txt {' '.join(vectors)}")
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Waveform reading
+
+def read_wrdata(path):
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise SpiceError(f"ngspice wrote no {path}") from None
+    rows = text.split("\n")
+    names = rows[0].split()
+    if not names or names[0] != "time":
+        raise SpiceError(f"{path}: no vector names in the first line")
+    columns = {name: [] for name in names}
+    for number, row in enumerate(rows[1:], start=2):
+        if not row.strip():
+            continue
+        items = row.split()
+        if len(items) != len(names):
+            raise SpiceError(f"{path} line {number}: {len(items)} values for {len(names)} vectors")
+        try:
+            for name, item in zip(names, items):
+                columns[name].append(float(item))
+        except ValueError:
+            raise SpiceError(f"{path} line {number}: cannot read {row!r}") from None
+    if len(columns["time"]) < 2:
+        raise SpiceError(f"{path} holds no waveform")
+    columns["time"] = [time * 1e12 for time in columns["time"]]
+    return columns
+
+
+def value_at(times, values, moment):
+    if moment <= times[0]:
+        return values[0]
+    for index in range(1, len(times)):
+        if times[index] >= moment:
+            share = (moment - times[index - 1]) / (times[index] - times[index - 1]) if times[index] > times[index - 1] else 1.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def crossing(times, values, level, start, rising):
+    """First time after start at which the waveform passes level in the given sense."""
+    for index in range(1, len(times)):
+        if times[index] <= start:
+            continue
+        before, after = values[index - 1], values[index]
+        if (rising and before < level <= after) or (not rising and before > level >= after):
+            share = (level - before) / (after - before)
+            return max(start, times[index - 1] + share * (times[index] - times[index - 1]))
+    return None
+
+
+def integral(times, values, start, stop, baseline):
+    total = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right <= left:
+            continue
+        middle = (left + right) / 2
+        total += (value_at(times, values, middle) - baseline) * (right - left)
+    return total
+
+
+@dataclass
+class Edge:
+    output: str
+    input: str
+    input_rising: bool
+    rising: bool
+    slew_in: float
+    load: float
+    state: str
+    delay: float
+    transition: float
+
+
+def measure_edges(cell, corner, run, columns):
+    """Delay and slew of every output that switched at each marked input edge."""
+    times = columns["time"]
+    edges = []
+    for mark in run.marks:
+        low, high = pin_drive(cell, corner, mark.pin)
+        input_middle = mark.start + mark.ramp * MIDDLE
+        switched = 0
+        for output in cell.outputs:
+            values = columns[f"v({output.lower()})"]
+            before = value_at(times, values, mark.start)
+            after = value_at(times, values, mark.end)
+            swing = after - before
+            if abs(swing) < SWITCHED_V:
+                continue
+            rising = swing > 0
+            cross = crossing(times, values, before + MIDDLE * swing, mark.start, rising)
+            lower = crossing(times, values, before + LOWER * swing, mark.start, rising)
+            upper = crossing(times, values, before + UPPER * swing, mark.start, rising)
+            if None in (cross, lower, upper):
+                raise SpiceError(f"{cell.name} {run.name}: {output} never crossed its thresholds")
+            edges.append(Edge(output, mark.pin, mark.rising, rising, mark.slew, run.load, mark.state,
+                              cross - input_middle, upper - lower))
+            switched += 1
+        if not switched:
+            raise SpiceError(f"{cell.name} {run.name}: no output switched at the {mark.pin} edge at {mark.start:g} ps")
+    return edges
+
+
+def measure_charges(cell, corner, run, columns):
+    """Charge over swing of every input pin at each of its edges, in fF."""
+    times = columns["time"]
+    result = {}
+    for primary, changes in run.edges.items():
+        complement = [pin for pin in cell.pair_of(primary) if pin != primary][0]
+        for pin in (primary, complement):
+            low, high = pin_drive(cell, corner, pin)
+            current = [-value for value in columns[f"i(v{pin.lower()})"]]
+            ordered = sorted(changes)
+            for index, (start, _, _) in enumerate(ordered):
+                stop = ordered[index + 1][0] - 1.0 if index + 1 < len(ordered) else run.stop - 1.0
+                settled = value_at(times, current, stop)
+                charge = integral(times, current, start, stop, settled)
+                result.setdefault(pin, []).append(abs(charge) * 1e3 / (high - low))
+    return result
+
+
+def measure_power(cell, corner, run, columns):
+    """Static power of the cell, in uW, just before each marked edge."""
+    times = columns["time"]
+    readings = []
+    for mark in run.marks:
+        moment = mark.start - 1.0
+        power = -corner.vdd * value_at(times, columns["i(vvccd)"], moment)
+        for name in columns:
+            if name.startswith("i(v") and name != "i(vvccd)":
+                pin = name[3:-1]
+                power -= value_at(times, columns[f"v({pin})"], moment) * value_at(times, columns[name], moment)
+        readings.append((mark.state, power * 1e6))
+    return readings
+
+
+# Run plans
+
+def state_label(values):
+    return " ".join(f"{pin}={int(value)}" for pin, value in values.items())
+
+
+def side_states(cell, pin):
+    others = [other for other in cell.inputs if other != pin]
+    for bits in itertools.product((False, True), repeat=len(others)):
+        yield dict(zip(others, bits))
+
+
+def combinational_plan(cell):
+    """A deck for each input and each side state that lets it steer an output."""
+    from cmlcells.vce import evaluate
+
+    functions = cell.entry["liberty"]
+    plans = []
+    for pin in cell.inputs:
+        for side in side_states(cell, pin):
+            steered = [output for output in cell.outputs if output in functions and
+                       evaluate(functions[output], dict(side, **{pin: False})) !=
+                       evaluate(functions[output], dict(side, **{pin: True}))]
+            if not steered:
+                continue
+            runs = []
+            for slew, load in itertools.product(SLEWS_PS, LOADS_FF):
+                ramp = ramp_of(slew)
+                rise, fall = SETTLE_PS, SETTLE_PS + WINDOW_PS
+                state = state_label(side)
+                run = Run(f"{pin} {state} slew {slew:g} load {load:g}", dict(side, **{pin: False}),
+                          {pin: [(rise, True, ramp), (fall, False, ramp)]}, load, fall + WINDOW_PS)
+                run.marks = [Mark(pin, rise, ramp, True, slew, state, fall - 1.0),
+                             Mark(pin, fall, ramp, False, slew, state, run.stop - 1.0)]
+                runs.append(run)
+            plans.append((f"{pin}_{'_'.join(f'{k}{int(v)}' for k, v in side.items()) or 'only'}", runs))
+    return plans
+
+
+def latch_pins(cell):
+    functions = cell.entry["liberty"]["latch"]
+    return functions["enable"], functions["data_in"]
+
+
+def latch_plan(cell):
+    """D to Q while transparent, and CK to Q with D set during hold."""
+    enable, data = latch_pins(cell)
+    plans = []
+
+    # Data while transparent
+    runs = []
+    for slew, load in itertools.product(SLEWS_PS, LOADS_FF):
+        ramp = ramp_of(slew)
+        rise, fall = SETTLE_PS, SETTLE_PS + WINDOW_PS
+        run = Run(f"{data} slew {slew:g} load {load:g}", {enable: True, data: False},
+                  {data: [(rise, True, ramp), (fall, False, ramp)]}, load, fall + WINDOW_PS)
+        run.marks = [Mark(data, rise, ramp, True, slew, f"{enable}=1", fall - 1.0),
+                     Mark(data, fall, ramp, False, slew, f"{enable}=1", run.stop - 1.0)]
+        runs.append(run)
+    plans.append((data, runs))
+
+    # Enable rising with the data changed during hold
+    runs = []
+    clock_ramp = ramp_of(SLEWS_PS[1])
+    for slew, load in itertools.product(SLEWS_PS, LOADS_FF):
+        ramp = ramp_of(slew)
+        close1, change1, open1 = 200.0, 350.0, 500.0
+        close2, change2, open2 = 1000.0, 1150.0, 1300.0
+        run = Run(f"{enable} slew {slew:g} load {load:g}", {enable: True, data: False},
+                  {enable: [(close1, False, clock_ramp), (open1, True, ramp),
+                            (close2, False, clock_ramp), (open2, True, ramp)],
+                   data: [(change1, True, clock_ramp), (change2, False, clock_ramp)]},
+                  load, open2 + WINDOW_PS)
+        run.marks = [Mark(enable, open1, ramp, True, slew, f"{data}=1", close2 - 1.0),
+                     Mark(enable, open2, ramp, True, slew, f"{data}=0", run.stop - 1.0)]
+        runs.append(run)
+    plans.append((enable, runs))
+    return plans
+
+
+def constraint_run(cell, kind, data_rising, offset, clock_slew, data_slew):
+    """One setup or hold trial: the data edge at offset ps before (setup) or after (hold) the closing edge.
+
+    The outputs carry the lightest load of the grid, where a disturbance moves them furthest.
+    """
+    enable, data = latch_pins(cell)
+    clock_ramp, data_ramp = ramp_of(clock_slew), ramp_of(data_slew)
+    closing = CLOSING_PS - clock_ramp * MIDDLE
+    data_middle = CLOSING_PS - offset if kind == "setup" else CLOSING_PS + offset
+    start = data_middle - data_ramp * MIDDLE
+    old = not data_rising
+    expected = data_rising if kind == "setup" else old
+    run = Run(f"{kind} {'rise' if data_rising else 'fall'} {offset:+.3f} ps",
+              {enable: True, data: old},
+              {enable: [(closing, False, clock_ramp)], data: [(start, data_rising, data_ramp)]},
+              LOADS_FF[0], CLOSING_PS + TRIAL_WINDOW_PS, step=TRIAL_STEP_PS)
+    run.judged = expected
+    return run
+
+
+def works(cell, columns, run):
+    """Whether the stored pair at the end of a trial holds the expected value.
+
+    In a hold trial the outputs must also stand: neither may stray from its
+    starting level by more than STAND_SHARE of the swing at any time.
+    """
+    true_pin, complement = cell.outputs[0], cell.outputs[1]
+    first = columns[f"v({true_pin.lower()})"]
+    second = columns[f"v({complement.lower()})"]
+    difference = first[-1] - second[-1]
+    if abs(difference) < DECIDED_V:
+        return False
+    if (difference > 0) != bool(run.judged):
+        return False
+    if run.name.startswith("hold"):
+        swing = abs(first[0] - second[0])
+        for values in (first, second):
+            if max(abs(value - values[0]) for value in values) > STAND_SHARE * swing:
+                return False
+    return True
+
+
+# Jobs
+
+@dataclass
+class Job:
+    kind: str
+    cell: Cell
+    corner: Corner
+    folder: Path
+    label: str
+    runs: list = None
+    search: tuple = None
+    extracted: Path = EXTRACTED
+
+
+def run_transients(job):
+    text = transient_deck(job.cell, job.corner, job.runs, job.extracted)
+    run_ngspice(job.folder, text)
+    results = []
+    for index, run in enumerate(job.runs):
+        results.append(read_wrdata(job.folder / f"run{index}.txt"))
+    return results
+
+
+def arc_job(job):
+    edges, charges, power = [], {}, []
+    for run, columns in zip(job.runs, run_transients(job)):
+        edges += measure_edges(job.cell, job.corner, run, columns)
+        for pin, values in measure_charges(job.cell, job.corner, run, columns).items():
+            charges.setdefault(pin, []).extend(values)
+        power += measure_power(job.cell, job.corner, run, columns)
+    return {"edges": edges, "charges": charges, "power": power}
+
+
+def trial(job, offset, step):
+    kind, data_rising, clock_slew, data_slew = job.search
+    run = constraint_run(job.cell, kind, data_rising, offset, clock_slew, data_slew)
+    single = Job("trial", job.cell, job.corner, job.folder / f"step{step}", job.label, [run], extracted=job.extracted)
+    return works(job.cell, run_transients(single)[0], run)
+
+
+def bisect(passes, low, high, steps):
+    """Least passing value between a failing low end and a passing high end.
+
+    passes(value, step) runs one trial. Both ends are tried first, and a search
+    whose ends do not fail and pass is undecided and raises.
+    """
+    if not passes(high, 0):
+        raise SpiceError(f"undecided: the trial at {high:g} ps, the passing end, failed")
+    if passes(low, 1):
+        raise SpiceError(f"undecided: the trial at {low:g} ps, the failing end, passed")
+    for step in range(steps):
+        middle = (low + high) / 2
+        if passes(middle, step + 2):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def constraint_job(job):
+    kind, data_rising, clock_slew, data_slew = job.search
+    try:
+        value = bisect(lambda offset, step: trial(job, offset, step), *SEARCH_RANGE_PS, SEARCH_STEPS)
+    except SpiceError as error:
+        raise SpiceError(f"{job.cell.name} {job.corner.name} {job.label}: {error}") from None
+    return {"constraint": (kind, data_rising, clock_slew, data_slew, value)}
+
+
+def capacitance_job(job):
+    """Capacitance of the bias pin (VB, or IREF of the mirror) from one AC point."""
+    cell, corner = job.cell, job.corner
+    lines = [f"* {cell.name} bias pin at {corner.name}"] + header(corner)
+    if cell.name == MIRROR:
+        lines += netlist_includes(cell, job.extracted)
+        lines.append(f"xdut {' '.join(port.lower() for port in cell.ports)} {cell.name}")
+        lines += [f"vvcc vcc 0 {corner.vdd:g}", "vvee vee 0 0", "iref vcc iref dc 100u ac 1"]
+        probe = "imag(1/v(iref))"
+    else:
+        nodes = ["vbd" if port == "VB" else port.lower() for port in cell.ports]
+        lines += netlist_includes(cell, job.extracted)
+        lines.append(f"xdut {' '.join(nodes)} {cell.name}")
+        lines += [f"vvcc vcc 0 {corner.vdd:g}", "vvee vee 0 0", "vbac vb vbd dc 0 ac 1"]
+        lines += [line for line in cell.fixture.splitlines() if line.strip()]
+        for pin in cell.inputs:
+            complement = [other for other in cell.pair_of(pin) if other != pin][0]
+            low, high = pin_drive(cell, corner, pin)
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 {high:.6f}")
+            low, high = pin_drive(cell, corner, complement)
+            lines.append(f"v{complement.lower()} {complement.lower()} 0 {low:.6f}")
+        probe = "imag(-i(vbac))"
+    lines += [OPTIONS, ".control", "set num_threads=1", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+              f"let admittance = {probe}", "print admittance", "quit", ".endc", ".end", ""]
+    output = run_ngspice(job.folder, "\n".join(lines))
+    for line in output.splitlines():
+        tokens = line.replace("=", " ").split()
+        if len(tokens) >= 2 and tokens[0] == "admittance":
+            value = float(tokens[-1])
+            return {"bias_capacitance": value / (2 * math.pi * AC_FREQUENCY) * 1e15}
+    raise SpiceError(f"{cell.name} {corner.name}: no admittance in the AC run, see {job.folder}")
+
+
+def mirror_power_job(job):
+    cell, corner = job.cell, job.corner
+    lines = [f"* {cell.name} power at {corner.name}"] + header(corner) + netlist_includes(cell, job.extracted)
+    lines.append(f"xdut {' '.join(port.lower() for port in cell.ports)} {cell.name}")
+    lines += [f"vvcc vcc 0 {corner.vdd:g}", "vvee vee 0 0", "iref vcc iref dc 100u"]
+    lines += [OPTIONS, ".control", "set num_threads=1", "op",
+              f"let power = -{corner.vdd:g}*i(vvcc) + v(iref)*100u", "print power", "quit", ".endc", ".end", ""]
+    output = run_ngspice(job.folder, "\n".join(lines))
+    for line in output.splitlines():
+        tokens = line.replace("=", " ").split()
+        if len(tokens) >= 2 and tokens[0] == "power":
+            return {"power": [("dc", float(tokens[-1]) * 1e6)]}
+    raise SpiceError(f"{cell.name} {corner.name}: no power in the DC run, see {job.folder}")
+
+
+def execute(job):
+    handlers = {"arcs": arc_job, "constraint": constraint_job,
+                "capacitance": capacitance_job, "mirror": mirror_power_job}
+    return job.label, handlers[job.kind](job)
+
+
+def plan_jobs(cells, corners, workdir, extracted=EXTRACTED):
+    jobs = []
+    for corner in corners:
+        for cell in cells:
+            base = Path(workdir) / corner.name / cell.name
+            if cell.kind == "bias":
+                jobs.append(Job("mirror", cell, corner, base / "power", "power", extracted=extracted))
+                jobs.append(Job("capacitance", cell, corner, base / "bias_pin", "bias_pin", extracted=extracted))
+                continue
+            plans = combinational_plan(cell) if cell.kind == "combinational" else latch_plan(cell)
+            for label, runs in plans:
+                jobs.append(Job("arcs", cell, corner, base / f"arcs_{label}", label, runs, extracted=extracted))
+            jobs.append(Job("capacitance", cell, corner, base / "bias_pin", "bias_pin", extracted=extracted))
+            if cell.kind == "latch":
+                for kind, rising, clock_slew, data_slew in itertools.product(
+                        ("setup", "hold"), (True, False), CONSTRAINT_SLEWS_PS, CONSTRAINT_SLEWS_PS):
+                    label = f"{kind}_{'rise' if rising else 'fall'}_ck{clock_slew:g}_d{data_slew:g}"
+                    jobs.append(Job("constraint", cell, corner, base / label, label,
+                                    search=(kind, rising, clock_slew, data_slew), extracted=extracted))
+
+    # Searches take longest, so they start first
+    jobs.sort(key=lambda job: job.kind != "constraint")
+    return jobs
+
+
+def workers():
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return max(1, os.cpu_count() or 1)
+
+
+def gather(jobs, worker_count):
+    results = {}
+    with ProcessPoolExecutor(max_workers=worker_count) as pool:
+        futures = [(job, pool.submit(execute, job)) for job in jobs]
+        for job, future in futures:
+            label, result = future.result()
+            print(f"characterize: {job.corner.name} {job.cell.name} {label} done", flush=True)
+            results.setdefault((job.corner.name, job.cell.name), []).append(result)
+    return results
+
+
+# Tables
+
+def collect(cell, results):
+    """Fold the job results of one cell at one corner into the figures of its Liberty entry."""
+    figures = {"edges": [], "charges": {}, "power": [], "constraints": [], "bias_capacitance": None}
+    for result in results:
+        figures["edges"] += result.get("edges", [])
+        for pin, values in result.get("charges", {}).items():
+            figures["charges"].setdefault(pin, []).extend(values)
+        figures["power"] += result.get("power", [])
+        if "constraint" in result:
+            figures["constraints"].append(result["constraint"])
+        if "bias_capacitance" in result:
+            figures["bias_capacitance"] = result["bias_capacitance"]
+    return figures
+
+
+def slowest(edges):
+    """The edge of the slowest side state, or None."""
+    return max(edges, key=lambda edge: edge.delay) if edges else None
+
+
+def arc_tables(cell, edges):
+    """Group measured edges into Liberty arcs: (output, input, timing_type, sense, tables)."""
+    arcs = []
+    enable = latch_pins(cell)[0] if cell.kind == "latch" else None
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            mine = [edge for edge in edges if edge.output == output and edge.input == pin]
+            if not mine:
+                continue
+            senses = {edge.rising == edge.input_rising for edge in mine}
+            if pin == enable:
+                timing_type, sense = "rising_edge", "non_unate"
+                mine = [edge for edge in mine if edge.input_rising]
+            else:
+                timing_type = "combinational"
+                sense = "non_unate" if len(senses) == 2 else ("positive_unate" if True in senses else "negative_unate")
+            tables = {}
+            for rising, delay_name, slew_name in ((True, "cell_rise", "rise_transition"),
+                                                  (False, "cell_fall", "fall_transition")):
+                delays, slews = [], []
+                for slew in SLEWS_PS:
+                    delay_row, slew_row = [], []
+                    for load in LOADS_FF:
+                        chosen = slowest([edge for edge in mine if edge.rising == rising
+                                          and edge.slew_in == slew and edge.load == load])
+                        if chosen is None:
+                            raise SpiceError(f"{cell.name}: no {'rising' if rising else 'falling'} {output} "
+                                             f"from {pin} at slew {slew:g} ps, load {load:g} fF")
+                        delay_row.append(chosen.delay)
+                        slew_row.append(chosen.transition)
+                    delays.append(delay_row)
+                    slews.append(slew_row)
+                tables[delay_name] = delays
+                tables[slew_name] = slews
+            arcs.append((output, pin, timing_type, sense, tables))
+    return arcs
+
+
+def constraint_tables(constraints):
+    """Setup and hold tables by CK slew (rows) and D slew (columns)."""
+    tables = {}
+    for kind, rising, clock_slew, data_slew, value in constraints:
+        key = (kind, "rise_constraint" if rising else "fall_constraint")
+        tables.setdefault(key, {})[(clock_slew, data_slew)] = value
+    result = {}
+    for key, values in tables.items():
+        result[key] = [[values[(clock, data)] for data in CONSTRAINT_SLEWS_PS] for clock in CONSTRAINT_SLEWS_PS]
+    return result
+
+
+def capacitance(values):
+    """One figure for a pin whose charge over swing varies with state: the geometric mean of the extremes."""
+    if not values:
+        return None
+    return math.sqrt(min(values) * max(values))
+
+
+def cell_figures(cell, results):
+    figures = collect(cell, results)
+    if not figures["power"]:
+        raise SpiceError(f"{cell.name}: no static power was read")
+    power = sum(value for _, value in figures["power"]) / len(figures["power"])
+    pins = {}
+    for pin, values in figures["charges"].items():
+        pins[pin] = capacitance(values)
+    bias_pin = "IREF" if cell.kind == "bias" else "VB"
+    if figures["bias_capacitance"] is None:
+        raise SpiceError(f"{cell.name}: no capacitance of {bias_pin} was read")
+    pins[bias_pin] = figures["bias_capacitance"]
+    arcs = arc_tables(cell, figures["edges"]) if cell.kind != "bias" else []
+    constraints = constraint_tables(figures["constraints"]) if cell.kind == "latch" else {}
+    return {"power_uw": power, "capacitance_ff": pins, "arcs": arcs, "constraints": constraints}
+
+
+def characterize(cells, corners, workdir, out, worker_count=None, extracted=EXTRACTED):
+    worker_count = worker_count or workers()
+    jobs = plan_jobs(cells, corners, workdir, extracted)
+    print(f"characterize: {len(jobs)} jobs on {worker_count} workers", flush=True)
+    results = gather(jobs, worker_count)
+    written = []
+    for corner in corners:
+        entries = []
+        for cell in cells:
+            figures = cell_figures(cell, results.get((corner.name, cell.name), []))
+            entries.append((cell, figures))
+        path = Path(out) / f"cml_{corner.name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty.write(corner, entries, grid()))
+        written.append(path)
+        print(f"characterize: wrote {path}", flush=True)
+    return written
+
+
+def grid():
+    return {"slews": SLEWS_PS, "loads": LOADS_FF, "constraint_slews": CONSTRAINT_SLEWS_PS,
+            "thresholds": (LOWER, MIDDLE, UPPER)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cmlcells characterize",
+                                     description="Characterise the cells on their extracted netlists into Liberty.")
+    parser.add_argument("--config", default=str(CONFIG), help="sign-off configuration (default: signoff/cml.toml)")
+    parser.add_argument("--out", default=str(PROJECT / "build" / "lib"), help="folder of the Liberty files")
+    parser.add_argument("--workdir", default=str(PROJECT / "build" / "characterize"), help="run folders")
+    parser.add_argument("--extracted", default=str(EXTRACTED), help="folder of the extracted netlists")
+    parser.add_argument("--corner", action="append", help="corner to run, repeatable (default: all)")
+    parser.add_argument("--cell", action="append", help="cell to run, repeatable (default: all)")
+    parser.add_argument("--workers", type=int, help="process pool size (default: the usable cores)")
+    options = parser.parse_args(argv)
+    try:
+        corners = read_corners(options.config)
+        cells = read_cells(options.config)
+        if options.corner:
+            unknown = set(options.corner) - {corner.name for corner in corners}
+            if unknown:
+                raise SpiceError(f"no corner {', '.join(sorted(unknown))} in {options.config}")
+            corners = [corner for corner in corners if corner.name in options.corner]
+        if options.cell:
+            unknown = set(options.cell) - {cell.name for cell in cells}
+            if unknown:
+                raise SpiceError(f"no cell {', '.join(sorted(unknown))} in {options.config}")
+            cells = [cell for cell in cells if cell.name in options.cell]
+        characterize(cells, corners, options.workdir, options.out, options.workers, Path(options.extracted))
+    except SpiceError as error:
+        print(f"characterize: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,293 @@
+"""Characteriser measurements, search and configuration."""
+
+import math
+
+import pytest
+
+from cmlcells import characterize as ch
+from cmlcells import liberty
+from cmlcells.spice import SpiceError
+
+
+def corner(**changes):
+    values = dict(name="tt", vdd=2.5, temp=27.0, hbt="typ", res="typ", cap="typ", params={"vbe": 0.82})
+    values.update(changes)
+    return ch.Corner(**values)
+
+
+def buffer_cell():
+    entry = {
+        "pins": {"A": {"direction": "input"}, "A_N": {"direction": "input"},
+                 "Y": {"direction": "output"}, "Y_N": {"direction": "output"},
+                 "VB": {"direction": "input"}},
+        "pairs": [["A", "A_N"], ["Y", "Y_N"]],
+        "liberty": {"Y": "A", "Y_N": "!A"},
+    }
+    levels = {"A": ["vdd - 0.32", "vdd"], "A_N": ["vdd - 0.32", "vdd"]}
+    return ch.Cell("cml_buf_x1", ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"], levels, "", entry, 689.472)
+
+
+def ramp(start, duration, low, high, stop=1000.0, step=0.5):
+    times, values = [], []
+    time = 0.0
+    while time <= stop:
+        share = min(max((time - start) / duration, 0.0), 1.0)
+        times.append(time)
+        values.append(low + share * (high - low))
+        time += step
+    return times, values
+
+
+# Levels and configuration
+
+def test_level_expressions():
+    print("levels: corner parameters and arithmetic")
+    assert ch.level_value("vdd - vbe - 0.32", corner()) == pytest.approx(1.36)
+    assert ch.level_value("vdd", corner(vdd=2.375)) == pytest.approx(2.375)
+    assert ch.level_value(2.0, corner()) == 2.0
+
+
+@pytest.mark.parametrize("text", ["vdd - vcm", "vdd -", "__import__('os')", "vdd ** 2"])
+def test_bad_level_fails(text):
+    print(f"levels: {text!r} is refused")
+    with pytest.raises(SpiceError):
+        ch.level_value(text, corner())
+
+
+def test_corner_without_supply_fails(tmp_path):
+    print("corners: a corner with no vdd is refused")
+    path = tmp_path / "config.toml"
+    path.write_text('[[corner]]\nname = "tt"\ntemp = 27\nhbt = "typ"\nres = "typ"\ncap = "typ"\n')
+    with pytest.raises(SpiceError, match="vdd"):
+        ch.read_corners(path)
+
+
+def test_garbled_configuration_fails(tmp_path):
+    print("corners: an unreadable configuration is refused")
+    path = tmp_path / "config.toml"
+    path.write_text("[[corner]\nname = ")
+    with pytest.raises(SpiceError):
+        ch.read_corners(path)
+
+
+def test_corners_merge_by_name(tmp_path):
+    print("corners: lib entries of the configuration join the included corners")
+    (tmp_path / "limits.toml").write_text(
+        '[[corner]]\nname = "tt"\nvdd = 2.5\ntemp = 27\nhbt = "typ"\nres = "typ"\ncap = "typ"\n')
+    path = tmp_path / "config.toml"
+    path.write_text(f'include = "{tmp_path / "limits.toml"}"\n[[corner]]\nname = "tt"\nlib = ["x.lib"]\n')
+    corners = ch.read_corners(path)
+    assert len(corners) == 1 and corners[0].lib == ["x.lib"] and corners[0].vdd == 2.5
+
+
+def test_lef_area(tmp_path):
+    print("area: read from the LEF SIZE line, a LEF without it fails")
+    (tmp_path / "a.lef").write_text("MACRO a\n  SIZE 18.240 BY 37.800 ;\nEND a\n")
+    assert ch.lef_area("a", tmp_path) == pytest.approx(689.472)
+    (tmp_path / "b.lef").write_text("MACRO b\nEND b\n")
+    with pytest.raises(SpiceError):
+        ch.lef_area("b", tmp_path)
+    with pytest.raises(SpiceError):
+        ch.lef_area("missing", tmp_path)
+
+
+# Waveforms
+
+def test_edge_delay_and_slew_of_known_ramps():
+    print("edges: delay and slew of straight ramps against hand values")
+    cell = buffer_cell()
+    times, a = ramp(100.0, 20.0, 2.18, 2.5)
+    _, a_n = ramp(100.0, 20.0, 2.5, 2.18)
+    _, y = ramp(115.0, 30.0, 2.2, 2.48)
+    _, y_n = ramp(112.0, 10.0, 2.48, 2.2)
+    columns = {"time": times, "v(a)": a, "v(a_n)": a_n, "v(y)": y, "v(y_n)": y_n}
+    run = ch.Run("test", {"A": False}, {"A": [(100.0, True, 20.0)]}, 17.0, 1000.0)
+    run.marks = [ch.Mark("A", 100.0, 20.0, True, 12.0, "only", 999.0)]
+    edges = {edge.output: edge for edge in ch.measure_edges(cell, corner(), run, columns)}
+
+    # Input 50 % at 110 ps; Y 50 % at 130 ps with 20-80 % over 18 ps; Y_N at 117 ps over 6 ps
+    assert edges["Y"].delay == pytest.approx(20.0, abs=0.01)
+    assert edges["Y"].transition == pytest.approx(18.0, abs=0.01)
+    assert edges["Y"].rising and not edges["Y_N"].rising
+    assert edges["Y_N"].delay == pytest.approx(7.0, abs=0.01)
+    assert edges["Y_N"].transition == pytest.approx(6.0, abs=0.01)
+
+
+def test_edge_with_no_switching_output_fails():
+    print("edges: an input edge that moves no output fails")
+    cell = buffer_cell()
+    times, a = ramp(100.0, 20.0, 2.18, 2.5)
+    flat = [2.4] * len(times)
+    columns = {"time": times, "v(a)": a, "v(a_n)": a, "v(y)": flat, "v(y_n)": flat}
+    run = ch.Run("test", {"A": False}, {"A": [(100.0, True, 20.0)]}, 17.0, 1000.0)
+    run.marks = [ch.Mark("A", 100.0, 20.0, True, 12.0, "only", 999.0)]
+    with pytest.raises(SpiceError, match="no output switched"):
+        ch.measure_edges(cell, corner(), run, columns)
+
+
+def test_output_just_under_switching_bound_is_not_an_edge():
+    print("edges: an output moving just under 0.1 V is no edge, just over is")
+    cell = buffer_cell()
+    times, a = ramp(100.0, 20.0, 2.18, 2.5)
+    _, small = ramp(110.0, 10.0, 2.4, 2.4 + 0.099)
+    _, large = ramp(110.0, 10.0, 2.4, 2.4 + 0.101)
+    columns = {"time": times, "v(a)": a, "v(a_n)": a, "v(y)": small, "v(y_n)": large}
+    run = ch.Run("test", {"A": False}, {"A": [(100.0, True, 20.0)]}, 17.0, 1000.0)
+    run.marks = [ch.Mark("A", 100.0, 20.0, True, 12.0, "only", 999.0)]
+    assert [edge.output for edge in ch.measure_edges(cell, corner(), run, columns)] == ["Y_N"]
+
+
+def test_charge_over_swing_of_a_known_capacitor():
+    print("capacitance: a 7 fF charging current read back as 7 fF")
+    cell = buffer_cell()
+    times, a = ramp(100.0, 20.0, 2.18, 2.5)
+    _, a_n = ramp(100.0, 20.0, 2.5, 2.18)
+
+    # Current of 7 fF over a 0.32 V ramp in 20 ps, plus a 1 uA base current after the edge
+    current = 7e-15 * 0.32 / 20e-12
+    source = [-(current if 100.0 <= time < 120.0 else 0.0) - (1e-6 if time >= 100.0 else 0.0) for time in times]
+    columns = {"time": times, "v(a)": a, "v(a_n)": a_n,
+               "i(va)": source, "i(va_n)": [-value for value in source]}
+    run = ch.Run("test", {"A": False}, {"A": [(100.0, True, 20.0)]}, 17.0, 1000.0)
+    charges = ch.measure_charges(cell, corner(), run, columns)
+    assert charges["A"][0] == pytest.approx(7.0, rel=0.02)
+    assert charges["A_N"][0] == pytest.approx(7.0, rel=0.02)
+
+
+def test_wrdata_garbled_and_missing(tmp_path):
+    print("waveforms: a garbled row and a missing file fail")
+    path = tmp_path / "run0.txt"
+    path.write_text("time v(a)\n0 1\n1e-12 x\n")
+    with pytest.raises(SpiceError, match="cannot read"):
+        ch.read_wrdata(path)
+    path.write_text("time v(a)\n0 1 2\n")
+    with pytest.raises(SpiceError, match="values for"):
+        ch.read_wrdata(path)
+    with pytest.raises(SpiceError, match="wrote no"):
+        ch.read_wrdata(tmp_path / "missing.txt")
+
+
+# Picking and searching
+
+def edge(delay, transition=10.0):
+    return ch.Edge("Y", "S", True, True, 20.0, 17.0, "side", delay, transition)
+
+
+def test_slowest_side_state_in_both_orders():
+    print("tables: the slowest side state wins in either order")
+    slow, fast = edge(12.0, 30.0), edge(9.0, 20.0)
+    assert ch.slowest([slow, fast]) is slow
+    assert ch.slowest([fast, slow]) is slow
+    assert ch.slowest([]) is None
+
+
+def test_capacitance_of_unequal_states_in_both_orders():
+    print("capacitance: the geometric mean of the extremes in either order")
+    assert ch.capacitance([5.0, 7.2, 6.0]) == pytest.approx(math.sqrt(36.0))
+    assert ch.capacitance([7.2, 5.0]) == pytest.approx(6.0)
+    assert ch.capacitance([]) is None
+
+
+def test_bisection_finds_a_known_boundary():
+    print("search: a boundary at 3.3 ps is found within one step from above")
+    trials = []
+
+    def passes(value, step):
+        trials.append(value)
+        return value >= 3.3
+
+    found = ch.bisect(passes, -40.0, 40.0, 8)
+    assert 3.3 <= found <= 3.3 + 80.0 / 2 ** 8
+    assert len(trials) == 10
+
+
+@pytest.mark.parametrize("boundary", [-40.5, 40.5])
+def test_bisection_outside_its_range_is_undecided(boundary):
+    print(f"search: a boundary at {boundary} ps, just outside the range, is undecided")
+    with pytest.raises(SpiceError, match="undecided"):
+        ch.bisect(lambda value, step: value >= boundary, -40.0, 40.0, 8)
+
+
+@pytest.mark.parametrize("boundary", [-39.5, 39.5])
+def test_bisection_just_inside_its_range(boundary):
+    print(f"search: a boundary at {boundary} ps, just inside the range, is found")
+    found = ch.bisect(lambda value, step: value >= boundary, -40.0, 40.0, 8)
+    assert boundary <= found <= boundary + 80.0 / 2 ** 8
+
+
+def test_bisection_crash_is_not_a_result():
+    print("search: a failed trial stops the search")
+
+    def passes(value, step):
+        raise SpiceError("ngspice reported 'Timestep too small'")
+
+    with pytest.raises(SpiceError, match="Timestep"):
+        ch.bisect(passes, -40.0, 40.0, 8)
+
+
+def latch_cell():
+    entry = {"pins": {"Q": {"direction": "output"}, "Q_N": {"direction": "output"}},
+             "pairs": [["Q", "Q_N"]], "liberty": {"latch": {"enable": "CK", "data_in": "D"}}}
+    return ch.Cell("latch", ["Q", "Q_N"], {}, "", entry, 1.0)
+
+
+@pytest.mark.parametrize("glitch, expected", [(0.159, True), (0.161, False)])
+def test_hold_trial_glitch_bound(glitch, expected):
+    print(f"hold: a glitch of {glitch} V on a 0.32 V swing {'stands' if expected else 'is a disturbance'}")
+    cell = latch_cell()
+    q = [2.18, 2.18 + glitch, 2.18]
+    q_n = [2.5, 2.5, 2.5]
+    run = ch.Run("hold rise +1.000 ps", {}, {}, 5.0, 600.0)
+    run.judged = False
+    assert ch.works(cell, {"v(q)": q, "v(q_n)": q_n}, run) is expected
+
+
+def test_trial_with_wrong_or_undecided_output_fails():
+    print("setup: a wrong stored value and an undecided pair both fail")
+    cell = latch_cell()
+    run = ch.Run("setup rise +5.000 ps", {}, {}, 5.0, 600.0)
+    run.judged = True
+    assert ch.works(cell, {"v(q)": [2.18, 2.5], "v(q_n)": [2.5, 2.18]}, run)
+    assert not ch.works(cell, {"v(q)": [2.18, 2.18], "v(q_n)": [2.5, 2.5]}, run)
+    assert not ch.works(cell, {"v(q)": [2.18, 2.36], "v(q_n)": [2.5, 2.32]}, run)
+
+
+def test_missing_table_point_fails():
+    print("tables: an arc with a grid point unmeasured fails")
+    cell = buffer_cell()
+    edges = [ch.Edge("Y", "A", True, True, 10.0, 5.0, "only", 5.0, 5.0)]
+    with pytest.raises(SpiceError, match="load 17 fF"):
+        ch.arc_tables(cell, edges)
+
+
+# Liberty text
+
+def test_liberty_round_trip():
+    print("liberty: a written file parses back to its tables")
+    cell = buffer_cell()
+    tables = {name: [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0], [7.0, 8.0, 9.0]]
+              for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    figures = {"power_uw": 1500.0, "capacitance_ff": {"A": 7.2, "A_N": 7.3, "VB": 4.0},
+               "arcs": [("Y", "A", "combinational", "positive_unate", tables)], "constraints": {}}
+    text = liberty.write(corner(), [(cell, figures)], ch.grid())
+    library = liberty.parse(text)
+    parsed = library.one("cell", "cml_buf_x1")
+    timing = parsed.one("pin", "Y").one("timing")
+    assert timing.attributes["related_pin"] == "A"
+    assert liberty.values(timing.one("cell_rise"))[1][2] == pytest.approx(0.006)
+    assert liberty.index(library, "delay_template", "index_2") == [5.0, 17.0, 40.0]
+
+
+def test_liberty_input_without_capacitance_fails():
+    print("liberty: an input with no measured capacitance is refused")
+    cell = buffer_cell()
+    figures = {"power_uw": 1500.0, "capacitance_ff": {"A": 7.2}, "arcs": [], "constraints": {}}
+    with pytest.raises(SpiceError, match="A_N"):
+        liberty.write(corner(), [(cell, figures)], ch.grid())
+
+
+@pytest.mark.parametrize("text", ["cell (x) { }", "library (x) { area : 1 ", "library (x) { a : 1; } }"])
+def test_garbled_liberty_fails(text):
+    print(f"liberty: {text!r} is refused")
+    with pytest.raises(SpiceError):
+        liberty.parse(text)

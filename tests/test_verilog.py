@@ -1,0 +1,89 @@
+"""Verilog specify delays against the typical Liberty file."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from cmlcells import liberty, verilog
+from cmlcells.spice import SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+TYPICAL = ROOT / "lib" / "cml_tt.lib"
+CELLS = ["cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1"]
+PATH = re.compile(r"\((\w+) => (\w+)\) = \(([-\d.]+), ([-\d.]+)\);")
+CHECK = re.compile(r"\$setuphold\(negedge (\w+), (\w+), ([-\d.]+), ([-\d.]+)\);")
+
+
+@pytest.fixture(scope="module")
+def library():
+    return liberty.parse(TYPICAL.read_text())
+
+
+def entries(table):
+    """Every (row, column, value in ps) of a table."""
+    return [(row, column, value * 1000.0)
+            for row, values in enumerate(table) for column, value in enumerate(values)]
+
+
+def timing(library, cell, output, related, kind=None):
+    for group in library.one("cell", cell).one("pin", output).find("timing"):
+        if group.attributes.get("related_pin") == related and (kind is None or group.attributes.get("timing_type") == kind):
+            return group
+    raise AssertionError(f"{cell}: no timing of {output} from {related}")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_each_path_delay_is_the_specified_entry(library, cell):
+    print(f"verilog: {cell} path delays are the 20 ps, 17 fF entry of cml_tt.lib")
+    text = (ROOT / "verilog" / f"{cell}.v").read_text()
+    paths = PATH.findall(text)
+    assert paths, f"{cell} has no path delays"
+    slews = [value * 1000.0 for value in liberty.index(library, "delay_template", "index_1")]
+    loads = liberty.index(library, "delay_template", "index_2")
+    wanted = (slews.index(20.0), loads.index(17.0))
+    for related, output, rise, fall in paths:
+        group = timing(library, cell, output, related)
+        for name, value in (("cell_rise", float(rise)), ("cell_fall", float(fall))):
+            table = liberty.values(group.one(name))
+            found = [(row, column) for row, column, entry in entries(table) if abs(entry - value) < 0.0005]
+            assert wanted in found, f"{cell} ({related} => {output}) {name} {value} ps is entry {found}"
+
+
+def test_latch_checks_are_the_largest_constraints(library):
+    print("verilog: the latch's $setuphold limits are the largest entries of its tables")
+    text = (ROOT / "verilog" / "cml_latch_x1.v").read_text()
+    checks = CHECK.findall(text)
+    assert len(checks) == 1
+    clock, data, setup, hold = checks[0]
+    pin = library.one("cell", "cml_latch_x1").one("pin", data)
+    for kind, value in (("setup_falling", float(setup)), ("hold_falling", float(hold))):
+        group = [item for item in pin.find("timing") if item.attributes.get("timing_type") == kind][0]
+        assert group.attributes["related_pin"] == clock
+        largest = max(entry for name in ("rise_constraint", "fall_constraint")
+                      for _, _, entry in entries(liberty.values(group.one(name))))
+        assert value == pytest.approx(largest, abs=0.0005)
+
+
+def test_mirror_has_no_specify():
+    print("verilog: the bias mirror's model has no specify block")
+    assert "specify" not in (ROOT / "verilog" / "cml_bias.v").read_text()
+
+
+def test_entry_missing_from_the_grid_fails(library, monkeypatch):
+    print("verilog: a wanted entry that the grid lacks fails")
+    monkeypatch.setattr(verilog, "ENTRY_LOAD_FF", 18.0)
+    with pytest.raises(SpiceError, match="no point at 18"):
+        verilog.delay_entry(library)
+
+
+def test_model_without_endmodule_fails(library):
+    print("verilog: a source with no endmodule fails")
+    with pytest.raises(SpiceError, match="endmodule"):
+        verilog.model("module cml_buf_x1 (A);\n", library, "cml_buf_x1", "source.v", "cml_tt.lib")
+
+
+def test_cell_missing_from_liberty_fails(library):
+    print("verilog: a cell absent from the Liberty file fails")
+    with pytest.raises(SpiceError, match="0 cells"):
+        verilog.model("module nokit_cell;\nendmodule\n", library, "nokit_cell", "source.v", "cml_tt.lib")
