@@ -9,6 +9,7 @@ COMMANDS = {
     "characterize": "cmlcells.characterize",
     "datasheet": "cmlcells.datasheet",
     "headroom": "cmlcells.headroom",
+    "kit": "cmlcells.kit",
     "lef": "cmlcells.lef",
     "toggle": "cmlcells.toggle",
     "vce": "cmlcells.vce",

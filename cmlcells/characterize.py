@@ -1,18 +1,15 @@
 """Liberty characterisation on the extracted netlists."""
 
 import argparse
-import ast
 import itertools
 import math
-import operator
 import os
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cmlcells import liberty, table
+from cmlcells import config, liberty, table
 from cmlcells.spice import SpiceError, kit_folder, run_ngspice
 
 PROJECT = Path(__file__).resolve().parent.parent
@@ -111,45 +108,12 @@ class Cell:
 
 # Configuration
 
-OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
-
-
 def level_value(expression, corner):
-    """Evaluate a level such as "vdd - vbe - 0.32" with the corner's supply and parameters."""
-    if isinstance(expression, (int, float)):
-        return float(expression)
-    names = dict(corner.params, vdd=corner.vdd)
-
-    def walk(node):
-        if isinstance(node, ast.Expression):
-            return walk(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.Name):
-            if node.id not in names:
-                raise SpiceError(f"level {expression!r} names {node.id}, which corner {corner.name} does not give")
-            return float(names[node.id])
-        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
-            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
-            return -walk(node.operand)
-        raise SpiceError(f"cannot read the level {expression!r}")
-
-    try:
-        tree = ast.parse(str(expression), mode="eval")
-    except SyntaxError:
-        raise SpiceError(f"cannot read the level {expression!r}") from None
-    return walk(tree)
+    """Evaluate a level with the corner's supply and parameters."""
+    return config.level_value(expression, dict(corner.params, vdd=corner.vdd))
 
 
-def read_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise SpiceError(f"cannot read {path}: {error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpiceError(f"{path}: {error}") from None
+read_toml = config.read_toml
 
 
 def read_corners(config_path=CONFIG):
@@ -451,15 +415,17 @@ def measure_edges(cell, corner, run, columns):
 def measure_charges(cell, corner, run, columns):
     """Charge over swing of every input pin at each of its edges, in fF."""
     times = columns["time"]
+    starts = sorted(start for changes in run.edges.values() for start, _, _ in changes)
     result = {}
     for primary, changes in run.edges.items():
         complement = [pin for pin in cell.pair_of(primary) if pin != primary][0]
         for pin in (primary, complement):
             low, high = pin_drive(cell, corner, pin)
             current = [-value for value in columns[f"i(v{pin.lower()})"]]
-            ordered = sorted(changes)
-            for index, (start, _, _) in enumerate(ordered):
-                stop = ordered[index + 1][0] - 1.0 if index + 1 < len(ordered) else run.stop - 1.0
+            for start, _, _ in sorted(changes):
+                # Close the window before any other edge, which moves the pin's base current
+                later = [moment for moment in starts if moment > start]
+                stop = (later[0] if later else run.stop) - 1.0
                 settled = value_at(times, current, stop)
                 charge = integral(times, current, start, stop, settled)
                 result.setdefault(pin, []).append(abs(charge) * 1e3 / (high - low))

@@ -1,0 +1,53 @@
+* cml_buf_x1 A to Y delay
+
+* supply and bias
+VCC vcc 0 {vdd}
+IREF vcc iref 100u
+XBIAS iref vb vcc 0 cml_bias
+
+* A rises at 500 ps and falls at 1000 ps
+VA vcc a pwl(0 0.32 500p 0.32 533.3p 0 1000p 0 1033.3p 0.32)
+VA_N vcc a_n pwl(0 0 500p 0 533.3p 0.32 1000p 0.32 1033.3p 0)
+
+* buffer under test
+XDUT a a_n y y_n vb vcc 0 cml_buf_x1
+
+* load of one buffer input and wire
+XLOAD y y_n z z_n vb vcc 0 cml_buf_x1
+CY y 0 10f
+CY_N y_n 0 10f
+CZ z 0 10f
+CZ_N z_n 0 10f
+
+.control
+set num_threads=1
+
+* A 0.2 ps step stopped on the ss fall edge with a timestep too small, so 0.1 ps is used.
+tran 0.1p 1500p 0 0.1p
+
+* Read the settled levels around each edge. Measures go to /dev/null so that only figures are printed.
+meas tran a_first find v(a) at=490p > /dev/null
+meas tran a_second find v(a) at=990p > /dev/null
+meas tran a_third find v(a) at=1490p > /dev/null
+meas tran y_first find v(y) at=490p > /dev/null
+meas tran y_second find v(y) at=990p > /dev/null
+meas tran y_third find v(y) at=1490p > /dev/null
+let a_rise_mid = (a_first + a_second)/2
+let a_fall_mid = (a_second + a_third)/2
+let y_rise_mid = (y_first + y_second)/2
+let y_fall_mid = (y_second + y_third)/2
+
+* time each edge from 50 % to 50 %
+meas tran a_y_rise trig v(a) val=$&a_rise_mid rise=1 targ v(y) val=$&y_rise_mid rise=1 > /dev/null
+meas tran a_y_fall trig v(a) val=$&a_fall_mid fall=1 targ v(y) val=$&y_fall_mid fall=1 > /dev/null
+let a_y_rise_ps = 1e12*a_y_rise
+let a_y_fall_ps = 1e12*a_y_fall
+let a_y_ps = max(a_y_rise_ps, a_y_fall_ps)
+let y_swing_mv = 1000*min(y_second - y_first, y_second - y_third)
+print y_swing_mv
+print a_y_rise_ps
+print a_y_fall_ps
+print a_y_ps
+.endc
+
+.end

@@ -1,0 +1,46 @@
+"""Figures printed by signoff sim"""
+
+import re
+
+# One result line, as in "buf_dc tt temp=27 vdd=2.5: swing_mv=310.94, tail_ma=0.59205"
+LINE = re.compile(r"(?P<bench>\w+) (?P<where>[^:]+): (?P<figures>.*)")
+NAME = re.compile(r"[A-Za-z_]\w*")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class FigureError(ValueError):
+    pass
+
+
+def parse_line(line):
+    """Return the bench, the place and the figures of one result line"""
+    match = LINE.fullmatch(line.strip())
+    if not match:
+        raise FigureError(f"not a result line: {line.strip()!r}")
+
+    # Refuse any item that is not a name and a plain number
+    figures = {}
+    for item in match["figures"].split(", "):
+        name, equals, value = item.partition("=")
+        if not equals or not NAME.fullmatch(name) or not NUMBER.fullmatch(value):
+            raise FigureError(f"{match['bench']} {match['where']}: {item!r} is not NAME=NUMBER")
+        if name in figures:
+            raise FigureError(f"{match['bench']} {match['where']}: {name} is printed twice")
+        figures[name] = float(value)
+    return match["bench"], match["where"], figures
+
+
+def read(text, bench, where):
+    """Return the figures that signoff sim printed for a bench at one place"""
+    lines = [line for line in text.splitlines() if line.startswith(f"{bench} {where}:")]
+    if len(lines) != 1:
+        raise FigureError(f"{len(lines)} result lines for {bench} at {where}")
+    return parse_line(lines[0])[2]
+
+
+def require(figures, *names):
+    """Return the named figures in order, failing on any that is missing"""
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise FigureError(f"missing {', '.join(missing)} among {', '.join(figures) or 'no figures'}")
+    return [figures[name] for name in names]
