@@ -613,23 +613,7 @@ def judge(samples, schedule, name, supply):
         result.reason = f"ends at {end:.3f} V, the function gives {name}={int(schedule.final)}"
         return result
     found = rail_transitions(samples, low, high)
-    latency = found[-1][0] - expected[-1][0] if found else -1.0
-    if latency <= 0:
-        result.reason = "no transition after the start-up"
-        return result
-    result.latency = latency
-    counted = [item for item in found if item[0] >= expected[0][0] + latency - schedule.spacing / 2]
-    result.crossings = len(counted)
-    if len(counted) != len(expected):
-        result.reason = f"{len(counted)} transitions for the {len(expected)} that the function gives"
-        return result
-    for (when, rising), (due, wanted) in zip(counted, expected):
-        if rising != wanted or abs(when - due - latency) > schedule.spacing / 2:
-            result.reason = (f"{'rising' if rising else 'falling'} transition at {when * 1e12:.2f} ps, "
-                             f"a {'rising' if wanted else 'falling'} one due at {(due + latency) * 1e12:.2f} ps")
-            return result
-    result.passed = True
-    return result
+    return toggle.judge_sequence(result, found, expected, schedule, "transition")
 
 
 @dataclass

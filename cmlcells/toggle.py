@@ -385,19 +385,24 @@ def judge(samples, schedule, pins):
         return result
     if not expected:
         raise SpiceError("no output change falls into the judged cycles")
+    return judge_sequence(result, found, expected, schedule, "crossing")
+
+
+def judge_sequence(result, found, expected, schedule, word):
+    """Match the output's (time, rising) events with the function's at one latency, read from the last."""
     latency = found[-1][0] - expected[-1][0] if found else -1.0
     if latency <= 0:
-        result.reason = "no crossing after the start-up"
+        result.reason = f"no {word} after the start-up"
         return result
     result.latency = latency
     counted = [item for item in found if item[0] >= expected[0][0] + latency - schedule.spacing / 2]
     result.crossings = len(counted)
     if len(counted) != len(expected):
-        result.reason = f"{len(counted)} crossings for the {len(expected)} that the function gives"
+        result.reason = f"{len(counted)} {word}s for the {len(expected)} that the function gives"
         return result
     for (when, rising), (due, wanted) in zip(counted, expected):
         if rising != wanted or abs(when - due - latency) > schedule.spacing / 2:
-            result.reason = (f"{'rising' if rising else 'falling'} crossing at {when * 1e12:.2f} ps, "
+            result.reason = (f"{'rising' if rising else 'falling'} {word} at {when * 1e12:.2f} ps, "
                              f"a {'rising' if wanted else 'falling'} one due at "
                              f"{(due + latency) * 1e12:.2f} ps")
             return result

@@ -33,7 +33,7 @@ Review of the plan
      - high
      - Crossing-point delays and slews on the stated swing miss 5 % or 2 ps against single-ended re-simulation.
      - Single-ended arcs on each pin's own settled levels, ``levels`` on every output.
-     - ``signoff/pending`` rows ``cml:liberty`` and ``cml:arcs`` until characterisation lands. ``levels`` is already set on every pin of cml_buf_x1.
+     - signoff ``arcs`` on every logic cell at tt and ss (306 items, among them cml_ef_x1 and cml_latch_x1 at ss at the heaviest grid load), on the Liberty files of ``python3 -m cmlcells characterize``.
    * - 4
      - CI time budget does not close
      - high
@@ -208,3 +208,39 @@ Changes during the build
      - On cml_latch_x1 Magic writes ANTENNAGATEAREA 5.5718 um2 on Q and Q_N, the base of the hold device on each, and signoff compares it with the W*L of the schematic devices on the pin, which is only the rppd load body (1.78 um2).
      - A ``tool:`` row in ``signoff/pending``. ``cmlcells.lef.antenna_mismatches`` checks every pin's ANTENNAGATEAREA against the npn13G2 bases on its net in the schematic, and stands in.
      - ``tests/test_lef_antenna.py`` on every committed abstract.
+   * - B11
+     - Power of a current-mode cell in Liberty
+     - medium
+     - A current-mode cell draws the same supply current whichever way it switches. signoff's energy item, tried on a first cml_buf_x1 file, found -62.8 fJ beyond leakage and the load's CV2 at 10 ps and 5 fF, a figure set by how the static draw is subtracted over the window rather than by switching.
+     - The Liberty files give each cell's static power as ``cell_leakage_power``, the cell's own draw from VCC and its inputs, and no ``internal_power``. The mirror's draw is in cml_bias, so a block's power is the sum of its instances. signoff's leakage item compares all the fixture's sources, mirror included, within a factor of 1.35, and the ratio is 1.33 at tt and 1.30 at ss.
+     - signoff ``arcs`` leakage items at tt and ss. ``doc/kit_comparison.md`` states the power that each side counts.
+   * - B12
+     - Hold found on the final value alone is too small
+     - medium
+     - With a trial judged only by the stored value at the end, the hold tables of cml_latch_x1 read about -11 ps. signoff's trial 2 ps later still failed, because Q moved by 140 % of its swing and came back.
+     - A hold trial also fails when either output strays by more than half the swing from where it started. Setup and hold trials load the outputs with the lightest load of the grid (5 fF), where a disturbance moves them furthest.
+     - signoff ``arcs`` setup and hold items at tt and ss. ``tests/test_characterize.py`` (a glitch of 0.159 V stands and 0.161 V disturbs on a 0.32 V swing).
+   * - B13
+     - Pin charge picked up other pins' edges
+     - low
+     - The D charge of cml_latch_x1 was integrated from one D edge to the next. In the CK to Q runs the clock edges in between switch the D pair's base current, and D read 9.98 fF at ss, where signoff's charge over swing gave 5.6 fF to 8.1 fF.
+     - The charge window of every edge closes before the next edge of any pin. D now reads 7.16 fF at ss.
+     - signoff ``arcs`` capacitance items. ``tests/test_characterize.py`` (7 fF read back from a known current).
+   * - B14
+     - Toggle rate needs a drive that reaches its levels
+     - medium
+     - A 20 ps slew (20 % to 80 %) is a 33 ps ramp, longer than half a period above 15 GHz, so straight edges stop short of the levels exactly where the rate is judged.
+     - The toggle bench drives sinusoids between the pins' levels. The buffer, follower and selector miss their rows (see ``signoff/pending``). The buffer misses 20 GHz by 1 %: the mirror's VB has no decoupling and moves by about 43 mV at twice the toggle rate, which reaches the tail, and with VB held ideal its swing at 20 GHz is 260 mV. The follower's falling edge is slewed by its 0.3 mA source into about 17 fF, so 40 GHz needs more follower current. Each needs a design change in a later issue.
+     - Spec rows ``buf_toggle``, ``ef_toggle``, ``latch_toggle`` and ``mux_toggle``. ``tests/test_toggle.py`` (an RC cell whose limit is known, the ends of the bracket, the ten-frequency sweep on cml_buf_x1).
+   * - B15
+     - Supply currents read from an operating point can be wrong
+     - medium
+     - At ss, 27 °C and 2.375 V, the operating point of one selector state gave a VEE current of -0.509 mA, while its node voltages and the tail device's emitter current (0.6005 mA) were right. With the rppd loads replaced by plain resistors the error went away.
+     - The DC benches read every state at the end of a 300 ps transient that starts from its operating point. ``bias_tail`` still reads its current from an operating point. It agrees with the tail current of ``buf_dc`` to 0.01 % at tt and ss, which is the check that stands.
+     - Spec rows ``buf_tail``, ``latch_tail``, ``mux_tail`` and ``bias_tail``.
+   * - B16
+     - Verilog delays are read from the typical Liberty file
+     - low
+     - A model whose path delays were written by hand would drift from the tables, and signoff requires each specify delay to lie within its tables.
+     - ``python3 -m cmlcells verilog`` writes ``verilog/`` from the functional models in ``cells/NAME/NAME.v`` and ``lib/cml_tt.lib``. Path delays are the entry at 20 ps and 17 fF (one cml_buf_x1 input and 10 fF), and the latch's ``$setuphold`` takes the largest entry of each table, since its hold is negative.
+     - signoff ``liberty`` (specify items) and ``rebuilt``. ``tests/test_verilog.py`` checks which table entry each delay is.
