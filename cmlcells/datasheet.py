@@ -195,11 +195,15 @@ def draw_wave(path, out, width=640, height=360):
 
 # Pages
 
+def sentence(text):
+    return text[:1].upper() + text[1:]
+
+
 def page(cell, entry, rows, values, status, libraries, run_text, pictures):
     pins = entry.get("pins") or {}
     area = float(libraries["tt"].one("cell", cell).attributes["area"])
     lines = [f"# {cell}", "",
-             f"{entry.get('function', '').capitalize()}, {area:.1f} µm² on the CMLSite row.", "",
+             f"{sentence(entry.get('function', ''))}, {area:.1f} µm² on the CMLSite row.", "",
              "## Pins", "",
              "| Pin | Direction | Level | Capacitance at tt (fF) | Capacitance at ss (fF) |",
              "|---|---|---|---|---|"]

@@ -108,11 +108,18 @@ def collect(run, config, root=PROJECT):
 # Writing the document
 
 def source_version():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=PROJECT,
-                          capture_output=True, text=True)
+    """The commit of the sources, marked dirty when a tracked file outside doc/ has changed.
+
+    The generated pages live in doc/, so writing one page does not mark the next one dirty.
+    """
+    done = subprocess.run(["git", "describe", "--always"], cwd=PROJECT, capture_output=True, text=True)
     if done.returncode != 0:
         raise HeadroomError(f"git describe failed: {done.stderr.strip()}")
-    return done.stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc"],
+                             cwd=PROJECT, capture_output=True, text=True)
+    if changed.returncode != 0:
+        raise HeadroomError(f"git status failed: {changed.stderr.strip()}")
+    return done.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
 
 
 def document(verdict, tables, day, version):
