@@ -14,4 +14,8 @@ if "lyp" in globals() and lyp and os.path.isfile(lyp):
 
 view.max_hier()
 view.zoom_fit()
-view.save_image(out, int(globals().get("width", 480)), int(globals().get("height", 960)))
+
+# Keep the cell's aspect ratio at the given width
+box = view.active_cellview().cell.dbbox()
+width = int(globals().get("width", 480))
+view.save_image(out, width, int(width * box.height() / box.width()) + 40)
