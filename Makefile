@@ -28,16 +28,26 @@ netlists:
 	scripts/netlist.sh -o build/netlist $(CELLS)
 
 # Extracted netlists for characterisation
-extract: gds
-	signoff extract signoff/cml.toml $(CELLS)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+extract: $(EXTRACTED)
 
-# Liberty at both corners from the extracted netlists
-lib: extract
+build/extracted/%.spice: build/gds/%.gds netlist/%.cdl
+	signoff extract signoff/cml.toml $*
+
+# Liberty at both corners from the extracted netlists, rerun only when an input changes
+CHARACTERIZE := $(addprefix cmlcells/,characterize.py liberty.py config.py table.py spice.py vce.py)
+LIB_INPUTS := $(EXTRACTED) $(CHARACTERIZE) $(CELLS:%=lef/%.lef) signoff/cml.toml signoff/cml.limits.toml cells/library.yml
+
+lib: build/lib/cml_tt.lib
+
+build/lib/cml_tt.lib: $(LIB_INPUTS)
 	$(PYTHON) -m cmlcells characterize --out build/lib
 
 # Verilog models with delays from the typical Liberty file
-verilog: lib
-	$(PYTHON) -m cmlcells verilog --lib build/lib/cml_tt.lib --out build/verilog $(CELLS)
+verilog: $(CELLS:%=build/verilog/%.v)
+
+build/verilog/%.v: build/lib/cml_tt.lib cells/$$*/$$*.v cmlcells/verilog.py
+	$(PYTHON) -m cmlcells verilog --lib build/lib/cml_tt.lib --out build/verilog $*
 
 # LEF abstracts from Magic
 lef: gds
