@@ -230,7 +230,7 @@ Changes during the build
      - Toggle rate needs a drive that reaches its levels
      - medium
      - A 20 ps slew (20 % to 80 %) is a 33 ps ramp, longer than half a period above 15 GHz, so straight edges stop short of the levels exactly where the rate is judged.
-     - The toggle bench drives sinusoids between the pins' levels. The buffer, follower and selector miss their rows (see ``signoff/pending``). The buffer misses 20 GHz by 1 %: the mirror's VB has no decoupling and moves by about 43 mV at twice the toggle rate, which reaches the tail, and with VB held ideal its swing at 20 GHz is 260 mV. The follower's falling edge is slewed by its 0.3 mA source into about 17 fF, so 40 GHz needs more follower current. Each needs a design change in a later issue.
+     - The toggle bench drives sinusoids between the pins' levels. The buffer, follower and selector miss their rows (see ``signoff/pending``). The buffer misses 20 GHz by 1 %. In a probe run the mirror's VB, which has no decoupling, moved by about 43 mV at twice the toggle rate and reached the tail, and with VB held at its DC value the swing at 20 GHz was 260 mV. The follower's falling edge is slewed by its 0.3 mA source. Into about 17 fF that takes about 18 ps for 320 mV, longer than the 12.5 ps half period at 40 GHz, so 40 GHz needs more follower current. Each needs a design change in a later issue.
      - Spec rows ``buf_toggle``, ``ef_toggle``, ``latch_toggle`` and ``mux_toggle``. ``tests/test_toggle.py`` (an RC cell whose limit is known, the ends of the bracket, the ten-frequency sweep on cml_buf_x1).
    * - B15
      - Supply currents read from an operating point can be wrong
@@ -241,6 +241,6 @@ Changes during the build
    * - B16
      - Verilog delays are read from the typical Liberty file
      - low
-     - A model whose path delays were written by hand would drift from the tables, and signoff requires each specify delay to lie within its tables.
+     - A model whose path delays are typed into its source drifts from the tables, and signoff requires each specify delay to lie within its tables.
      - ``python3 -m cmlcells verilog`` writes ``verilog/`` from the functional models in ``cells/NAME/NAME.v`` and ``lib/cml_tt.lib``. Path delays are the entry at 20 ps and 17 fF (one cml_buf_x1 input and 10 fF), and the latch's ``$setuphold`` takes the largest entry of each table, since its hold is negative.
      - signoff ``liberty`` (specify items) and ``rebuilt``. ``tests/test_verilog.py`` checks which table entry each delay is.

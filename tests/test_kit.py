@@ -94,7 +94,7 @@ def test_interpolation_between_grid_points(tmp_path):
     # 15 ps is a quarter of the way from 10 to 30 ps and 2 fF a quarter from 1 to 5 fF, so
     # 0.5625 * 10 + 0.1875 * 30 + 0.1875 * 20 + 0.0625 * 60 = 18.75 ps
     found = kit.delay(library, cell, ("X", ("A",)), 15e-12, 2e-15)
-    print(f"small_buf at 15 ps and 2 fF: {found * 1e12:.4f} ps, by hand 18.75 ps")
+    print(f"small_buf at 15 ps and 2 fF: {found * 1e12:.4f} ps, worked out from the four corners 18.75 ps")
     assert found == pytest.approx(18.75e-12, rel=1e-9)
 
     # Grid points come back unchanged
@@ -111,7 +111,7 @@ def test_interpolation_of_the_kit_buffer():
     # 0.982051 * 0.508929 * 49.7009 + 0.0179487 * 0.508929 * 82.9743
     # + 0.982051 * 0.491071 * 115.315 + 0.0179487 * 0.491071 * 149.228 = 82.5250 ps
     found = kit.lookup(library, table, 20e-12, 12e-15) * library.time
-    print(f"sg13g2_buf_1 cell_rise at 20 ps and 12 fF: {found * 1e12:.4f} ps, by hand 82.5250 ps")
+    print(f"sg13g2_buf_1 cell_rise at 20 ps and 12 fF: {found * 1e12:.4f} ps, worked out from the four corners 82.5250 ps")
     assert found == pytest.approx(82.5250e-12, abs=0.001e-12)
 
 
@@ -265,3 +265,63 @@ def test_kit_search_passing_at_the_high_end_is_undecided(tmp_path, monkeypatch):
         kit.search_kit(BUFFER, TYPICAL, tmp_path)
     print("undecided:", error.value)
     assert len(list(tmp_path.glob("sg13g2_buf_1_typ/step*/deck.sp"))) == 2
+
+
+# Second methods
+
+POWER_DECK = """* sg13g2_buf_1 supply power at 1 GHz with 20 ps edges
+.lib {models} mos_tt
+.include {netlist}
+.temp 25
+vvdd vdd 0 1.2
+vvdd_load vdd_load 0 1.2
+vvss vss 0 0
+va a 0 pulse(0 1.2 100p 33.3p 33.3p 466.7p 1n)
+xdut x a vdd vss sg13g2_buf_1
+xload load_x x vdd_load vss sg13g2_buf_1
+cwire x vss 10f
+.control
+set num_threads=1
+tran 0.5p 5n 0 0.5p
+let drawn = -v(vdd)*i(vvdd)
+meas tran supply_power avg drawn from=2n to=5n
+print supply_power
+.endc
+.end
+"""
+
+
+def test_kit_power_against_a_simulation(tmp_path):
+    print("kit power: sg13g2_buf_1 at 1 GHz from its Liberty against the supply current of a transient")
+    library = kit_library()
+    cell = library.cell("sg13g2_buf_1")
+    load = kit.capacitance(library, cell, "A") + kit.WIRE_LOAD
+    from_liberty = kit.kit_power(library, cell, BUFFER, TYPICAL.kit_supply, load, 1e9)
+
+    # The device under test has a supply of its own, so the load cell's draw is left out
+    folder = kit.kit_folder()
+    deck = POWER_DECK.format(models=folder / kit.MODELS / "cornerMOSlv.lib",
+                             netlist=folder / kit.STDCELL / "spice" / "sg13g2_stdcell.spice")
+    output = kit.run_ngspice(tmp_path, deck)
+    simulated = None
+    for line in output.splitlines():
+        tokens = line.replace("=", " ").split()
+        if tokens and tokens[0] == "supply_power":
+            simulated = float(tokens[-1])
+    assert simulated is not None, "the deck printed no supply_power"
+    print(f"Liberty {from_liberty * 1e6:.2f} uW, simulated {simulated * 1e6:.2f} uW")
+    assert simulated == pytest.approx(from_liberty, rel=0.25)
+
+
+def test_kit_rate_inside_its_sweep(tmp_path):
+    print("kit toggle: the ten-frequency sweep of sg13g2_buf_1 at typ brackets the search")
+    found = kit.search_kit(BUFFER, TYPICAL, tmp_path / "search")
+    bench = kit.KitBench(BUFFER, TYPICAL, kit_library(), tmp_path / "sweep")
+    results = [(frequency, bench.run(frequency, f"sweep{number:02d}").passed)
+               for number, frequency in enumerate(toggle.SWEEP)]
+    passing = [frequency for frequency, passed in results if passed]
+    failing = [frequency for frequency, passed in results if not passed]
+    print(f"search {found.passed / 1e9:.3f} GHz; sweep passes up to {max(passing) / 1e9:g} GHz, "
+          f"fails from {min(failing) / 1e9:g} GHz")
+    assert max(passing) < min(failing)
+    assert max(passing) <= found.passed < min(failing)
