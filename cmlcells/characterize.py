@@ -29,11 +29,11 @@ LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
 # Run timing in ps
 SETTLE_PS = 300.0
 WINDOW_PS = 500.0
-STEP_PS = 0.25
+STEP_PS = 1.0
 # Constraint trials start from the operating point, so they need little settling
 CLOSING_PS = 300.0
 TRIAL_WINDOW_PS = 300.0
-TRIAL_STEP_PS = 0.5
+TRIAL_STEP_PS = 1.0
 
 # Constraint search: both ends are tried first, then a fixed number of halvings
 SEARCH_RANGE_PS = (-40.0, 40.0)

@@ -14,7 +14,7 @@ module cml_buf_x1 (A, A_N, Y, Y_N, VB);
   assign Y_N = !A;
 
   specify
-    (A => Y) = (5.977, 9.622);
-    (A => Y_N) = (5.723, 9.970);
+    (A => Y) = (5.980, 9.645);
+    (A => Y_N) = (5.726, 9.993);
   endspecify
 endmodule
