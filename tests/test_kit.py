@@ -236,7 +236,7 @@ def test_judge_wants_the_rails():
 
 # Kit toggle bench
 
-def test_kit_buffer_finds_a_rate(tmp_path):
+def test_kit_buffer_finds_a_rate_inside_its_sweep(tmp_path):
     found = kit.search_kit(BUFFER, TYPICAL, tmp_path)
     print(f"sg13g2_buf_1 at typ: {found.passed / 1e9:.3f} to {found.failed / 1e9:.3f} GHz, "
           f"{found.steps} simulations in {found.seconds:.1f} s")
@@ -246,6 +246,16 @@ def test_kit_buffer_finds_a_rate(tmp_path):
     assert toggle.LOWEST < found.passed < found.failed < toggle.HIGHEST
     assert found.failed / found.passed <= RESOLUTION * 1.000001
     assert len(list(tmp_path.glob("sg13g2_buf_1_typ/step*/deck.sp"))) == found.steps
+
+    # The ten-frequency sweep must bracket the search's answer
+    bench = kit.KitBench(BUFFER, TYPICAL, kit_library(), tmp_path / "sweep")
+    results = [(frequency, bench.run(frequency, f"sweep{number:02d}").passed)
+               for number, frequency in enumerate(toggle.SWEEP)]
+    passing = [frequency for frequency, passed in results if passed]
+    failing = [frequency for frequency, passed in results if not passed]
+    print(f"sweep passes up to {max(passing) / 1e9:g} GHz and fails from {min(failing) / 1e9:g} GHz")
+    assert max(passing) < min(failing)
+    assert max(passing) <= found.passed < min(failing)
 
 
 def test_kit_search_failing_at_the_low_end_is_undecided(tmp_path):
@@ -311,17 +321,3 @@ def test_kit_power_against_a_simulation(tmp_path):
     assert simulated is not None, "the deck printed no supply_power"
     print(f"Liberty {from_liberty * 1e6:.2f} uW, simulated {simulated * 1e6:.2f} uW")
     assert simulated == pytest.approx(from_liberty, rel=0.25)
-
-
-def test_kit_rate_inside_its_sweep(tmp_path):
-    print("kit toggle: the ten-frequency sweep of sg13g2_buf_1 at typ brackets the search")
-    found = kit.search_kit(BUFFER, TYPICAL, tmp_path / "search")
-    bench = kit.KitBench(BUFFER, TYPICAL, kit_library(), tmp_path / "sweep")
-    results = [(frequency, bench.run(frequency, f"sweep{number:02d}").passed)
-               for number, frequency in enumerate(toggle.SWEEP)]
-    passing = [frequency for frequency, passed in results if passed]
-    failing = [frequency for frequency, passed in results if not passed]
-    print(f"search {found.passed / 1e9:.3f} GHz; sweep passes up to {max(passing) / 1e9:g} GHz, "
-          f"fails from {min(failing) / 1e9:g} GHz")
-    assert max(passing) < min(failing)
-    assert max(passing) <= found.passed < min(failing)

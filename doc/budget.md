@@ -2,6 +2,23 @@
 
 CI must finish within 60 minutes, and the budget must close on a 2-core machine with 10 minutes to spare. Every step below was timed with `time` from a clean `build/`, once on the 8-core machine and once under `taskset -c 0,1`, in the order that `.ci/run` runs them.
 
+## Measured with the characterised five cells
+
+The five central cells with their Liberty files, Verilog models, spec benches and toggle-rate searches, timed on 2026-12-22. The 8-core column comes from runs in the working tree, with the machine otherwise idle, and from one `.ci/run` on a clean clone. The 2-core column was taken on a clean clone under `taskset -c 0,1`, one step after the other, in the order that `.ci/run` runs them. The characterisation was timed again at 2 cores after its step limit went from 0.25 ps to 1 ps.
+
+| Step | Command | 8 cores | 2 cores |
+|---|---|---|---|
+| layouts, netlists, extraction, LEF | `make netlists gds extract lef` | 4 s | 18 s |
+| characterisation and Verilog | `make lib verilog` | 25 s | 1 min 30 s (4 min 2 s at the 0.25 ps step) |
+| template decks | `make decks` | 4 s | 6 s |
+| unit tests | `python3 -m pytest -q tests` | 1 min 45 s | 1 min 52 s |
+| sign-off | `signoff run signoff/cml.toml` | 1 min 19 s | 3 min 42 s |
+| whole `.ci/run` on a clean clone, with the packages already present | `CI=true HOME=/nonexistent bash .ci/run` | 4 min 52 s (0.25 ps step) | about 7 min 30 s, the sum of the steps |
+
+On 2 cores the sign-off's checks took, as it printed them: spec 197 s, logic 57 s, arcs 56 s, faults 24 s, drc 20 s, abutment 17 s, lvs and pex 9 s each. The spec benches are dominated by the four toggle-rate searches, 12 simulations each at each corner, of which the latch's take about 30 s a corner. The unit tests spend most of their time in ngspice: the toggle search tests about 35 s, the kit comparison tests about 25 s and the bench tests about 16 s. They run one process at a time, so they take about as long on 2 cores as on 8.
+
+The characterisation runs 64 jobs a time on a process pool as large as the usable cores: 32 setup and hold searches of 10 trials each for the latch, and one deck of 9 transients for every input and side state of every logic cell. Each search is sequential in itself, so the step scales with the cores only up to 32 workers.
+
 ## Measured with the five central cells
 
 cml_bias, cml_buf_x1, cml_ef_x1, cml_latch_x1 and cml_mux2_x1, timed on 2026-12-22 in the order that `.ci/run` runs the steps. The 2-core column was taken under `taskset -c 0,1`, one step after the other.
@@ -41,11 +58,11 @@ On 2 cores the sign-off's checks took, as it printed them: drc 18 s, logic 19 s,
 |---|---|---|
 | set-up | apt and pip | 2 min |
 | layouts, netlists, extraction, LEF | 17 cells, 1 block | 1 min |
-| characterisation | 9 arc runs and 4 × 4 × 8 constraint runs a sequential cell a corner, 2 corners | 8 min |
+| characterisation | 9 arc runs an input and side state, and 16 setup and hold searches of 10 trials a sequential cell a corner, 2 corners | 6 min |
 | routed block | OpenROAD, about 60 instances | 3 min |
-| unit tests | pytest | 1 min |
-| sign-off | drc, abutment, lvs, logic, arcs, spec benches and faults on 17 cells | 12 min |
+| unit tests | pytest | 3 min |
+| sign-off | drc, abutment, lvs, logic, arcs, spec benches with toggle searches and faults on 17 cells | 13 min |
 | upset study | about 72 nodes, 12 steps, 2 states or phases, 2 corners | 13 min |
-| total | | 40 min |
+| total | | 41 min |
 
-The sign-off row scales the measured 58 s for five cells on 2 cores to 17 cells (about 3.5 min) and adds the arc re-simulation and the toggle-rate searches of the spec benches, which are not written yet and are estimated from the plan's 0.4 s a transient. The other rows are the plan's own until their steps exist. The projection stays under 50 minutes, so no step is redesigned now. Each later issue replaces its row by a measured one.
+The characterisation row scales the measured 1 min 30 s for five cells, one of them sequential, to 17 cells, five of them sequential. The sign-off row scales the measured 3 min 42 s for five cells on 2 cores to 17 cells. The unit test row is the measured 1 min 52 s with room for the later cells' tests. That is past the plan's 1 minute by more than half, so the plan's rule applies: the step is to be redesigned before more cells are added, for example by running the ngspice-bound test files in parallel, since they take as long on 2 cores as on 8. The other rows are the plan's own until their steps exist. The projection stays under 50 minutes, so no step is redesigned now. Each later issue replaces its row by a measured one.
