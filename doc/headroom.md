@@ -4,7 +4,7 @@ Every npn13G2 of the library must stay at or below the specification's DC collec
 
 The least VCE shows how far a device is from saturation. A device that carries no current, such as a data device of a latch in hold, may sit lower without harm.
 
-The tables were printed by the VCE bench in the sign-off run `signoff run signoff/cml.toml` of 2026-12-22 (run folder `build/signoff/cml`, verdict OPEN), on the sources of `a3783c4`, whose files equal those that the run read. This page is generated from them by `python3 -m cmlcells headroom`.
+The tables were printed by the VCE bench in the sign-off run `signoff run signoff/cml.toml` of 2026-12-22 (run folder `build/signoff/cml`, verdict OPEN), on the sources of `23ecf54`, whose files equal those that the run read. This page is generated from them by `python3 -m cmlcells headroom`.
 
 ## Summary
 

@@ -33,6 +33,6 @@ The static power is the cell's own draw from VCC and its inputs in its legal sta
 
 ## Sources
 
-- Figures: sign-off run `signoff run signoff/cml.toml` of 2026-12-22 on the sources of `a3783c4` (build/signoff/cml, verdict OPEN).
+- Figures: sign-off run `signoff run signoff/cml.toml` of 2026-12-22 on the sources of `23ecf54` (build/signoff/cml, verdict OPEN).
 - Liberty: lib/cml_tt.lib and lib/cml_ss.lib, written by `python3 -m cmlcells characterize` on the netlists of `signoff extract`.
 - Pictures, drawn into build/ by `python3 -m cmlcells datasheet`: build/datasheets/cml_bias_layout.png from build/gds/cml_bias.gds.

@@ -6,8 +6,8 @@ Emitter follower, 798.3 µm² on the CMLSite row.
 
 | Pin | Direction | Level | Capacitance at tt (fF) | Capacitance at ss (fF) |
 |---|---|---|---|---|
-| A | input | L0 | 2.28 | 2.62 |
-| A_N | input | L0 | 2.28 | 2.62 |
+| A | input | L0 | 2.27 | 2.62 |
+| A_N | input | L0 | 2.27 | 2.62 |
 | Y | output | L1 |  |  |
 | Y_N | output | L1 |  |  |
 | VB | input | bias | 51.42 | 60.53 |
@@ -39,6 +39,6 @@ The static power is the cell's own draw from VCC and its inputs in its legal sta
 
 ## Sources
 
-- Figures: sign-off run `signoff run signoff/cml.toml` of 2026-12-22 on the sources of `a3783c4` (build/signoff/cml, verdict OPEN).
+- Figures: sign-off run `signoff run signoff/cml.toml` of 2026-12-22 on the sources of `23ecf54` (build/signoff/cml, verdict OPEN).
 - Liberty: lib/cml_tt.lib and lib/cml_ss.lib, written by `python3 -m cmlcells characterize` on the netlists of `signoff extract`.
 - Pictures, drawn into build/ by `python3 -m cmlcells datasheet`: build/datasheets/cml_ef_x1_layout.png from build/gds/cml_ef_x1.gds; build/datasheets/cml_ef_x1_wave.svg from the characterisation run build/characterize/tt/cml_ef_x1/arcs_A_only/run4.txt (tt, 20 ps input slew, 17 fF load).

@@ -6,9 +6,9 @@ D latch, transparent while CK is high, 1161.2 µm² on the CMLSite row.
 
 | Pin | Direction | Level | Capacitance at tt (fF) | Capacitance at ss (fF) |
 |---|---|---|---|---|
-| D | input | L0 | 6.18 | 7.16 |
-| D_N | input | L0 | 6.17 | 7.16 |
-| CK | input | L1 | 6.52 | 7.65 |
+| D | input | L0 | 6.19 | 7.17 |
+| D_N | input | L0 | 6.18 | 7.17 |
+| CK | input | L1 | 6.53 | 7.65 |
 | CK_N | input | L1 | 6.97 | 8.06 |
 | Q | output | L0 |  |  |
 | Q_N | output | L0 |  |  |
@@ -41,6 +41,6 @@ The static power is the cell's own draw from VCC and its inputs in its legal sta
 
 ## Sources
 
-- Figures: sign-off run `signoff run signoff/cml.toml` of 2026-12-22 on the sources of `a3783c4` (build/signoff/cml, verdict OPEN).
+- Figures: sign-off run `signoff run signoff/cml.toml` of 2026-12-22 on the sources of `23ecf54` (build/signoff/cml, verdict OPEN).
 - Liberty: lib/cml_tt.lib and lib/cml_ss.lib, written by `python3 -m cmlcells characterize` on the netlists of `signoff extract`.
 - Pictures, drawn into build/ by `python3 -m cmlcells datasheet`: build/datasheets/cml_latch_x1_layout.png from build/gds/cml_latch_x1.gds; build/datasheets/cml_latch_x1_wave.svg from the characterisation run build/characterize/tt/cml_latch_x1/arcs_CK/run4.txt (tt, 20 ps input slew, 17 fF load).

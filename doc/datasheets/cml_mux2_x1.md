@@ -6,12 +6,12 @@
 
 | Pin | Direction | Level | Capacitance at tt (fF) | Capacitance at ss (fF) |
 |---|---|---|---|---|
-| D0 | input | L0 | 7.53 | 8.99 |
-| D0_N | input | L0 | 7.49 | 8.96 |
-| D1 | input | L0 | 7.54 | 8.99 |
-| D1_N | input | L0 | 7.49 | 8.96 |
-| S | input | L1 | 7.04 | 8.10 |
-| S_N | input | L1 | 6.65 | 7.83 |
+| D0 | input | L0 | 7.54 | 9.00 |
+| D0_N | input | L0 | 7.50 | 8.97 |
+| D1 | input | L0 | 7.55 | 9.00 |
+| D1_N | input | L0 | 7.50 | 8.97 |
+| S | input | L1 | 7.04 | 8.09 |
+| S_N | input | L1 | 6.66 | 7.83 |
 | Y | output | L0 |  |  |
 | Y_N | output | L0 |  |  |
 | VB | input | bias | 22.72 | 26.69 |
@@ -43,6 +43,6 @@ The static power is the cell's own draw from VCC and its inputs in its legal sta
 
 ## Sources
 
-- Figures: sign-off run `signoff run signoff/cml.toml` of 2026-12-22 on the sources of `a3783c4` (build/signoff/cml, verdict OPEN).
+- Figures: sign-off run `signoff run signoff/cml.toml` of 2026-12-22 on the sources of `23ecf54` (build/signoff/cml, verdict OPEN).
 - Liberty: lib/cml_tt.lib and lib/cml_ss.lib, written by `python3 -m cmlcells characterize` on the netlists of `signoff extract`.
 - Pictures, drawn into build/ by `python3 -m cmlcells datasheet`: build/datasheets/cml_mux2_x1_layout.png from build/gds/cml_mux2_x1.gds; build/datasheets/cml_mux2_x1_wave.svg from the characterisation run build/characterize/tt/cml_mux2_x1/arcs_D0_D10_S0/run4.txt (tt, 20 ps input slew, 17 fF load).
