@@ -4,16 +4,16 @@ CI must finish within 60 minutes, and the budget must close on a 2-core machine 
 
 ## Measured with the characterised five cells
 
-The five central cells with their Liberty files, Verilog models, spec benches and toggle-rate searches, timed on 2026-12-22. The 8-core column comes from runs in the working tree, with the machine otherwise idle, and from one `.ci/run` on a clean clone. The 2-core column was taken on a clean clone under `taskset -c 0,1`, one step after the other, in the order that `.ci/run` runs them. The characterisation was timed again at 2 cores after its step limit went from 0.25 ps to 1 ps.
+The five central cells with their Liberty files, Verilog models, spec benches and toggle-rate searches, timed on 2026-12-22. The 8-core column comes from runs in the working tree, with the machine otherwise idle, and from one `.ci/run` on a clean clone, whose pytest step printed its own time. The 2-core unit tests ran before the kit's power and bias-pin tests were added, which take about 5 s together. The 2-core column was taken on a clean clone under `taskset -c 0,1`, one step after the other, in the order that `.ci/run` runs them. The characterisation was timed again at 2 cores after its step limit went from 0.25 ps to 1 ps.
 
 | Step | Command | 8 cores | 2 cores |
 |---|---|---|---|
 | layouts, netlists, extraction, LEF | `make netlists gds extract lef` | 4 s | 18 s |
 | characterisation and Verilog | `make lib verilog` | 25 s | 1 min 30 s (4 min 2 s at the 0.25 ps step) |
 | template decks | `make decks` | 4 s | 6 s |
-| unit tests | `python3 -m pytest -q tests` | 1 min 45 s | 1 min 52 s |
+| unit tests | `python3 -m pytest -q tests` | 2 min 5 s | 1 min 52 s |
 | sign-off | `signoff run signoff/cml.toml` | 1 min 19 s | 3 min 42 s |
-| whole `.ci/run` on a clean clone, with the packages already present | `CI=true HOME=/nonexistent bash .ci/run` | 4 min 52 s (0.25 ps step) | about 7 min 30 s, the sum of the steps |
+| whole `.ci/run` on a clean clone, with the packages already present | `CI=true HOME=/nonexistent bash .ci/run` | 4 min 39 s | about 7 min 30 s, the sum of the steps |
 
 On 2 cores the sign-off's checks took, as it printed them: spec 197 s, logic 57 s, arcs 56 s, faults 24 s, drc 20 s, abutment 17 s, lvs and pex 9 s each. The spec benches are dominated by the four toggle-rate searches, 12 simulations each at each corner, of which the latch's take about 30 s a corner. The unit tests spend most of their time in ngspice: the toggle search tests about 35 s, the kit comparison tests about 25 s and the bench tests about 16 s. They run one process at a time, so they take about as long on 2 cores as on 8.
 
