@@ -1,7 +1,6 @@
 """Datasheet pages from the sign-off run and the Liberty files."""
 
 import argparse
-import csv
 import datetime
 import json
 import os
@@ -11,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from cmlcells import characterize, liberty, table
-from cmlcells.headroom import HeadroomError, check_inputs, source_version
+from cmlcells.runs import RunError, check_inputs, read_spec_table, source_version
 from cmlcells.spice import SpiceError
 
 PROJECT = Path(__file__).resolve().parent.parent
@@ -26,7 +25,7 @@ LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 WAVE_RUN = "run4.txt"
 
 
-class DatasheetError(Exception):
+class DatasheetError(RunError):
     pass
 
 
@@ -34,23 +33,12 @@ class DatasheetError(Exception):
 
 def read_values(run):
     """Spec values of a sign-off run: {row: {corner: [values]}}."""
-    path = Path(run) / "spec" / "values.csv"
-    if not path.is_file():
-        raise DatasheetError(f"no spec values {path}: run signoff first")
     values = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise DatasheetError(f"{path}: no row, where and value columns")
-        for number, record in enumerate(reader, start=2):
-            where = (record["where"] or "").split()
-            if not where or where[0] not in CORNERS:
-                raise DatasheetError(f"{path} line {number}: no corner in {record['where']!r}")
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                raise DatasheetError(f"{path} line {number}: cannot read {record['value']!r}") from None
-            values.setdefault(record["row"], {}).setdefault(where[0], []).append(value)
+    for record in read_spec_table(Path(run) / "spec" / "values.csv"):
+        corner = record["where"].split()[0]
+        if corner not in CORNERS:
+            raise DatasheetError(f"values.csv line {record['line']}: no corner in {record['where']!r}")
+        values.setdefault(record["row"], {}).setdefault(corner, []).append(record["value"])
     return values
 
 
@@ -285,7 +273,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         write(options.run, options.out)
-    except (DatasheetError, HeadroomError, SpiceError, OSError) as error:
+    except (RunError, SpiceError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 2
     return 0

@@ -2,23 +2,19 @@
 
 import argparse
 import datetime
-import hashlib
 import json
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from cmlcells.runs import RunError, check_inputs, source_version
 
 PROJECT = Path(__file__).resolve().parent.parent
 RUN = PROJECT / "build" / "signoff" / "cml"
 CORNERS = ("tt", "ss")
 HEADER = "| Device | Largest VCE (V) | At | Least VCE (V) | At |"
 ROW = re.compile(r"^\| (\S+) \| ([0-9.]+) \| ([^|]+) \| ([0-9.]+) \| ([^|]+) \|$")
-
-
-class HeadroomError(Exception):
-    pass
 
 
 @dataclass
@@ -36,10 +32,10 @@ def read_table(path):
     """Read one vce_table.md as the bench wrote it; every line after the header must parse."""
     path = Path(path)
     if not path.is_file():
-        raise HeadroomError(f"no VCE table {path}")
+        raise RunError(f"no VCE table {path}")
     lines = path.read_text().splitlines()
     if HEADER not in lines:
-        raise HeadroomError(f"{path}: no device table header")
+        raise RunError(f"{path}: no device table header")
     start = lines.index(HEADER) + 2
     rows = []
     for number, line in enumerate(lines[start:], start=start + 1):
@@ -47,23 +43,23 @@ def read_table(path):
             continue
         match = ROW.match(line.strip())
         if not match:
-            raise HeadroomError(f"{path} line {number}: cannot read {line!r}")
+            raise RunError(f"{path} line {number}: cannot read {line!r}")
         device, high, high_where, low, low_where = match.groups()
         rows.append(Row(device, float(high), high_where.strip(), float(low), low_where.strip()))
     if not rows:
-        raise HeadroomError(f"{path}: the table holds no device")
+        raise RunError(f"{path}: the table holds no device")
     return rows
 
 
 def largest(rows):
     if not rows:
-        raise HeadroomError("no rows to judge")
+        raise RunError("no rows to judge")
     return max(rows, key=lambda row: row.high)
 
 
 def least(rows):
     if not rows:
-        raise HeadroomError("no rows to judge")
+        raise RunError("no rows to judge")
     return min(rows, key=lambda row: row.low)
 
 
@@ -72,30 +68,18 @@ def bench_cells(config):
     text = Path(config).read_text()
     found = re.findall(r'name = "(vce_\w+)"\ncommand = "python3 -m cmlcells vce --cell (\w+)"', text)
     if not found:
-        raise HeadroomError(f"{config} names no VCE bench")
+        raise RunError(f"{config} names no VCE bench")
     return found
-
-
-def check_inputs(inputs, root=PROJECT):
-    """Fail when a file that the run read has changed since, so that the page names its sources."""
-    if not inputs:
-        raise HeadroomError("the report lists no inputs")
-    for name, digest in sorted(inputs.items()):
-        path = Path(root) / name
-        if not path.is_file():
-            raise HeadroomError(f"{name}, an input of the run, is gone")
-        if hashlib.sha256(path.read_bytes()).hexdigest() != digest:
-            raise HeadroomError(f"{name} has changed since the run: run signoff again")
 
 
 def collect(run, config, root=PROJECT):
     report = Path(run) / "report.json"
     if not report.is_file():
-        raise HeadroomError(f"no report {report}: run signoff first")
+        raise RunError(f"no report {report}: run signoff first")
     content = json.loads(report.read_text())
     verdict = content.get("verdict")
     if not verdict:
-        raise HeadroomError(f"{report} holds no verdict")
+        raise RunError(f"{report} holds no verdict")
     check_inputs(content.get("inputs"), root)
     tables = []
     for bench, cell in bench_cells(config):
@@ -106,21 +90,6 @@ def collect(run, config, root=PROJECT):
 
 
 # Writing the document
-
-def source_version():
-    """The commit of the sources, marked dirty when a tracked file outside doc/ has changed.
-
-    The generated pages live in doc/, so writing one page does not mark the next one dirty.
-    """
-    done = subprocess.run(["git", "describe", "--always"], cwd=PROJECT, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise HeadroomError(f"git describe failed: {done.stderr.strip()}")
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc"],
-                             cwd=PROJECT, capture_output=True, text=True)
-    if changed.returncode != 0:
-        raise HeadroomError(f"git status failed: {changed.stderr.strip()}")
-    return done.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
-
 
 def document(verdict, tables, day, version):
     lines = [
@@ -177,7 +146,7 @@ def main(argv=None):
         report = Path(options.run) / "report.json"
         day = datetime.date.fromtimestamp(report.stat().st_mtime).isoformat()
         text = document(verdict, tables, day, source_version())
-    except (HeadroomError, OSError, ValueError) as error:
+    except (RunError, OSError, ValueError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 2
     Path(options.out).write_text(text)

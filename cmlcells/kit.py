@@ -2,11 +2,8 @@
 
 import argparse
 import concurrent.futures
-import csv
 import datetime
-import hashlib
 import json
-import os
 import re
 import sys
 import time
@@ -15,6 +12,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from cmlcells import liberty, toggle, vce
+from cmlcells.characterize import workers
+from cmlcells.runs import RunError, check_inputs, read_spec_table
 from cmlcells.spice import SpiceError, kit_folder, read_subckts, run_ngspice
 
 PROJECT = Path(__file__).resolve().parent.parent
@@ -365,30 +364,22 @@ def read_values(paths, limits=LIMITS):
     names = {name: figure for figure, name in rows.items()}
     found = {}
     for path in map(Path, paths):
-        if not path.is_file():
-            raise SpiceError(f"no spec table {display(path)}: run `signoff run signoff/cml.toml` first, "
-                             f"so that it fills the spec table")
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
-                raise SpiceError(f"{display(path)} is not a spec table (header {reader.fieldnames})")
-            for line, row in enumerate(reader, start=2):
-                figure = names.get(row["row"])
-                if figure is None:
-                    continue
-                try:
-                    value = float(row["value"])
-                except (TypeError, ValueError):
-                    raise SpiceError(f"{display(path)} line {line}: cannot read {row['value']!r} "
-                                     f"as the value of {row['row']}") from None
-                if row["netlist"] != "layout":
-                    raise SpiceError(f"{display(path)} line {line}: {row['row']} was simulated on the "
-                                     f"{row['netlist']} netlist, not the extracted one")
-                key = (figure, row["where"])
-                if key in found:
-                    raise SpiceError(f"{row['row']} at {row['where']} is given twice, in "
-                                     f"{found[key].source} and {display(path)}")
-                found[key] = Figure(value, display(path))
+        try:
+            records = read_spec_table(path)
+        except RunError as error:
+            raise SpiceError(str(error).replace(str(path), display(path))) from None
+        for record in records:
+            figure = names.get(record["row"])
+            if figure is None:
+                continue
+            if record["netlist"] != "layout":
+                raise SpiceError(f"{display(path)} line {record['line']}: {record['row']} was simulated on the "
+                                 f"{record['netlist']} netlist, not the extracted one")
+            key = (figure, record["where"])
+            if key in found:
+                raise SpiceError(f"{record['row']} at {record['where']} is given twice, in "
+                                 f"{found[key].source} and {display(path)}")
+            found[key] = Figure(record["value"], display(path))
     return found
 
 
@@ -426,7 +417,7 @@ def describe_run(paths):
     return sentences
 
 
-def check_report(paths, files):
+def check_report(paths):
     """Fail when the sign-off run has not finished, or a file that it read has changed since."""
     for path in map(Path, paths):
         report = path.parent.parent / "report.json"
@@ -434,13 +425,10 @@ def check_report(paths, files):
             if path.resolve().parent.parent == RUN.resolve():
                 raise SpiceError(f"no {display(report)}: the sign-off run has not finished")
             continue
-        inputs = json.loads(report.read_text()).get("inputs") or {}
-        for file in files:
-            name = display(file)
-            digest = inputs.get(name)
-            if digest and hashlib.sha256(Path(file).read_bytes()).hexdigest() != digest:
-                raise SpiceError(f"{name} has changed since the sign-off run of {display(report)}: "
-                                 f"run signoff again")
+        try:
+            check_inputs(json.loads(report.read_text()).get("inputs"))
+        except RunError as error:
+            raise SpiceError(f"{error} (report {display(report)})") from None
 
 
 # Kit toggle bench
@@ -833,13 +821,6 @@ def document(table, value_paths, our_libraries, kit_libraries, toggles):
 
 # Command line
 
-def processors():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 def load_libraries(our_folder):
     ours = {corner.name: read_library(Path(our_folder) / f"cml_{corner.name}.lib") for corner in CORNERS}
     kit = {}
@@ -859,7 +840,7 @@ def main(argv=None):
     parser.add_argument("--lib", default=str(PROJECT / "lib"), help="folder of our Liberty files")
     parser.add_argument("--workdir", default=str(WORKDIR), help="folder of the kit toggle runs")
     parser.add_argument("--out", default=str(PAGE))
-    parser.add_argument("--jobs", type=int, default=processors())
+    parser.add_argument("--jobs", type=int, default=workers())
     options = parser.parse_args(argv)
 
     try:
@@ -867,18 +848,18 @@ def main(argv=None):
         value_paths = options.values or [VALUES]
         values = read_values(value_paths)
         ours, kit = load_libraries(options.lib)
-        check_report(value_paths, [library.path for library in ours.values()])
+        check_report(value_paths)
         table = collect(values, ours, kit)
         print(f"kit: our figures read from {', '.join(display(path) for path in value_paths)}", flush=True)
 
         # Search the kit cells
         started = time.monotonic()
-        workers = max(1, min(options.jobs, len(PAIRS) * len(CORNERS)))
-        toggles = search_all(options.workdir, workers)
+        worker_count = max(1, min(options.jobs, len(PAIRS) * len(CORNERS)))
+        toggles = search_all(options.workdir, worker_count)
         for item in toggles.values():
             print(f"kit: {item.kit} {item.corner} toggles up to {item.passed / 1e9:.3f} GHz, "
                   f"{item.steps} simulations in {item.seconds:.1f} s", flush=True)
-        print(f"kit: searches took {time.monotonic() - started:.1f} s on {workers} workers", flush=True)
+        print(f"kit: searches took {time.monotonic() - started:.1f} s on {worker_count} workers", flush=True)
 
         text = document(table, value_paths, ours, kit, toggles)
     except (SpiceError, OSError, ValueError) as error:

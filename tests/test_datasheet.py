@@ -26,7 +26,7 @@ def test_values_by_row_and_corner(tmp_path):
 
 def test_missing_values_fail(tmp_path):
     print("datasheet: a run with no spec values fails")
-    with pytest.raises(datasheet.DatasheetError, match="run signoff"):
+    with pytest.raises(datasheet.RunError, match="run `signoff run"):
         datasheet.read_values(tmp_path)
 
 
@@ -35,7 +35,7 @@ def test_missing_values_fail(tmp_path):
 def test_garbled_values_fail(tmp_path, row):
     print(f"datasheet: {row.strip()!r} is refused")
     write_run(tmp_path, row)
-    with pytest.raises(datasheet.DatasheetError):
+    with pytest.raises(datasheet.RunError):
         datasheet.read_values(tmp_path)
 
 

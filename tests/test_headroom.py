@@ -89,12 +89,12 @@ def test_bad_run_fails(tmp_path, case, message):
     elif case == "lost input":
         (tmp_path / "cell.rb").unlink()
     print("case", case)
-    with pytest.raises(headroom.HeadroomError, match=message):
+    with pytest.raises(headroom.RunError, match=message):
         headroom.collect(tmp_path, config, tmp_path)
 
 
 def test_configuration_without_bench_fails(tmp_path):
     config = tmp_path / "empty.toml"
     config.write_text("name = \"cml\"\n")
-    with pytest.raises(headroom.HeadroomError, match="names no VCE bench"):
+    with pytest.raises(headroom.RunError, match="names no VCE bench"):
         headroom.bench_cells(config)

@@ -162,8 +162,8 @@ def test_changed_liberty_fails(tmp_path):
     library = tmp_path / "cml_tt.lib"
     library.write_text("library (cml_tt) { }\n")
     (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": {str(library): "0" * 64}}))
-    with pytest.raises(SpiceError, match="has changed since the sign-off run") as error:
-        kit.check_report([values], [library])
+    with pytest.raises(SpiceError, match="has changed since the run") as error:
+        kit.check_report([values])
     print("refused:", error.value)
 
 
