@@ -158,14 +158,10 @@ def read_library(path):
     if not path.is_file():
         raise SpiceError(f"no Liberty file {path}")
 
-    # Join the kit's backslash continuations, which the reader takes for words
-    text = re.sub(r"\\\s*\n", " ", path.read_text())
     try:
-        group = liberty.parse(text)
+        group = liberty.parse(path.read_text())
     except SpiceError as error:
         raise SpiceError(f"{display(path)}: {error}") from None
-    except IndexError:
-        raise SpiceError(f"{display(path)}: the file ends inside a group") from None
     attributes = group.attributes
     for name in ("time_unit", "capacitive_load_unit", "leakage_power_unit", "voltage_unit"):
         if name not in attributes:

@@ -181,6 +181,8 @@ class Group:
 
 
 def tokens(text):
+    # A backslash at the end of a line continues the statement, as in the kit's files
+    text = re.sub(r"\\[ \t]*\r?\n", " ", text)
     position, result = 0, []
     while position < len(text):
         match = TOKEN.match(text, position)
@@ -206,6 +208,11 @@ def parse(text):
     items = tokens(text)
     position = 0
 
+    def current():
+        if position >= len(items):
+            raise SpiceError("Liberty: the file ends inside a group")
+        return items[position]
+
     def expect(symbol):
         nonlocal position
         if position >= len(items) or items[position] != ("symbol", symbol):
@@ -217,8 +224,8 @@ def parse(text):
         nonlocal position
         expect("(")
         values = []
-        while items[position] != ("symbol", ")"):
-            kind, value = items[position]
+        while current() != ("symbol", ")"):
+            kind, value = current()
             if kind == "word":
                 values.append(value)
             elif value != ",":
@@ -234,13 +241,13 @@ def parse(text):
             if kind != "word":
                 raise SpiceError(f"Liberty: unexpected {name!r}")
             position += 1
-            if items[position] == ("symbol", ":"):
+            if current() == ("symbol", ":"):
                 position += 1
-                value = items[position][1]
+                value = current()[1]
                 position += 1
                 expect(";")
                 group.attributes[name] = value
-            elif items[position] == ("symbol", "("):
+            elif current() == ("symbol", "("):
                 values = arguments()
                 if position < len(items) and items[position] == ("symbol", "{"):
                     position += 1

@@ -319,3 +319,11 @@ def test_bias_pin_capacitance_against_a_step(tmp_path):
     from_step = charge * 1e3 / 10e-3
     print(f"AC {from_ac:.2f} fF, step {from_step:.2f} fF")
     assert from_step == pytest.approx(from_ac, rel=0.2)
+
+
+def test_liberty_continuation_and_early_end():
+    print("liberty: a backslash continues a line, and a file that stops inside a group fails")
+    library = liberty.parse('library (x) {\n  index_1 ("1, 2", \\\n    "3, 4");\n}\n')
+    assert library.attributes["index_1"] == ["1, 2", "3, 4"]
+    with pytest.raises(SpiceError, match="ends inside a group"):
+        liberty.parse("library (x) { cell (a) { area")
