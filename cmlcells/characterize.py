@@ -166,12 +166,16 @@ def read_cells(config_path=CONFIG, table_path=None, lef_folder=LEF):
     for name in names:
         if name not in entries:
             raise SpiceError(f"{name} is not in the cell table")
+        if table.is_filler(entries[name]):
+            continue
         item = described.get(name, {})
         ports = str(item.get("ports", "")).split() or list(entries[name].get("ports", []))
         if ports != list(entries[name].get("ports", [])):
             raise SpiceError(f"{name}: ports {ports} differ from the cell table's {entries[name].get('ports')}")
         cells.append(Cell(name, ports, dict(item.get("levels", {})), item.get("fixture", ""),
                           entries[name], lef_area(name, lef_folder)))
+    if not cells:
+        raise SpiceError(f"{config_path} lists fillers only, which have no Liberty cell")
     return cells
 
 

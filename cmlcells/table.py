@@ -20,3 +20,7 @@ def rules(path=None):
     path = Path(path) if path else ROOT / 'rules' / 'template.yml'
     with open(path) as handle:
         return yaml.safe_load(handle)
+
+
+def is_filler(entry):
+    return entry.get('function') == 'filler'

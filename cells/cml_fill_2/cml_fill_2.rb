@@ -1,0 +1,13 @@
+# cml_fill_2 layout
+
+require_relative '../../layout/template'
+
+T = CmlTemplate
+layout = T.new_layout
+cell = layout.create_cell('cml_fill_2')
+
+# Draw the rails, ptap strip and bias track across 2 sites
+width = 2 * T.rules['site']['width']
+T.frame(cell, width)
+
+T.write(layout, cell, T.output_path(File.join(T::ROOT, 'build', 'gds', 'cml_fill_2.gds')))
