@@ -1,0 +1,281 @@
+"""Rail check tests."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cmlcells import rails  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+LEFS = sorted(str(path) for path in (ROOT / "lef").glob("*.lef"))
+
+# Rail of the rule table: Metal1 0.135 ohm/sq over 1.80 um, and a buffer's 0.6 mA over 18.24 um
+BUFFER_DENSITY = 0.6 / 18.24
+
+
+def tech_lef():
+    if "FLOW_HOME" not in os.environ:
+        pytest.fail("FLOW_HOME is not set")
+    return Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lef" / "sg13g2_tech.lef"
+
+
+def ohm_per_um():
+    technology = rails.read_technology(tech_lef())
+    width = rails.table.rules()["rails"]["width"]
+    return technology.sheet_resistance["Metal1"] / width
+
+
+def run(case, capsys, *extra):
+    arguments = [str(CASES / case), "--tech-lef", str(tech_lef()), *extra]
+    code = rails.main(arguments)
+    out = capsys.readouterr().out
+    print(f"{case}: exit {code}, {out.strip().splitlines()[-1]}")
+    return code, out
+
+
+def segment(result, y, net, start):
+    found = [item for item in result.segments if abs(item.y - y) < 1e-6 and item.net == net
+             and abs(item.start - start) < 1e-6]
+    assert len(found) == 1, f"no single segment at y {y} {net} from {start}"
+    return found[0]
+
+
+def check(case, **options):
+    return rails.check(CASES / case, options.get("lefs", LEFS), ROOT / "cells" / "library.yml",
+                       options.get("tech", tech_lef()))
+
+
+# Cases that must pass or fail on a limit
+
+def test_openroad_block_passes(capsys):
+    code, out = run("rails_block.def", capsys)
+    assert code == 0
+    assert out.strip().splitlines()[-1].startswith("rails: PASS")
+    result = check("rails_block.def")
+    assert len(result.segments) == 12
+
+    # Buffer from 8.76 um and latch up to 37.56 um on the bottom VEE rail
+    expected = BUFFER_DENSITY * (24.0 - 8.76) + 0.6 / 30.72 * (37.56 - 24.0)
+    assert segment(result, 37.8, "VEE", 8.76).current == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("case, edge, passes", [
+    ("rails_current_over.def", 21.16, False),
+    ("rails_current_under.def", 21.08, True),
+])
+def test_segment_current_limit(capsys, case, edge, passes):
+    code, out = run(case, capsys)
+    assert code == (0 if passes else 1)
+    assert out.strip().splitlines()[-1].startswith("rails: PASS" if passes else "rails: FAIL")
+
+    # Two rows share the VCC rail at 37.80 um
+    expected = 2 * BUFFER_DENSITY * (18.24 - 6.0) + BUFFER_DENSITY * (edge - 18.24)
+    found = segment(check(case), 37.8, "VCC", 6.0)
+    print(f"segment from 6.00 um to {edge} um: {found.current:.5f} mA, by hand {expected:.5f} mA")
+    assert found.current == pytest.approx(expected, rel=1e-9)
+    assert (found.current > 0.9) != passes
+    assert bool(found.problems) != passes
+
+
+@pytest.mark.parametrize("case, edge, passes", [
+    ("rails_drop_over.def", 120.5, False),
+    ("rails_drop_under.def", 120.0, True),
+])
+def test_segment_drop_limit(capsys, case, edge, passes):
+    code, out = run(case, capsys)
+    assert code == (0 if passes else 1)
+
+    # One buffer at the far end of a rail fed from one side: its current times the distance to its centre
+    expected = ohm_per_um() * 0.6 * (edge - 18.24 / 2)
+    found = segment(check(case), 0.0, "VEE", 0.0)
+    print(f"end stretch to {edge} um: {found.drop:.4f} mV, by hand {expected:.4f} mV")
+    assert found.fed == "one"
+    assert found.current < 0.9
+    assert found.drop == pytest.approx(expected, rel=1e-9)
+    assert (found.drop > 5.0) != passes
+
+
+def test_uniform_load_against_hand_calculation():
+    result = check("rails_uniform.def")
+    resistance = ohm_per_um()
+    latch_density = 0.6 / 30.72
+
+    # Fed at both ends: I*R/8
+    both = segment(result, 0.0, "VEE", 2.88)
+    length = 28.80 - 2.88
+    current = latch_density * length
+    by_hand = current * resistance * length / 8
+    print(f"fed at both ends: {both.drop:.5f} mV, I*R/8 = {by_hand:.5f} mV")
+    assert both.fed == "both"
+    assert both.drop == pytest.approx(by_hand, rel=1e-6)
+
+    # Fed at one end: I*R/2
+    one = segment(result, 37.8, "VCC", 0.0)
+    current = latch_density * 15.36
+    by_hand = current * resistance * 15.36 / 2
+    print(f"fed at one end: {one.drop:.5f} mV, I*R/2 = {by_hand:.5f} mV")
+    assert one.fed == "one"
+    assert one.drop == pytest.approx(by_hand, rel=1e-6)
+
+
+def test_sheet_resistance_read_from_technology(tmp_path):
+    original = tech_lef().read_text()
+    assert "RESISTANCE RPERSQ 0.135 ;" in original
+    doubled = tmp_path / "tech.lef"
+    doubled.write_text(original.replace("RESISTANCE RPERSQ 0.135 ;", "RESISTANCE RPERSQ 0.270 ;", 1))
+    normal = segment(check("rails_uniform.def"), 0.0, "VEE", 2.88).drop
+    scaled = segment(check("rails_uniform.def", tech=doubled), 0.0, "VEE", 2.88).drop
+    print(f"drop {normal:.5f} mV at 0.135 ohm/sq, {scaled:.5f} mV at 0.270 ohm/sq")
+    assert scaled == pytest.approx(2 * normal, rel=1e-9)
+
+
+# Feed points
+
+def test_stripe_without_stack_does_not_feed(capsys):
+    code, out = run("rails_unfed.def", capsys)
+    assert code == 1
+    result = check("rails_unfed.def")
+
+    # The VCC stripe at 21.08 um has no stack, so the segment runs from 6.00 um to 40.00 um
+    joined = segment(result, 37.8, "VCC", 6.0)
+    assert joined.end == pytest.approx(40.0)
+    assert any("over 0.9 mA" in problem for problem in joined.problems)
+    assert any("apart" in problem for problem in joined.problems)
+
+    # The VEE stack without a stripe at 50.00 um is no feed point
+    assert [item.end for item in result.segments if item.y == 0.0] == pytest.approx([13.0, 30.0, 60.48])
+
+    # The top VEE rail has one stack without TopVia1 and no other
+    assert not [item for item in result.segments if item.y == pytest.approx(75.6)]
+    assert any("75.600" in problem and "no feed point" in problem for problem in result.problems)
+
+
+def test_rows_that_disagree_fail(capsys):
+    code, out = run("rails_rows_disagree.def", capsys)
+    assert code == 1
+    assert "rows disagree about its net" in out
+
+
+# Worst segment in either order
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_segment_in_either_order(order):
+    heavy = rails.Segment(0.0, "VEE", 0.0, 10.0, "both", 0.80, 0.10)
+    long = rails.Segment(37.8, "VCC", 0.0, 60.0, "one", 0.50, 1.20)
+    segments = [heavy, long][::order]
+    print("order", [item.net for item in segments])
+    assert rails.worst_current(segments) is heavy
+    assert rails.worst_drop(segments) is long
+
+
+# Solution of one segment
+
+@pytest.mark.parametrize("current, length", [(0.9, 30.0), (0.3, 12.5)])
+def test_uniform_segment_closed_form(current, length):
+    resistance = 0.075
+    pieces = [(0.0, length, current / length)]
+    total = resistance * length
+    both = rails.drop_both_ends(pieces, length, resistance)
+    one = rails.drop_one_end(pieces, length, resistance)
+    print(f"{current} mA over {length} um: both ends {both:.6f} mV, one end {one:.6f} mV")
+    assert both == pytest.approx(current * total / 8, rel=1e-12)
+    assert one == pytest.approx(current * total / 2, rel=1e-12)
+
+
+def point_load_drop(pieces, length, resistance, both, step):
+    """Largest drop at the step edges, from the load lumped into point loads at the step centres."""
+    steps = round(length / step)
+    loads = []
+    for index in range(steps):
+        centre = (index + 0.5) * step
+        density = sum(d for x0, x1, d in pieces if x0 <= centre < x1)
+        if density:
+            loads.append((centre, density * step))
+    worst = 0.0
+    for index in range(steps + 1):
+        where = index * step
+        if both:
+            voltage = sum(amount * (where * (length - at) if where <= at else at * (length - where)) / length
+                          for at, amount in loads)
+        else:
+            voltage = sum(amount * min(where, at) for at, amount in loads)
+        worst = max(worst, voltage)
+    return resistance * worst
+
+
+@pytest.mark.parametrize("pieces", [
+    [(0.0, 6.0, 0.0658), (6.0, 21.0, 0.0329)],
+    [(2.0, 9.0, 0.05), (9.0, 14.0, 0.0), (14.0, 26.0, 0.02), (20.0, 26.0, 0.03)],
+])
+def test_piecewise_load_against_point_loads(pieces):
+    # With the load edges on step edges the lumped drop is exact at every step edge, so the only
+    # error is sampling the maximum between edges: at most resistance * peak density * step**2 / 8.
+    length, resistance, step = 26.0, 0.075, 0.05
+    peak = max(sum(d for x0, x1, d in pieces if x0 <= at < x1) for at in (index * step for index in range(520)))
+    bound = resistance * peak * step ** 2 / 8 + 1e-12
+    mirrored = rails.mirror(pieces, length)
+    cases = [
+        ("both ends", True, pieces, rails.drop_both_ends(pieces, length, resistance)),
+        ("left end", False, pieces, rails.drop_one_end(pieces, length, resistance)),
+        ("left end, mirrored load", False, mirrored, rails.drop_one_end(mirrored, length, resistance)),
+    ]
+    for label, both, used, exact in cases:
+        lumped = point_load_drop(used, length, resistance, both, step)
+        print(f"fed at {label}: exact {exact:.8f} mV, lumped {lumped:.8f} mV, bound {bound:.2e} mV")
+        assert lumped <= exact + 1e-12
+        assert exact - lumped <= bound
+
+
+# Inputs that must fail
+
+@pytest.mark.parametrize("case, words", [
+    ("rails_missing.def", "no DEF"),
+    ("rails_garbled.def", "cannot read statement"),
+    ("rails_truncated.def", "truncated"),
+    ("rails_bad_line.def", "line 20: cannot read point"),
+    ("rails_bad_special.def", "line 41: cannot read point"),
+    ("rails_unplaced.def", "u3 (cml_buf_x1) is not placed"),
+    ("rails_no_placement.def", "u3 (cml_buf_x1) is not placed"),
+    ("rails_unknown_cell.def", "line 20: component u3: cell cml_unknown_x1 is not in the cell table"),
+    ("rails_no_components.def", "no COMPONENTS"),
+])
+def test_bad_input_fails(capsys, case, words):
+    code, out = run(case, capsys)
+    last = out.strip().splitlines()[-1]
+    assert code == 2
+    assert last.startswith("rails: FAIL")
+    assert words in last
+
+
+def test_missing_technology_fails(tmp_path, capsys):
+    code = rails.main([str(CASES / "rails_block.def"), "--tech-lef", str(tmp_path / "nokit.lef")])
+    out = capsys.readouterr().out
+    print(out.strip())
+    assert code == 2
+    assert "no technology LEF" in out
+
+
+def test_technology_without_sheet_resistance_fails(tmp_path, capsys):
+    stripped = tmp_path / "tech.lef"
+    stripped.write_text(tech_lef().read_text().replace("RESISTANCE RPERSQ 0.135 ;", "", 1))
+    code = rails.main([str(CASES / "rails_block.def"), "--tech-lef", str(stripped)])
+    out = capsys.readouterr().out
+    print(out.strip())
+    assert code == 2
+    assert "no RESISTANCE RPERSQ for Metal1" in out
+
+
+def test_command_line():
+    command = [sys.executable, "-m", "cmlcells", "rails", str(CASES / "rails_current_over.def"),
+               "--tech-lef", str(tech_lef())]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    last = done.stdout.strip().splitlines()[-1]
+    print(f"exit {done.returncode}: {last}")
+    assert done.returncode == 1
+    assert last.startswith("rails: FAIL, 1 of 10 segments over a limit")
