@@ -1,6 +1,8 @@
 # SG13G2 current-mode cell library
 
-CELLS := cml_bias cml_buf_x1 cml_ef_x1 cml_latch_x1 cml_mux2_x1
+FILLERS := cml_fill_1 cml_fill_2 cml_fill_4 cml_fill_8
+CELLS := cml_bias cml_buf_x1 cml_ef_x1 cml_latch_x1 cml_mux2_x1 $(FILLERS)
+LOGIC := $(filter-out $(FILLERS),$(CELLS))
 PYTHON ?= python3
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
@@ -11,9 +13,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/netlist/%.cdl)
 
-.PHONY: all gds netlists extract lef lib verilog decks views libs test unit signoff clean
+.PHONY: all gds netlists extract lef lib verilog block decks views libs test levels rails unit signoff clean
 
-all: netlists gds extract lef lib verilog
+all: netlists gds extract lef lib verilog block
 
 # Layouts from the Ruby macros
 .SECONDEXPANSION:
@@ -36,15 +38,15 @@ build/extracted/%.spice: build/gds/%.gds netlist/%.cdl
 
 # Liberty at both corners from the extracted netlists, rerun only when an input changes
 CHARACTERIZE := $(addprefix cmlcells/,characterize.py liberty.py config.py table.py spice.py vce.py)
-LIB_INPUTS := $(EXTRACTED) $(CHARACTERIZE) $(CELLS:%=lef/%.lef) signoff/cml.toml signoff/cml.limits.toml cells/library.yml
+LIB_INPUTS := $(LOGIC:%=build/extracted/%.spice) $(CHARACTERIZE) $(LOGIC:%=lef/%.lef) signoff/cml.toml signoff/cml.limits.toml cells/library.yml
 
 lib: build/lib/cml_tt.lib
 
 build/lib/cml_tt.lib: $(LIB_INPUTS)
 	$(PYTHON) -m cmlcells characterize --out build/lib
 
-# Verilog models with delays from the typical Liberty file
-verilog: $(CELLS:%=build/verilog/%.v)
+# Verilog models with delays from the typical Liberty file, none for the fillers
+verilog: $(LOGIC:%=build/verilog/%.v)
 
 build/verilog/%.v: build/lib/cml_tt.lib cells/$$*/$$*.v cmlcells/verilog.py
 	$(PYTHON) -m cmlcells verilog --lib build/lib/cml_tt.lib --out build/verilog $*
@@ -52,6 +54,18 @@ build/verilog/%.v: build/lib/cml_tt.lib cells/$$*/$$*.v cmlcells/verilog.py
 # LEF abstracts from Magic
 lef: gds
 	$(PYTHON) -m cmlcells lef --out build/lef $(CELLS)
+
+# Routed block from OpenROAD, with the cells' GDS merged in
+BLOCK_INPUTS := block/cml_block.v block/route.tcl block/merge.py block/sg13g2_block.map \
+	$(GDS) $(CELLS:%=lef/%.lef) lef/cml_site.lef
+block: build/block/cml_block.gds
+
+build/block/cml_block.gds: $(BLOCK_INPUTS)
+	mkdir -p build/block
+	openroad -exit -no_init block/route.tcl > build/block/route.log 2>&1 || \
+		{ tail -40 build/block/route.log; echo "block: openroad failed, see build/block/route.log"; exit 1; }
+	grep -E "DRT-0199|ANT-000[12]" build/block/route.log | tail -3
+	klayout -zz -r block/merge.py -rd design=build/block/cml_block.def -rd out=$@ -rd gds="$(GDS)"
 
 # Template checks on the built layouts
 decks: gds
@@ -69,13 +83,34 @@ libs: lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
+# Signal levels of the routed block and the bench decks; a missing file fails the check
+levels:
+	$(PYTHON) -m cmlcells levels block/cml_block.v benches/*.sp
+
+# Current and drop of every rail segment of the routed block
+rails: block
+	$(PYTHON) -m cmlcells rails build/block/cml_block.def
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/cml.toml
 
-test: all decks unit signoff
+# Corner sweep of the DC rows, run by hand and never by test or CI
+SWEEP_CELLS := cml_bias cml_buf_x1 cml_ef_x1 cml_latch_x1 cml_mux2_x1
+.PHONY: sweep
+
+sweep: $(SWEEP_CELLS:%=build/gds/%.gds)
+	@mkdir -p build
+	@rm -f build/sweep.status
+	@{ signoff run signoff/sweep.toml --only spec; echo $$? > build/sweep.status; } 2>&1 | tee build/sweep.log
+	@# Repeat the verdict below the notes, and fail unless signoff gave one and exited 0
+	@verdict=$$(grep '^SIGNOFF ' build/sweep.log | tail -n 1); status=$$(cat build/sweep.status 2>/dev/null); \
+		echo "sweep: $${verdict:-no verdict line} (exit $${status:-unknown}), rows in build/signoff/sweep/spec/table.md"; \
+		test "$$status" = 0 && test -n "$$verdict" && ! echo "$$verdict" | grep -q '^SIGNOFF \(FAIL\|ERROR\)'
+
+test: all decks levels rails unit signoff
 
 clean:
 	rm -rf build

@@ -11,6 +11,8 @@ COMMANDS = {
     "headroom": "cmlcells.headroom",
     "kit": "cmlcells.kit",
     "lef": "cmlcells.lef",
+    "levels": "cmlcells.levels",
+    "rails": "cmlcells.rails",
     "toggle": "cmlcells.toggle",
     "vce": "cmlcells.vce",
     "verilog": "cmlcells.verilog",

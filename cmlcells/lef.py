@@ -25,6 +25,12 @@ def pin_entries(cell):
     return entries
 
 
+def macro_class(cell, rules):
+    # Fillers are CORE SPACER, the class that placers insert and remove as fill
+    site_class = rules['site']['class']
+    return f'{site_class} SPACER' if table.is_filler(cell) else site_class
+
+
 def site_lef(rules):
     site = rules['site']
     return (
@@ -48,9 +54,9 @@ def write_cell(name, cell, rules, gds_dir, out_dir):
         'CML_CELL': name,
         'CML_GDS': str(gds),
         'CML_LEF': str(out),
-        'CML_CLASS': rules['site']['class'],
+        'CML_CLASS': macro_class(cell, rules),
         'CML_SITE': rules['site']['name'],
-        'CML_SYMMETRY': rules['site']['symmetry'],
+        'CML_SYMMETRY': rules['site']['macro_symmetry'],
         'CML_PINS': ' '.join(pin_entries(cell)),
     })
     rc = Path(env['PDK_ROOT']) / 'ihp-sg13g2' / 'libs.tech' / 'magic' / 'ihp-sg13g2.magicrc'
