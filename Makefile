@@ -7,6 +7,9 @@ PYTHON ?= python3
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
+ifndef FLOW_HOME
+$(error FLOW_HOME must name the OpenROAD flow scripts, whose ihp-sg13g2 platform holds the technology LEF)
+endif
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -91,8 +94,9 @@ levels:
 rails: block
 	$(PYTHON) -m cmlcells rails build/block/cml_block.def
 
+# Unit tests, one test file a worker, since the ngspice-bound files take longest
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(shell nproc) --dist loadfile tests
 
 signoff: all
 	signoff run signoff/cml.toml

@@ -1,0 +1,64 @@
+"""The sweep's rows carry the specification's limits."""
+
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SWEEP = ROOT / "signoff" / "sweep.toml"
+LIMITS = ROOT / "signoff" / "cml.limits.toml"
+BOUNDS = ("figure", "min", "max", "unit")
+
+
+def specification_row(name, rows):
+    """The specification's row of a sweep row: the same name, or the longest name it extends"""
+    if name in rows:
+        return rows[name]
+    stems = [stem for stem in rows if name.startswith(stem + "_")]
+    return rows[max(stems, key=len)] if stems else None
+
+
+def mismatches(sweep, limits):
+    """Every sweep row whose bounds differ from its specification row, or that has none"""
+    rows = {row["name"]: row for row in limits["spec"]}
+    found = []
+    for row in sweep["spec"]:
+        reference = specification_row(row["name"], rows)
+        if reference is None:
+            found.append(f"{row['name']}: no row of the specification")
+            continue
+        keys = BOUNDS if reference["name"] == row["name"] else BOUNDS[1:]
+        for key in keys:
+            if row.get(key) != reference.get(key):
+                found.append(f"{row['name']}: {key} {row.get(key)} against {reference.get(key)}")
+    return found
+
+
+def load():
+    return tomllib.loads(SWEEP.read_text()), tomllib.loads(LIMITS.read_text())
+
+
+def test_sweep_rows_carry_the_specification_limits():
+    print("sweep: comparing every row of sweep.toml with cml.limits.toml")
+    sweep, limits = load()
+    assert len(sweep["spec"]) >= 30
+    assert mismatches(sweep, limits) == []
+
+
+def test_a_loosened_row_is_found():
+    sweep, limits = load()
+    row = next(row for row in sweep["spec"] if row["name"] == "buf_vce")
+    row["max"] = 1.41
+    assert mismatches(sweep, limits) == ["buf_vce: max 1.41 against 1.4"]
+
+
+def test_a_tightened_extension_row_is_found():
+    sweep, limits = load()
+    row = next(row for row in sweep["spec"] if row["name"] == "buf_swing_y")
+    row["min"] = 260
+    assert mismatches(sweep, limits) == ["buf_swing_y: min 260 against 250"]
+
+
+def test_a_row_without_a_specification_row_is_found():
+    sweep, limits = load()
+    sweep["spec"].append({"name": "odd_row", "figure": "odd.figure", "max": 1})
+    assert mismatches(sweep, limits) == ["odd_row: no row of the specification"]
