@@ -62,14 +62,14 @@ Review of the plan
      - Rail current and IR drop
      - high
      - Six x1 cells on a 1.80 um rail fed from one end drop 25 mV on VEE.
-     - TopMetal1 straps at most 30 um apart, vias and contacts counted by current, ``cmlcells rails``.
-     - Via stacks are sized by ``CmlTemplate.via_stack`` from their current. ``signoff/pending`` rows ``plan:check:rails`` and ``cml:routed``.
+     - TopMetal1 straps at most 30 um apart, vias and contacts counted by current, ``cmlcells rails``. The 0.9 mA segment limit sets a closer pitch than 30 um (row B20).
+     - Via stacks are sized by ``CmlTemplate.via_stack`` from their current. ``python3 -m cmlcells rails`` on the routed block in ``make test`` and ``tests/test_rails.py`` (a segment just over and just under each limit, and the drop against I·R/8 and I·R/2). The far-cell tail current of the demonstrator stays with ``plan:cell:mux4``.
    * - 9
      - Level check looked one way only
      - medium
      - A collector output on a select pair passes an L1-to-L0-only check.
      - A driver's level must equal the level of every input it drives.
-     - ``signoff/pending`` row ``plan:check:levels``.
+     - ``python3 -m cmlcells levels`` on the block netlist and every bench deck in ``make test``. ``tests/test_levels.py`` with the planted netlists ``tests/cases/levels_l0_on_l1.v`` and ``levels_l1_on_l0.v`` and their SPICE forms, which must fail.
    * - 10
      - Cherry Hooper second stage near the limit
      - medium
@@ -81,13 +81,13 @@ Review of the plan
      - medium
      - A diode above the source gives VCE 0.15 V at 2.375 V and -40 °C.
      - An rppd resistor dropping about 0.45 V instead of the diode.
-     - ``signoff/pending`` row ``plan:cell:cml_ef_x1``.
+     - Spec row ``ef_vce_min`` at tt and ss, and in the corner sweep, where the least follower-source VCE is 0.517 V at wcs models, -40 °C and 2.375 V (``doc/headroom.md``).
    * - 12
      - Swing window does not close
      - medium
      - At bcs and -40 °C a 300 mV design swings 241 mV.
      - Nominal swing 320 mV. The loads of cml_buf_x1 are 1.78 um by 1 um rppd.
-     - ``signoff/pending`` rows ``cml:spec:buf_swing`` and ``plan:check:sweep``.
+     - Swing rows of every cell in the corner sweep (``make sweep``). The least swing is 274.4 mV, on cml_latch_x1 at wcs HBT, bcs resistors, -40 °C and 2.375 V (``doc/headroom.md``).
 
 Second review of the plan
 -------------------------
@@ -108,8 +108,8 @@ These cases came from a second reading of the plan and the specification. Each w
      - No cold or high-supply corner in sign-off
      - high
      - The DC limits hold at every corner, but sign-off ran 27 °C at 2.5 V and 125 °C at 2.375 V only. A follower source that reaches 1.44 V at 2.625 V and 125 °C would pass.
-     - The VCE bench solves every cell at -40, 27 and 125 °C and at 2.375 and 2.625 V within each corner. Every DC spec row (tail, swing, follower current, mirror) carries ``at`` over the same temperatures and supplies. The bcs models are run only by the sweep, which is not written yet.
-     - Spec rows ``buf_vce``, ``bias_vce`` and ``bias_tail`` in every CI run. ``signoff/pending`` row ``plan:check:sweep`` for the bcs models.
+     - The VCE bench solves every cell at -40, 27 and 125 °C and at 2.375 and 2.625 V within each corner. Every DC spec row (tail, swing, follower current, mirror) carries ``at`` over the same temperatures and supplies. The bcs models are run only by the corner sweep.
+     - Spec rows ``buf_vce``, ``bias_vce`` and ``bias_tail`` in every CI run. The six corners of ``signoff/sweep.toml`` (``make sweep``) for the bcs models, outside CI.
    * - S2
      - Diode above the Cherry Hooper second-stage tail collapses it when cold
      - high
@@ -127,7 +127,7 @@ These cases came from a second reading of the plan and the specification. Each w
      - medium
      - An L1 output into a cml_buf_x1 input breaks the level rule and leaves the load pair without current.
      - L1 outputs are loaded by the CK input of a biased cml_latch_x1 and 10 fF. The ``ef_delay`` row says so.
-     - ``signoff/pending`` row ``plan:bench:follower_load``.
+     - Benches ``ef_delay`` and ``ef_toggle``. The Cherry Hooper buffer's benches stay with ``plan:cell:cml_chbuf_x1``.
    * - S5
      - 4:1 multiplexer clock phase and bit order undefined
      - medium
@@ -244,3 +244,33 @@ Changes during the build
      - A model whose path delays are typed into its source drifts from the tables, and signoff requires each specify delay to lie within its tables.
      - ``python3 -m cmlcells verilog`` writes ``verilog/`` from the functional models in ``cells/NAME/NAME.v`` and ``lib/cml_tt.lib``. Path delays are the entry at 20 ps and 17 fF (one cml_buf_x1 input and 10 fF), and the latch's ``$setuphold`` takes the largest entry of each table, since its hold is negative.
      - signoff ``liberty`` (specify items) and ``rebuilt``. ``tests/test_verilog.py`` checks which table entry each delay is.
+   * - B17
+     - Fillers carry the bias track as a pin
+     - low
+     - The plan gives the fillers no ports. A filler whose bias track is an obstruction touches the VB pins of both neighbours, so the router sees a shape of no net on the bias net, and the block's database holds pieces of VB that belong to no net.
+     - cml_fill_1, _2, _4 and _8 have the ports VB, VCC and VEE and no device. VB is the Metal3 track, written as a pin, and ``block/route.tcl`` joins every filler's VB to the bias net after filler placement.
+     - signoff ``lvs`` (0 devices and 3 ports), ``lef``, ``drc`` and ``abutment`` on every filler, and ``routed`` on the block, whose LVS sees the tracks of cells and fillers as one net.
+   * - B18
+     - The rows' bias tracks are joined by a fixed stripe, not by the router
+     - medium
+     - Left to OpenROAD's detailed router, the bias net's 45 abutting pins stopped the run with DRT-0206 (``checkConnectivity``, ``vb 12 pin not visited``).
+     - The bias net is made special before routing. A 0.5 um Metal4 stripe between the first VCC and VEE straps crosses every row, with two Via3 on each row's track, and the router leaves the net alone.
+     - ``make block`` (the router ends with 0 violations) and signoff ``routed``, whose LVS compares every VB pin.
+   * - B19
+     - Cells could not be flipped into the rows that share a rail
+     - medium
+     - With ``SYMMETRY Y`` on every macro, as on the site, the placer put no logic cell into the flipped middle row of the block, so one row in three held fillers only.
+     - The rule table's ``macro_symmetry`` is ``X Y`` and the LEF writer uses it. The site keeps ``SYMMETRY Y``. Six of the block's 13 cells now sit in its flipped row.
+     - signoff ``abutment``, which pairs every cell above and below, ``lef`` and ``routed``.
+   * - B20
+     - The 0.9 mA segment limit needs closer straps than 30 um
+     - high
+     - Two abutting rows of cml_buf_x1 draw 0.0658 mA per um from their shared rail, so a 30 um segment carries about 2 mA, and more than 13.7 um between straps breaks the 0.9 mA limit. A trial placement with straps 28.8 um apart reached 0.943 mA on one segment.
+     - Straps of each net every 12 um on TopMetal1, 2 um wide and 4 um apart. ``cmlcells rails`` spreads each cell's ``supply_ma`` from the cell table evenly over its width, draws it from both rails, and solves each segment's drop between its feed points. It does not read where a cell ties to its rails, so a cell cut by a strap is split by length.
+     - ``python3 -m cmlcells rails`` on the block in ``make test`` (worst segment 0.629 mA and 0.071 mV) and ``tests/test_rails.py``.
+   * - B21
+     - The sweep cannot include the specification's limits file
+     - low
+     - Including ``signoff/cml.limits.toml`` in ``signoff/sweep.toml`` brings in the CI corners and every delay and toggle row, and signoff refuses a second row of the same name.
+     - ``signoff/sweep.toml`` repeats the VCE, swing and current rows with the specification's numbers, and adds rows for each output and for the least and largest current.
+     - ``tests/test_sweep.py`` compares every sweep row with the specification's row of the same name or stem, and fails on a changed bound.

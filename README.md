@@ -13,17 +13,18 @@ The cells are drawn from the kit's own PCells by KLayout Ruby macros, their sche
 | cml_ef_x1 | two emitter followers, 0.3 mA each, L0 in and L1 out | A, A_N to Y, Y_N | drawn, DRC and LVS clean, characterised |
 | cml_latch_x1 | series-gated D latch, transparent while CK is high | D, D_N, CK, CK_N to Q, Q_N | drawn, DRC and LVS clean, characterised |
 | cml_mux2_x1 | series-gated 2:1 selector, Y is D1 while S is high | D0, D0_N, D1, D1_N, S, S_N to Y, Y_N | drawn, DRC and LVS clean, characterised |
+| cml_fill_1, _2, _4, _8 | fillers of 1, 2, 4 and 8 sites: rails, ptap strip and bias track | none | drawn, DRC and LVS clean |
 
-Every cell also has VCC, VEE and, except the mirror, the bias input VB. Inputs and outputs at the collector level (L0) swing from VCC down by the swing. The follower's outputs and the clock and select inputs sit one VBE lower (L1). The cell table `cells/library.yml` lists each pin's level, and a pin must only be driven from its own level. The DC collector-emitter voltage of every device is listed in `doc/headroom.md`. Each cell's pins, figures and Liberty power are on its page in `doc/datasheets/`, and `doc/kit_comparison.md` sets the buffer, latch and selector beside the kit's own cells. The fillers, the toggle rates that are not met yet and the later cells are on the list of open items in `signoff/pending`.
+Every cell also has VCC, VEE and VB. VB is the mirror's output and every other cell's bias input, and in a filler it is the bias track alone. Inputs and outputs at the collector level (L0) swing from VCC down by the swing. The follower's outputs and the clock and select inputs sit one VBE lower (L1). The cell table `cells/library.yml` lists each pin's level, and a pin must only be driven from its own level. The DC collector-emitter voltage of every device is listed in `doc/headroom.md`. Each cell's pins, figures and Liberty power are on its page in `doc/datasheets/`, and `doc/kit_comparison.md` sets the buffer, latch and selector beside the kit's own cells. Every cell can be placed in either orientation of a row, so rows that share a rail can be filled. The toggle rates that are not met yet and the later cells are on the list of open items in `signoff/pending`.
 
 ## Setting up
 
-You need a Debian machine with the IHP SG13G2 kit in the folder that `$PDK_ROOT` names, and KLayout, Magic, Netgen, xschem and ngspice on the PATH. You also need `signoff`, the sign-off command that judges the library. The project cannot be signed off without it.
+You need a Debian machine with the IHP SG13G2 kit in the folder that `$PDK_ROOT` names, and KLayout, Magic, Netgen, xschem, ngspice, OpenROAD and Icarus Verilog on the PATH. `$FLOW_HOME` must name the OpenROAD flow scripts, whose ihp-sg13g2 platform holds the technology LEF that the routed block and the rail check read. You also need `signoff`, the sign-off command that judges the library. The project cannot be signed off without it.
 
 Install the Python packages that the drivers and tests import:
 
 ```
-python3 -m pip install pytest pyyaml
+python3 -m pip install pytest pytest-xdist pyyaml
 ```
 
 The Makefile sets `PDK=ihp-sg13g2` and `KLAYOUT_PATH` for every tool, so a shell whose `PDK` names another kit still builds the right thing.
@@ -34,7 +35,7 @@ The Makefile sets `PDK=ihp-sg13g2` and `KLAYOUT_PATH` for every tool, so a shell
 make
 ```
 
-builds every cell from source into `build/`: the layouts from `cells/NAME/NAME.rb` into `build/gds/`, the schematic netlists from xschem into `build/netlist/`, the extracted netlists into `build/extracted/`, the LEF abstracts into `build/lef/`, the Liberty files into `build/lib/` and the Verilog models into `build/verilog/`. `make views` copies the built netlists and LEF files over the committed ones in `netlist/` and `lef/`, and `make libs` copies the Liberty files and Verilog models into `lib/` and `verilog/`. Run them after you change a schematic, a layout or a bench, and commit the result. The sign-off run fails when a committed view differs from the one just built.
+builds every cell from source into `build/`: the layouts from `cells/NAME/NAME.rb` into `build/gds/`, the schematic netlists from xschem into `build/netlist/`, the extracted netlists into `build/extracted/`, the LEF abstracts into `build/lef/`, the Liberty files into `build/lib/`, the Verilog models into `build/verilog/` and the routed block into `build/block/`. `make views` copies the built netlists and LEF files over the committed ones in `netlist/` and `lef/`, and `make libs` copies the Liberty files and Verilog models into `lib/` and `verilog/`. Run them after you change a schematic, a layout or a bench, and commit the result. The sign-off run fails when a committed view differs from the one just built.
 
 ## Timing views
 
@@ -49,19 +50,78 @@ Every arc is measured single-ended on its own pin. A delay runs from the input's
 
 `python3 -m cmlcells verilog` (`make verilog`) writes each model in `verilog/` from its functional model in `cells/NAME/NAME.v` and adds a specify block from `lib/cml_tt.lib`. Path delays are the table entry at 20 ps and 17 fF, the load of one cml_buf_x1 input and 10 fF of wire. The latch's `$setuphold` takes the largest entry of each table.
 
+## Routed block
+
+`block/cml_block.v` is a half-rate 2:1 serialiser built from every logic cell of the library. The clock enters through a cml_buf_x1 and two cml_ef_x1 shift it to L1 for the latches and the selector. D0 and D1 each pass a cml_buf_x1 and a chain of latches, and the selector sends D1 of a pair while CK is high and then D0 while CK is low. The D0 chain has one latch more, so each selector input holds while it is selected. cml_bias feeds every tail. A cml_buf_x1 drives the output pair.
+
+| Port | Level | Function |
+|---|---|---|
+| CK, CK_N | L0 | clock |
+| D0, D0_N, D1, D1_N | L0 | data pairs, taken once a clock period |
+| Y, Y_N | L0 | serial output |
+| IREF | current | 100 uA into the bias mirror |
+| VCC, VEE | supply | TopMetal1 straps |
+
+`make block` places and routes it with OpenROAD (`block/route.tcl`) into `build/block/` and merges the cells' GDS into the routed layout with KLayout (`block/merge.py`). The script lays three rows of 180 sites, every second row flipped so that neighbouring rows share a rail, places the cells, closes every gap with fillers, and routes the signals on Metal2 to Metal5. The rails are joined to vertical TopMetal1 straps by via stacks, one strap of each net every 12 um. The bias tracks of each row abut into one wire, and a Metal4 stripe joins the rows. signoff's `routed` check runs the kit's DRC and LVS on the merged GDS.
+
+Two checks of the project run on the block in `make test`:
+
+- `python3 -m cmlcells levels block/cml_block.v benches/*.sp` reads each pin's level from the cell table and fails a net whose driver and load are at different levels, in either direction, and a net with two drivers.
+- `python3 -m cmlcells rails build/block/cml_block.def` adds up the current of every rail segment between two feed points and fails a segment over 0.9 mA or 5 mV. It spreads each cell's `supply_ma` from the cell table evenly over the cell's width and draws it from both rails, and reads the rail resistance from the technology LEF. It does not read where a cell ties to its rails.
+
+`tests/test_block.py` runs the block netlist on the cells' Verilog models in Icarus Verilog and checks the serial order.
+
 ## Testing
 
 ```
 make test
 ```
 
-builds everything, runs the two template decks on every cell (`make decks`), the unit tests and then `signoff run signoff/cml.toml`. The last line of the sign-off run gives the verdict. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` means something failed that is not listed.
+builds everything, runs the two template decks on every cell (`make decks`), the level and rail checks (`make levels rails`), the unit tests with one test file a worker and then `signoff run signoff/cml.toml`. The last line of the sign-off run gives the verdict. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` means something failed that is not listed.
 
-After a sign-off run, three commands write the generated documents from what the run left in `build/signoff/cml/`. `python3 -m cmlcells headroom` writes `doc/headroom.md` from the VCE tables, `python3 -m cmlcells datasheet` writes `doc/datasheets/` from the spec table and the Liberty files, and draws each cell's layout and a waveform of its characterisation into `build/datasheets/`, and `python3 -m cmlcells kit` simulates the kit's sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_mux2_1 for their toggle rates and writes `doc/kit_comparison.md`. Each refuses a run whose inputs have changed since. Commit the pages with the change that moved the figures.
+After a sign-off run, three commands write the generated documents from what the run left in `build/signoff/cml/`. `python3 -m cmlcells headroom` writes `doc/headroom.md` from the VCE tables of that run and of the corner sweep below (with `--no-sweep` the page says that no sweep was read), `python3 -m cmlcells datasheet` writes `doc/datasheets/` from the spec table and the Liberty files, and draws each cell's layout and a waveform of its characterisation into `build/datasheets/`, and `python3 -m cmlcells kit` simulates the kit's sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_mux2_1 for their toggle rates and writes `doc/kit_comparison.md`. Each refuses a run whose inputs have changed since. Commit the pages with the change that moved the figures.
 
 The spec benches in `benches/` and the toggle-rate search (`python3 -m cmlcells toggle`) print the swing, tail current, delay and maximum toggle rate of each cell, and signoff judges them against the specification's rows. The toggle rate is the highest frequency at which the output still swings 250 mV with the right sequence, found by bisection between 1 GHz and 200 GHz in 12 simulations.
 
 `signoff/pending` holds every figure not yet met and every cell, bench, study and fault of the specification that is not built yet. CI prints it on every run. No release is cut while it holds a row.
+
+## Corner sweep
+
+```
+make sweep
+```
+
+runs `signoff run signoff/sweep.toml --only spec`, the VCE, swing, tail-current and follower-current rows of the five central cells at six corners, and fails unless the spec check passes. It is not part of `make test` or CI. Each corner is chosen for the extreme that it reaches.
+
+| Corner | HBT | Resistors | Temperature | VCC | Reaches |
+|---|---|---|---|---|---|
+| fast_cold | bcs | bcs | -40 °C | 2.625 V | fastest devices, largest VCE of the follower source, mirror helper and buffer tail |
+| slow_hot | wcs | wcs | 125 °C | 2.375 V | slowest devices |
+| swing_low | wcs | bcs | -40 °C | 2.375 V | least swing, tail and follower current, largest latch and selector VCE |
+| swing_high | bcs | wcs | 125 °C | 2.625 V | greatest swing and follower current |
+| headroom | wcs | wcs | -40 °C | 2.375 V | tightest stack, least follower-source VCE |
+| typical | typ | bcs | 27 °C | 2.625 V | typical devices |
+
+The VCE bench solves -40 °C, 27 °C and 125 °C at both supply ends within each corner's models. The limits are the specification's, repeated in `signoff/sweep.toml` because a configuration cannot include the CI corners' file, and `tests/test_sweep.py` compares them with it.
+
+## Release 1 status
+
+Release 1 is the bias mirror, the buffer, the follower, the latch, the selector and the four fillers, placed and routed in the block. It is not signed off yet. Three toggle-rate rows are missed and two items stay open as tool problems, each with the project's own check in its place. The figures below come from `signoff run signoff/cml.toml` on a clean clone of `eb3ee4a` (verdict SIGNOFF OPEN), from `make rails` in the same clone, and from `make sweep` on the same sources.
+
+| Item | Result |
+|---|---|
+| DRC, LVS and extraction of every cell | pass: drc 9 of 9, lvs 18 of 18, pex 9 of 9 |
+| abutment | pass: every pair of cells side by side in both flips, and above and below each cell with itself and a sample of the others |
+| LEF abstracts | 26 of 27 items pass. The antenna area of the latch's Q and Q_N is a tool row, and `tests/test_lef_antenna.py` checks it instead |
+| Liberty, arcs and logic | pass: 59, 300 and 34 items |
+| routed block | pass: 45 instances (13 cells and 32 fillers) on 197.76 um by 138.36 um, kit DRC clean, LVS with 112 devices matched |
+| rail segments | pass: worst 0.629 mA and 0.071 mV, against 0.9 mA and 5 mV |
+| swing, tail and follower current at tt and ss, -40 °C to 125 °C, 2.375 V to 2.625 V | pass: swing 306.7 mV to 348.7 mV, tail 0.583 mA to 0.614 mA, follower 0.294 mA to 0.308 mA |
+| largest DC VCE at tt and ss | pass: 1.277 V (cml_ef_x1), against 1.40 V |
+| corner sweep, 33 rows | pass: swing 274.4 mV to 351.9 mV, tail 0.573 mA to 0.613 mA, largest VCE 1.349 V (cml_ef_x1 at bcs models) |
+| delays at ss | pass: buffer 10.63 ps, follower 5.04 ps, latch D to Q 18.29 ps and CK to Q 19.22 ps, selector D to Y 13.64 ps and S to Y 16.75 ps |
+| toggle rates at tt and ss | latch 24.10 and 21.17 GHz pass. Missed: buffer 19.80 and 18.04 GHz against 20 GHz, follower 25.38 and 20.85 GHz against 40 GHz, selector 13.85 and 12.75 GHz against 20 GHz |
+| faults | 4 of 5 caught. The selector swap for the logic check stops ngspice at its first time point, a tool row, and the same patch is caught by the VCE bench |
 
 ## Layout
 
@@ -72,11 +132,12 @@ The spec benches in `benches/` and the toggle-rate search (`python3 -m cmlcells 
 | `cells/NAME/` | schematic, symbol, layout macro and functional Verilog model of one cell |
 | `cells/library.yml` | the cell table |
 | `decks/` | KLayout decks for the bias track and the mirror symmetry of every cell |
-| `cmlcells/` | Python drivers (`python3 -m cmlcells characterize`, `verilog`, `toggle`, `vce`, `lef`, `headroom`, `datasheet`, `kit`) |
+| `cmlcells/` | Python drivers (`python3 -m cmlcells characterize`, `verilog`, `toggle`, `vce`, `lef`, `levels`, `rails`, `headroom`, `datasheet`, `kit`) |
+| `block/` | the routed block's netlist, OpenROAD script, GDS merge script and DEF layer map |
 | `layout/picture.py` | the KLayout script that draws a cell for its datasheet |
 | `benches/` | SPICE benches that the sign-off runs |
 | `magic/lef.tcl` | the LEF abstract script |
-| `signoff/` | sign-off configuration, the specification's limits and the pending list |
+| `signoff/` | sign-off configuration, the specification's limits, the corner sweep and the pending list |
 | `netlist/`, `lef/`, `lib/`, `verilog/` | committed views, generated |
 | `doc/` | template, headroom, datasheets, kit comparison, budget and design review |
 | `tests/` | unit tests, own cases in `tests/cases/`, fault patches in `tests/faults/` |

@@ -2,6 +2,24 @@
 
 CI must finish within 60 minutes, and the budget must close on a 2-core machine with 10 minutes to spare. Every step below was timed with `time` from a clean `build/`, once on the 8-core machine and once under `taskset -c 0,1`, in the order that `.ci/run` runs them.
 
+## Measured with the routed block
+
+The five central cells, the four fillers and the routed block, timed on 2026-12-22 on a clean clone of `eb3ee4a` under `taskset -c 0,1`, one step after the other, in the order that `.ci/run` runs them. The unit tests now run one test file a worker (`pytest -n $(nproc) --dist loadfile`). The corner sweep is not part of CI and was timed on three cores (`taskset -c 4,5,6`) in the working tree.
+
+| Step | Command | 2 cores |
+|---|---|---|
+| layouts, netlists, extraction, LEF | `make netlists gds extract lef` | 34 s |
+| characterisation and Verilog | `make lib verilog` | 1 min 28 s |
+| routed block, OpenROAD and the GDS merge | `make block` | 6 s |
+| template decks | `make decks` | 6 s |
+| level and rail checks | `make levels rails` | under 1 s |
+| unit tests | `make unit` | 1 min 5 s |
+| sign-off | `signoff run signoff/cml.toml` | 3 min 55 s |
+| total of the steps | | 7 min 15 s |
+| corner sweep, outside CI | `make sweep` | 35 s on 3 cores |
+
+On 2 cores the sign-off's checks took, as it printed them: spec 204 s, arcs 68 s, logic 66 s, drc 41 s, routed, lvs and pex 34 s each, faults 30 s and abutment 28 s. They overlap, so the wall time is less than their sum. The routed check (DRC and LVS of the 45-instance block) took 6 s on 8 cores when run alone. Run one file at a time, the unit tests took 1 min 52 s on 2 cores, past the plan's 1 minute by more than half. One file a worker brings them to 1 min 5 s, which the slowest file bounds (the toggle sweep on the extracted buffer, about 33 s).
+
 ## Measured with the characterised five cells
 
 The five central cells with their Liberty files, Verilog models, spec benches and toggle-rate searches, timed on 2026-12-22. The 8-core column comes from runs in the working tree, with the machine otherwise idle, and from one `.ci/run` on a clean clone, whose pytest step printed its own time. The 2-core unit tests ran before the kit's power and bias-pin tests were added, which take about 5 s together. The 2-core column was taken on a clean clone under `taskset -c 0,1`, one step after the other, in the order that `.ci/run` runs them. The characterisation was timed again at 2 cores after its step limit went from 0.25 ps to 1 ps.
@@ -59,10 +77,10 @@ On 2 cores the sign-off's checks took, as it printed them: drc 18 s, logic 19 s,
 | set-up | apt and pip | 2 min |
 | layouts, netlists, extraction, LEF | 17 cells, 1 block | 1 min |
 | characterisation | 9 arc runs an input and side state, and 16 setup and hold searches of 10 trials a sequential cell a corner, 2 corners | 6 min |
-| routed block | OpenROAD, about 60 instances | 3 min |
-| unit tests | pytest | 3 min |
+| routed block | OpenROAD and the routed check, about 60 instances | 1 min |
+| unit tests | pytest, one file a worker | 2 min |
 | sign-off | drc, abutment, lvs, logic, arcs, spec benches with toggle searches and faults on 17 cells | 13 min |
 | upset study | about 72 nodes, 12 steps, 2 states or phases, 2 corners | 13 min |
-| total | | 41 min |
+| total | | 38 min |
 
-The characterisation row scales the measured 1 min 30 s for five cells, one of them sequential, to 17 cells, five of them sequential. The sign-off row scales the measured 3 min 42 s for five cells on 2 cores to 17 cells. The unit test row is the measured 1 min 52 s with room for the later cells' tests. That is past the plan's 1 minute by more than half, so the plan's rule applies: the step is to be redesigned before more cells are added, for example by running the ngspice-bound test files in parallel, since they take as long on 2 cores as on 8. The other rows are the plan's own until their steps exist. The projection stays under 50 minutes, so no step is redesigned now. Each later issue replaces its row by a measured one.
+The characterisation row scales the measured 1 min 30 s for five cells, one of them sequential, to 17 cells, five of them sequential. The sign-off row scales the measured 3 min 42 s for five cells on 2 cores to 17 cells. The routed block row scales the measured 6 s of `make block` and 34 s of the routed check to about 60 instances. The unit test row is the measured 1 min 5 s with room for the later cells' tests, run one file a worker. The other rows are the plan's own until their steps exist. The projection stays under 50 minutes, and no measured step is past its row by half. Each later issue replaces its row by a measured one.

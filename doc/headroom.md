@@ -4,7 +4,7 @@ Every npn13G2 of the library must stay at or below the specification's DC collec
 
 The least VCE shows how far a device is from saturation. A device that carries no current, such as a data device of a latch in hold, may sit lower without harm.
 
-The tables were printed by the VCE bench in the sign-off run `signoff run signoff/cml.toml` of 2026-12-22 (run folder `build/signoff/cml`, verdict OPEN), on the sources of `23ecf54`, whose files equal those that the run read. This page is generated from them by `python3 -m cmlcells headroom`.
+The tables were printed by the VCE bench in the sign-off run `signoff run signoff/cml.toml` of 2026-12-22 (run folder `build/signoff/cml`, verdict OPEN), on the sources of `eb3ee4a`, whose files equal those that the run read. This page is generated from them by `python3 -m cmlcells headroom`.
 
 ## Summary
 
@@ -20,6 +20,45 @@ The tables were printed by the VCE bench in the sign-off run `signoff run signof
 | cml_latch_x1 | ss | 1.2096 | XQC2 | D=1 CK=1, -40 °C, VCC 2.625 V | 0.1176 | XQD1 | D=0 CK=0 Q=1, 125 °C, VCC 2.625 V |
 | cml_mux2_x1 | tt | 1.2009 | XQS1 | D0=1 D1=0 S=0, -40 °C, VCC 2.375 V | 0.1321 | XQ02 | D0=1 D1=0 S=1, 125 °C, VCC 2.625 V |
 | cml_mux2_x1 | ss | 1.2097 | XQS1 | D0=1 D1=0 S=0, -40 °C, VCC 2.375 V | 0.1173 | XQ02 | D0=1 D1=0 S=1, 125 °C, VCC 2.625 V |
+
+## Corner sweep
+
+The corner sweep (`make sweep`) runs the same VCE bench and the swing and current benches at the corners below, each chosen for the extreme that it reaches. The VCE bench solves -40 °C, 27 °C and 125 °C at 2.375 V and 2.625 V within every corner's models, so corners that share their models give the same VCE. The figures were read from the sign-off run `signoff run signoff/sweep.toml --only spec` of 2026-12-22 (run folder `build/signoff/sweep`, verdict PARTIAL, spec check pass), on the sources of `eb3ee4a`, whose files equal those that the run read. The verdict of a run of one check is PARTIAL at best, and the spec check's status is the sweep's result.
+
+| Corner | HBT | Resistors | Temperature (°C) | VCC (V) |
+|---|---|---|---|---|
+| fast_cold | bcs | bcs | -40 | 2.625 |
+| slow_hot | wcs | wcs | 125 | 2.375 |
+| swing_low | wcs | bcs | -40 | 2.375 |
+| swing_high | bcs | wcs | 125 | 2.625 |
+| headroom | wcs | wcs | -40 | 2.375 |
+| typical | typ | bcs | 27 | 2.625 |
+
+### VCE over the sweep
+
+| Cell | Largest VCE (V) | Device | Corner | At | Least VCE (V) | Device | Corner | At | Rows |
+|---|---|---|---|---|---|---|---|---|---|
+| cml_buf_x1 | 0.9767 | XQT | fast_cold | A=1, 125 °C, VCC 2.625 V | 0.3829 | XQT | slow_hot, headroom | A=1, -40 °C, VCC 2.375 V | met |
+| cml_bias | 1.2873 | XQH | fast_cold | dc, 125 °C, VCC 2.625 V | 0.6697 | XQR | swing_high | dc, 125 °C, VCC 2.625 V | met |
+| cml_ef_x1 | 1.3486 | XQS1 | fast_cold | A=1, 125 °C, VCC 2.625 V | 0.5168 | XQS1 | slow_hot, headroom | A=0, -40 °C, VCC 2.375 V | met |
+| cml_latch_x1 | 1.2130 | XQC1 | swing_low | D=1 CK=0 Q=0, -40 °C, VCC 2.375 V | 0.0870 | XQD1 | swing_high | D=0 CK=0 Q=1, 125 °C, VCC 2.625 V | met |
+| cml_mux2_x1 | 1.2097 | XQS1 | slow_hot, swing_low, headroom | D0=1 D1=0 S=0, -40 °C, VCC 2.375 V | 0.0867 | XQ02 | swing_high | D0=1 D1=0 S=1, 125 °C, VCC 2.625 V | met |
+
+### Swing and current over the sweep
+
+Each figure is the least and the largest over the corners of every row that the sweep holds for it, both outputs and every input state included.
+
+| Cell | Figure | Least | Corner | Largest | Corner | Unit | Rows |
+|---|---|---|---|---|---|---|---|
+| cml_buf_x1 | swing | 275.3 | swing_low | 351.9 | swing_high | mV | met |
+| cml_buf_x1 | tail current | 0.5732 | swing_low | 0.6126 | swing_high | mA | met |
+| cml_bias | tail current | 0.5732 | swing_low | 0.6126 | swing_high | mA | met |
+| cml_ef_x1 | swing | 318.4 | slow_hot | 319.0 | fast_cold | mV | met |
+| cml_ef_x1 | follower current | 0.2886 | swing_low | 0.3087 | swing_high | mA | met |
+| cml_latch_x1 | swing | 274.4 | swing_low | 350.9 | swing_high | mV | met |
+| cml_latch_x1 | tail current | 0.5730 | swing_low | 0.6134 | slow_hot | mA | met |
+| cml_mux2_x1 | swing | 275.0 | swing_low | 351.4 | swing_high | mV | met |
+| cml_mux2_x1 | tail current | 0.5733 | swing_low | 0.6128 | swing_high | mA | met |
 
 ## cml_buf_x1 at tt
 
