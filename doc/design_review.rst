@@ -274,3 +274,9 @@ Changes during the build
      - Including ``signoff/cml.limits.toml`` in ``signoff/sweep.toml`` brings in the CI corners and every delay and toggle row, and signoff refuses a second row of the same name.
      - ``signoff/sweep.toml`` repeats the VCE, swing and current rows with the specification's numbers, and adds rows for each output and for the least and largest current.
      - ``tests/test_sweep.py`` compares every sweep row with the specification's row of the same name or stem, and fails on a changed bound.
+   * - B22
+     - The selector's DC bench does not converge at one combination outside the sweep
+     - low
+     - ``mux_dc`` at bcs HBT, bcs resistors, 125 °C and 2.625 V stops in its third input state with "Transient op failed, timestep too small", after the HBT model's temperature limiting received NaN. A run of all 36 combinations of models, temperature and supply found no other, and the VCE bench solves the same cell at that temperature and supply within the bcs models.
+     - None yet. The combination is not one of the sweep's six corners, so no row misses, but a bench that fails there cannot speak for it.
+     - A one-corner ``signoff sim`` of ``mux_dc`` at that combination, run once. The fix belongs with the next change to the selector's benches.
