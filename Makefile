@@ -101,7 +101,7 @@ unit:
 signoff: all
 	signoff run signoff/cml.toml
 
-# Corner sweep of the DC rows, run by hand and never by test or CI
+# Corner sweep of the DC rows, outside make test and CI
 SWEEP_CELLS := cml_bias cml_buf_x1 cml_ef_x1 cml_latch_x1 cml_mux2_x1
 .PHONY: sweep
 

@@ -1,8 +1,6 @@
 # Routed Release 1 block
 #
-# openroad -exit block/route.tcl, from the project's root. Writes
-# build/block/cml_block.odb and .def, and build/block/cml_block_abstract.gds,
-# which block/merge.py turns into the routed GDS.
+# openroad -exit -no_init block/route.tcl, from the project's root
 
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set out build/block
@@ -88,18 +86,21 @@ $vb setSpecial
 set tech [ord::get_db_tech]
 set track_center 2.10
 set stripe_x [expr {$margin + $strap_offset + $strap_width + $strap_spacing / 2.0}]
+set tracks {}
+for {set index 0} {$index < $row_count} {incr index} {
+  if {$index % 2} {
+    lappend tracks [expr {$margin + ($index + 1) * $row_height - $track_center}]
+  } else {
+    lappend tracks [expr {$margin + $index * $row_height + $track_center}]
+  }
+}
+set bottom [tcl::mathfunc::min {*}$tracks]
+set top [tcl::mathfunc::max {*}$tracks]
 set swire [odb::dbSWire_create $vb ROUTED]
-set bottom [expr {$margin + $track_center}]
-set top [expr {$margin + $core_height - $track_center}]
 odb::dbSBox_create $swire [$tech findLayer Metal4] \
   [expr {round(($stripe_x - 0.25) * $dbu)}] [expr {round(($bottom - 0.25) * $dbu)}] \
   [expr {round(($stripe_x + 0.25) * $dbu)}] [expr {round(($top + 0.25) * $dbu)}] STRIPE
-for {set index 0} {$index < $row_count} {incr index} {
-  if {$index % 2} {
-    set track_y [expr {$margin + ($index + 1) * $row_height - $track_center}]
-  } else {
-    set track_y [expr {$margin + $index * $row_height + $track_center}]
-  }
+foreach track_y $tracks {
   foreach offset {-0.24 0.24} {
     odb::dbSBox_create $swire [$tech findVia Via3_XX] \
       [expr {round(($stripe_x + $offset) * $dbu)}] [expr {round($track_y * $dbu)}] STRIPE
@@ -107,7 +108,7 @@ for {set index 0} {$index < $row_count} {incr index} {
 }
 
 # Routing
-global_route -allow_congestion -verbose
+global_route -verbose
 detailed_route -output_drc $out/route_drc.rpt -verbose 1
 if {[file size $out/route_drc.rpt] > 0} {
   error "route: the router left violations in $out/route_drc.rpt"

@@ -77,7 +77,7 @@ def test_segment_current_limit(capsys, case, edge, passes):
     # Two rows share the VCC rail at 37.80 um
     expected = 2 * BUFFER_DENSITY * (18.24 - 6.0) + BUFFER_DENSITY * (edge - 18.24)
     found = segment(check(case), 37.8, "VCC", 6.0)
-    print(f"segment from 6.00 um to {edge} um: {found.current:.5f} mA, by hand {expected:.5f} mA")
+    print(f"segment from 6.00 um to {edge} um: {found.current:.5f} mA, formula {expected:.5f} mA")
     assert found.current == pytest.approx(expected, rel=1e-9)
     assert (found.current > 0.9) != passes
     assert bool(found.problems) != passes
@@ -94,7 +94,7 @@ def test_segment_drop_limit(capsys, case, edge, passes):
     # One buffer at the far end of a rail fed from one side: its current times the distance to its centre
     expected = ohm_per_um() * 0.6 * (edge - 18.24 / 2)
     found = segment(check(case), 0.0, "VEE", 0.0)
-    print(f"end stretch to {edge} um: {found.drop:.4f} mV, by hand {expected:.4f} mV")
+    print(f"end stretch to {edge} um: {found.drop:.4f} mV, formula {expected:.4f} mV")
     assert found.fed == "one"
     assert found.current < 0.9
     assert found.drop == pytest.approx(expected, rel=1e-9)
