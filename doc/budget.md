@@ -17,6 +17,7 @@ The five central cells, the four fillers and the routed block, timed on 2026-12-
 | sign-off | `signoff run signoff/cml.toml` | 3 min 55 s |
 | total of the steps | | 7 min 15 s |
 | corner sweep, outside CI | `make sweep` | 35 s on 3 cores |
+| whole `.ci/run` on a clean clone of `7519927`, packages already present | `CI=true HOME=/nonexistent bash .ci/run` | 2 min 57 s on 8 cores |
 
 On 2 cores the sign-off's checks took, as it printed them: spec 204 s, arcs 68 s, logic 66 s, drc 41 s, routed, lvs and pex 34 s each, faults 30 s and abutment 28 s. They overlap, so the wall time is less than their sum. The routed check (DRC and LVS of the 45-instance block) took 6 s on 8 cores when run alone. Run one file at a time, the unit tests took 1 min 52 s on 2 cores, past the plan's 1 minute by more than half. One file a worker brings them to 1 min 5 s, which the slowest file bounds (the toggle sweep on the extracted buffer, about 33 s).
 
