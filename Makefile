@@ -59,7 +59,7 @@ lef: gds
 	$(PYTHON) -m cmlcells lef --out build/lef $(CELLS)
 
 # Routed block from OpenROAD, with the cells' GDS merged in
-BLOCK_INPUTS := block/cml_block.v block/route.tcl block/merge.py block/sg13g2_block.map \
+BLOCK_INPUTS := block/cml_block.v block/route.tcl block/merge.py block/sg13g2_block.map rules/template.yml \
 	$(GDS) $(CELLS:%=lef/%.lef) lef/cml_site.lef
 block: build/block/cml_block.gds
 

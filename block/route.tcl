@@ -2,7 +2,10 @@
 #
 # openroad -exit -no_init block/route.tcl, from the project's root
 
+package require yaml
+
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
+set rules [yaml::yaml2dict -file rules/template.yml]
 set out build/block
 file mkdir $out
 
@@ -16,8 +19,8 @@ read_verilog block/cml_block.v
 link_design cml_block
 
 # Three rows of 180 sites, with room for the pins around the core
-set site_width 0.96
-set row_height 37.80
+set site_width [dict get $rules site width]
+set row_height [dict get $rules site height]
 set row_sites 180
 set row_count 3
 set margin 12.48
@@ -68,7 +71,7 @@ add_global_connection -net VEE -pin_pattern {^VEE$} -ground
 global_connect
 set_voltage_domain -power VCC -ground VEE
 define_pdn_grid -name core -pins TopMetal1
-add_pdn_stripe -grid core -layer Metal1 -width 1.80 -followpins
+add_pdn_stripe -grid core -layer [dict get $rules rails layer] -width [dict get $rules rails width] -followpins
 add_pdn_stripe -grid core -layer TopMetal1 -width $strap_width -spacing $strap_spacing \
   -pitch $strap_pitch -offset $strap_offset -extend_to_boundary
 add_pdn_connect -grid core -layers {Metal1 TopMetal1}
@@ -84,7 +87,8 @@ foreach inst [$block getInsts] {
 }
 $vb setSpecial
 set tech [ord::get_db_tech]
-set track_center 2.10
+set track_center [dict get $rules bias_track center]
+set track_half [expr {[dict get $rules bias_track width] / 2.0}]
 set stripe_x [expr {$margin + $strap_offset + $strap_width + $strap_spacing / 2.0}]
 set tracks {}
 for {set index 0} {$index < $row_count} {incr index} {
@@ -98,8 +102,8 @@ set bottom [tcl::mathfunc::min {*}$tracks]
 set top [tcl::mathfunc::max {*}$tracks]
 set swire [odb::dbSWire_create $vb ROUTED]
 odb::dbSBox_create $swire [$tech findLayer Metal4] \
-  [expr {round(($stripe_x - 0.25) * $dbu)}] [expr {round(($bottom - 0.25) * $dbu)}] \
-  [expr {round(($stripe_x + 0.25) * $dbu)}] [expr {round(($top + 0.25) * $dbu)}] STRIPE
+  [expr {round(($stripe_x - $track_half) * $dbu)}] [expr {round(($bottom - $track_half) * $dbu)}] \
+  [expr {round(($stripe_x + $track_half) * $dbu)}] [expr {round(($top + $track_half) * $dbu)}] STRIPE
 foreach track_y $tracks {
   foreach offset {-0.24 0.24} {
     odb::dbSBox_create $swire [$tech findVia Via3_XX] \
