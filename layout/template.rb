@@ -65,6 +65,12 @@ module CmlTemplate
     @rules ||= YAML.load_file(File.join(ROOT, 'rules', 'template.yml'))
   end
 
+  # Entry of one cell in the cell table
+  def self.cell_entry(name)
+    @cells ||= YAML.load_file(File.join(ROOT, 'cells', 'library.yml'))['cells']
+    @cells[name] or raise ArgumentError, "cell #{name} is not in cells/library.yml"
+  end
+
   # Strings must be UTF-8; integer parameters stay integers
   def self.utf8(value)
     value.is_a?(Integer) ? value : value.to_s.dup.force_encoding('UTF-8')
@@ -310,14 +316,42 @@ module CmlTemplate
     add_box(cell, metal, x1, y1, x2, y2)
   end
 
-  # Heights of the x1 tail: emitter resistor body and emitter row
+  # Heights of the tail: emitter resistor body and emitter row
   TAIL_RESISTOR_Y = 1.95
   TAIL_Y = 7.0
 
-  # Place the x1 tail, an Nx=6 npn13G2 over its emitter resistor, wired to VEE
+  # Tails run at the mirror's reference density, one emitter a 0.1 mA, with an
+  # emitter resistor 0.69 um long and 1.0 um wide for every 0.6 mA
+  TAIL_UNIT_MA = 0.1
+  TAIL_EMITTERS_MAX = 10
+  TAIL_RESISTOR_LENGTH = 0.69
+  TAIL_RESISTOR_WIDTH_PER_MA = 1.0 / 0.6
+
+  # Round a width to twice the kit's grid, so that a centred device stays on the grid
+  def self.snap_width(value)
+    step = 2 * rules['grid']
+    ((value / step).round * step).round(3)
+  end
+
+  # Emitter count of a tail, refusing currents off the 0.1 mA step
+  def self.tail_emitters(current_ma)
+    count = (current_ma / TAIL_UNIT_MA).round
+    if count < 1 || (count * TAIL_UNIT_MA - current_ma).abs > 1e-9
+      raise "tail current #{current_ma} mA is not a whole number of #{TAIL_UNIT_MA} mA units"
+    end
+    raise "tail current #{current_ma} mA needs a second tail instance above Nx=#{TAIL_EMITTERS_MAX}" if count > TAIL_EMITTERS_MAX
+    count
+  end
+
+  def self.tail_resistor_width(current_ma)
+    snap_width(current_ma * TAIL_RESISTOR_WIDTH_PER_MA)
+  end
+
+  # Place a tail for the current, an npn13G2 over its emitter resistor, wired to VEE
   def self.tail(cell, x, current_ma)
-    bottom, top = rppd(cell, x, TAIL_RESISTOR_Y, 1.0, 0.69)
-    device = npn(cell, x, TAIL_Y, 6)
+    width = tail_resistor_width(current_ma)
+    bottom, top = rppd(cell, x, TAIL_RESISTOR_Y, width, TAIL_RESISTOR_LENGTH)
+    device = npn(cell, x, TAIL_Y, tail_emitters(current_ma))
     wire(cell, 'Metal1', x - 0.5, 0.5, x + 0.5, bottom.top)
     via_stack(cell, x, top.center.y, 'Metal1', 'Metal2', current_ma)
     wire(cell, 'Metal2', x - 0.5, top.bottom, x + 0.5, device.emitter_bar.center.y)
@@ -347,14 +381,14 @@ module CmlTemplate
   STACK_PITCH = 7.68
   SeriesStack = Struct.new(:tail, :lower, :upper, :loads)
 
-  # Place the x1 series-gated stack about x: tail, lower pair, a row of four upper
+  # Place the series-gated stack about x: tail, lower pair, a row of four upper
   # devices and the two loads over the inner ones, with the tail wired up to the
   # lower pair emitters and its base on the bias track
-  def self.series_stack(cell, x, current_ma)
+  def self.series_stack(cell, x, current_ma, load_length)
     tail_device = tail(cell, x, current_ma)
     lower = [-0.5, 0.5].map { |offset| npn(cell, x + offset * STACK_PITCH, LOWER_Y) }
     upper = [-1.5, -0.5, 0.5, 1.5].map { |offset| npn(cell, x + offset * STACK_PITCH, UPPER_Y) }
-    loads = upper[1..2].map { |device| rppd(cell, device.x, LOAD_Y, 1.0, 1.78) }
+    loads = upper[1..2].map { |device| rppd(cell, device.x, LOAD_Y, 1.0, load_length) }
 
     [-1, 1].each { |side| bias_tap(cell, x + side * 4.5, tail_device.base_strip.top) }
     riser(cell, tail_device, LOWER_Y + 0.4, current_ma)

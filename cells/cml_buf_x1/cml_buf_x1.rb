@@ -8,7 +8,8 @@ cell = layout.create_cell('cml_buf_x1')
 
 width = 18.24
 xc = width / 2.0
-tail_ma = 0.6
+tail_ma = T.cell_entry('cml_buf_x1')['tail_ma']
+load_length = 1.49
 
 T.frame(cell, width)
 
@@ -17,8 +18,8 @@ tail = T.tail(cell, xc, tail_ma)
 diode = T.npn(cell, xc, 15.1)
 pair_left = T.npn(cell, xc - 3.84, 23.2)
 pair_right = T.npn(cell, xc + 3.84, 23.2)
-load_left = T.rppd(cell, pair_left.x, 28.2, 1.0, 1.78)
-load_right = T.rppd(cell, pair_right.x, 28.2, 1.0, 1.78)
+load_left = T.rppd(cell, pair_left.x, 28.2, 1.0, load_length)
+load_right = T.rppd(cell, pair_right.x, 28.2, 1.0, load_length)
 
 # Tail base to the bias track
 [-1, 1].each { |side| T.bias_tap(cell, xc + side * 4.5, tail.base_strip.top) }

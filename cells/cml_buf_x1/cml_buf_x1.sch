@@ -28,7 +28,7 @@ N 200 -30 260 -30 {lab=VEE}
 N 200 60 260 60 {lab=VEE}
 C {sg13g2_pr/rppd.sym} 100 -240 0 0 {name=RL1
 w=1e-6
-l=1.78e-6
+l=1.49e-6
 model=rppd
 body=VEE
 spiceprefix=X
@@ -37,7 +37,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 300 -240 0 0 {name=RL2
 w=1e-6
-l=1.78e-6
+l=1.49e-6
 model=rppd
 body=VEE
 spiceprefix=X
@@ -62,10 +62,10 @@ Nx=1
 C {sg13g2_pr/npn13G2.sym} 180 60 0 0 {name=QT
 model=npn13G2
 spiceprefix=X
-Nx=6
+Nx=7
 }
 C {sg13g2_pr/rppd.sym} 200 150 0 0 {name=RE
-w=1e-6
+w=1.17e-6
 l=0.69e-6
 model=rppd
 body=VEE

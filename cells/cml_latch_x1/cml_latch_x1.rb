@@ -8,13 +8,14 @@ cell = layout.create_cell('cml_latch_x1')
 
 width = 32 * T.rules['site']['width']
 xc = width / 2.0
-tail_ma = 0.6
+tail_ma = T.cell_entry('cml_latch_x1')['tail_ma']
+load_length = 1.78
 height = T.rules['site']['height']
 
 T.frame(cell, width)
 
 # Place the stack, data pair inside and hold pair outside
-stack = T.series_stack(cell, xc, tail_ma)
+stack = T.series_stack(cell, xc, tail_ma, load_length)
 clock_left, clock_right = stack.lower
 hold_left, data_left, data_right, hold_right = stack.upper
 load_left, load_right = stack.loads

@@ -8,13 +8,14 @@ cell = layout.create_cell('cml_mux2_x1')
 
 width = 32 * T.rules['site']['width']
 xc = width / 2.0
-tail_ma = 0.6
+tail_ma = T.cell_entry('cml_mux2_x1')['tail_ma']
+load_length = 0.96
 height = T.rules['site']['height']
 
 T.frame(cell, width)
 
 # Place the stack, XQ11 and XQ12 left, XQ01 and XQ02 right
-stack = T.series_stack(cell, xc, tail_ma)
+stack = T.series_stack(cell, xc, tail_ma, load_length)
 qs1, qs2 = stack.lower
 q12, q11, q02, q01 = stack.upper
 load_left, load_right = stack.loads

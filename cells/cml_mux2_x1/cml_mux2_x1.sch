@@ -40,7 +40,7 @@ N 400 120 400 150 {lab=ET}
 N 400 210 400 240 {lab=VEE}
 C {sg13g2_pr/rppd.sym} 100 -240 0 0 {name=RL1
 w=1e-6
-l=1.78e-6
+l=0.96e-6
 model=rppd
 body=VEE
 spiceprefix=X
@@ -49,7 +49,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 700 -240 0 0 {name=RL2
 w=1e-6
-l=1.78e-6
+l=0.96e-6
 model=rppd
 body=VEE
 spiceprefix=X
@@ -89,10 +89,10 @@ Nx=1
 C {sg13g2_pr/npn13G2.sym} 380 90 0 0 {name=QT
 model=npn13G2
 spiceprefix=X
-Nx=6
+Nx=10
 }
 C {sg13g2_pr/rppd.sym} 400 180 0 0 {name=RE
-w=1e-6
+w=1.67e-6
 l=0.69e-6
 model=rppd
 body=VEE
