@@ -265,6 +265,37 @@ def test_selector_deck_holds_data_opposite():
     assert any(line.startswith("bin_s in_s vee V = 1.465 + 0.16*cos(") for line in lines)
 
 
+
+# Reference loads by level
+
+def level_check(deck, folder):
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    command = [sys.executable, "-m", "cmlcells", "levels", str(path)]
+    print("running", " ".join(command[1:]))
+    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(completed.stdout + completed.stderr, end="")
+    return completed.returncode
+
+
+def plan_deck(cell, plan):
+    cells = vce.read_table()
+    levels = toggle.read_levels(toggle.CONFIG, [cell, plan.load])
+    schedule = toggle.plan_run(cell, plan, cells[cell], 20e9)
+    deck, _ = toggle.build_deck(cell, plan, cells, levels, [], [Path("cells.spice")], schedule, 2.5, 0.82)
+    return deck
+
+
+@pytest.mark.parametrize("cell", sorted(toggle.PLANS))
+def test_toggle_deck_loads_each_output_at_its_level(cell, tmp_path):
+    assert level_check(plan_deck(cell, toggle.PLANS[cell]), tmp_path) == 0
+
+
+def test_follower_into_a_buffer_input_fails_the_level_check(tmp_path):
+    plan = toggle.Plan(("A", "A_N"), ("Y", "Y_N"), "cml_buf_x1", ("A", "A_N"))
+    assert level_check(plan_deck("cml_ef_x1", plan), tmp_path) == 1
+
+
 # Waveform file
 
 GOOD = "time v(out_y) v(out_y_n)\n0 2.5 2.18\n1e-12 2.49 2.19\n2e-12 2.48 2.2\n"
