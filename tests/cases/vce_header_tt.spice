@@ -1,3 +1,5 @@
 * Typical models, a test input of the VCE bench
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
+* The sign-off configuration's solver option, which the selector at 125 C needs
+.option noopiter
