@@ -27,15 +27,15 @@ N 200 90 300 90 {lab=VEE}
 C {sg13g2_pr/npn13G2.sym} 80 -240 0 0 {name=QF1
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=2
 }
 C {sg13g2_pr/npn13G2.sym} 320 -240 0 1 {name=QF2
 model=npn13G2
 spiceprefix=X
-Nx=1
+Nx=2
 }
 C {sg13g2_pr/rppd.sym} 100 -150 0 0 {name=RH1
-w=0.5e-6
+w=1.165e-6
 l=2.7e-6
 model=rppd
 body=VEE
@@ -44,7 +44,7 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=RH2
-w=0.5e-6
+w=1.165e-6
 l=2.7e-6
 model=rppd
 body=VEE
@@ -55,15 +55,15 @@ m=1
 C {sg13g2_pr/npn13G2.sym} 80 -60 0 0 {name=QS1
 model=npn13G2
 spiceprefix=X
-Nx=3
+Nx=7
 }
 C {sg13g2_pr/npn13G2.sym} 320 -60 0 1 {name=QS2
 model=npn13G2
 spiceprefix=X
-Nx=3
+Nx=7
 }
 C {sg13g2_pr/rppd.sym} 100 30 0 0 {name=RE1
-w=0.5e-6
+w=1.165e-6
 l=0.69e-6
 model=rppd
 body=VEE
@@ -72,7 +72,7 @@ b=0
 m=1
 }
 C {sg13g2_pr/rppd.sym} 300 30 0 0 {name=RE2
-w=0.5e-6
+w=1.165e-6
 l=0.69e-6
 model=rppd
 body=VEE
