@@ -39,20 +39,16 @@ alter va dc = 0.32
 alter va_n dc = 0
 tran 1p 300p 0 5p
 let last = length(time) - 1
-let swing_y_mv = 1000*($y1 - v(y)[last])
-let swing_y_n_mv = 1000*(v(y_n)[last] - $y_n1)
-let swing_mv = min(swing_y_mv, swing_y_n_mv)
-let tail0 = i(vvee)[last]
 
-* keep the tail further from 0.6 mA
-if abs($tail1 - 0.6e-3) gt abs(tail0 - 0.6e-3)
-  let tail_ma = 1000*$tail1
-else
-  let tail_ma = 1000*tail0
-end
-print swing_y_mv
-print swing_y_n_mv
+* Print each output's swing and each state's tail under one name, since signoff judges every
+* value printed: the least then meets the row's min and the greatest its max.
+let swing_mv = 1000*($y1 - v(y)[last])
 print swing_mv
+let swing_mv = 1000*(v(y_n)[last] - $y_n1)
+print swing_mv
+let tail_ma = 1000*$tail1
+print tail_ma
+let tail_ma = 1000*i(vvee)[last]
 print tail_ma
 .endc
 

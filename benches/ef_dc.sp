@@ -43,25 +43,20 @@ alter va dc = 0.32
 alter va_n dc = 0
 tran 1p 300p 0 5p
 let last = length(time) - 1
-let swing_y_mv = 1000*($y1 - v(y)[last])
-let swing_y_n_mv = 1000*(v(y_n)[last] - $y_n1)
-let swing_mv = min(swing_y_mv, swing_y_n_mv)
-let source1 = @q.xdut.xqs1.qnpn13g2[ic][last]
-let source2 = @q.xdut.xqs2.qnpn13g2[ic][last]
 
-* keep the source current further from 0.3 mA
-let follower_min_ma = 1000*min(min($source1, $source2), min(source1, source2))
-let follower_max_ma = 1000*max(max($source1, $source2), max(source1, source2))
-if follower_max_ma - 0.3 gt 0.3 - follower_min_ma
-  let follower_ma = follower_max_ma
-else
-  let follower_ma = follower_min_ma
-end
-print swing_y_mv
-print swing_y_n_mv
+* Print each output's swing and each source in each state under one name, since signoff judges
+* every value printed: the least then meets the row's min and the greatest its max.
+let swing_mv = 1000*($y1 - v(y)[last])
 print swing_mv
-print follower_min_ma
-print follower_max_ma
+let swing_mv = 1000*(v(y_n)[last] - $y_n1)
+print swing_mv
+let follower_ma = 1000*$source1
+print follower_ma
+let follower_ma = 1000*$source2
+print follower_ma
+let follower_ma = 1000*@q.xdut.xqs1.qnpn13g2[ic][last]
+print follower_ma
+let follower_ma = 1000*@q.xdut.xqs2.qnpn13g2[ic][last]
 print follower_ma
 .endc
 

@@ -34,27 +34,28 @@ linearize v(q) v(q_n) tail
 let tail = tail[1,7]
 
 * Q is high in the first and the last three states
-let q_high = min(v(q)[1], vecmin(v(q)[5,7]))
-let q_low = vecmax(v(q)[2,4])
-let q_n_high = vecmin(v(q_n)[2,4])
-let q_n_low = max(v(q_n)[1], vecmax(v(q_n)[5,7]))
-let swing_q_mv = 1000*(q_high - q_low)
-let swing_q_n_mv = 1000*(q_n_high - q_n_low)
-let swing_mv = min(swing_q_mv, swing_q_n_mv)
+let q_high_min = min(v(q)[1], vecmin(v(q)[5,7]))
+let q_high_max = max(v(q)[1], vecmax(v(q)[5,7]))
+let q_low_min = vecmin(v(q)[2,4])
+let q_low_max = vecmax(v(q)[2,4])
+let q_n_high_min = vecmin(v(q_n)[2,4])
+let q_n_high_max = vecmax(v(q_n)[2,4])
+let q_n_low_min = min(v(q_n)[1], vecmin(v(q_n)[5,7]))
+let q_n_low_max = max(v(q_n)[1], vecmax(v(q_n)[5,7]))
 
-* keep the tail further from 0.6 mA
-let tail_min_ma = 1000*vecmin(tail)
-let tail_max_ma = 1000*vecmax(tail)
-if tail_max_ma - 0.6 gt 0.6 - tail_min_ma
-  let tail_ma = tail_max_ma
-else
-  let tail_ma = tail_min_ma
-end
-print swing_q_mv
-print swing_q_n_mv
+* Print the least and greatest swing of each output and the least and greatest tail under one
+* name each, since signoff judges every value printed against both of the row's limits.
+let swing_mv = 1000*(q_high_min - q_low_max)
 print swing_mv
-print tail_min_ma
-print tail_max_ma
+let swing_mv = 1000*(q_high_max - q_low_min)
+print swing_mv
+let swing_mv = 1000*(q_n_high_min - q_n_low_max)
+print swing_mv
+let swing_mv = 1000*(q_n_high_max - q_n_low_min)
+print swing_mv
+let tail_ma = 1000*vecmin(tail)
+print tail_ma
+let tail_ma = 1000*vecmax(tail)
 print tail_ma
 .endc
 

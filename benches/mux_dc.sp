@@ -27,10 +27,14 @@ CZ_N z_n 0 10f
 
 .control
 set num_threads=1
-set y_high = 10
-set y_low = -10
-set y_n_high = 10
-set y_n_low = -10
+set y_high_min = 10
+set y_high_max = -10
+set y_low_min = 10
+set y_low_max = -10
+set y_n_high_min = 10
+set y_n_high_max = -10
+set y_n_low_min = 10
+set y_n_low_max = -10
 set tail_min = 1
 set tail_max = -1
 set states = 0
@@ -57,21 +61,33 @@ foreach s 0 0.32
       let states = $states + 1
       set states = $&states
 
-      * keep the lowest high and highest low level of each output
+      * keep the extremes of each output's high and low level
       let selected = $s lt 0.1 ? $d1 : $d0
       if selected lt 0.1
-        if yv lt $y_high
-          set y_high = $&yv
+        if yv lt $y_high_min
+          set y_high_min = $&yv
         end
-        if y_nv gt $y_n_low
-          set y_n_low = $&y_nv
+        if yv gt $y_high_max
+          set y_high_max = $&yv
+        end
+        if y_nv lt $y_n_low_min
+          set y_n_low_min = $&y_nv
+        end
+        if y_nv gt $y_n_low_max
+          set y_n_low_max = $&y_nv
         end
       else
-        if yv gt $y_low
-          set y_low = $&yv
+        if yv lt $y_low_min
+          set y_low_min = $&yv
         end
-        if y_nv lt $y_n_high
-          set y_n_high = $&y_nv
+        if yv gt $y_low_max
+          set y_low_max = $&yv
+        end
+        if y_nv lt $y_n_high_min
+          set y_n_high_min = $&y_nv
+        end
+        if y_nv gt $y_n_high_max
+          set y_n_high_max = $&y_nv
         end
       end
 
@@ -86,24 +102,21 @@ foreach s 0 0.32
   end
 end
 
-* report the smaller swing and the tail further from 0.6 mA
-let swing_y_mv = 1000*($y_high - $y_low)
-let swing_y_n_mv = 1000*($y_n_high - $y_n_low)
-let swing_mv = min(swing_y_mv, swing_y_n_mv)
-let tail_min_ma = 1000*$tail_min
-let tail_max_ma = 1000*$tail_max
-if tail_max_ma - 0.6 gt 0.6 - tail_min_ma
-  let tail_ma = tail_max_ma
-else
-  let tail_ma = tail_min_ma
-end
+* Print the least and greatest swing of each output and the least and greatest tail under one
+* name each, since signoff judges every value printed against both of the row's limits.
 let states = $states
 print states
-print swing_y_mv
-print swing_y_n_mv
+let swing_mv = 1000*($y_high_min - $y_low_max)
 print swing_mv
-print tail_min_ma
-print tail_max_ma
+let swing_mv = 1000*($y_high_max - $y_low_min)
+print swing_mv
+let swing_mv = 1000*($y_n_high_min - $y_n_low_max)
+print swing_mv
+let swing_mv = 1000*($y_n_high_max - $y_n_low_min)
+print swing_mv
+let tail_ma = 1000*$tail_min
+print tail_ma
+let tail_ma = 1000*$tail_max
 print tail_ma
 .endc
 

@@ -2,7 +2,8 @@
 
 import re
 
-# One result line, as in "buf_dc tt temp=27 vdd=2.5: swing_mv=310.94, tail_ma=0.59205"
+# One result line, as in "buf_dc tt temp=27 vdd=2.5: swing_mv=307.07..307.69, tail_ma=0.59205".
+# A figure printed more than once shows its least and greatest value joined by "..".
 LINE = re.compile(r"(?P<bench>\w+) (?P<where>[^:]+): (?P<figures>.*)")
 NAME = re.compile(r"[A-Za-z_]\w*")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -18,15 +19,17 @@ def parse_line(line):
     if not match:
         raise FigureError(f"not a result line: {line.strip()!r}")
 
-    # Refuse any item that is not a name and a plain number
+    # Refuse any item that is not a name and a plain number or range
     figures = {}
     for item in match["figures"].split(", "):
         name, equals, value = item.partition("=")
-        if not equals or not NAME.fullmatch(name) or not NUMBER.fullmatch(value):
-            raise FigureError(f"{match['bench']} {match['where']}: {item!r} is not NAME=NUMBER")
+        low, dots, high = value.partition("..")
+        numbers = [low, high] if dots else [value]
+        if not equals or not NAME.fullmatch(name) or not all(NUMBER.fullmatch(number) for number in numbers):
+            raise FigureError(f"{match['bench']} {match['where']}: {item!r} is not NAME=NUMBER or NAME=LOW..HIGH")
         if name in figures:
             raise FigureError(f"{match['bench']} {match['where']}: {name} is printed twice")
-        figures[name] = float(value)
+        figures[name] = (float(low), float(high)) if dots else float(value)
     return match["bench"], match["where"], figures
 
 
@@ -44,3 +47,9 @@ def require(figures, *names):
     if missing:
         raise FigureError(f"missing {', '.join(missing)} among {', '.join(figures) or 'no figures'}")
     return [figures[name] for name in names]
+
+
+def span(figures, name):
+    """Return the least and greatest value of a figure printed once or more"""
+    (value,) = require(figures, name)
+    return value if isinstance(value, tuple) else (value, value)

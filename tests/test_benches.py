@@ -91,7 +91,15 @@ def printed():
 # Second methods
 
 def test_swing_is_tail_times_load(printed):
-    swing, tail = figures.require(figures.read(printed, "buf_dc", WHERE), "swing_mv", "tail_ma")
+    buffer = figures.read(printed, "buf_dc", WHERE)
+    swings, tails = figures.span(buffer, "swing_mv"), figures.span(buffer, "tail_ma")
+
+    # Count the values behind each range: one swing an output, one tail a state
+    (log,) = built.require(sorted((WORK / "buf_dc_buf_delay_buf_ring" / "spec" / "buf_dc").glob("*/run.log")))
+    printed_lines = log.read_text().splitlines()
+    counts = {name: sum(line.startswith(f"{name} = ") for line in printed_lines) for name in ("swing_mv", "tail_ma")}
+    print(f"buf_dc printed {counts['swing_mv']} swings and {counts['tail_ma']} tails in {log.relative_to(ROOT)}")
+    assert counts == {"swing_mv": 2, "tail_ma": 2}
 
     # Read both loads from the extracted buffer
     netlist = (ROOT / "build" / "extracted" / "cml_buf_x1.spice").read_text()
@@ -99,14 +107,18 @@ def test_swing_is_tail_times_load(printed):
     assert load_resistor(netlist, "Y_N") == load
     print(f"load rppd {' '.join(f'{key}={value}' for key, value in load.items())}")
 
-    # Solve the rppd alone at tt, carrying the tail current from VCC
+    # Solve the rppd alone at tt, carrying the mean tail current from VCC
     parameters = " ".join(f"{key}={value}" for key, value in load.items())
-    PROBE.write_text(PROBE_DECK.format(parameters=parameters, current=f"{tail * 1e-3:.6e}"))
+    current = sum(tails) / 2
+    PROBE.write_text(PROBE_DECK.format(parameters=parameters, current=f"{current * 1e-3:.6e}"))
     (ohms,) = figures.require(figures.read(simulate("rppd_load"), "rppd_load", WHERE), "load_ohm")
 
-    hand = tail * ohms
-    print(f"swing {swing:.2f} mV from buf_dc, {tail:.5f} mA x {ohms:.1f} ohm = {hand:.2f} mV")
-    assert abs(swing - hand) <= SWING_TOLERANCE * hand
+    # Hold the least and greatest swing to both ends of the tail
+    for swing in swings:
+        for tail in tails:
+            hand = tail * ohms
+            print(f"swing {swing:.2f} mV from buf_dc, {tail:.5f} mA x {ohms:.1f} ohm = {hand:.2f} mV")
+            assert abs(swing - hand) <= SWING_TOLERANCE * hand
 
 
 def test_ring_stage_is_mean_delay(printed):
@@ -123,11 +135,20 @@ def test_ring_stage_is_mean_delay(printed):
 # Refused inputs
 
 GOOD = "buf_dc tt temp=27.0 vdd=2.5: swing_mv=310.94, tail_ma=0.59205"
+RANGE = "buf_dc tt temp=27.0 vdd=2.5: swing_mv=307.07..307.69, tail_ma=-1e-3..0.59205"
 
 
 def test_parser_reads_a_result_line():
     print("parsing", GOOD)
     assert figures.parse_line(GOOD) == ("buf_dc", "tt temp=27.0 vdd=2.5", {"swing_mv": 310.94, "tail_ma": 0.59205})
+
+
+def test_parser_reads_a_figure_printed_more_than_once():
+    print("parsing", RANGE)
+    printed = figures.read(RANGE, "buf_dc", "tt temp=27.0 vdd=2.5")
+    assert figures.span(printed, "swing_mv") == (307.07, 307.69)
+    assert figures.span(printed, "tail_ma") == (-1e-3, 0.59205)
+    assert figures.span(figures.read(GOOD, "buf_dc", "tt temp=27.0 vdd=2.5"), "swing_mv") == (310.94, 310.94)
 
 
 @pytest.mark.parametrize("line", [
@@ -136,6 +157,10 @@ def test_parser_reads_a_result_line():
     "buf_dc tt: swing_mv=310.94 tail_ma=0.59205",
     "buf_dc tt: swing_mv=310.94, swing_mv=311.0",
     "buf_dc tt: swing_mv=3.1e+02mV",
+    "buf_dc tt: swing_mv=307.07..",
+    "buf_dc tt: swing_mv=..307.69",
+    "buf_dc tt: swing_mv=307.07...307.69",
+    "buf_dc tt: swing_mv=307.07..307.69..310.0",
     "buf_delay ss: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1e-09",
     "buf_dc tt",
 ])
@@ -160,3 +185,4 @@ def test_load_without_width_fails():
         load_resistor("X1 VCC Y VEE rppd l=1.78u b=0\n")
     with pytest.raises(figures.FigureError):
         load_resistor("X1 VCC Y_N VEE rppd l=1.78u w=1u b=0\n", "Y")
+

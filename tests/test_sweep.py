@@ -8,6 +8,9 @@ SWEEP = ROOT / "signoff" / "sweep.toml"
 LIMITS = ROOT / "signoff" / "cml.limits.toml"
 BOUNDS = ("figure", "min", "max", "unit")
 
+# Figures of the DC rows that the sweep must repeat, by the start of their name
+SWEPT = ("vce_", "wrong_states", "swing_", "tail_", "follower_")
+
 
 def specification_row(name, rows):
     """The specification's row of a sweep row: the same name, or the longest name it extends"""
@@ -33,6 +36,18 @@ def mismatches(sweep, limits):
     return found
 
 
+def missing(sweep, limits):
+    """Every DC row of the specification on a bench of the sweep that the sweep leaves out"""
+    benches = {bench["name"] for bench in sweep.get("bench", [])}
+    names = {row["name"] for row in sweep.get("spec", [])}
+    found = []
+    for row in limits["spec"]:
+        bench, _, quantity = row["figure"].partition(".")
+        if bench in benches and quantity.startswith(SWEPT) and row["name"] not in names:
+            found.append(row["name"])
+    return found
+
+
 def load():
     return tomllib.loads(SWEEP.read_text()), tomllib.loads(LIMITS.read_text())
 
@@ -40,8 +55,16 @@ def load():
 def test_sweep_rows_carry_the_specification_limits():
     print("sweep: comparing every row of sweep.toml with cml.limits.toml")
     sweep, limits = load()
-    assert len(sweep["spec"]) >= 30
     assert mismatches(sweep, limits) == []
+    print("sweep: looking for DC rows of cml.limits.toml that the sweep leaves out")
+    assert missing(sweep, limits) == []
+
+
+def test_a_dropped_row_is_found():
+    sweep, limits = load()
+    sweep["spec"] = [row for row in sweep["spec"] if row["name"] != "mux_swing"]
+    print("sweep: without mux_swing")
+    assert missing(sweep, limits) == ["mux_swing"]
 
 
 def test_a_loosened_row_is_found():
@@ -53,8 +76,7 @@ def test_a_loosened_row_is_found():
 
 def test_a_tightened_extension_row_is_found():
     sweep, limits = load()
-    row = next(row for row in sweep["spec"] if row["name"] == "buf_swing_y")
-    row["min"] = 260
+    sweep["spec"].append({"name": "buf_swing_y", "figure": "buf_dc.swing_y_mv", "min": 260, "max": 400, "unit": "mV"})
     assert mismatches(sweep, limits) == ["buf_swing_y: min 260 against 250"]
 
 
