@@ -8,6 +8,10 @@ LINE = re.compile(r"(?P<bench>\w+) (?P<where>[^:]+): (?P<figures>.*)")
 NAME = re.compile(r"[A-Za-z_]\w*")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
+# The ring's early period may differ from its settled one by 1 %. At tt and ss, -40 to 125 C and
+# both supply ends the two came within 0.04 %, and a trigger on the wrong node moved it by 10 %.
+RING_SETTLING = 0.01
+
 
 class FigureError(ValueError):
     pass
@@ -53,3 +57,17 @@ def span(figures, name):
     """Return the least and greatest value of a figure printed once or more"""
     (value,) = require(figures, name)
     return value if isinstance(value, tuple) else (value, value)
+
+
+def ring_settled(figures, limit=RING_SETTLING):
+    """Return how far the ring's early period is off its settled one, failing past the limit"""
+    early, settled = require(figures, "period_early_ps", "period_ps")
+    if isinstance(early, tuple) or isinstance(settled, tuple):
+        raise FigureError("the ring printed a period more than once")
+    if not (early > 0 and settled > 0):
+        raise FigureError(f"ring periods of {early} ps and {settled} ps")
+    drift = early / settled - 1
+    if abs(drift) > limit:
+        raise FigureError(f"the early period {early:.3f} ps is {100 * drift:+.2f} % off the settled "
+                          f"{settled:.3f} ps, beyond {100 * limit:g} %: the ring has not settled")
+    return drift

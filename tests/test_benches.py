@@ -132,6 +132,13 @@ def test_ring_stage_is_mean_delay(printed):
     assert abs(stage - mean) <= STAGE_TOLERANCE * mean
 
 
+def test_ring_has_settled(printed):
+    ring = figures.read(printed, "buf_ring", WHERE)
+    drift = figures.ring_settled(ring)
+    print(f"buf_ring early period {ring['period_early_ps']:.3f} ps, settled {ring['period_ps']:.3f} ps, "
+          f"{100 * drift:+.3f} % against {100 * figures.RING_SETTLING:g} %")
+
+
 # Refused inputs
 
 GOOD = "buf_dc tt temp=27.0 vdd=2.5: swing_mv=310.94, tail_ma=0.59205"
@@ -186,3 +193,36 @@ def test_load_without_width_fails():
     with pytest.raises(figures.FigureError):
         load_resistor("X1 VCC Y_N VEE rppd l=1.78u w=1u b=0\n", "Y")
 
+
+# Settling of the ring
+
+SETTLED = 80.0
+
+
+@pytest.mark.parametrize("early, settles", [
+    (SETTLED * 1.0099, True),
+    (SETTLED * 0.9901, True),
+    (SETTLED * 1.0101, False),
+    (SETTLED * 0.9899, False),
+])
+def test_ring_settling_limit(early, settles):
+    ring = {"period_early_ps": early, "period_ps": SETTLED}
+    print(f"early period {early:.3f} ps against settled {SETTLED:.3f} ps")
+    if settles:
+        assert abs(figures.ring_settled(ring)) <= figures.RING_SETTLING
+    else:
+        with pytest.raises(figures.FigureError, match="has not settled"):
+            figures.ring_settled(ring)
+
+
+@pytest.mark.parametrize("ring", [
+    {"period_ps": SETTLED},
+    {"period_early_ps": SETTLED},
+    {"period_early_ps": (SETTLED, SETTLED * 1.001), "period_ps": SETTLED},
+    {"period_early_ps": 0.0, "period_ps": 0.0},
+    {"period_early_ps": -SETTLED, "period_ps": -SETTLED},
+])
+def test_ring_without_two_periods_fails(ring):
+    print(f"ring figures {ring}")
+    with pytest.raises(figures.FigureError):
+        figures.ring_settled(ring)
