@@ -7,6 +7,7 @@ import sys
 # Subcommands and their modules
 COMMANDS = {
     "characterize": "cmlcells.characterize",
+    "currents": "cmlcells.currents",
     "datasheet": "cmlcells.datasheet",
     "headroom": "cmlcells.headroom",
     "kit": "cmlcells.kit",

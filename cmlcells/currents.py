@@ -1,0 +1,244 @@
+"""Cell table currents against rows and schematics"""
+
+import argparse
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import yaml
+
+from cmlcells import table, toggle, vce
+from cmlcells.mirror import spice_number
+
+PROJECT = Path(__file__).resolve().parent.parent
+UNIT_MA = 0.1
+HALF_WIDTH = 0.10
+TOLERANCE = 1e-6
+
+# Currents of a stack or follower cell: table key, row suffix, devices key
+ROWS = (("tail_ma", "tail", "tail_device"), ("follower_ma", "follower", "source_devices"))
+KNOWN = {"tail_ma", "follower_ma", "reference_ma", "supply_ma"}
+
+
+class CurrentError(ValueError):
+    pass
+
+
+# Inputs
+
+def read_toml(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CurrentError(f"cannot read {path}: {error}") from None
+
+
+def read_rows(path):
+    rows = read_toml(path).get("spec")
+    if not isinstance(rows, list) or not rows:
+        raise CurrentError(f"{path} holds no spec rows")
+    return {row.get("name"): row for row in rows if isinstance(row, dict)}
+
+
+def read_cells(path):
+    try:
+        cells = table.load(path)
+    except (OSError, yaml.YAMLError, ValueError) as error:
+        raise CurrentError(f"cannot read {path}: {error}") from None
+    for cell, entry in cells.items():
+        if not isinstance(entry, dict):
+            raise CurrentError(f"{path}: {cell} is not a table entry")
+        for key, value in entry.items():
+            if key.endswith("_ma") and (isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0):
+                raise CurrentError(f"{path}: {cell} {key} {value!r} is not a current")
+    return cells
+
+
+def device_sizes(path, cell):
+    """Nx of every device in the cell's subcircuit of a CDL netlist"""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CurrentError(f"cannot read {path}: {error}") from None
+    sizes, inside = {}, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            for word in words[1:]:
+                key, _, value = word.partition("=")
+                if key.lower() == "nx" and value.isdigit():
+                    sizes[words[0]] = int(value)
+    if not sizes:
+        raise CurrentError(f"{path}: no device with Nx in subcircuit {cell}")
+    return sizes
+
+
+def instanced(text, cells):
+    """Cells of the table that a SPICE text instances"""
+    return {words[-1] for words in map(str.split, text.splitlines())
+            if len(words) > 2 and words[0][0] in "xX" and words[-1] in cells}
+
+
+def reference_sources(text):
+    """The current in A of the one source on the IREF net of each cml_bias instance, or None"""
+    lines = [line.split() for line in text.splitlines()]
+    found = []
+    for words in lines:
+        if len(words) < 3 or words[0][0] not in "xX" or words[-1] != "cml_bias":
+            continue
+        sources = [[word for word in source[3:] if word.lower() != "dc"] for source in lines
+                   if len(source) > 3 and source[0][0] in "iI" and source[2].lower() == words[1].lower()]
+        try:
+            found.append((words[0], spice_number(sources[0][0]) if len(sources) == 1 else None))
+        except (ValueError, IndexError):
+            found.append((words[0], None))
+    return found
+
+
+# Checks
+
+def same(value, reference):
+    return math.isclose(value, reference, rel_tol=TOLERANCE, abs_tol=1e-12)
+
+
+def row_problem(row, current, what):
+    """What is wrong with a row that must span the current plus and minus 10 %"""
+    if row is None:
+        return f"{what} {current} mA: no spec row"
+    low, high = row.get("min"), row.get("max")
+    if not all(isinstance(bound, (int, float)) for bound in (low, high)):
+        return f"{what} {current} mA: row {row['name']} lacks a min or a max"
+    centre, half = (low + high) / 2, (high - low) / 2
+    if not same(centre, current) or not same(half, HALF_WIDTH * current):
+        return (f"{what} {current} mA: row {row['name']} spans {low} to {high} mA, "
+                f"centre {centre:.4g} mA and half-width {100 * half / current:.3g} %")
+    return None
+
+
+def check(root=PROJECT):
+    """Every problem of the cell table's currents, and the items that were checked"""
+    root = Path(root)
+    cells = read_cells(root / "cells" / "library.yml")
+    rows = read_rows(root / "signoff" / "cml.limits.toml")
+    config = read_toml(root / "signoff" / "cml.toml")
+    decks = {bench.get("name"): bench.get("deck") for bench in config.get("bench", []) if bench.get("deck")}
+    problems, checked, used = [], [], set()
+
+    for cell, entry in cells.items():
+        currents = {key for key in entry if key.endswith("_ma")}
+        problems += [f"{cell}: {key} is used by no row or check" for key in sorted(currents - KNOWN)]
+
+        # Hold each tail and follower to its row and its devices
+        sizes = None
+        for key, suffix, devices_key in ROWS:
+            if key not in entry:
+                continue
+            current = entry[key]
+            name = f"{entry.get('rows')}_{suffix}"
+            used.add(name)
+            problem = row_problem(rows.get(name), current, f"{cell} {key}")
+            problems += [problem] if problem else []
+            checked.append(f"{cell} {key} {current} mA against row {name}")
+
+            devices = entry.get(devices_key)
+            devices = [devices] if isinstance(devices, str) else devices
+            if not devices or not all(isinstance(device, str) for device in devices):
+                problems.append(f"{cell}: {key} needs {devices_key}")
+                continue
+            sizes = sizes or device_sizes(root / "netlist" / f"{cell}.cdl", cell)
+            missing = [device for device in devices if device not in sizes]
+            if missing:
+                problems.append(f"{cell}: netlist/{cell}.cdl has no {', '.join(missing)}")
+                continue
+            units = current / UNIT_MA
+            if key == "tail_ma":
+                counts = {"+".join(devices): sum(sizes[device] for device in devices)}
+            else:
+                counts = {device: sizes[device] for device in devices}
+            for device, nx in counts.items():
+                if not same(nx, units):
+                    problems.append(f"{cell}: {device} has Nx={nx} in netlist/{cell}.cdl, "
+                                    f"{key} {current} mA needs Nx={units:g}")
+            checked.append(f"{cell} {', '.join(f'{device} Nx={nx}' for device, nx in counts.items())}")
+
+        # Add up the supply of a stack and its followers
+        if "tail_ma" in entry or "follower_ma" in entry:
+            drawn = entry.get("tail_ma", 0) + 2 * entry.get("follower_ma", 0)
+            if not same(entry.get("supply_ma", -1), drawn):
+                problems.append(f"{cell}: supply_ma {entry.get('supply_ma')} is not tail_ma plus twice "
+                                f"follower_ma, {drawn:g} mA")
+            checked.append(f"{cell} supply_ma {entry.get('supply_ma')} mA")
+
+        # Hold the mirror's reference to every source on its IREF pin
+        if "reference_ma" in entry:
+            reference = entry["reference_ma"]
+            if entry.get("supply_ma", -1) < reference:
+                problems.append(f"{cell}: supply_ma {entry.get('supply_ma')} is below reference_ma {reference}, "
+                                f"which the mirror returns to VEE")
+            texts = {path.relative_to(root): path.read_text() for path in sorted((root / "benches").glob("*.sp"))}
+            texts |= {f"signoff/cml.toml fixture of {item.get('name')}": item["fixture"]
+                      for item in config.get("cell", []) if item.get("fixture")}
+            sources = [(where, instance, amps) for where, text in texts.items()
+                       for instance, amps in reference_sources(text)]
+            if not sources:
+                problems.append(f"{cell}: no bench deck or fixture feeds its IREF")
+            sources += [("cmlcells/toggle.py", "its mirrors", toggle.REFERENCE_CURRENT),
+                        ("cmlcells/vce.py", "its mirror", vce.REFERENCE_CURRENT)]
+            for where, instance, amps in sources:
+                if amps is None or not same(amps * 1e3, reference):
+                    problems.append(f"{cell}: {where} feeds {instance} with "
+                                    f"{'no single source' if amps is None else f'{amps * 1e3:g} mA'}, "
+                                    f"not reference_ma {reference} mA")
+            checked.append(f"{cell} reference_ma {reference} mA against {len(sources)} IREF sources")
+
+    # Hold every other tail or follower row to its cell, and the mirror's to the cell its bench feeds
+    owners = {entry.get("rows"): entry for entry in cells.values() if entry.get("rows")}
+    for name, row in rows.items():
+        suffix = next((suffix for _, suffix, _ in ROWS if str(name).endswith("_" + suffix)), None)
+        if suffix is None or name in used:
+            continue
+        key = f"{suffix}_ma"
+        owner = owners.get(str(name)[:-len(suffix) - 1])
+        if owner is None or "reference_ma" not in owner:
+            problems.append(f"row {name}: no cell of the table with {key} names it")
+            continue
+        bench = str(row.get("figure", "")).partition(".")[0]
+        deck = root / decks[bench] if bench in decks else None
+        fed = [cell for cell in sorted(instanced(deck.read_text(), cells)) if key in cells[cell]] \
+            if deck and deck.is_file() else []
+        if len(fed) != 1:
+            problems.append(f"row {name}: its bench {bench} feeds {len(fed)} cells with {key}, not one")
+            continue
+        problem = row_problem(row, cells[fed[0]][key], f"{fed[0]} {key} through {bench}")
+        problems += [problem] if problem else []
+        checked.append(f"{fed[0]} {key} {cells[fed[0]][key]} mA against row {name} of {bench}")
+    return problems, checked
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cmlcells currents",
+                                     description="Check the cell table's currents against the rows and schematics.")
+    parser.add_argument("--root", default=str(PROJECT), help="project folder")
+    options = parser.parse_args(argv)
+    try:
+        problems, checked = check(options.root)
+    except CurrentError as error:
+        print(f"currents: {error}", file=sys.stderr)
+        return 2
+    for item in checked:
+        print(f"currents: {item}")
+    for problem in problems:
+        print(f"currents: FAIL {problem}")
+    print(f"currents: {'FAIL' if problems else 'PASS'}, {len(checked)} items, {len(problems)} problems")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,172 @@
+"""Cell table currents against rows and schematics"""
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cmlcells import currents  # noqa: E402
+
+INPUTS = ["cells/library.yml", "signoff/cml.limits.toml", "signoff/cml.toml", "netlist", "benches"]
+
+
+def copy_project(folder):
+    """Copy the files that the check reads into a folder laid out as the project"""
+    for name in INPUTS:
+        source, target = ROOT / name, folder / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if source.is_dir():
+            shutil.copytree(source, target)
+        else:
+            shutil.copy(source, target)
+    return folder
+
+
+def edit_table(folder, cell, **changes):
+    path = folder / "cells" / "library.yml"
+    data = yaml.safe_load(path.read_text())
+    for key, value in changes.items():
+        if value is None:
+            data["cells"][cell].pop(key)
+        else:
+            data["cells"][cell][key] = value
+    path.write_text(yaml.safe_dump(data))
+
+
+def edit_row(folder, name, low, high):
+    path = folder / "signoff" / "cml.limits.toml"
+    text = path.read_text()
+    block = text[text.index(f'name = "{name}"'):]
+    block = block[:block.index("[[spec]]")]
+    old = [line for line in block.splitlines() if line.startswith(("min = ", "max = "))]
+    edited = block
+    for line, value in zip(old, (low, high)):
+        edited = edited.replace(line, f"{line.split(' = ')[0]} = {value}")
+    path.write_text(text.replace(block, edited))
+
+
+def problems_of(folder):
+    problems, checked = currents.check(folder)
+    print(f"currents: {len(checked)} items checked")
+    for problem in problems:
+        print(f"currents: {problem}")
+    return problems
+
+
+def test_project_passes():
+    problems = problems_of(ROOT)
+    assert problems == []
+
+
+# Rows just past their limits
+
+@pytest.mark.parametrize("name, low, high", [
+    ("buf_tail", 0.63, 0.77),
+    ("buf_tail", 0.45, 0.55),
+    ("buf_tail", 0.534, 0.666),
+    ("ef_follower", 0.267, 0.333),
+    ("bias_tail", 0.63, 0.77),
+    ("latch_tail", 0.534, 0.666),
+])
+def test_row_past_its_limit_fails(tmp_path, name, low, high):
+    print(f"currents: row {name} from {low} to {high} mA")
+    edit_row(copy_project(tmp_path), name, low, high)
+    assert any(f"row {name} spans" in problem for problem in problems_of(tmp_path))
+
+
+def test_row_with_its_own_centre_passes(tmp_path):
+    print("currents: buf_tail rewritten with the same bounds")
+    edit_row(copy_project(tmp_path), "buf_tail", 0.54, 0.66)
+    assert problems_of(tmp_path) == []
+
+
+# Table entries with no row
+
+@pytest.mark.parametrize("cell, changes, expected", [
+    ("cml_bias", {"helper_ma": 0.05}, "helper_ma is used by no row"),
+    ("cml_ef_x1", {"tail_ma": 0.6, "tail_device": "XQF1"}, "no spec row"),
+    ("cml_bias", {"tail_ma": 0.1, "reference_ma": None}, "row bias_tail spans"),
+    ("cml_buf_x1", {"tail_ma": None}, "row buf_tail: no cell"),
+    ("cml_latch_x1", {"tail_ma": None}, "row latch_tail: no cell"),
+])
+def test_table_entry_without_row_fails(tmp_path, cell, changes, expected):
+    print(f"currents: {cell} with {changes}")
+    edit_table(copy_project(tmp_path), cell, **changes)
+    assert any(expected in problem for problem in problems_of(tmp_path))
+
+
+# Table against the schematics, the supply and IREF
+
+@pytest.mark.parametrize("cell, changes, expected", [
+    ("cml_buf_x1", {"tail_ma": 0.7, "supply_ma": 0.7}, "XQT has Nx=6"),
+    ("cml_ef_x1", {"follower_ma": 0.4, "supply_ma": 0.8}, "XQS1 has Nx=3"),
+    ("cml_mux2_x1", {"tail_device": ["XQT", "XQS1"]}, "XQT+XQS1 has Nx=7"),
+    ("cml_latch_x1", {"tail_device": "XQT9"}, "has no XQT9"),
+    ("cml_latch_x1", {"tail_device": None}, "needs tail_device"),
+    ("cml_buf_x1", {"supply_ma": 0.7}, "supply_ma 0.7 is not"),
+    ("cml_ef_x1", {"supply_ma": 0.3}, "supply_ma 0.3 is not"),
+    ("cml_bias", {"reference_ma": 0.2}, "not reference_ma 0.2"),
+    ("cml_bias", {"supply_ma": 0.05}, "below reference_ma"),
+])
+def test_disagreeing_entry_fails(tmp_path, cell, changes, expected):
+    print(f"currents: {cell} with {changes}")
+    edit_table(copy_project(tmp_path), cell, **changes)
+    assert any(expected in problem for problem in problems_of(tmp_path))
+
+
+def test_netlist_with_other_nx_fails(tmp_path):
+    path = copy_project(tmp_path) / "netlist" / "cml_ef_x1.cdl"
+    path.write_text(path.read_text().replace("XQS2 S2 VB E2 VEE npn13G2 Nx=3", "XQS2 S2 VB E2 VEE npn13G2 Nx=4"))
+    print("currents: XQS2 of cml_ef_x1 drawn with Nx=4")
+    assert any("XQS2 has Nx=4" in problem for problem in problems_of(tmp_path))
+
+
+def test_mirror_row_with_two_fed_cells_fails(tmp_path):
+    path = copy_project(tmp_path) / "benches" / "bias_tail.sp"
+    path.write_text(path.read_text().replace("VTAIL tail 0 0", "VTAIL tail 0 0\nXLATCH vcc a_n vcc a_n q q_n vb vcc 0 cml_latch_x1"))
+    print("currents: bias_tail feeds a buffer and a latch")
+    assert any("row bias_tail: its bench bias_tail feeds 2 cells" in problem for problem in problems_of(tmp_path))
+
+
+def test_bench_with_other_reference_fails(tmp_path):
+    path = copy_project(tmp_path) / "benches" / "buf_dc.sp"
+    path.write_text(path.read_text().replace("IREF vcc iref 100u", "IREF vcc iref 120u"))
+    print("currents: buf_dc feeds 120 uA")
+    assert any("buf_dc.sp feeds XBIAS with 0.12 mA" in problem for problem in problems_of(tmp_path))
+
+
+# Inputs that cannot be read
+
+@pytest.mark.parametrize("name, text", [
+    ("cells/library.yml", None),
+    ("cells/library.yml", "cells: [cml_buf_x1\n"),
+    ("cells/library.yml", "other: 1\n"),
+    ("cells/library.yml", "cells:\n  cml_ef_x1: {rows: ef, follower_ma: '0.3'}\n"),
+    ("signoff/cml.limits.toml", None),
+    ("signoff/cml.limits.toml", "[[spec]\nname = \"buf_tail\"\n"),
+    ("signoff/cml.limits.toml", "kind = \"cells\"\n"),
+    ("netlist/cml_buf_x1.cdl", None),
+    ("netlist/cml_buf_x1.cdl", ".subckt cml_other A\n.ends\n"),
+])
+def test_unreadable_input_fails(tmp_path, name, text):
+    path = copy_project(tmp_path) / name
+    path.unlink()
+    if text is not None:
+        path.write_text(text)
+    print(f"currents: {name} {'missing' if text is None else 'garbled'}")
+    with pytest.raises(currents.CurrentError):
+        currents.check(tmp_path)
+
+
+def test_command_exit_codes(tmp_path, capsys):
+    assert currents.main(["--root", str(ROOT)]) == 0
+    edit_table(copy_project(tmp_path), "cml_buf_x1", supply_ma=0.7)
+    assert currents.main(["--root", str(tmp_path)]) == 1
+    (tmp_path / "cells" / "library.yml").unlink()
+    assert currents.main(["--root", str(tmp_path)]) == 2
+    print(capsys.readouterr().out.strip().splitlines()[-1])
