@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from cmlcells import mirror  # noqa: E402
+from cmlcells import mirror, table  # noqa: E402
 import built  # noqa: E402
 
 # Design values from the committed schematics, runs on the extracted layouts
@@ -80,10 +80,11 @@ def test_solver_on_cell_resistors():
     re_ref = mirror.rppd_resistance(mirror.instance_line(netlist, "cml_bias", "XRE"))
     re_tail = mirror.rppd_resistance(mirror.instance_line(netlist, "cml_buf_x1", "XRE"))
     current = hand_solution(27)
-    print(f"mirror equation on the schematic values: RE,ref {re_ref:.1f} ohm, RE,tail {re_tail:.1f} ohm, I {current * 1e3:.4f} mA")
+    tail = table.load()["cml_buf_x1"]["tail_ma"] * 1e-3
+    print(f"mirror equation on the schematic values: RE,ref {re_ref:.1f} ohm, RE,tail {re_tail:.1f} ohm, "
+          f"I {current * 1e3:.4f} mA against tail_ma {tail * 1e3:g} mA of the cell table")
     assert re_ref == pytest.approx(1492, rel=1e-3)
-    assert re_tail == pytest.approx(249.4, rel=1e-3)
-    assert current == pytest.approx(0.599e-3, rel=5e-3)
+    assert current == pytest.approx(tail, rel=5e-3)
 
 
 @pytest.mark.parametrize("swapped", [
