@@ -14,6 +14,7 @@ from cmlcells import rails  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 LEFS = sorted(str(path) for path in (ROOT / "lef").glob("*.lef"))
+CELLS = CASES / "rails_library.yml"
 
 # Rail of the rule table: Metal1 0.135 ohm/sq over 1.80 um, and a buffer's 0.6 mA over 18.24 um
 BUFFER_DENSITY = 0.6 / 18.24
@@ -32,7 +33,7 @@ def ohm_per_um():
 
 
 def run(case, capsys, *extra):
-    arguments = [str(CASES / case), "--tech-lef", str(tech_lef()), *extra]
+    arguments = [str(CASES / case), "--cells", str(CELLS), "--tech-lef", str(tech_lef()), *extra]
     code = rails.main(arguments)
     out = capsys.readouterr().out
     print(f"{case}: exit {code}, {out.strip().splitlines()[-1]}")
@@ -47,7 +48,7 @@ def segment(result, y, net, start):
 
 
 def check(case, **options):
-    return rails.check(CASES / case, options.get("lefs", LEFS), ROOT / "cells" / "library.yml",
+    return rails.check(CASES / case, options.get("lefs", LEFS), CELLS,
                        options.get("tech", tech_lef()))
 
 
@@ -273,7 +274,7 @@ def test_technology_without_sheet_resistance_fails(tmp_path, capsys):
 
 def test_command_line():
     command = [sys.executable, "-m", "cmlcells", "rails", str(CASES / "rails_current_over.def"),
-               "--tech-lef", str(tech_lef())]
+               "--cells", str(CELLS), "--tech-lef", str(tech_lef())]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
     last = done.stdout.strip().splitlines()[-1]
     print(f"exit {done.returncode}: {last}")
