@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cmlcells import vce  # noqa: E402
+from cmlcells import mirror, table, vce  # noqa: E402
 from cmlcells.spice import SpiceError, failure_lines  # noqa: E402
 import built  # noqa: E402
 
@@ -180,7 +180,13 @@ def test_tail_device_against_hand_value(tmp_path):
     results, wrong = vce.bench("cml_buf_x1", [str(path) for path in netlists], str(HEADER),
                                tmp_path, supply=2.5)
     assert wrong == []
-    check_tail(results, 2.5 - 2 * vbe(0.6e-3) - TAIL_CURRENT * TAIL_RESISTOR, 2, "", within="A=")
+
+    # Take the tail from the cell table and its emitter resistor from the committed schematic
+    tail = table.load()["cml_buf_x1"]["tail_ma"] * 1e-3
+    schematic = (ROOT / "netlist" / "cml_buf_x1.cdl").read_text()
+    resistor = mirror.rppd_resistance(mirror.instance_line(schematic, "cml_buf_x1", "XRE"))
+    print(f"tail {tail * 1e3:g} mA from the cell table, XRE {resistor:.1f} ohm")
+    check_tail(results, 2.5 - 2 * vbe(tail) - tail * resistor, 2, "", within="A=")
 
 
 def test_command_on_extracted(tmp_path):
