@@ -205,7 +205,8 @@ def page(cell, entry, rows, values, status, libraries, run_text, pictures):
 
     lines += ["", "## Figures", "",
               "Each figure is the project's bench on the extracted netlist, fed from cml_bias at IREF = 100 µA. "
-              "A range gives the least and greatest value over the row's supplies and temperatures at that corner.",
+              "A range gives the least and greatest value at that corner over the row's supplies and temperatures, "
+              "and over the outputs and input states that its bench reads.",
               "", "| Figure | Limit | tt | ss | Unit | Status |", "|---|---|---|---|---|---|"]
     for row in rows:
         corners = values.get(row["name"], {})

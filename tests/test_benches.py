@@ -139,6 +139,22 @@ def test_ring_has_settled(printed):
           f"{100 * drift:+.3f} % against {100 * figures.RING_SETTLING:g} %")
 
 
+# Values behind each DC row
+
+@pytest.mark.parametrize("deck, swings, currents", [
+    ("buf_dc.sp", 2, ("tail_ma", 2)),
+    ("ef_dc.sp", 2, ("follower_ma", 4)),
+    ("latch_dc.sp", 4, ("tail_ma", 2)),
+    ("mux_dc.sp", 4, ("tail_ma", 2)),
+])
+def test_dc_bench_prints_every_output(deck, swings, currents):
+    lines = [line.strip() for line in (ROOT / "benches" / deck).read_text().splitlines()]
+    name, count = currents
+    found = (lines.count("print swing_mv"), lines.count(f"print {name}"))
+    print(f"{deck}: {found[0]} swings and {found[1]} {name} printed")
+    assert found == (swings, count)
+
+
 # Refused inputs
 
 GOOD = "buf_dc tt temp=27.0 vdd=2.5: swing_mv=310.94, tail_ma=0.59205"
