@@ -91,7 +91,15 @@ def printed():
 # Second methods
 
 def test_swing_is_tail_times_load(printed):
-    swing, tail = figures.require(figures.read(printed, "buf_dc", WHERE), "swing_mv", "tail_ma")
+    buffer = figures.read(printed, "buf_dc", WHERE)
+    swings, tails = figures.span(buffer, "swing_mv"), figures.span(buffer, "tail_ma")
+
+    # Count the values behind each range: one swing an output, one tail a state
+    (log,) = built.require(sorted((WORK / "buf_dc_buf_delay_buf_ring" / "spec" / "buf_dc").glob("*/run.log")))
+    printed_lines = log.read_text().splitlines()
+    counts = {name: sum(line.startswith(f"{name} = ") for line in printed_lines) for name in ("swing_mv", "tail_ma")}
+    print(f"buf_dc printed {counts['swing_mv']} swings and {counts['tail_ma']} tails in {log.relative_to(ROOT)}")
+    assert counts == {"swing_mv": 2, "tail_ma": 2}
 
     # Read both loads from the extracted buffer
     netlist = (ROOT / "build" / "extracted" / "cml_buf_x1.spice").read_text()
@@ -99,14 +107,18 @@ def test_swing_is_tail_times_load(printed):
     assert load_resistor(netlist, "Y_N") == load
     print(f"load rppd {' '.join(f'{key}={value}' for key, value in load.items())}")
 
-    # Solve the rppd alone at tt, carrying the tail current from VCC
+    # Solve the rppd alone at tt, carrying the mean tail current from VCC
     parameters = " ".join(f"{key}={value}" for key, value in load.items())
-    PROBE.write_text(PROBE_DECK.format(parameters=parameters, current=f"{tail * 1e-3:.6e}"))
+    current = sum(tails) / 2
+    PROBE.write_text(PROBE_DECK.format(parameters=parameters, current=f"{current * 1e-3:.6e}"))
     (ohms,) = figures.require(figures.read(simulate("rppd_load"), "rppd_load", WHERE), "load_ohm")
 
-    hand = tail * ohms
-    print(f"swing {swing:.2f} mV from buf_dc, {tail:.5f} mA x {ohms:.1f} ohm = {hand:.2f} mV")
-    assert abs(swing - hand) <= SWING_TOLERANCE * hand
+    # Hold the least and greatest swing to both ends of the tail
+    for swing in swings:
+        for tail in tails:
+            hand = tail * ohms
+            print(f"swing {swing:.2f} mV from buf_dc, {tail:.5f} mA x {ohms:.1f} ohm = {hand:.2f} mV")
+            assert abs(swing - hand) <= SWING_TOLERANCE * hand
 
 
 def test_ring_stage_is_mean_delay(printed):
@@ -120,14 +132,46 @@ def test_ring_stage_is_mean_delay(printed):
     assert abs(stage - mean) <= STAGE_TOLERANCE * mean
 
 
+def test_ring_has_settled(printed):
+    ring = figures.read(printed, "buf_ring", WHERE)
+    drift = figures.ring_settled(ring)
+    print(f"buf_ring early period {ring['period_early_ps']:.3f} ps, settled {ring['period_ps']:.3f} ps, "
+          f"{100 * drift:+.3f} % against {100 * figures.RING_SETTLING:g} %")
+
+
+# Values behind each DC row
+
+@pytest.mark.parametrize("deck, swings, currents", [
+    ("buf_dc.sp", 2, ("tail_ma", 2)),
+    ("ef_dc.sp", 2, ("follower_ma", 4)),
+    ("latch_dc.sp", 4, ("tail_ma", 2)),
+    ("mux_dc.sp", 4, ("tail_ma", 2)),
+])
+def test_dc_bench_prints_every_output(deck, swings, currents):
+    lines = [line.strip() for line in (ROOT / "benches" / deck).read_text().splitlines()]
+    name, count = currents
+    found = (lines.count("print swing_mv"), lines.count(f"print {name}"))
+    print(f"{deck}: {found[0]} swings and {found[1]} {name} printed")
+    assert found == (swings, count)
+
+
 # Refused inputs
 
 GOOD = "buf_dc tt temp=27.0 vdd=2.5: swing_mv=310.94, tail_ma=0.59205"
+RANGE = "buf_dc tt temp=27.0 vdd=2.5: swing_mv=307.07..307.69, tail_ma=-1e-3..0.59205"
 
 
 def test_parser_reads_a_result_line():
     print("parsing", GOOD)
     assert figures.parse_line(GOOD) == ("buf_dc", "tt temp=27.0 vdd=2.5", {"swing_mv": 310.94, "tail_ma": 0.59205})
+
+
+def test_parser_reads_a_figure_printed_more_than_once():
+    print("parsing", RANGE)
+    printed = figures.read(RANGE, "buf_dc", "tt temp=27.0 vdd=2.5")
+    assert figures.span(printed, "swing_mv") == (307.07, 307.69)
+    assert figures.span(printed, "tail_ma") == (-1e-3, 0.59205)
+    assert figures.span(figures.read(GOOD, "buf_dc", "tt temp=27.0 vdd=2.5"), "swing_mv") == (310.94, 310.94)
 
 
 @pytest.mark.parametrize("line", [
@@ -136,6 +180,10 @@ def test_parser_reads_a_result_line():
     "buf_dc tt: swing_mv=310.94 tail_ma=0.59205",
     "buf_dc tt: swing_mv=310.94, swing_mv=311.0",
     "buf_dc tt: swing_mv=3.1e+02mV",
+    "buf_dc tt: swing_mv=307.07..",
+    "buf_dc tt: swing_mv=..307.69",
+    "buf_dc tt: swing_mv=307.07...307.69",
+    "buf_dc tt: swing_mv=307.07..307.69..310.0",
     "buf_delay ss: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1e-09",
     "buf_dc tt",
 ])
@@ -160,3 +208,37 @@ def test_load_without_width_fails():
         load_resistor("X1 VCC Y VEE rppd l=1.78u b=0\n")
     with pytest.raises(figures.FigureError):
         load_resistor("X1 VCC Y_N VEE rppd l=1.78u w=1u b=0\n", "Y")
+
+
+# Settling of the ring
+
+SETTLED = 80.0
+
+
+@pytest.mark.parametrize("early, settles", [
+    (SETTLED * 1.0099, True),
+    (SETTLED * 0.9901, True),
+    (SETTLED * 1.0101, False),
+    (SETTLED * 0.9899, False),
+])
+def test_ring_settling_limit(early, settles):
+    ring = {"period_early_ps": early, "period_ps": SETTLED}
+    print(f"early period {early:.3f} ps against settled {SETTLED:.3f} ps")
+    if settles:
+        assert abs(figures.ring_settled(ring)) <= figures.RING_SETTLING
+    else:
+        with pytest.raises(figures.FigureError, match="has not settled"):
+            figures.ring_settled(ring)
+
+
+@pytest.mark.parametrize("ring", [
+    {"period_ps": SETTLED},
+    {"period_early_ps": SETTLED},
+    {"period_early_ps": (SETTLED, SETTLED * 1.001), "period_ps": SETTLED},
+    {"period_early_ps": 0.0, "period_ps": 0.0},
+    {"period_early_ps": -SETTLED, "period_ps": -SETTLED},
+])
+def test_ring_without_two_periods_fails(ring):
+    print(f"ring figures {ring}")
+    with pytest.raises(figures.FigureError):
+        figures.ring_settled(ring)
