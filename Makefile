@@ -16,7 +16,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/netlist/%.cdl)
 
-.PHONY: all gds netlists extract lef lib verilog block decks views libs test levels rails unit signoff clean
+.PHONY: all gds netlists extract lef lib verilog block decks views libs test levels rails currents unit signoff clean
 
 all: netlists gds extract lef lib verilog block
 
@@ -90,6 +90,10 @@ libs: lib verilog
 levels:
 	$(PYTHON) -m cmlcells levels block/cml_block.v benches/*.sp
 
+# Cell table currents against the spec rows, the schematics and the reference current
+currents:
+	$(PYTHON) -m cmlcells currents
+
 # Current and drop of every rail segment of the routed block
 rails: block
 	$(PYTHON) -m cmlcells rails build/block/cml_block.def
@@ -114,7 +118,7 @@ sweep: $(SWEEP_CELLS:%=build/gds/%.gds)
 		echo "sweep: $${verdict:-no verdict line} (exit $${status:-unknown}), rows in build/signoff/sweep/spec/table.md"; \
 		test "$$status" = 0 && test -n "$$verdict" && ! echo "$$verdict" | grep -q '^SIGNOFF \(FAIL\|ERROR\)'
 
-test: all decks levels rails unit signoff
+test: all decks levels currents rails unit signoff
 
 clean:
 	rm -rf build

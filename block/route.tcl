@@ -61,10 +61,10 @@ check_placement -verbose
 filler_placement {cml_fill_8 cml_fill_4 cml_fill_2 cml_fill_1}
 check_placement -verbose
 
-# Rails on Metal1 and straps on TopMetal1, each net every 12 um
+# Rails on Metal1 and straps on TopMetal1, each net every 10 um
 set strap_width 2.00
-set strap_spacing 4.00
-set strap_pitch 12.00
+set strap_spacing 3.00
+set strap_pitch 10.00
 set strap_offset 3.00
 add_global_connection -net VCC -pin_pattern {^VCC$} -power
 add_global_connection -net VEE -pin_pattern {^VEE$} -ground

@@ -14,6 +14,22 @@ from cmlcells import currents  # noqa: E402
 
 INPUTS = ["cells/library.yml", "signoff/cml.limits.toml", "signoff/cml.toml", "netlist", "benches"]
 
+# Currents of the real table, so that the cases follow a change of the cells
+TABLE = yaml.safe_load((ROOT / "cells" / "library.yml").read_text())["cells"]
+BUFFER = TABLE["cml_buf_x1"]["tail_ma"]
+FOLLOWER = TABLE["cml_ef_x1"]["follower_ma"]
+LATCH = TABLE["cml_latch_x1"]["tail_ma"]
+SELECTOR = TABLE["cml_mux2_x1"]["tail_ma"]
+UNIT = 0.1
+
+
+def units(current):
+    return round(current / UNIT)
+
+
+def bounds(centre, half=0.1):
+    return round(centre * (1 - half), 4), round(centre * (1 + half), 4)
+
 
 def copy_project(folder):
     """Copy the files that the check reads into a folder laid out as the project"""
@@ -66,12 +82,12 @@ def test_project_passes():
 # Rows just past their limits
 
 @pytest.mark.parametrize("name, low, high", [
-    ("buf_tail", 0.63, 0.77),
-    ("buf_tail", 0.45, 0.55),
-    ("buf_tail", 0.534, 0.666),
-    ("ef_follower", 0.267, 0.333),
-    ("bias_tail", 0.63, 0.77),
-    ("latch_tail", 0.534, 0.666),
+    ("buf_tail", *bounds(round(BUFFER + UNIT, 3))),
+    ("buf_tail", *bounds(round(BUFFER - UNIT, 3))),
+    ("buf_tail", *bounds(BUFFER, 0.11)),
+    ("ef_follower", *bounds(FOLLOWER, 0.11)),
+    ("bias_tail", *bounds(round(BUFFER + UNIT, 3))),
+    ("latch_tail", *bounds(LATCH, 0.11)),
 ])
 def test_row_past_its_limit_fails(tmp_path, name, low, high):
     print(f"currents: row {name} from {low} to {high} mA")
@@ -81,7 +97,7 @@ def test_row_past_its_limit_fails(tmp_path, name, low, high):
 
 def test_row_with_its_own_centre_passes(tmp_path):
     print("currents: buf_tail rewritten with the same bounds")
-    edit_row(copy_project(tmp_path), "buf_tail", 0.54, 0.66)
+    edit_row(copy_project(tmp_path), "buf_tail", *bounds(BUFFER))
     assert problems_of(tmp_path) == []
 
 
@@ -103,13 +119,14 @@ def test_table_entry_without_row_fails(tmp_path, cell, changes, expected):
 # Table against the schematics, the supply and IREF
 
 @pytest.mark.parametrize("cell, changes, expected", [
-    ("cml_buf_x1", {"tail_ma": 0.7, "supply_ma": 0.7}, "XQT has Nx=6"),
-    ("cml_ef_x1", {"follower_ma": 0.4, "supply_ma": 0.8}, "XQS1 has Nx=3"),
-    ("cml_mux2_x1", {"tail_device": ["XQT", "XQS1"]}, "XQT+XQS1 has Nx=7"),
+    ("cml_buf_x1", {"tail_ma": round(BUFFER + UNIT, 3), "supply_ma": round(BUFFER + UNIT, 3)}, f"XQT has Nx={units(BUFFER)}"),
+    ("cml_ef_x1", {"follower_ma": round(FOLLOWER - UNIT, 3), "supply_ma": 2 * (round(FOLLOWER - UNIT, 3))},
+     f"XQS1 has Nx={units(FOLLOWER)}"),
+    ("cml_mux2_x1", {"tail_device": ["XQT", "XQS1"]}, f"XQT+XQS1 has Nx={units(SELECTOR) + 1}"),
     ("cml_latch_x1", {"tail_device": "XQT9"}, "has no XQT9"),
     ("cml_latch_x1", {"tail_device": None}, "needs tail_device"),
-    ("cml_buf_x1", {"supply_ma": 0.7}, "supply_ma 0.7 is not"),
-    ("cml_ef_x1", {"supply_ma": 0.3}, "supply_ma 0.3 is not"),
+    ("cml_buf_x1", {"supply_ma": round(BUFFER + UNIT, 3)}, f"supply_ma {round(BUFFER + UNIT, 3):g} is not"),
+    ("cml_ef_x1", {"supply_ma": FOLLOWER}, f"supply_ma {FOLLOWER:g} is not"),
     ("cml_bias", {"reference_ma": 0.2}, "not reference_ma 0.2"),
     ("cml_bias", {"supply_ma": 0.05}, "below reference_ma"),
 ])
@@ -121,9 +138,11 @@ def test_disagreeing_entry_fails(tmp_path, cell, changes, expected):
 
 def test_netlist_with_other_nx_fails(tmp_path):
     path = copy_project(tmp_path) / "netlist" / "cml_ef_x1.cdl"
-    path.write_text(path.read_text().replace("XQS2 S2 VB E2 VEE npn13G2 Nx=3", "XQS2 S2 VB E2 VEE npn13G2 Nx=4"))
-    print("currents: XQS2 of cml_ef_x1 drawn with Nx=4")
-    assert any("XQS2 has Nx=4" in problem for problem in problems_of(tmp_path))
+    drawn, other = f"XQS2 S2 VB E2 VEE npn13G2 Nx={units(FOLLOWER)}", f"XQS2 S2 VB E2 VEE npn13G2 Nx={units(FOLLOWER) + 1}"
+    assert drawn in path.read_text()
+    path.write_text(path.read_text().replace(drawn, other))
+    print(f"currents: XQS2 of cml_ef_x1 drawn with Nx={units(FOLLOWER) + 1}")
+    assert any(f"XQS2 has Nx={units(FOLLOWER) + 1}" in problem for problem in problems_of(tmp_path))
 
 
 def test_mirror_row_with_two_fed_cells_fails(tmp_path):
@@ -165,7 +184,7 @@ def test_unreadable_input_fails(tmp_path, name, text):
 
 def test_command_exit_codes(tmp_path, capsys):
     assert currents.main(["--root", str(ROOT)]) == 0
-    edit_table(copy_project(tmp_path), "cml_buf_x1", supply_ma=0.7)
+    edit_table(copy_project(tmp_path), "cml_buf_x1", supply_ma=round(BUFFER + UNIT, 3))
     assert currents.main(["--root", str(tmp_path)]) == 1
     (tmp_path / "cells" / "library.yml").unlink()
     assert currents.main(["--root", str(tmp_path)]) == 2

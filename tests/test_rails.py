@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 from cmlcells import rails  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-LEFS = sorted(str(path) for path in (ROOT / "lef").glob("*.lef"))
+# The cases were placed on the Release 1 abstracts, so they keep their own copies
+LEFS = sorted(str(path) for path in (CASES / "rails_lef").glob("*.lef"))
 CELLS = CASES / "rails_library.yml"
 
 # Rail of the rule table: Metal1 0.135 ohm/sq over 1.80 um, and a buffer's 0.6 mA over 18.24 um
@@ -33,6 +34,8 @@ def ohm_per_um():
 
 
 def run(case, capsys, *extra):
+    if "--lef" not in extra:
+        extra = ("--lef", *LEFS, *extra)
     arguments = [str(CASES / case), "--cells", str(CELLS), "--tech-lef", str(tech_lef()), *extra]
     code = rails.main(arguments)
     out = capsys.readouterr().out

@@ -14,7 +14,7 @@ module cml_ef_x1 (A, A_N, Y, Y_N, VB);
   assign Y_N = !A;
 
   specify
-    (A => Y) = (2.599, 4.587);
-    (A => Y_N) = (2.593, 4.562);
+    (A => Y) = (1.715, 2.293);
+    (A => Y_N) = (1.713, 2.277);
   endspecify
 endmodule
