@@ -26,7 +26,7 @@ Review of the plan
      - Mirror ratio is not the resistor ratio
      - medium
      - A 6 to 1 resistor ratio with equal single-emitter devices gives 0.44 mA, not 0.6 mA.
-     - Equal current density. The reference XQR is Nx = 1 at 100 uA and every x1 tail is Nx = 6 at 0.6 mA, with emitter resistors of 1492 ohm and 249 ohm.
+     - Equal current density. The reference XQR is Nx = 1 at 100 uA with a 1492 ohm emitter resistor, and every tail has one emitter for every 0.1 mA with its resistor scaled to match (the latch's Nx = 6 at 0.6 mA with 249 ohm, row B23).
      - Spec row ``bias_tail`` at tt and ss over -40 to 125 °C and both supply ends. ``tests/test_mirror.py`` compares the extracted run with the hand solution of the mirror equation.
    * - 3
      - Liberty measured differently from the arc re-simulation
@@ -86,7 +86,7 @@ Review of the plan
      - Swing window does not close
      - medium
      - At bcs and -40 °C a 300 mV design swings 241 mV.
-     - Nominal swing 320 mV. The loads of cml_buf_x1 are 1.78 um by 1 um rppd.
+     - Nominal swing 320 mV. Each load is 320 mV over the cell's tail current, an rppd 1 um wide (1.78 um long at 0.6 mA, row B23).
      - Swing rows of every cell in the corner sweep (``make sweep``). The least swing is 274.4 mV, on cml_latch_x1 at wcs HBT, bcs resistors, -40 °C and 2.375 V (``doc/headroom.md``).
 
 Second review of the plan
@@ -134,6 +134,58 @@ These cases came from a second reading of the plan and the specification. Each w
      - A CKQ made by the library divider and follower comes up to 45 ps late, and the first rank pairing sends D0, D2, D1, D3.
      - Define the serial bit order and the allowed CKQ delay, place the retiming latches for that window and bench both ends.
      - ``signoff/pending`` row ``plan:cell:mux4``.
+
+Review of drive strength, bias kick and Release 2
+-------------------------------------------------
+
+These findings came from one reading of the plan's changes for drive strength, the bias track's kick, the Release 2 cells, the 4:1 demonstrator, the Liberty conventions and the budget, with short ngspice runs on the kit models and the extracted Release 1 cells. The numbers are those of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 6 26 24 24
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 13
+     - The 4:1 demonstrator had no CKQ window at any delay
+     - high
+     - At 40 Gb/s both first-stage selectors switched on the same CKQ edge, so their outputs changed at the same instant, which cannot lie in the other's slot.
+     - The divider brings out its master (QM, QM_N) as well as its slave, and the two first-stage selectors run on clocks half a CKH period apart.
+     - ``signoff/pending`` rows ``plan:cell:cml_div2_x1`` and ``plan:cell:mux4``, until the demonstrator's PRBS7 bench runs at both ends of the window and at the cells' own delay.
+   * - 14
+     - The divider's start state shifts CKQ by one CKH period
+     - medium
+     - A static divider powers up in either state, so a data source without a reference takes its words at one of two phases.
+     - A cml_buf_x1 brings CKQ out, and the bench aligns its data to it and runs from both start states.
+     - ``signoff/pending`` row ``plan:cell:mux4``.
+   * - 15
+     - The Cherry Hooper first stage saturates with an L0 input
+     - high
+     - With RL1 = 0.6 RF the on device's VCE was 0.10 V to 0.13 V with VBC +0.73 V to +0.79 V, and the second-stage off device reached 1.404 V at wcs and -40 °C.
+     - The cell takes its input at L1, and VCC - X_high lies between VBE(driver) + VBE1 - 1.40 V and 1.40 V - VBE2 at wcs and -40 °C, which replaces RL1 at most 0.6 RF (row 10).
+     - ``signoff/pending`` row ``plan:cell:cml_chbuf_x1``. ``tests/cases/chbuf_diode_tail.sp`` keeps the diode case of row S2.
+   * - 16
+     - The reference load put an L1 output on an upper-level pair
+     - high
+     - A follower driving one cml_buf_x1 input gave the load pair VCE 1.54 V and 1.63 V at tt, with its tail saturated.
+     - Each level has its own reference load. An L0 output drives one cml_buf_x1 input and 10 fF, an L1 output the CK input of one biased cml_latch_x1 and 10 fF.
+     - The follower's benches ``ef_dc``, ``ef_delay`` and ``ef_toggle`` load a latch clock input. ``python3 -m cmlcells levels`` on every bench deck in ``make test``, and ``tests/test_toggle.py`` runs it on the generated toggle deck of every cell, with a follower planted on a buffer input that must fail.
+   * - 17
+     - CI ran past 60 minutes on 2 cores
+     - medium
+     - A latch transient with its mirror costs 0.8 s of one core, 0.34 s of it start-up, and the upset study came to 54 CPU-minutes.
+     - Every search runs inside one ngspice process with ``alterparam`` and ``reset``, and the log(Q) bisection takes 9 steps.
+     - ``doc/budget.md``, each step timed under ``taskset -c 0,1``. The toggle search still starts ngspice once for each of its 12 steps, about 4 s of start-up a search. The upset study, where the count matters, stays with ``plan:study:seu``.
+   * - 18
+     - The datasheet step ran before the sign-off that it reads
+     - medium
+     - On a clean checkout the spec table did not exist when the datasheets were written.
+     - The pages are written after the sign-off run, from its report, and refuse a run whose inputs have changed.
+     - ``cmlcells/runs.py`` (input check of every page generator), ``tests/test_datasheet.py`` and a clean-clone CI run.
 
 Changes during the build
 ------------------------
@@ -278,5 +330,47 @@ Changes during the build
      - The selector's DC bench does not converge at one combination outside the sweep
      - low
      - ``mux_dc`` at bcs HBT, bcs resistors, 125 °C and 2.625 V stops in its third input state with "Transient op failed, timestep too small", after the HBT model's temperature limiting received NaN. A run of all 36 combinations of models, temperature and supply found no other, and the VCE bench solves the same cell at that temperature and supply within the bcs models.
-     - None yet. The combination is not one of the sweep's six corners, so no row misses, but a bench that fails there cannot speak for it.
-     - A one-corner ``signoff sim`` of ``mux_dc`` at that combination, run once. The fix belongs with the next change to the selector's benches.
+     - Mended by row B24.
+     - See row B24.
+   * - B23
+     - Three Release 1 cells missed their toggle rows
+     - high
+     - At 0.6 mA tails and 0.3 mA followers the buffer toggled at 19.80 and 18.04 GHz (tt and ss) against 20 GHz, the follower at 25.38 and 20.85 GHz against 40 GHz and the selector at 13.85 and 12.75 GHz against 20 GHz, each into the reference load of its level.
+     - Each cell's current is the smallest whole number of 0.1 mA units that meets its rows at both corners. Probes on the Release 1 extracted netlists with the devices and resistors scaled gave, at tt and ss: buffer 0.7 mA 22.76 and 20.63 GHz, 0.8 mA 25.64 and 23.12 GHz; follower 0.6 mA 47.71 and 38.19 GHz, 0.7 mA 54.30 and 43.46 GHz; selector 0.9 mA 20.42 and 18.41 GHz, 1.0 mA 22.41 and 20.11 GHz with a 0.7 mA buffer as its load, 1.1 mA 25.12 and 22.30 GHz. The buffer is drawn at 0.7 mA (Nx = 7 tail, 1.49 um loads), the follower at 0.7 mA a side (Nx = 7 sources, Nx = 2 followers, 38 sites wide) and the selector at 1.0 mA (Nx = 10 tail, 0.96 um loads). Every tail runs at the mirror's density with an emitter resistor 1.0 um wide for every 0.6 mA. The latch meets its rows at 0.6 mA and stays.
+     - Spec rows ``buf_toggle``, ``ef_toggle``, ``mux_toggle`` and ``latch_toggle`` at tt and ss on the extracted cells, with the tail and follower rows at plus or minus 10 % of the cell table. The selector meets 20 GHz at ss by about 1 %, one bisection step. ``python3 -m cmlcells currents`` in ``make test``.
+   * - B24
+     - Operating points of the 1.0 mA selector fail at 125 °C and 2.625 V
+     - medium
+     - ``mux_dc`` and the VCE bench stopped in one input state at 125 °C and 2.625 V with "Transient op failed, timestep too small", after the npn13G2 model's temperature limiting received NaN in ngspice's first plain Newton solve (row B22 found the same at bcs). The swapped-select fault then gave no value, so it caught nothing.
+     - The sign-off and sweep configurations set ``noopiter``, so that every operating point starts with gmin stepping. It converged on every state, on the selector at every corner and on the swapped-select fault. A smaller gmin (1e-14 S) mended the selector but not the fault.
+     - Spec rows ``mux_swing``, ``mux_tail`` and ``mux_vce`` at tt and ss, ``make sweep``, and the fault ``mux_select_swap_states``. ``tests/test_vce.py::test_swapped_selector_is_counted`` with the same option in its header.
+   * - B25
+     - Larger currents overload the shared rail at a 12 um strap pitch
+     - high
+     - With the re-sized cells the routed block's shared VCC rail carried 0.921 mA on two 12 um segments, over the 0.9 mA limit.
+     - Straps of each net every 10 um on TopMetal1, 2 um wide and 3 um apart. The limits stay.
+     - ``python3 -m cmlcells rails`` on the block in ``make test``: worst segment 0.768 mA and 0.072 mV. signoff ``routed``.
+   * - B26
+     - Swing benches judged the smaller output only
+     - medium
+     - ``buf_dc`` and ``mux_dc`` printed min(Y, Y_N), so a selector whose Y_N load was 25 % longer in schematic and layout passed its swing row with Y_N at 373 to 424 mV. The same benches chose the tail current further from a nominal written into the bench.
+     - Every DC bench prints each output's swing, and each state's tail or follower current, under the row's figure. signoff judges every printed value against both limits, and no bench holds a nominal current.
+     - Spec rows ``buf_swing``, ``ef_swing``, ``latch_swing``, ``mux_swing`` and the tail and follower rows. ``tests/test_benches.py`` counts the values behind each DC row.
+   * - B27
+     - A cell table current could change unseen
+     - medium
+     - ``follower_ma`` changed from 0.3 to 0.45 and no check noticed.
+     - ``python3 -m cmlcells currents`` checks that each tail and follower current is the centre of its spec row with a half-width of 10 %, that the schematic's tail and source devices have one emitter for every 0.1 mA, that ``supply_ma`` is the tail plus both followers, and that the mirror's ``reference_ma`` equals every IREF source.
+     - ``make currents`` in ``make test``. ``tests/test_currents.py`` (a centre one unit off each way, a half-width of 11 %, an entry with no row, a disagreeing Nx, missing and garbled inputs).
+   * - B28
+     - The ring's settling was printed and never judged
+     - low
+     - ``buf_ring`` printed its early period to show that the ring had settled. With its trigger moved to another node the early period went from 81.55 ps to 89.71 ps unseen.
+     - The early and settled periods must agree within 1 %. Over tt and ss, -40 °C to 125 °C and both supply ends they agree within 0.04 %.
+     - ``tests/test_benches.py`` runs the ring and ``cmlcells.figures.ring_settled``, with cases just past 1 % each way and a missing period.
+   * - B29
+     - The mirror's stated row measures a buffer tail
+     - low
+     - ``bias_tail`` feeds a cml_buf_x1, whose tail is now 0.7 mA, while the plan's row speaks of one 0.6 mA tail.
+     - The row takes plus or minus 10 % of the buffer's tail from the cell table (0.63 mA to 0.77 mA), and the mirror's hand solution in ``tests/test_mirror.py`` reads the buffer's Nx and emitter resistor (0.700 mA by hand).
+     - Spec row ``bias_tail``, the fault ``buf_tail_detached_current`` and ``tests/test_mirror.py``.

@@ -9,13 +9,15 @@ The cells are drawn from the kit's own PCells by KLayout Ruby macros, their sche
 | Cell | Function | Ports | Status |
 |---|---|---|---|
 | cml_bias | bias mirror, 100 uA in, VB out on the bias track | IREF, VB | drawn, DRC and LVS clean, stated bench |
-| cml_buf_x1 | differential buffer, 0.6 mA tail, 320 mV swing | A, A_N to Y, Y_N | drawn, DRC and LVS clean, characterised |
-| cml_ef_x1 | two emitter followers, 0.3 mA each, L0 in and L1 out | A, A_N to Y, Y_N | drawn, DRC and LVS clean, characterised |
-| cml_latch_x1 | series-gated D latch, transparent while CK is high | D, D_N, CK, CK_N to Q, Q_N | drawn, DRC and LVS clean, characterised |
-| cml_mux2_x1 | series-gated 2:1 selector, Y is D1 while S is high | D0, D0_N, D1, D1_N, S, S_N to Y, Y_N | drawn, DRC and LVS clean, characterised |
+| cml_buf_x1 | differential buffer, 0.7 mA tail, 320 mV swing | A, A_N to Y, Y_N | drawn, DRC and LVS clean, characterised |
+| cml_ef_x1 | two emitter followers, 0.7 mA each, L0 in and L1 out | A, A_N to Y, Y_N | drawn, DRC and LVS clean, characterised |
+| cml_latch_x1 | series-gated D latch, 0.6 mA tail, transparent while CK is high | D, D_N, CK, CK_N to Q, Q_N | drawn, DRC and LVS clean, characterised |
+| cml_mux2_x1 | series-gated 2:1 selector, 1.0 mA tail, Y is D1 while S is high | D0, D0_N, D1, D1_N, S, S_N to Y, Y_N | drawn, DRC and LVS clean, characterised |
 | cml_fill_1, _2, _4, _8 | fillers of 1, 2, 4 and 8 sites: rails, ptap strip and bias track | none | drawn, DRC and LVS clean |
 
-Every cell also has VCC, VEE and VB. VB is the mirror's output and every other cell's bias input, and in a filler it is the bias track alone. Inputs and outputs at the collector level (L0) swing from VCC down by the swing. The follower's outputs and the clock and select inputs sit one VBE lower (L1). The cell table `cells/library.yml` lists each pin's level, and a pin must only be driven from its own level. The DC collector-emitter voltage of every device is listed in `doc/headroom.md`. Each cell's pins, figures and Liberty power are on its page in `doc/datasheets/`, and `doc/kit_comparison.md` sets the buffer, latch and selector beside the kit's own cells. Every cell can be placed in either orientation of a row, so rows that share a rail can be filled. The toggle rates that are not met yet and the later cells are on the list of open items in `signoff/pending`.
+Every cell also has VCC, VEE and VB. VB is the mirror's output and every other cell's bias input, and in a filler it is the bias track alone. Inputs and outputs at the collector level (L0) swing from VCC down by the swing. The follower's outputs and the clock and select inputs sit one VBE lower (L1). The cell table `cells/library.yml` lists each pin's level, and a pin must only be driven from its own level. The DC collector-emitter voltage of every device is listed in `doc/headroom.md`. Each cell's pins, figures and Liberty power are on its page in `doc/datasheets/`, and `doc/kit_comparison.md` sets the buffer, latch and selector beside the kit's own cells. Every cell can be placed in either orientation of a row, so rows that share a rail can be filled. The later cells, rows and views of the specification are on the list of open items in `signoff/pending`.
+
+An x1 cell meets its rows with each output driving the reference load of its level: one cml_buf_x1 input and 10 fF for an L0 output, and the CK input of a biased cml_latch_x1 and 10 fF for an L1 output. Each cell's tail and follower currents are the smallest whole number of 0.1 mA units that meet its rows at both corners, so the cells of one drive draw different currents. Tail devices run at the mirror's density, one emitter for every 0.1 mA, and each load resistor is the 320 mV swing over the tail current. `python3 -m cmlcells currents` (`make currents`) checks every current of the cell table against its spec row, the device sizes of the schematic and the 100 uA reference.
 
 ## Setting up
 
@@ -62,7 +64,7 @@ Every arc is measured single-ended on its own pin. A delay runs from the input's
 | IREF | current | 100 uA into the bias mirror |
 | VCC, VEE | supply | TopMetal1 straps |
 
-`make block` places and routes it with OpenROAD (`block/route.tcl`) into `build/block/` and merges the cells' GDS into the routed layout with KLayout (`block/merge.py`). The script lays three rows of 180 sites, every second row flipped so that neighbouring rows share a rail, places the cells, closes every gap with fillers, and routes the signals on Metal2 to Metal5. The rails are joined to vertical TopMetal1 straps by via stacks, one strap of each net every 12 um. The bias tracks of each row abut into one wire, and a Metal4 stripe joins the rows. signoff's `routed` check runs the kit's DRC and LVS on the merged GDS.
+`make block` places and routes it with OpenROAD (`block/route.tcl`) into `build/block/` and merges the cells' GDS into the routed layout with KLayout (`block/merge.py`). The script lays three rows of 180 sites, every second row flipped so that neighbouring rows share a rail, places the cells, closes every gap with fillers, and routes the signals on Metal2 to Metal5. The rails are joined to vertical TopMetal1 straps by via stacks, one strap of each net every 10 um. The bias tracks of each row abut into one wire, and a Metal4 stripe joins the rows. signoff's `routed` check runs the kit's DRC and LVS on the merged GDS.
 
 Two checks of the project run on the block in `make test`:
 
@@ -77,7 +79,7 @@ Two checks of the project run on the block in `make test`:
 make test
 ```
 
-builds everything, runs the two template decks on every cell (`make decks`), the level and rail checks (`make levels rails`), the unit tests with one test file a worker and then `signoff run signoff/cml.toml`. The last line of the sign-off run gives the verdict. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` means something failed that is not listed.
+builds everything, runs the two template decks on every cell (`make decks`), the level, current and rail checks (`make levels currents rails`), the unit tests with one test file a worker and then `signoff run signoff/cml.toml`. The last line of the sign-off run gives the verdict. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` means something failed that is not listed.
 
 After a sign-off run, three commands write the generated documents from what the run left in `build/signoff/cml/`. `python3 -m cmlcells headroom` writes `doc/headroom.md` from the VCE tables of that run and of the corner sweep below (with `--no-sweep` the page says that no sweep was read), `python3 -m cmlcells datasheet` writes `doc/datasheets/` from the spec table and the Liberty files, and draws each cell's layout and a waveform of its characterisation into `build/datasheets/`, and `python3 -m cmlcells kit` simulates the kit's sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_mux2_1 for their toggle rates and writes `doc/kit_comparison.md`. Each refuses a run whose inputs have changed since. Commit the pages with the change that moved the figures.
 
@@ -102,7 +104,7 @@ runs `signoff run signoff/sweep.toml --only spec`, the VCE, swing, tail-current 
 | headroom | wcs | wcs | -40 °C | 2.375 V | tightest stack, least follower-source VCE |
 | typical | typ | bcs | 27 °C | 2.625 V | typical devices |
 
-The VCE bench solves -40 °C, 27 °C and 125 °C at both supply ends within each corner's models. The limits are the specification's, repeated in `signoff/sweep.toml` because a configuration cannot include the CI corners' file, and `tests/test_sweep.py` compares them with it.
+The VCE bench solves -40 °C, 27 °C and 125 °C at both supply ends within each corner's models. The limits are the specification's, repeated in `signoff/sweep.toml` because a configuration cannot include the CI corners' file, and `tests/test_sweep.py` compares them with it. Every DC bench prints the swing of each output and the current of each state under the row's figure, so that the least value meets the row's lower limit and the greatest its upper one.
 
 ## Release 1 status
 
