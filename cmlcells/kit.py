@@ -342,6 +342,7 @@ def check_corner(library, corner):
 class Figure:
     value: float
     source: str
+    repeated: str = ""
 
 
 def spec_rows(limits=LIMITS):
@@ -373,8 +374,9 @@ def read_values(paths, limits=LIMITS):
                                  f"{record['netlist']} netlist, not the extracted one")
             key = (figure, record["where"])
             if key in found:
-                raise SpiceError(f"{record['row']} at {record['where']} is given twice, in "
-                                 f"{found[key].source} and {display(path)}")
+                # A DC row holds a value for each output; only a figure that the page reads must be single
+                found[key] = Figure(None, f"{found[key].source} and {display(path)}", record["row"])
+                continue
             found[key] = Figure(record["value"], display(path))
     return found
 
@@ -386,6 +388,8 @@ def our_figure(values, figure, corner, limits=LIMITS):
         tables = ", ".join(sorted({value.source for value in values.values()})) or "the spec table"
         raise SpiceError(f"{tables} holds no {row} at {corner} (figure {figure}): the sign-off run has not "
                          f"filled it yet")
+    if item.value is None:
+        raise SpiceError(f"{item.repeated} at {corner} is given more than once, in {item.source}")
     return item
 
 

@@ -148,6 +148,19 @@ def test_missing_or_garbled_figure_fails(tmp_path, capsys, skip, garble, words):
     assert code == 2 and words in message and not page.exists()
 
 
+def test_figure_given_twice_fails_only_where_read(tmp_path):
+    rows = kit.spec_rows()
+    values = tmp_path / "values.csv"
+    swing = "buf_swing,tt,310,mV,layout\nbuf_swing,tt,330,mV,layout\n"
+    toggle = f"{rows['latch_toggle.fmax_ghz']},tt,21.5,GHz,layout\n"
+    values.write_text(values_text() + swing + toggle)
+    found = kit.read_values([values])
+    print("a swing row with a value for each output, and the latch toggle row given twice")
+    assert kit.our_figure(found, "buf_delay.a_y_ps", "tt").value == 12.5
+    with pytest.raises(SpiceError, match="latch_toggle at tt is given more than once"):
+        kit.our_figure(found, "latch_toggle.fmax_ghz", "tt")
+
+
 def test_schematic_figure_fails(tmp_path):
     values = tmp_path / "values.csv"
     values.write_text(values_text().replace("layout", "schematic"))
