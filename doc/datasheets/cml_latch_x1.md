@@ -18,17 +18,17 @@ D latch, transparent while CK is high, 1161.2 µm² on the CMLSite row.
 
 ## Figures
 
-Each figure is the project's bench on the extracted netlist, fed from cml_bias at IREF = 100 µA. A range gives the least and greatest value over the row's supplies and temperatures at that corner.
+Each figure is the project's bench on the extracted netlist, fed from cml_bias at IREF = 100 µA. A range gives the least and greatest value at that corner over the row's supplies and temperatures, and over the outputs and input states that its bench reads.
 
 | Figure | Limit | tt | ss | Unit | Status |
 |---|---|---|---|---|---|
 | hold states of the VCE sweep in which cml_latch_x1 lost its stored value | at most 0 | 0 | 0 |  | met |
 | largest DC VCE of any npn13G2 in cml_latch_x1 | at most 1.4 | 1.202 | 1.21 | V | met |
-| single-ended output swing of cml_latch_x1 | at least 250, at most 400 | 306.7 to 316.3 | 337.5 to 345.5 | mV | met |
-| tail current of cml_latch_x1 | at least 0.54, at most 0.66 | 0.5837 to 0.6045 | 0.5933 to 0.614 | mA | met |
-| D to Q of cml_latch_x1, transparent | at most 25 | 15.08 | 18.29 | ps | met |
-| CK to Q of cml_latch_x1 | at most 30 | 15.34 | 19.22 | ps | met |
-| maximum clock rate of cml_latch_x1 | at least 20 | 24.1 | 21.17 | GHz | met |
+| single-ended swing of each output of cml_latch_x1 | at least 250, at most 400 | 306.6 to 317.7 | 337.5 to 349.2 | mV | met |
+| tail current of cml_latch_x1 | at least 0.54, at most 0.66 | 0.5836 to 0.6045 | 0.5933 to 0.6149 | mA | met |
+| D to Q of cml_latch_x1, transparent | at most 25 | 15.12 | 18.33 | ps | met |
+| CK to Q of cml_latch_x1 | at most 30 | 15.29 | 19.18 | ps | met |
+| maximum clock rate of cml_latch_x1 | at least 20 | 23.97 | 21.06 | GHz | met |
 
 ## Liberty
 
@@ -41,6 +41,6 @@ The static power is the cell's own draw from VCC and its inputs in its legal sta
 
 ## Sources
 
-- Figures: sign-off run `signoff run signoff/cml.toml` of 2026-12-22 on the sources of `23ecf54` (build/signoff/cml, verdict OPEN).
+- Figures: sign-off run `signoff run signoff/cml.toml` of 2026-12-22 on the sources of `7afacb4` (build/signoff/cml, verdict OPEN).
 - Liberty: lib/cml_tt.lib and lib/cml_ss.lib, written by `python3 -m cmlcells characterize` on the netlists of `signoff extract`.
 - Pictures, drawn into build/ by `python3 -m cmlcells datasheet`: build/datasheets/cml_latch_x1_layout.png from build/gds/cml_latch_x1.gds; build/datasheets/cml_latch_x1_wave.svg from the characterisation run build/characterize/tt/cml_latch_x1/arcs_CK/run4.txt (tt, 20 ps input slew, 17 fF load).
