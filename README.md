@@ -108,22 +108,23 @@ The VCE bench solves -40 °C, 27 °C and 125 °C at both supply ends within each
 
 ## Release 1 status
 
-Release 1 is the bias mirror, the buffer, the follower, the latch, the selector and the four fillers, placed and routed in the block. It is not signed off yet. Three toggle-rate rows are missed and two items stay open as tool problems, each with the project's own check in its place. The figures below come from `signoff run signoff/cml.toml` on a clean clone of `eb3ee4a` (verdict SIGNOFF OPEN), from `make rails` in the same clone, and from `make sweep` on the same sources.
+Release 1 is the bias mirror, the buffer, the follower, the latch, the selector and the four fillers, placed and routed in the block. Every spec row is met at tt and ss. It is not signed off yet, because two items stay open as tool problems, each with the project's own check in its place, and `signoff/pending` still lists the later cells, rows and views of the specification. The figures below come from `signoff run signoff/cml.toml` on `63dea41` (verdict SIGNOFF OPEN), from `make rails` and from `make sweep` on the same sources.
 
 | Item | Result |
 |---|---|
 | DRC, LVS and extraction of every cell | pass: drc 9 of 9, lvs 18 of 18, pex 9 of 9 |
 | abutment | pass: every pair of cells side by side in both flips, and above and below each cell with itself and a sample of the others |
 | LEF abstracts | 26 of 27 items pass. The antenna area of the latch's Q and Q_N is a tool row, and `tests/test_lef_antenna.py` checks it instead |
-| Liberty, arcs and logic | pass: 59, 300 and 34 items |
-| routed block | pass: 45 instances (13 cells and 32 fillers) on 197.76 um by 138.36 um, kit DRC clean, LVS with 112 devices matched |
-| rail segments | pass: worst 0.629 mA and 0.071 mV, against 0.9 mA and 5 mV |
-| swing, tail and follower current at tt and ss, -40 °C to 125 °C, 2.375 V to 2.625 V | pass: swing 306.7 mV to 348.7 mV, tail 0.583 mA to 0.614 mA, follower 0.294 mA to 0.308 mA |
-| largest DC VCE at tt and ss | pass: 1.277 V (cml_ef_x1), against 1.40 V |
-| corner sweep, 33 rows | pass: swing 274.4 mV to 351.9 mV, tail 0.573 mA to 0.613 mA, largest VCE 1.349 V (cml_ef_x1 at bcs models) |
-| delays at ss | pass: buffer 10.63 ps, follower 5.04 ps, latch D to Q 18.29 ps and CK to Q 19.22 ps, selector D to Y 13.64 ps and S to Y 16.75 ps |
-| toggle rates at tt and ss | latch 24.10 and 21.17 GHz pass. Missed: buffer 19.80 and 18.04 GHz against 20 GHz, follower 25.38 and 20.85 GHz against 40 GHz, selector 13.85 and 12.75 GHz against 20 GHz |
-| faults | 4 of 5 caught. The selector swap for the logic check stops ngspice at its first time point, a tool row, and the same patch is caught by the VCE bench |
+| Liberty, arcs and logic | pass: 59, 252 and 34 items |
+| routed block | pass: 40 instances (13 cells and 27 fillers) on 197.76 um by 138.36 um, kit DRC and LVS clean |
+| rail segments | pass: worst 0.768 mA and 0.072 mV, against 0.9 mA and 5 mV |
+| swing at tt and ss, -40 °C to 125 °C, 2.375 V to 2.625 V, each output | pass: 306.6 mV to 349.2 mV |
+| tail and follower currents, same points | pass: buffer 0.682 to 0.715 mA, latch 0.584 to 0.615 mA, selector 0.972 to 1.019 mA, follower 0.680 to 0.712 mA |
+| largest DC VCE at tt and ss | pass: 1.267 V (cml_ef_x1), against 1.40 V |
+| corner sweep, 19 rows | pass: swing 274.3 mV to 351.9 mV, largest VCE 1.340 V (cml_ef_x1 at bcs models), least selector tail 0.954 mA |
+| delays at ss | pass: buffer 9.84 ps, follower 2.78 ps, latch D to Q 18.33 ps and CK to Q 19.18 ps, selector D to Y 9.33 ps and S to Y 12.72 ps |
+| toggle rates at tt and ss | pass: buffer 22.88 and 20.74 GHz, follower 53.18 and 42.57 GHz, latch 23.97 and 21.06 GHz, selector 22.53 and 20.21 GHz |
+| faults | 4 of 5 caught. The selector swap for the logic check stops ngspice in its first picosecond, a tool row, and the same patch is caught by the VCE bench |
 
 ## Layout
 
