@@ -372,5 +372,5 @@ Changes during the build
      - The mirror's stated row measures a buffer tail
      - low
      - ``bias_tail`` feeds a cml_buf_x1, whose tail is now 0.7 mA, while the plan's row speaks of one 0.6 mA tail.
-     - The row takes plus or minus 10 % of the buffer's tail from the cell table (0.63 mA to 0.77 mA), and the mirror's hand solution in ``tests/test_mirror.py`` reads the buffer's Nx and emitter resistor (0.700 mA by hand).
+     - The row takes plus or minus 10 % of the buffer's tail from the cell table (0.63 mA to 0.77 mA), and the mirror equation in ``tests/test_mirror.py`` reads the buffer's Nx and emitter resistor from the schematic and gives 0.700 mA.
      - Spec row ``bias_tail``, the fault ``buf_tail_detached_current`` and ``tests/test_mirror.py``.
