@@ -2,6 +2,27 @@
 
 CI must finish within 60 minutes, and the budget must close on a 2-core machine with 10 minutes to spare. Every step below was timed with `time` from a clean `build/`, once on the 8-core machine and once under `taskset -c 0,1`, in the order that `.ci/run` runs them.
 
+## Measured with the re-sized cells
+
+The buffer at 0.7 mA, the follower at 0.7 mA a side, the selector at 1.0 mA and the latch at 0.6 mA, with the block's straps every 10 um, timed on 2026-12-22 on a clean clone of `82c115a` under `taskset -c 0,1`, one step after the other, in the order that `.ci/run` runs them. The 8-core column comes from runs in the working tree on the same sources, and the whole `.ci/run` from a clean clone under `taskset -c 2-7` (6 cores), packages already present.
+
+| Step | Command | 8 cores | 2 cores |
+|---|---|---|---|
+| layouts, netlists, extraction, LEF | `make netlists gds extract lef` | | 31 s |
+| characterisation and Verilog | `make lib verilog` | 24 s | 1 min 25 s |
+| routed block, OpenROAD and the GDS merge | `make block` | 4 s | 4 s |
+| template decks | `make decks` | | 4 s |
+| level, current and rail checks | `make levels currents rails` | | under 1 s |
+| unit tests | `make unit` | 37 s | 1 min 2 s |
+| sign-off | `signoff run signoff/cml.toml` | 1 min 22 s | 3 min 52 s |
+| total of the steps | | | 6 min 58 s |
+| corner sweep, outside CI | `make sweep` | 16 s | 51 s |
+| whole `.ci/run` on a clean clone | `CI=true HOME=/nonexistent bash .ci/run` | 3 min 39 s on 6 cores | |
+
+On 2 cores the sign-off's checks took, as it printed them: spec 201 s, arcs 69 s, logic 66 s, abutment 34 s, faults 30 s, lvs and pex 21 s each, routed 20 s and drc 11 s. The steps add up to less than in the routed-block run, although the cells draw more current, because the unit tests and the sign-off's spec benches took about as long as before. Every step is within its row of the projection below.
+
+The currents were chosen by toggle-rate searches on the Release 1 extracted netlists with the devices and resistors scaled. The first set, 11 cell and current pairs at both corners (22 searches), took 1 min 5 s on 8 cores, and the second, 6 pairs at both corners, 50 s. A sign-off run with the faults alone took 5 min 19 s on 8 cores while other runs shared the machine.
+
 ## Measured with the routed block
 
 The five central cells, the four fillers and the routed block, timed on 2026-12-22 on a clean clone of `eb3ee4a` under `taskset -c 0,1`, one step after the other, in the order that `.ci/run` runs them. The unit tests now run one test file a worker (`pytest -n $(nproc) --dist loadfile`). The corner sweep is not part of CI and was timed on three cores (`taskset -c 4,5,6`) in the working tree.
