@@ -19,7 +19,7 @@ The buffer at 0.7 mA, the follower at 0.7 mA a side, the selector at 1.0 mA and 
 | corner sweep, outside CI | `make sweep` | 16 s | 51 s |
 | whole `.ci/run` on a clean clone | `CI=true HOME=/nonexistent bash .ci/run` | 3 min 39 s on 6 cores | |
 
-On 2 cores the sign-off's checks took, as it printed them: spec 201 s, arcs 69 s, logic 66 s, abutment 34 s, faults 30 s, lvs and pex 21 s each, routed 20 s and drc 11 s. The steps add up to less than in the routed-block run, although the cells draw more current, because the unit tests and the sign-off's spec benches took about as long as before. Every step is within its row of the projection below.
+On 2 cores the sign-off's checks took, as it printed them: spec 201 s, arcs 69 s, logic 66 s, abutment 34 s, faults 30 s, lvs and pex 21 s each, routed 20 s and drc 11 s. The total is 17 s below that of the routed-block run, and every step is within its row of the projection below.
 
 The currents were chosen by toggle-rate searches on the Release 1 extracted netlists with the devices and resistors scaled. The first set, 11 cell and current pairs at both corners (22 searches), took 1 min 5 s on 8 cores, and the second, 6 pairs at both corners, 50 s. A sign-off run with the faults alone took 5 min 19 s on 8 cores while other runs shared the machine.
 
