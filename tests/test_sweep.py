@@ -6,6 +6,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SWEEP = ROOT / "signoff" / "sweep.toml"
 LIMITS = ROOT / "signoff" / "cml.limits.toml"
+CONFIG = ROOT / "signoff" / "cml.toml"
+VCE_HEADER = ROOT / "tests" / "cases" / "vce_header_tt.spice"
 BOUNDS = ("figure", "min", "max", "unit")
 
 # Figures of the DC rows that the sweep must repeat, by the start of their name
@@ -84,3 +86,15 @@ def test_a_row_without_a_specification_row_is_found():
     sweep, limits = load()
     sweep["spec"].append({"name": "odd_row", "figure": "odd.figure", "max": 1})
     assert mismatches(sweep, limits) == ["odd_row: no row of the specification"]
+
+
+def test_solver_options_agree():
+    options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options")
+    print(f"sweep: cml.toml sets [spice] options {options!r}")
+    assert options, "signoff/cml.toml sets no [spice] options"
+    assert tomllib.loads(SWEEP.read_text()).get("spice", {}).get("options") == options
+
+    # The VCE tests' own header stands for the sign-off's
+    header = [line.split()[1:] for line in VCE_HEADER.read_text().splitlines() if line.startswith(".option")]
+    print(f"sweep: {VCE_HEADER.name} sets {header}")
+    assert options.split() in header
