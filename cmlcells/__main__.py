@@ -10,6 +10,7 @@ COMMANDS = {
     "currents": "cmlcells.currents",
     "datasheet": "cmlcells.datasheet",
     "headroom": "cmlcells.headroom",
+    "kick": "cmlcells.kick",
     "kit": "cmlcells.kit",
     "lef": "cmlcells.lef",
     "levels": "cmlcells.levels",

@@ -56,6 +56,11 @@ module CmlTemplate
     'via_stack' => {
       'b_layer' => 'Metal1', 't_layer' => 'Metal2', 'vn_columns' => 2, 'vn_rows' => 2,
       'vt1_columns' => 1, 'vt1_rows' => 1, 'vt2_columns' => 1, 'vt2_rows' => 1
+    },
+    'nmos' => {
+      'cdf_version' => '8', 'Display' => 'Selected', 'model' => 'sg13_lv_nmos', 'w' => '0.15u',
+      'ws' => '0.15u', 'l' => '0.13u', 'Wmin' => '0.15u', 'Lmin' => '0.13u', 'ng' => '1', 'm' => '1',
+      'trise' => ''
     }
   }
 
@@ -383,14 +388,14 @@ module CmlTemplate
 
   # Place the series-gated stack about x: tail, lower pair, a row of four upper
   # devices and the two loads over the inner ones, with the tail wired up to the
-  # lower pair emitters and its base on the bias track
+  # lower pair emitters and its base filtered from the bias track
   def self.series_stack(cell, x, current_ma, load_length)
     tail_device = tail(cell, x, current_ma)
     lower = [-0.5, 0.5].map { |offset| npn(cell, x + offset * STACK_PITCH, LOWER_Y) }
     upper = [-1.5, -0.5, 0.5, 1.5].map { |offset| npn(cell, x + offset * STACK_PITCH, UPPER_Y) }
     loads = upper[1..2].map { |device| rppd(cell, device.x, LOAD_Y, 1.0, load_length) }
 
-    [-1, 1].each { |side| bias_tap(cell, x + side * 4.5, tail_device.base_strip.top) }
+    tail_filters(cell, tail_device, current_ma)
     riser(cell, tail_device, LOWER_Y + 0.4, current_ma)
     wire(cell, 'Metal2', lower[0].x, LOWER_Y - 0.4, lower[1].x, LOWER_Y + 0.4)
     SeriesStack.new(tail_device, lower, upper, loads)
@@ -402,5 +407,117 @@ module CmlTemplate
     wire(cell, 'Metal1', x - 0.3, device.y - 2.8, x + 0.3, device.base_strip.top)
     via_stack(cell, x, device.y - 2.4, 'Metal1', 'Metal2')
     signal_pin(cell, net, x, device.y - 3.4, device.y - 1.4)
+  end
+end
+
+module CmlTemplate
+  # rppd at the typical corner, from the kit's model: sheet resistance, end resistance
+  # (rzspec over the width) and the width bias of the body
+  RPPD_SHEET_OHM = 260.0
+  RPPD_END_OHM_UM = 35.0
+  RPPD_WIDTH_BIAS = 0.006
+
+  # Height of the filter's resistor body and capacitor, above every tail
+  FILTER_Y = 12.0
+
+  FilterSize = Struct.new(:ohms, :length, :fingers)
+
+  # Body length of an rppd for a resistance, on a 0.01 um step
+  def self.rppd_length(ohms, width)
+    body = ohms - 2 * RPPD_END_OHM_UM / width
+    raise "an rppd #{width} um wide cannot be #{ohms.round} ohm" if body <= 0
+    length = body * (width + RPPD_WIDTH_BIAS) / RPPD_SHEET_OHM
+    (length * 100).round / 100.0
+  end
+
+  # Resistor and capacitor fingers of one of the filters of a tail, where sides filters
+  # drawn alike share the tail's base
+  def self.filter_size(current_ma, sides)
+    filter = rules['bias_filter']
+    ohms = 1000.0 * filter['resistance_kohm_ma'] / current_ma * sides
+    capacitance_ff = filter['time_ns'] * 1e6 / ohms
+    fingers = [(capacitance_ff / filter['finger_ff']).round, 1].max
+    FilterSize.new(ohms, rppd_length(ohms, filter['resistor_width']), fingers)
+  end
+
+  def self.cell_width(cell)
+    boxes = []
+    cell.shapes(layer(cell.layout, 'prBoundary')).each { |shape| boxes << shape.dbox }
+    raise "#{cell.name} needs its frame before its filters" unless boxes.size == 1
+    boxes.first.width
+  end
+
+  # Filter a single tail's base on both sides of the cell
+  def self.tail_filters(cell, tail, current_ma)
+    size = filter_size(current_ma, 2)
+    edge = rules['bias_filter']['edge']
+    width = cell_width(cell)
+    [edge, width - edge].each { |x| bias_filter(cell, tail, x, size) }
+  end
+
+  # Draw one filter with its resistor column at x, the capacitor on the tail's side of it:
+  # the bias track rises on Metal2 to the resistor, whose top feeds the capacitor's gate and
+  # drops on Metal1 at the cell side to the tail's base strip, and the capacitor's source
+  # and drain reach the VEE rail on Metal2
+  def self.bias_filter(cell, tail, x, size)
+    filter = rules['bias_filter']
+    side = x > tail.x ? 1 : -1
+    at = ->(offset) { x + side * offset }
+    track_y = rules['bias_track']['center']
+    # The rail's strap vias fill the rail, so this Via1 stays above it
+    rail_via_y = 1.5
+    finger = filter['finger_width']
+    gate_length = filter['finger_length']
+
+    # Base resistor from the track
+    bottom, top = rppd(cell, x, FILTER_Y, filter['resistor_width'], size.length)
+    via_stack(cell, x, bottom.center.y, 'Metal1', 'Metal2', 0.0, 1)
+    wire(cell, 'Metal2', x - 0.2, track_y, x + 0.2, bottom.center.y)
+    via_stack(cell, x, track_y, 'Metal2', 'Metal3', 0.0, 1)
+
+    # Capacitor beside it, its fingers across the gate
+    params = {
+      'w' => "#{format('%.2f', finger * size.fingers)}u", 'ws' => "#{format('%.2f', finger)}u",
+      'l' => "#{format('%.2f', gate_length)}u", 'ng' => size.fingers.to_s
+    }
+    device = pcell(cell.layout, 'nmos', params)
+    span = device.dbbox.width
+    left = side > 0 ? x - 1.21 - span : x + 1.21
+    place(cell, device, left, FILTER_Y)
+    pitch = 0.38 + gate_length
+
+    # Source and drain bars down to a bar that reaches VEE on Metal2
+    vee_x = at.(-0.95)
+    join_bottom = FILTER_Y - 0.65
+    (size.fingers + 1).times do |index|
+      bar = left + 0.07 + index * pitch
+      wire(cell, 'Metal1', bar, join_bottom, bar + 0.16, FILTER_Y)
+    end
+    wire(cell, 'Metal1', [left + 0.07, vee_x].min - 0.2, join_bottom, [left + span - 0.07, vee_x].max + 0.2, join_bottom + 0.3)
+    via_stack(cell, vee_x, join_bottom + 0.15, 'Metal1', 'Metal2', 0.0, 1)
+    wire(cell, 'Metal2', vee_x - 0.2, rail_via_y, vee_x + 0.2, join_bottom + 0.15)
+    via_stack(cell, vee_x, rail_via_y, 'Metal1', 'Metal2', 0.0, 1)
+    wire(cell, 'Metal1', vee_x - 0.2, 0.5, vee_x + 0.2, rail_via_y + 0.15)
+
+    # Gate bar across the finger ends with its contact row
+    bar_bottom = FILTER_Y + finger + 0.18
+    poly_left = left + 0.34
+    poly_right = left + span - 0.34
+    add_box(cell, 'GatPoly', poly_left, bar_bottom, poly_right, bar_bottom + 0.42)
+    contact = poly_left + 0.07
+    while contact + 0.16 <= poly_right - 0.07 + 1e-9
+      add_box(cell, 'Cont', contact, bar_bottom + 0.13, contact + 0.16, bar_bottom + 0.29)
+      contact += 0.34
+    end
+    gate_low = bar_bottom + 0.08
+    gate_high = bar_bottom + 0.34
+    wire(cell, 'Metal1', side > 0 ? poly_left : at.(0.75), gate_low, side > 0 ? at.(0.75) : poly_right, gate_high)
+
+    # Resistor top to the gate bar, and down the cell side to the tail's base strip
+    wire(cell, 'Metal1', x - 0.23, [top.bottom, gate_low].min, x + 0.23, [top.top, gate_high].max)
+    base = tail.base_strip
+    wire(cell, 'Metal1', at.(0.45), base.bottom, at.(0.75), gate_high)
+    strip_end = side > 0 ? base.right - 0.2 : base.left + 0.2
+    wire(cell, 'Metal1', at.(0.75), base.bottom, strip_end, base.top)
   end
 end

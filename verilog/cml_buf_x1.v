@@ -14,7 +14,7 @@ module cml_buf_x1 (A, A_N, Y, Y_N, VB);
   assign Y_N = !A;
 
   specify
-    (A => Y) = (5.224, 8.943);
-    (A => Y_N) = (4.924, 9.354);
+    (A => Y) = (5.810, 7.970);
+    (A => Y_N) = (5.478, 8.354);
   endspecify
 endmodule

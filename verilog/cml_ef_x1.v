@@ -14,7 +14,7 @@ module cml_ef_x1 (A, A_N, Y, Y_N, VB);
   assign Y_N = !A;
 
   specify
-    (A => Y) = (1.715, 2.293);
-    (A => Y_N) = (1.713, 2.277);
+    (A => Y) = (1.698, 2.245);
+    (A => Y_N) = (1.685, 2.280);
   endspecify
 endmodule

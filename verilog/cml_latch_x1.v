@@ -17,10 +17,10 @@ module cml_latch_x1 (D, D_N, CK, CK_N, Q, Q_N, VB);
   always @(*) if (CK) begin Q = D; Q_N = !D; end
 
   specify
-    (D => Q) = (14.206, 12.238);
-    (CK => Q) = (12.673, 16.118);
-    (D => Q_N) = (14.005, 12.816);
-    (CK => Q_N) = (12.104, 16.602);
-    $setuphold(negedge CK, D, 7.812, 6.250);
+    (D => Q) = (14.205, 12.233);
+    (CK => Q) = (13.763, 14.911);
+    (D => Q_N) = (14.005, 12.810);
+    (CK => Q_N) = (13.244, 15.425);
+    $setuphold(negedge CK, D, 8.125, 1.875);
   endspecify
 endmodule

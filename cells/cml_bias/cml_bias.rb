@@ -6,7 +6,7 @@ T = CmlTemplate
 layout = T.new_layout
 cell = layout.create_cell('cml_bias')
 
-width = 12.48
+width = 20.16
 xc = width / 2.0
 side = 5.0
 height = T.rules['site']['height']
@@ -82,5 +82,47 @@ strip = helper.collector_strip
 T.wire(cell, 'Metal1', xc - 0.6, strip.bottom, xc + 0.6, strip.top + 1.0)
 T.via_stack(cell, xc, strip.top + 0.7, 'Metal1', 'Metal2')
 T.wire(cell, 'Metal2', xc - 0.25, strip.top + 0.45, xc + side + 0.25, strip.top + 0.95)
+
+# VB decoupling in the outer columns: nmos capacitors with tall fingers, source and
+# drain joined down into the VEE rail, gate bar at the top taken to the track on Metal2
+fingers = 3
+finger_height = 28.0
+gate_length = 0.6
+activ_bottom = 2.0
+params = {
+  'w' => "#{format('%.2f', fingers * finger_height)}u", 'ws' => "#{format('%.2f', finger_height)}u",
+  'l' => "#{format('%.2f', gate_length)}u", 'ng' => fingers.to_s
+}
+decap = T.pcell(layout, 'nmos', params)
+span = decap.dbbox.width
+pitch = 0.38 + gate_length
+[0.3, width - 0.3 - span].each do |left|
+  T.place(cell, decap, left, activ_bottom)
+
+  # Source and drain into the rail
+  (fingers + 1).times do |index|
+    bar = left + 0.07 + index * pitch
+    T.wire(cell, 'Metal1', bar, 1.3, bar + 0.16, activ_bottom)
+  end
+  T.wire(cell, 'Metal1', left + 0.07, 0.5, left + span - 0.07, 1.6)
+
+  # Gate bar with its contact row
+  bar_bottom = activ_bottom + finger_height + 0.18
+  poly_left = left + 0.34
+  poly_right = left + span - 0.34
+  T.add_box(cell, 'GatPoly', poly_left, bar_bottom, poly_right, bar_bottom + 0.42)
+  contact = poly_left + 0.07
+  while contact + 0.16 <= poly_right - 0.07 + 1e-9
+    T.add_box(cell, 'Cont', contact, bar_bottom + 0.13, contact + 0.16, bar_bottom + 0.29)
+    contact += 0.34
+  end
+  T.wire(cell, 'Metal1', poly_left, bar_bottom + 0.08, poly_right, bar_bottom + 0.34)
+
+  # Gate down to the track
+  x = left + span / 2.0
+  T.via_stack(cell, x, bar_bottom + 0.21, 'Metal1', 'Metal2', 0.0, 1)
+  T.wire(cell, 'Metal2', x - 0.2, track_y, x + 0.2, bar_bottom + 0.21)
+  T.via_stack(cell, x, track_y, 'Metal2', 'Metal3', 0.0, 1)
+end
 
 T.write(layout, cell, T.output_path(File.join(T::ROOT, 'build', 'gds', 'cml_bias.gds')))

@@ -101,3 +101,27 @@ C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=IREF}
 C {devices/opin.sym} -180 -270 0 0 {name=p2 lab=VB}
 C {devices/iopin.sym} -220 -240 0 0 {name=p3 lab=VCC}
 C {devices/iopin.sym} -220 -210 0 0 {name=p4 lab=VEE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MD1
+l=0.6u
+w=84u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 680 100 0 0 {name=l200 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 720 70 1 0 {name=l201 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 720 100 0 1 {name=l202 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 720 130 3 0 {name=l203 sig_type=std_logic lab=VEE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 100 0 0 {name=MD2
+l=0.6u
+w=84u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 830 100 0 0 {name=l210 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 870 70 1 0 {name=l211 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 870 100 0 1 {name=l212 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 870 130 3 0 {name=l213 sig_type=std_logic lab=VEE}

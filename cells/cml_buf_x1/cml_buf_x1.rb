@@ -21,8 +21,8 @@ pair_right = T.npn(cell, xc + 3.84, 23.2)
 load_left = T.rppd(cell, pair_left.x, 28.2, 1.0, load_length)
 load_right = T.rppd(cell, pair_right.x, 28.2, 1.0, load_length)
 
-# Tail base to the bias track
-[-1, 1].each { |side| T.bias_tap(cell, xc + side * 4.5, tail.base_strip.top) }
+# Tail base filtered from the bias track
+T.tail_filters(cell, tail, tail_ma)
 
 # Tail collector up to the diode emitter
 T.riser(cell, tail, diode.y, tail_ma)

@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 200 -150 1 0 {name=l6 sig_type=std_logic lab=VEE}
 C {devices/lab_pin.sym} 100 -90 0 0 {name=l8 sig_type=std_logic lab=E1}
 C {devices/lab_pin.sym} 260 -30 0 1 {name=l9 sig_type=std_logic lab=VEE}
 C {devices/lab_pin.sym} 200 15 0 1 {name=l10 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 160 60 0 0 {name=l11 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 160 60 0 0 {name=l11 sig_type=std_logic lab=BT}
 C {devices/lab_pin.sym} 260 60 0 1 {name=l12 sig_type=std_logic lab=VEE}
 C {devices/lab_pin.sym} 200 105 0 1 {name=l13 sig_type=std_logic lab=ET}
 C {devices/lab_pin.sym} 200 210 3 0 {name=l14 sig_type=std_logic lab=VEE}
@@ -93,3 +93,49 @@ C {devices/opin.sym} -180 -210 0 0 {name=p4 lab=Y_N}
 C {devices/ipin.sym} -200 -180 0 0 {name=p5 lab=VB}
 C {devices/iopin.sym} -220 -150 0 0 {name=p6 lab=VCC}
 C {devices/iopin.sym} -220 -120 0 0 {name=p7 lab=VEE}
+C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=RB1
+w=0.5e-6
+l=3.62e-6
+model=rppd
+body=VEE
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 800 170 1 0 {name=lf100 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 800 230 3 0 {name=lf101 sig_type=std_logic lab=BT}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RB2
+w=0.5e-6
+l=3.62e-6
+model=rppd
+body=VEE
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 900 170 1 0 {name=lf102 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 900 230 3 0 {name=lf103 sig_type=std_logic lab=BT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 200 0 0 {name=MB1
+l=0.6u
+w=12u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1030 200 0 0 {name=lf104 sig_type=std_logic lab=BT}
+C {devices/lab_pin.sym} 1070 170 1 0 {name=lf105 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 1070 200 0 1 {name=lf106 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 1070 230 3 0 {name=lf107 sig_type=std_logic lab=VEE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MB2
+l=0.6u
+w=12u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=lf108 sig_type=std_logic lab=BT}
+C {devices/lab_pin.sym} 1220 170 1 0 {name=lf109 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=lf110 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 1220 230 3 0 {name=lf111 sig_type=std_logic lab=VEE}

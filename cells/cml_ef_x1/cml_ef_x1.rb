@@ -49,8 +49,9 @@ columns.each do |side, input, output|
   T.via_stack(cell, xs, re_top.center.y, 'Metal1', 'Metal2', follower_ma)
   T.wire(cell, 'Metal2', xs - 0.5, re_top.bottom, xs + 0.5, source.emitter_bar.center.y)
 
-  # Take the source base down to the bias track on both sides
-  [-1, 1].each { |end_side| T.bias_tap(cell, xs + end_side * 2.2, source.base_strip.top) }
+  # Filter the source base from the bias track at the cell side
+  edge = T.rules['bias_filter']['edge']
+  T.bias_filter(cell, source, side < 0 ? edge : width - edge, T.filter_size(follower_ma, 1))
 
   # Run the source collector up the column to the headroom resistor
   strip = source.collector_strip

@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 540 -30 0 0 {name=l15 sig_type=std_logic lab=VEE}
 C {devices/lab_pin.sym} 160 -30 0 0 {name=l16 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 640 -30 0 1 {name=l17 sig_type=std_logic lab=S_N}
 C {devices/lab_pin.sym} 400 30 3 0 {name=l18 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 360 90 0 0 {name=l19 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 360 90 0 0 {name=l19 sig_type=std_logic lab=BT}
 C {devices/lab_pin.sym} 460 90 0 1 {name=l20 sig_type=std_logic lab=VEE}
 C {devices/lab_pin.sym} 400 135 0 1 {name=l21 sig_type=std_logic lab=ET}
 C {devices/lab_pin.sym} 400 240 3 0 {name=l22 sig_type=std_logic lab=VEE}
@@ -133,3 +133,49 @@ C {devices/opin.sym} -180 -90 0 0 {name=p8 lab=Y_N}
 C {devices/ipin.sym} -200 -60 0 0 {name=p9 lab=VB}
 C {devices/iopin.sym} -220 -30 0 0 {name=p10 lab=VCC}
 C {devices/iopin.sym} -220 0 0 0 {name=p11 lab=VEE}
+C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=RB1
+w=0.5e-6
+l=2.45e-6
+model=rppd
+body=VEE
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 800 170 1 0 {name=lf100 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 800 230 3 0 {name=lf101 sig_type=std_logic lab=BT}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RB2
+w=0.5e-6
+l=2.45e-6
+model=rppd
+body=VEE
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 900 170 1 0 {name=lf102 sig_type=std_logic lab=VB}
+C {devices/lab_pin.sym} 900 230 3 0 {name=lf103 sig_type=std_logic lab=BT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 200 0 0 {name=MB1
+l=0.6u
+w=16u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1030 200 0 0 {name=lf104 sig_type=std_logic lab=BT}
+C {devices/lab_pin.sym} 1070 170 1 0 {name=lf105 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 1070 200 0 1 {name=lf106 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 1070 230 3 0 {name=lf107 sig_type=std_logic lab=VEE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MB2
+l=0.6u
+w=16u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=lf108 sig_type=std_logic lab=BT}
+C {devices/lab_pin.sym} 1220 170 1 0 {name=lf109 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=lf110 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 1220 230 3 0 {name=lf111 sig_type=std_logic lab=VEE}
