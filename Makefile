@@ -73,6 +73,7 @@ build/block/cml_block.gds: $(BLOCK_INPUTS)
 # Template checks on the built layouts
 decks: gds
 	klayout -b -r decks/bias_track.drc -rd input="$(GDS)"
+	klayout -b -r decks/supply_rails.drc -rd input="$(GDS)"
 	klayout -b -r decks/symmetry.drc -rd input="$(GDS)"
 
 # Copy the built views over the committed ones

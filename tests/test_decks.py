@@ -12,33 +12,97 @@ import yaml
 import built
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ("bias_track", "symmetry")
+DECKS = ("bias_track", "supply_rails", "symmetry")
 GENERATOR = ROOT / "tests" / "cases" / "decks_planted.rb"
 BUILT = ROOT / "build" / "gds"
 RULES = yaml.safe_load((ROOT / "rules" / "template.yml").read_text())
 TRACK = RULES["bias_track"]
+RAIL = RULES["rails"]
 GRID = RULES["grid"]
+SITE = RULES["site"]["width"]
+SITE_HEIGHT = RULES["site"]["height"]
 
 LINE = re.compile(r"^(\w+) (\S+) (PASS|FAIL|ERROR): (.*?)(?: \(([^()]+)\))?$")
 BOX = re.compile(r"at \(([-\d.]+),([-\d.]+);([-\d.]+),([-\d.]+)\)")
 RESIDUE = re.compile(r"(\w[\w.]*) ([\d.]+) um2 at")
 
-# Fault each deck must name on a case, None where it must pass
+# Fault each deck must name on a case of cml_buf_x1, None where it must pass
 CASES = {
-    "unchanged": (None, None),
-    "track_shifted": (f"track centre {TRACK['center'] + GRID:.3f} um, rule {TRACK['center']:.3f} um", None),
-    "track_narrow": (f"track width {TRACK['width'] - GRID:.3f} um, rule {TRACK['width']:.3f} um", None),
-    "track_wide": (f"track width {TRACK['width'] + GRID:.3f} um, rule {TRACK['width']:.3f} um", None),
-    "off_pitch": (f"is not a whole number of {RULES['site']['width']:.3f} um sites", "residues"),
-    "metal3_inside": (f"other {TRACK['layer']} {TRACK['spacing'] - GRID:.3f} um from the track", None),
-    "metal3_at_spacing": (None, None),
-    "npn_moved_0.100": (None, "residues"),
-    "npn_moved_0.005": (None, "residues"),
-    "residues_larger_left": (None, "2 residues"),
-    "residues_larger_right": (None, "2 residues"),
-    "no_boundary": ("no prBoundary", "no prBoundary"),
-    "no_track": (f"no {TRACK['net']} track on {TRACK['layer']}", None),
+    "unchanged": (None, None, None),
+    "track_shifted": (f"track centre {TRACK['center'] + GRID:.3f} um, rule {TRACK['center']:.3f} um", None, None),
+    "track_narrow": (f"track width {TRACK['width'] - GRID:.3f} um, rule {TRACK['width']:.3f} um", None, None),
+    "track_wide": (f"track width {TRACK['width'] + GRID:.3f} um, rule {TRACK['width']:.3f} um", None, None),
+    "off_pitch": (
+        f"is not a whole number of {SITE:.3f} um sites",
+        f"VCC rail open over x {19 * SITE:.3f}..{19 * SITE + GRID:.3f} um",
+        "residues",
+    ),
+    "metal3_inside": (f"other {TRACK['layer']} {TRACK['spacing'] - GRID:.3f} um from the track", None, None),
+    "metal3_at_spacing": (None, None, None),
+    "npn_moved_0.100": (None, None, "residues"),
+    "npn_moved_0.005": (None, None, "residues"),
+    "residues_larger_left": (None, None, "2 residues"),
+    "residues_larger_right": (None, None, "2 residues"),
+    "no_boundary": ("no prBoundary", "no prBoundary", "no prBoundary"),
+    "no_track": (f"no {TRACK['net']} track on {TRACK['layer']}", None, None),
 }
+
+# Metal1 of the ptap strip, from 0.21 um to 0.81 um, is what is left across a VEE cut.
+# The VEE taps of cml_ef_x1 fill the rail's band over 8.775..9.900 and 26.580..27.705 um
+# from 0.50 um up, so together with the strip they leave 0.21..0.90 um across a cut there.
+BRIDGE = 0.600
+TAP_BRIDGE = 0.690
+EF_WIDTH = 38 * SITE
+WIDTH = RAIL["width"]
+
+
+def rail_open(net, left, right, left_over):
+    return f"{net} rail open over x {left:.3f}..{right:.3f} um, {left_over:.3f} um of {WIDTH:.3f} um left"
+
+
+# Every fault the supply rail deck must name on a case of cml_ef_x1, whose ptap strip runs
+# from 0.48 um to 36.00 um under the VEE rail. The other two decks must pass them all.
+RAIL_CASES = {
+    "unchanged": [],
+    "vee_cut_site": [rail_open("VEE", 3 * SITE, 4 * SITE, BRIDGE)],
+    "vcc_cut_site": [rail_open("VCC", 3 * SITE, 4 * SITE, 0)],
+    "vee_cut_grid": [rail_open("VEE", 4 * SITE, 4 * SITE + GRID, BRIDGE)],
+    "vee_cut_six_places": [rail_open("VEE", 2 * index * SITE, 2 * index * SITE + GRID, BRIDGE) for index in range(1, 5)]
+    + [rail_open("VEE", 10 * SITE, 10 * SITE + GRID, TAP_BRIDGE), "VEE rail open at 1 more place"],
+    "vee_cut_refilled": [],
+    "vee_cut_first_site": [rail_open("VEE", 0, SITE, 0)],
+    "vee_cut_last_site": [rail_open("VEE", EF_WIDTH - SITE, EF_WIDTH, 0)],
+    "vee_narrow": [
+        f"VEE rail centre {-GRID / 2:.4f} um, rule 0.000 um",
+        f"VEE rail width {WIDTH - GRID:.3f} um, rule {WIDTH:.3f} um",
+    ],
+    "vee_wide": [
+        f"VEE rail centre {GRID / 2:.4f} um, rule 0.000 um",
+        f"VEE rail width {WIDTH + GRID:.3f} um, rule {WIDTH:.3f} um",
+    ],
+    "vcc_narrow": [
+        f"VCC rail centre {SITE_HEIGHT + GRID / 2:.4f} um, rule {SITE_HEIGHT:.3f} um",
+        f"VCC rail width {WIDTH - GRID:.3f} um, rule {WIDTH:.3f} um",
+    ],
+    "vee_notch_left": [rail_open("VEE", 0, 8.775, WIDTH - GRID), rail_open("VEE", 9.900, 15 * SITE, WIDTH - GRID)],
+    "vee_notch_right": [
+        rail_open("VEE", EF_WIDTH - 15 * SITE, 26.580, WIDTH - GRID),
+        rail_open("VEE", 27.705, EF_WIDTH, WIDTH - GRID),
+    ],
+    "vee_narrow_most": [
+        f"VEE rail centre {-GRID / 2:.4f} um, rule 0.000 um",
+        f"VEE rail width {WIDTH - GRID:.3f} um, rule {WIDTH:.3f} um",
+    ],
+    "vee_too_wide": [f"VEE rail has no top edge within {2 * WIDTH:.3f} um of its centre line at y 0.000 um"],
+    "vee_shifted": [f"VEE rail centre {GRID:.3f} um, rule 0.000 um"],
+    "vcc_shifted": [f"VCC rail centre {SITE_HEIGHT - GRID:.3f} um, rule {SITE_HEIGHT:.3f} um"],
+    "vee_past_edge": [f"VEE rail runs past the cell edge to x 0.000..{EF_WIDTH + GRID:.3f} um"],
+    "vee_no_label": ["VEE rail has no VEE label"],
+    "vee_also_vcc": ["VEE rail also labelled VCC"],
+    "rail_labels_swapped": ["VEE rail labelled VCC, not VEE", "VCC rail labelled VEE, not VCC"],
+    "no_vee_rail": ["no VEE rail on Metal1 at y 0.000 um"],
+}
+SOURCES = {"cml_buf_x1": CASES, "cml_ef_x1": RAIL_CASES}
 
 
 def klayout(script, **variables):
@@ -89,20 +153,31 @@ def residues(text):
 
 @pytest.fixture(scope="module")
 def planted(tmp_path_factory):
-    """Both decks' lines on every planted case, by deck and case name"""
-    source = built.require([BUILT / "cml_buf_x1.gds"])[0]
+    """Every deck's line on every planted case, by deck, cell and case name"""
+    sources = built.require([BUILT / f"{cell}.gds" for cell in SOURCES])
     folder = tmp_path_factory.mktemp("planted")
-    (generated,) = run((GENERATOR, {"input": source, "out": folder}))
-    assert generated.returncode == 0, generated.stderr[-2000:]
-    paths = [folder / f"{name}.gds" for name in CASES]
+    jobs = [
+        (GENERATOR, {"input": source, "out": folder / cell, "case": ",".join(cases)})
+        for source, (cell, cases) in zip(sources, SOURCES.items())
+    ]
+    for generated in run(*jobs):
+        assert generated.returncode == 0, generated.stderr[-2000:]
+    paths = {(cell, name): folder / cell / f"{name}.gds" for cell, cases in SOURCES.items() for name in cases}
     results = {}
-    for deck, done in zip(DECKS, run(*deck_jobs(paths))):
+    for deck, done in zip(DECKS, run(*deck_jobs(paths.values()))):
         assert done.returncode == 1, f"{deck} must fail on the planted faults"
         lines = parse(done)
-        for path in paths:
-            assert len(lines.get(str(path), [])) == 1, f"{deck} gave no single line for {path.name}"
-            results[deck, path.stem] = lines[str(path)][0]
+        for key, path in paths.items():
+            assert len(lines.get(str(path), [])) == 1, f"{deck} gave no single line for {path}"
+            results[(deck, *key)] = lines[str(path)][0]
     return results
+
+
+def faults(match):
+    """Fault texts of a deck line"""
+    if match.group(3) == "PASS":
+        return []
+    return match.group(4).split(" | ")[0].split("; ")
 
 
 def built_cells():
@@ -127,7 +202,7 @@ def test_built_cells_pass():
 @pytest.mark.parametrize("name", CASES)
 def test_planted_case(planted, name):
     for deck, fault in zip(DECKS, CASES[name]):
-        match = planted[deck, name]
+        match = planted[deck, "cml_buf_x1", name]
         print(f"{name}: {match.group(0)}")
         if fault is None:
             assert match.group(3) == "PASS", f"{deck} must pass {name}"
@@ -136,9 +211,19 @@ def test_planted_case(planted, name):
             assert fault in match.group(4), f"{deck} must name '{fault}' on {name}"
 
 
+@pytest.mark.parametrize("name", RAIL_CASES)
+def test_rail_case(planted, name):
+    for deck in DECKS:
+        match = planted[deck, "cml_ef_x1", name]
+        print(f"{name}: {match.group(0)}")
+        expected = RAIL_CASES[name] if deck == "supply_rails" else []
+        assert faults(match) == expected, f"{deck} must name exactly {expected} on {name}"
+        assert match.group(3) == ("FAIL" if expected else "PASS")
+
+
 @pytest.mark.parametrize("larger", ["left", "right"])
 def test_largest_residue_first(planted, larger):
-    match = planted["symmetry", f"residues_larger_{larger}"]
+    match = planted["symmetry", "cml_buf_x1", f"residues_larger_{larger}"]
     found = residues(match.group(4))
     print(f"residues, larger on the {larger}: {found}")
     assert [area for _, area, _ in found] == [2.0, 1.0]
@@ -150,7 +235,7 @@ def test_largest_residue_first(planted, larger):
 def test_device_moves_scale_residue(planted):
     totals = {}
     for step in ("0.100", "0.005"):
-        text = planted["symmetry", f"npn_moved_{step}"].group(4)
+        text = planted["symmetry", "cml_buf_x1", f"npn_moved_{step}"].group(4)
         totals[step] = float(re.search(r"([\d.]+) um2 in all", text).group(1))
         layers = {layer for layer, _, _ in residues(text)}
         print(f"device moved by {step} um: {totals[step]} um2 in all, listed on {sorted(layers)}")
@@ -175,7 +260,7 @@ def test_unreadable_files_fail(tmp_path):
 
 def test_rule_table_without_key_fails(tmp_path):
     source = built.require([BUILT / "cml_buf_x1.gds"])[0]
-    keys = ("bias_track", "symmetry_layers")
+    keys = ("bias_track", "rails", "symmetry_layers")
     jobs = []
     for deck, key in zip(DECKS, keys):
         path = tmp_path / f"without_{key}.yml"
@@ -191,3 +276,22 @@ def test_no_input_gives_usage():
     for done in run(*[(ROOT / "decks" / f"{deck}.drc", {}) for deck in DECKS]):
         assert done.returncode == 2
         assert "usage:" in done.stderr
+
+
+@pytest.mark.parametrize(
+    "entry, message",
+    [
+        ({"layer": "Metal1"}, "has no rails.width"),
+        ({"layer": "Metal1", "width": -1.8}, "not a positive length"),
+        ({"layer": "Metal1", "width": "wide"}, "not a positive length"),
+        ({"layer": "Metal9", "width": 1.8}, "which the template does not know"),
+    ],
+)
+def test_garbled_rail_rules_fail(tmp_path, entry, message):
+    source = built.require([BUILT / "cml_ef_x1.gds"])[0]
+    path = tmp_path / "rules.yml"
+    path.write_text(yaml.safe_dump({**RULES, "rails": entry}))
+    (done,) = run((ROOT / "decks" / "supply_rails.drc", {"input": source, "rules": path}))
+    assert done.returncode == 2
+    assert not done.stdout.strip(), "no cell may be judged on a garbled rails entry"
+    assert message in done.stderr

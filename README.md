@@ -79,7 +79,7 @@ Two checks of the project run on the block in `make test`:
 make test
 ```
 
-builds everything, runs the two template decks on every cell (`make decks`), the level, current and rail checks (`make levels currents rails`), the unit tests with one test file a worker and then `signoff run signoff/cml.toml`. The last line of the sign-off run gives the verdict. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` means something failed that is not listed.
+builds everything, runs the three template decks on every cell (`make decks`), the level, current and rail checks (`make levels currents rails`), the unit tests with one test file a worker and then `signoff run signoff/cml.toml`. The last line of the sign-off run gives the verdict. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` means something failed that is not listed.
 
 After a sign-off run, three commands write the generated documents from what the run left in `build/signoff/cml/`. `python3 -m cmlcells headroom` writes `doc/headroom.md` from the VCE tables of that run and of the corner sweep below (with `--no-sweep` the page says that no sweep was read), `python3 -m cmlcells datasheet` writes `doc/datasheets/` from the spec table and the Liberty files, and draws each cell's layout and a waveform of its characterisation into `build/datasheets/`, and `python3 -m cmlcells kit` simulates the kit's sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_mux2_1 for their toggle rates and writes `doc/kit_comparison.md`. Each refuses a run whose inputs have changed since. Commit the pages with the change that moved the figures.
 
@@ -134,7 +134,7 @@ Release 1 is the bias mirror, the buffer, the follower, the latch, the selector 
 | `layout/template.rb` | shared Ruby for the layout macros |
 | `cells/NAME/` | schematic, symbol, layout macro and functional Verilog model of one cell |
 | `cells/library.yml` | the cell table |
-| `decks/` | KLayout decks for the bias track and the mirror symmetry of every cell |
+| `decks/` | KLayout decks for the bias track, the supply rails and the mirror symmetry of every cell |
 | `cmlcells/` | Python drivers (`python3 -m cmlcells characterize`, `verilog`, `toggle`, `vce`, `lef`, `levels`, `rails`, `headroom`, `datasheet`, `kit`) |
 | `block/` | the routed block's netlist, OpenROAD script, GDS merge script and DEF layer map |
 | `layout/picture.py` | the KLayout script that draws a cell for its datasheet |

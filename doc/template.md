@@ -77,25 +77,39 @@ The run times are the totals that `run_drc.py` prints. The 2-core figures come f
 
 ## Template decks
 
-Two KLayout decks check what the kit's DRC deck cannot know about the template. `make decks` runs both on every built cell, and `make test` runs them before the unit tests.
+Three KLayout decks check what the kit's DRC deck cannot know about the template. `make decks` runs all three on every built cell, and `make test` runs them before the unit tests.
 
 ```
 klayout -b -r decks/bias_track.drc -rd input="build/gds/cml_buf_x1.gds build/gds/cml_bias.gds"
+klayout -b -r decks/supply_rails.drc -rd input="build/gds/cml_ef_x1.gds"
 klayout -b -r decks/symmetry.drc -rd input="build/gds/cml_buf_x1.gds"
 ```
 
 `decks/bias_track.drc` takes the Metal3 shapes that carry the VB label as the track. The track must be centred 2.10 um above the cell bottom, 0.50 um wide and run from edge to edge of the prBoundary. Via pads that join tail bases to the track only add metal beside it, so the deck measures the track by its innermost edges above and below the centre line. The cell width must be a whole number of 0.96 um sites, and any other Metal3 must keep 1.00 um from the track.
 
+`decks/supply_rails.drc` checks the VEE and VCC rails on Metal1. Each rail must be centred on the bottom (VEE) or top (VCC) edge of the prBoundary, 1.80 um wide, filled from the left edge of the prBoundary to the right edge and no further, and it must carry its own net's label. The rail is judged by the merged Metal1 in its band and not by any single shape. The ptap strip's Metal1 (0.21 um to 0.81 um above the cell bottom) lies inside the VEE rail and bridges a cut at a third of the rail's width, so the deck takes as the rail's edges the top and bottom edges of the greatest length in all. The first five stretches where the Metal1 between those edges is broken are listed with the least metal left across each, and any further ones are counted. A one-site cut of the VEE rail at x 2.88 um reads `VEE rail open over x 2.880..3.840 um, 0.600 um of 1.800 um left`.
+
 `decks/symmetry.drc` mirrors the flattened cell about the vertical axis of its prBoundary and compares it with itself on every layer of `symmetry_layers`. Whatever one half holds that the other half's mirror image lacks is a residue. Residues are listed largest first, with their layer, area and place. Metal layers are left out, so wiring may differ between the halves.
 
-Both decks print one line a cell and exit with 1 when a cell fails or a file cannot be read, and with 2 on a usage or rule table error. `tests/cases/decks_planted.rb` plants one fault at a time into a built cell, and `tests/test_decks.py` checks that each planted case fails with its own fault named.
+The decks print one line a cell and exit with 1 when a cell fails or a file cannot be read, and with 2 on a usage or rule table error. `tests/cases/decks_planted.rb` plants one fault at a time into a built cell (cml_buf_x1, and cml_ef_x1 for the rails), and `tests/test_decks.py` checks that each planted case fails with its own fault named. On the rail cases it checks the supply rail deck's complete list of faults, and that the other two decks pass.
 
 | Planted case | Must fail |
 |---|---|
 | track shifted up by one grid step (0.005 um) | bias_track |
 | track one grid step narrower or wider | bias_track |
-| prBoundary one grid step wider, off the site pitch | bias_track and symmetry |
+| prBoundary one grid step wider, off the site pitch | bias_track, supply_rails and symmetry |
 | other Metal3 0.995 um from the track | bias_track |
 | other Metal3 exactly 1.00 um from the track | passes |
 | one npn13G2 of one half moved by 0.1 um or by one grid step | symmetry |
-| no prBoundary, or no VB track | bias_track (both) and symmetry (the first) |
+| no prBoundary, or no VB track | bias_track (both), supply_rails and symmetry (the first) |
+| VEE or VCC rail cut over one site (0.96 um), the VEE cut bridged by the ptap strip | supply_rails |
+| VEE rail cut over one grid step, or at six places | supply_rails |
+| VEE rail cut over one site and the cut filled by a separate full-width box | passes |
+| VEE rail cut over the first or the last site, where the ptap strip covers half the site | supply_rails |
+| VEE or VCC rail one grid step narrower, VEE rail one grid step wider | supply_rails |
+| VEE rail one grid step narrower over 15 of 38 sites, at the left or the right end | supply_rails |
+| VEE rail one grid step narrower over 23 of 38 sites | supply_rails |
+| VEE rail's top edge raised by twice the rail width | supply_rails |
+| VEE or VCC rail shifted by one grid step, VEE rail one grid step past the cell edge | supply_rails |
+| VEE rail without its label, with a VCC label too, or rail labels swapped | supply_rails |
+| no VEE rail | supply_rails |
