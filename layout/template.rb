@@ -455,6 +455,18 @@ module CmlTemplate
     [edge, width - edge].each { |x| bias_filter(cell, tail, x, size) }
   end
 
+  # Contacts along a gate bar, centred so that mirrored bars match
+  def self.contact_row(cell, left, right, bottom)
+    count = ((right - left - 0.14 + 0.18) / 0.34 + 1e-9).floor
+    raise "a gate bar from #{left} to #{right} um holds no contact" if count < 1
+    first = (left + right) / 2.0 - (count * 0.34 - 0.18) / 2.0
+    first = (first / rules['grid']).round * rules['grid']
+    count.times do |index|
+      x = first + index * 0.34
+      add_box(cell, 'Cont', x, bottom, x + 0.16, bottom + 0.16)
+    end
+  end
+
   # Draw one filter with its resistor column at x, the capacitor on the tail's side of it:
   # the bias track rises on Metal2 to the resistor, whose top feeds the capacitor's gate and
   # drops on Metal1 at the cell side to the tail's base strip, and the capacitor's source
@@ -504,11 +516,7 @@ module CmlTemplate
     poly_left = left + 0.34
     poly_right = left + span - 0.34
     add_box(cell, 'GatPoly', poly_left, bar_bottom, poly_right, bar_bottom + 0.42)
-    contact = poly_left + 0.07
-    while contact + 0.16 <= poly_right - 0.07 + 1e-9
-      add_box(cell, 'Cont', contact, bar_bottom + 0.13, contact + 0.16, bar_bottom + 0.29)
-      contact += 0.34
-    end
+    contact_row(cell, poly_left, poly_right, bar_bottom + 0.13)
     gate_low = bar_bottom + 0.08
     gate_high = bar_bottom + 0.34
     wire(cell, 'Metal1', side > 0 ? poly_left : at.(0.75), gate_low, side > 0 ? at.(0.75) : poly_right, gate_high)

@@ -48,16 +48,28 @@ CASES = {
 }
 
 # Metal1 of the ptap strip, from 0.21 um to 0.81 um, is what is left across a VEE cut.
-# The VEE taps of cml_ef_x1 fill the rail's band over 8.775..9.900 and 26.580..27.705 um
-# from 0.50 um up, so together with the strip they leave 0.21..0.90 um across a cut there.
+# The VEE taps of cml_ef_x1 (the filter capacitors' links and the emitter resistors) fill the
+# rail's band over these spans from 0.50 um up, so together with the strip they leave
+# 0.21..0.90 um across a cut there.
 BRIDGE = 0.600
 TAP_BRIDGE = 0.690
+EF_TAPS = ((1.650, 2.050), (8.775, 9.900), (26.580, 27.705), (34.430, 34.830))
 EF_WIDTH = 38 * SITE
 WIDTH = RAIL["width"]
 
 
 def rail_open(net, left, right, left_over):
     return f"{net} rail open over x {left:.3f}..{right:.3f} um, {left_over:.3f} um of {WIDTH:.3f} um left"
+
+
+def notch_opens(left, right):
+    """Opens of a VEE rail narrowed over left..right, between the taps of cml_ef_x1"""
+    edges = [left] + [edge for tap in EF_TAPS if left < tap[0] and tap[1] < right for edge in tap] + [right]
+    return [rail_open("VEE", low, high, WIDTH - GRID) for low, high in zip(edges[::2], edges[1::2])]
+
+
+def cut_bridge(x):
+    return TAP_BRIDGE if any(low <= x <= high for low, high in EF_TAPS) else BRIDGE
 
 
 # Every fault the supply rail deck must name on a case of cml_ef_x1, whose ptap strip runs
@@ -67,8 +79,8 @@ RAIL_CASES = {
     "vee_cut_site": [rail_open("VEE", 3 * SITE, 4 * SITE, BRIDGE)],
     "vcc_cut_site": [rail_open("VCC", 3 * SITE, 4 * SITE, 0)],
     "vee_cut_grid": [rail_open("VEE", 4 * SITE, 4 * SITE + GRID, BRIDGE)],
-    "vee_cut_six_places": [rail_open("VEE", 2 * index * SITE, 2 * index * SITE + GRID, BRIDGE) for index in range(1, 5)]
-    + [rail_open("VEE", 10 * SITE, 10 * SITE + GRID, TAP_BRIDGE), "VEE rail open at 1 more place"],
+    "vee_cut_six_places": [rail_open("VEE", 2 * index * SITE, 2 * index * SITE + GRID, cut_bridge(2 * index * SITE))
+                           for index in range(1, 6)] + ["VEE rail open at 1 more place"],
     "vee_cut_refilled": [],
     "vee_cut_first_site": [rail_open("VEE", 0, SITE, 0)],
     "vee_cut_last_site": [rail_open("VEE", EF_WIDTH - SITE, EF_WIDTH, 0)],
@@ -84,11 +96,8 @@ RAIL_CASES = {
         f"VCC rail centre {SITE_HEIGHT + GRID / 2:.4f} um, rule {SITE_HEIGHT:.3f} um",
         f"VCC rail width {WIDTH - GRID:.3f} um, rule {WIDTH:.3f} um",
     ],
-    "vee_notch_left": [rail_open("VEE", 0, 8.775, WIDTH - GRID), rail_open("VEE", 9.900, 15 * SITE, WIDTH - GRID)],
-    "vee_notch_right": [
-        rail_open("VEE", EF_WIDTH - 15 * SITE, 26.580, WIDTH - GRID),
-        rail_open("VEE", 27.705, EF_WIDTH, WIDTH - GRID),
-    ],
+    "vee_notch_left": notch_opens(0, 15 * SITE),
+    "vee_notch_right": notch_opens(EF_WIDTH - 15 * SITE, EF_WIDTH),
     "vee_narrow_most": [
         f"VEE rail centre {-GRID / 2:.4f} um, rule 0.000 um",
         f"VEE rail width {WIDTH - GRID:.3f} um, rule {WIDTH:.3f} um",

@@ -111,11 +111,7 @@ pitch = 0.38 + gate_length
   poly_left = left + 0.34
   poly_right = left + span - 0.34
   T.add_box(cell, 'GatPoly', poly_left, bar_bottom, poly_right, bar_bottom + 0.42)
-  contact = poly_left + 0.07
-  while contact + 0.16 <= poly_right - 0.07 + 1e-9
-    T.add_box(cell, 'Cont', contact, bar_bottom + 0.13, contact + 0.16, bar_bottom + 0.29)
-    contact += 0.34
-  end
+  T.contact_row(cell, poly_left, poly_right, bar_bottom + 0.13)
   T.wire(cell, 'Metal1', poly_left, bar_bottom + 0.08, poly_right, bar_bottom + 0.34)
 
   # Gate down to the track
