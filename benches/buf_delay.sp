@@ -19,6 +19,18 @@ CY_N y_n 0 10f
 CZ z 0 10f
 CZ_N z_n 0 10f
 
+* Copy with its data pair swapped, on its own mirror, so it starts in the other state.
+* A cell that has held one state since the start has that side's devices warmer, which moves its
+* rising and falling edges apart. The mean of both copies cancels this in the duty-cycle comparison.
+IREF2 vcc iref2 100u
+XBIAS2 iref2 vb2 vcc 0 cml_bias
+XDUT2 a_n a y2 y2_n vb2 vcc 0 cml_buf_x1
+XLOAD2 y2 y2_n z2 z2_n vb2 vcc 0 cml_buf_x1
+CY2 y2 0 10f
+CY2_N y2_n 0 10f
+CZ2 z2 0 10f
+CZ2_N z2_n 0 10f
+
 .control
 set num_threads=1
 
@@ -40,14 +52,32 @@ let y_fall_mid = (y_second + y_third)/2
 * time each edge from 50 % to 50 %
 meas tran a_y_rise trig v(a) val=$&a_rise_mid rise=1 targ v(y) val=$&y_rise_mid rise=1 > /dev/null
 meas tran a_y_fall trig v(a) val=$&a_fall_mid fall=1 targ v(y) val=$&y_fall_mid fall=1 > /dev/null
+
+* time each edge differentially, from zero crossing to zero crossing
+let a_diff = v(a) - v(a_n)
+let y_diff = v(y) - v(y_n)
+meas tran a_y_diff_rise trig a_diff val=0 rise=1 targ y_diff val=0 rise=1 > /dev/null
+meas tran a_y_diff_fall trig a_diff val=0 fall=1 targ y_diff val=0 fall=1 > /dev/null
+let y2_diff = v(y2) - v(y2_n)
+meas tran a_y_diff_rise_swapped trig a_diff val=0 fall=1 targ y2_diff val=0 rise=1 > /dev/null
+meas tran a_y_diff_fall_swapped trig a_diff val=0 rise=1 targ y2_diff val=0 fall=1 > /dev/null
+
 let a_y_rise_ps = 1e12*a_y_rise
 let a_y_fall_ps = 1e12*a_y_fall
 let a_y_ps = max(a_y_rise_ps, a_y_fall_ps)
+let a_y_diff_rise_ps = 1e12*a_y_diff_rise
+let a_y_diff_fall_ps = 1e12*a_y_diff_fall
+let a_y_diff_rise_swapped_ps = 1e12*a_y_diff_rise_swapped
+let a_y_diff_fall_swapped_ps = 1e12*a_y_diff_fall_swapped
 let y_swing_mv = 1000*min(y_second - y_first, y_second - y_third)
 print y_swing_mv
 print a_y_rise_ps
 print a_y_fall_ps
 print a_y_ps
+print a_y_diff_rise_ps
+print a_y_diff_fall_ps
+print a_y_diff_rise_swapped_ps
+print a_y_diff_fall_swapped_ps
 .endc
 
 .end

@@ -22,6 +22,18 @@ CQ_N q_n 0 10f
 CZ z 0 10f
 CZ_N z_n 0 10f
 
+* Copy with its data pair swapped, on its own mirror, so it starts in the other state.
+* A cell that has held one state since the start has that side's devices warmer, which moves its
+* rising and falling edges apart. The mean of both copies cancels this in the duty-cycle comparison.
+IREF2 vcc iref2 100u
+XBIAS2 iref2 vb2 vcc 0 cml_bias
+XDUT2 d_n d ck ck_n q2 q2_n vb2 vcc 0 cml_latch_x1
+XLOAD2 q2 q2_n z2 z2_n vb2 vcc 0 cml_buf_x1
+CQ2 q2 0 10f
+CQ2_N q2_n 0 10f
+CZ2 z2 0 10f
+CZ2_N z2_n 0 10f
+
 .control
 set num_threads=1
 tran 0.1p 4500p 0 0.1p
@@ -54,6 +66,15 @@ let q_load_fall_mid = (q_held_high + q_loaded_low)/2
 meas tran d_q_rise trig v(d) val=$&d_rise_mid rise=1 td=400p targ v(q) val=$&q_rise_mid rise=1 td=400p > /dev/null
 meas tran d_q_fall trig v(d) val=$&d_fall_mid fall=1 td=900p targ v(q) val=$&q_fall_mid fall=1 td=900p > /dev/null
 
+* time D to Q differentially while open, from zero crossing to zero crossing
+let d_diff = v(d) - v(d_n)
+let q_diff = v(q) - v(q_n)
+meas tran d_q_diff_rise trig d_diff val=0 rise=1 td=400p targ q_diff val=0 rise=1 td=400p > /dev/null
+meas tran d_q_diff_fall trig d_diff val=0 fall=1 td=900p targ q_diff val=0 fall=1 td=900p > /dev/null
+let q2_diff = v(q2) - v(q2_n)
+meas tran d_q_diff_rise_swapped trig d_diff val=0 fall=1 td=900p targ q2_diff val=0 rise=1 td=900p > /dev/null
+meas tran d_q_diff_fall_swapped trig d_diff val=0 rise=1 td=400p targ q2_diff val=0 fall=1 td=400p > /dev/null
+
 * time CK to Q with D set before
 meas tran ck_q_rise trig v(ck) val=$&ck_rise_mid rise=1 td=2400p targ v(q) val=$&q_load_rise_mid rise=1 td=2400p > /dev/null
 meas tran ck_q_fall trig v(ck) val=$&ck_rise_mid_again rise=1 td=3900p targ v(q) val=$&q_load_fall_mid fall=1 td=3900p > /dev/null
@@ -61,6 +82,10 @@ meas tran ck_q_fall trig v(ck) val=$&ck_rise_mid_again rise=1 td=3900p targ v(q)
 let d_q_rise_ps = 1e12*d_q_rise
 let d_q_fall_ps = 1e12*d_q_fall
 let d_q_ps = max(d_q_rise_ps, d_q_fall_ps)
+let d_q_diff_rise_ps = 1e12*d_q_diff_rise
+let d_q_diff_fall_ps = 1e12*d_q_diff_fall
+let d_q_diff_rise_swapped_ps = 1e12*d_q_diff_rise_swapped
+let d_q_diff_fall_swapped_ps = 1e12*d_q_diff_fall_swapped
 let ck_q_rise_ps = 1e12*ck_q_rise
 let ck_q_fall_ps = 1e12*ck_q_fall
 let ck_q_ps = max(ck_q_rise_ps, ck_q_fall_ps)
@@ -69,6 +94,10 @@ print q_swing_mv
 print d_q_rise_ps
 print d_q_fall_ps
 print d_q_ps
+print d_q_diff_rise_ps
+print d_q_diff_fall_ps
+print d_q_diff_rise_swapped_ps
+print d_q_diff_fall_swapped_ps
 print ck_q_rise_ps
 print ck_q_fall_ps
 print ck_q_ps

@@ -25,6 +25,18 @@ CY_N y_n 0 10f
 CZ z 0 10f
 CZ_N z_n 0 10f
 
+* Copy with its D0 pair swapped, on its own mirror, so it starts in the other state.
+* A cell that has held one state since the start has that side's devices warmer, which moves its
+* rising and falling edges apart. The mean of both copies cancels this in the duty-cycle comparison.
+IREF2 vcc iref2 100u
+XBIAS2 iref2 vb2 vcc 0 cml_bias
+XDUT2 d0_n d0 d1 d1_n s s_n y2 y2_n vb2 vcc 0 cml_mux2_x1
+XLOAD2 y2 y2_n z2 z2_n vb2 vcc 0 cml_buf_x1
+CY2 y2 0 10f
+CY2_N y2_n 0 10f
+CZ2 z2 0 10f
+CZ2_N z2_n 0 10f
+
 .control
 set num_threads=1
 tran 0.1p 4800p 0 0.1p
@@ -77,6 +89,15 @@ meas tran d0_y_fall trig v(d0) val=$&d0_fall_mid fall=1 td=700p targ v(y) val=$&
 meas tran d1_y_rise trig v(d1) val=$&d1_rise_mid rise=1 td=1500p targ v(y) val=$&y_d1_rise_mid rise=1 td=1500p > /dev/null
 meas tran d1_y_fall trig v(d1) val=$&d1_fall_mid fall=1 td=1900p targ v(y) val=$&y_d1_fall_mid fall=1 td=1900p > /dev/null
 
+* time D0 to Y differentially, from zero crossing to zero crossing
+let d0_diff = v(d0) - v(d0_n)
+let y_diff = v(y) - v(y_n)
+meas tran d0_y_diff_rise trig d0_diff val=0 rise=1 td=300p targ y_diff val=0 rise=1 td=300p > /dev/null
+meas tran d0_y_diff_fall trig d0_diff val=0 fall=1 td=700p targ y_diff val=0 fall=1 td=700p > /dev/null
+let y2_diff = v(y2) - v(y2_n)
+meas tran d0_y_diff_rise_swapped trig d0_diff val=0 fall=1 td=700p targ y2_diff val=0 rise=1 td=700p > /dev/null
+meas tran d0_y_diff_fall_swapped trig d0_diff val=0 rise=1 td=300p targ y2_diff val=0 fall=1 td=300p > /dev/null
+
 * time S to Y, D1 high then D0 high
 meas tran s_fall_y_fall trig v(s) val=$&s_fall_mid fall=1 td=2700p targ v(y) val=$&y_s_fall_mid fall=1 td=2700p > /dev/null
 meas tran s_rise_y_rise trig v(s) val=$&s_rise_mid rise=1 td=3100p targ v(y) val=$&y_s_rise_mid rise=1 td=3100p > /dev/null
@@ -88,6 +109,10 @@ let d0_y_fall_ps = 1e12*d0_y_fall
 let d1_y_rise_ps = 1e12*d1_y_rise
 let d1_y_fall_ps = 1e12*d1_y_fall
 let d_y_ps = max(max(d0_y_rise_ps, d0_y_fall_ps), max(d1_y_rise_ps, d1_y_fall_ps))
+let d0_y_diff_rise_ps = 1e12*d0_y_diff_rise
+let d0_y_diff_fall_ps = 1e12*d0_y_diff_fall
+let d0_y_diff_rise_swapped_ps = 1e12*d0_y_diff_rise_swapped
+let d0_y_diff_fall_swapped_ps = 1e12*d0_y_diff_fall_swapped
 let s_fall_y_fall_ps = 1e12*s_fall_y_fall
 let s_rise_y_rise_ps = 1e12*s_rise_y_rise
 let s_fall_y_rise_ps = 1e12*s_fall_y_rise
@@ -98,6 +123,10 @@ print d0_y_fall_ps
 print d1_y_rise_ps
 print d1_y_fall_ps
 print d_y_ps
+print d0_y_diff_rise_ps
+print d0_y_diff_fall_ps
+print d0_y_diff_rise_swapped_ps
+print d0_y_diff_fall_swapped_ps
 print s_fall_y_fall_ps
 print s_rise_y_rise_ps
 print s_fall_y_rise_ps

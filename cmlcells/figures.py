@@ -12,6 +12,9 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 # both supply ends the two came within 0.04 %, and a trigger on the wrong node moved it by 10 %.
 RING_SETTLING = 0.01
 
+# The DCD of the 10 GHz bench and the one from the delay bench's edges may differ by 1 ps
+DCD_AGREEMENT = 1.0
+
 
 class FigureError(ValueError):
     pass
@@ -71,3 +74,33 @@ def ring_settled(figures, limit=RING_SETTLING):
         raise FigureError(f"the early period {early:.3f} ps is {100 * drift:+.2f} % off the settled "
                           f"{settled:.3f} ps, beyond {100 * limit:g} %: the ring has not settled")
     return drift
+
+
+def single(figures, *names):
+    """Return the named figures in order, failing on any that is missing or printed more than once"""
+    values = require(figures, *names)
+    repeated = [name for name, value in zip(names, values) if isinstance(value, tuple)]
+    if repeated:
+        raise FigureError(f"{', '.join(repeated)} printed more than once")
+    return values
+
+
+def delay_dcd(figures, edge):
+    """Return twice the mean falling minus the mean rising differential delay of an edge's two copies"""
+    names = [f"{edge}_diff_{direction}{copy}_ps" for copy in ("", "_swapped") for direction in ("rise", "fall")]
+    rise, fall, rise_swapped, fall_swapped = single(figures, *names)
+
+    # A late rising edge shortens the high time and lengthens the low time by the same amount
+    return (fall + fall_swapped) - (rise + rise_swapped)
+
+
+def dcd_agrees(dcd, delay, edge, limit=DCD_AGREEMENT):
+    """Return the signed DCD and the delay bench's, failing when they differ by more than the limit"""
+    signed, magnitude = single(dcd, "dcd_signed_ps", "dcd_ps")
+    if abs(abs(signed) - magnitude) > 1e-4 * magnitude + 1e-9:
+        raise FigureError(f"dcd_ps {magnitude} is not the magnitude of dcd_signed_ps {signed}")
+    second = delay_dcd(delay, edge)
+    if abs(signed - second) > limit:
+        raise FigureError(f"DCD {signed:+.3f} ps and {second:+.3f} ps from the {edge} edges differ by "
+                          f"{abs(signed - second):.3f} ps, beyond {limit:g} ps")
+    return signed, second
