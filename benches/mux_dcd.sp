@@ -34,7 +34,7 @@ tran 0.1p 1500p 0 0.1p
 let y_diff = v(y) - v(y_n)
 
 * Time eight periods after 500 ps of toggling, each from its rising zero crossing.
-* The row takes the worst period, so a bench that has not settled reads high, never low.
+* The row takes the worst period, so a period that has not settled can only raise it.
 let period = 0
 let start = 600p
 let dcd_signed_ps = 0
