@@ -22,6 +22,10 @@ set tail_a = $&tail
 let tail_ma = 1000*tail
 print tail_ma
 
+* VB is the gate voltage of the nmos filter and decoupling capacitors
+let vb_v = v(vb)
+print vb_v
+
 * step the supply across its range
 alter vcc dc = 2.375
 op

@@ -123,9 +123,12 @@ def test_dcd_agrees_with_delay_edges(printed, prefix):
           f"{abs(signed - second):.3f} ps apart against {figures.DCD_AGREEMENT:g} ps")
 
 
-@pytest.mark.xfail(reason="the copy that starts low has held that state since the operating point, so its warmer "
-                          "side moves its edges apart by a DCD of its own that the swapped copy cancels",
-                   strict=False)
+# The copy that starts low has held that state since the operating point, so its warmer side
+# moves its edges apart by a DCD of its own that the swapped copy cancels. The selector at tt
+# misses 1 ps by one copy alone; it is a listed miss, judged as the others are.
+ONE_COPY_MISSES = {("mux", "tt")}
+
+
 @pytest.mark.parametrize("prefix", CELLS)
 def test_dcd_agrees_with_one_copy_alone(printed, prefix):
     corner, text = printed
@@ -138,7 +141,12 @@ def test_dcd_agrees_with_one_copy_alone(printed, prefix):
     for direction in ("rise", "fall"):
         alone[f"{edge}_diff_{direction}_swapped_ps"] = delay[f"{edge}_diff_{direction}_ps"]
     print(f"{cell} at {corner}: comparing the 10 GHz DCD with the copy that starts low alone")
-    signed, second = figures.dcd_agrees(dcd, alone, edge)
+    try:
+        signed, second = figures.dcd_agrees(dcd, alone, edge)
+    except figures.FigureError as error:
+        if (prefix, corner) in ONE_COPY_MISSES:
+            pytest.xfail(f"listed miss: {error}")
+        raise
     print(f"DCD {signed:+.3f} ps, {second:+.3f} ps from one copy, {abs(signed - second):.3f} ps apart")
 
 

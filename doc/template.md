@@ -19,8 +19,29 @@ The numbers live in `rules/template.yml`. `layout/template.rb` reads them and dr
 | ntap ring | ntap1, at least 1.00 um wide, only in the hardened cells |
 | Via count | one via per 0.4 mA of the path's current |
 | Contact count | one contact per 0.3 mA of the path's current |
+| Base filter | rppd 0.50 um wide and LV nmos fingers 4.0 um by 0.6 um, sized from the tail current (below) |
 
 For the tail currents of the library these counts give 2 vias and 2 contacts at 0.6 mA, and 3 vias and 4 contacts at 1.2 mA (as `CmlTemplate.cuts_for` computes them). `CmlTemplate.via_stack` applies the via count for you when you pass it the current. The kit's rppd head carries one contact bar across the resistor width. The template counts a bar as its length over the 0.16 um contact width, so the head of a 1 um wide rppd counts as 5 contacts and that of a 0.5 um wide one as 2.
+
+## Base filter
+
+Every tail takes its base from the bias track through a filter, so that the kick of its own collector stays off the track and the ripple of the others' stays off its base. An rppd runs from the track to the base, and an LV nmos capacitor (`sg13_lv_nmos`, gate on the base, source, drain and body on VEE) holds the base. `CmlTemplate.bias_filter` draws one filter in a column at the cell side, 0.90 um in from the edge. The track rises to the resistor on Metal2, the resistor's top feeds the gate bar and drops on Metal1 to the tail's base strip, and the capacitor reaches the VEE rail on Metal2 through a Via1 1.5 um above the cell bottom, clear of the strap vias that the router drops into the rail. A single tail gets two filters, one at each side, drawn alike for the symmetry deck. The follower gets one beside each source.
+
+| Quantity | Rule |
+|---|---|
+| Base resistance of a tail | 0.7 kohm mA over the tail current, so that every tail loses the same base-current drop (1.0 kohm at 0.7 mA) |
+| Time constant | 0.18 ns, resistance times capacitance |
+| Capacitor finger | 4.0 um by 0.6 um, about 30 fF with the gate at VB |
+| Resistor length | from the kit model's 260 ohm per square and 35 ohm um at each end |
+
+| Cell | Filters | Resistor | Capacitor |
+|---|---|---|---|
+| cml_buf_x1 (0.7 mA) | 2 | 2.00 kohm, l = 3.62 um | 3 fingers |
+| cml_latch_x1 (0.6 mA) | 2 | 2.33 kohm, l = 4.27 um | 3 fingers |
+| cml_mux2_x1 (1.0 mA) | 2 | 1.40 kohm, l = 2.45 um | 4 fingers |
+| cml_ef_x1 (0.7 mA a source) | 1 a source | 1.00 kohm, l = 1.67 um | 6 fingers |
+
+The gate sits at VB, which the row `bias_gate` holds under 1.2 V, the LV device's rating, at every corner of the sign-off and the sweep, from -40 to 125 °C. An LV gate gives about 12.6 fF per um2 at 1 V against 4.7 for the HV device, and a MIM capacitor would take Metal5 and TopMetal1, which the router and the straps use. cml_bias holds VB with two more nmos capacitors, three fingers of 28 um by 0.6 um each in columns at its sides (about 1.3 pF in all).
 
 ## Device stacks of the tallest cells
 
