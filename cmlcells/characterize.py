@@ -46,7 +46,9 @@ DECIDED_V = 0.15
 # Share of the swing that an output which should stand may move in a hold trial
 STAND_SHARE = 0.5
 
-AC_FREQUENCY = 1e9
+# Bias pins are read well below the 0.9 GHz corner of the tail filters, which pass their
+# capacitor only below it
+AC_FREQUENCY = 10e6
 OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7"
 
 

@@ -13,6 +13,11 @@ from cmlcells.mirror import spice_number
 
 PROJECT = Path(__file__).resolve().parent.parent
 UNIT_MA = 0.1
+
+# rppd at the typical corner, from the kit's model, as layout/template.rb takes it
+RPPD_SHEET_OHM = 260.0
+RPPD_END_OHM_UM = 35.0
+RPPD_WIDTH_BIAS = 0.006
 HALF_WIDTH = 0.10
 TOLERANCE = 1e-6
 
@@ -80,6 +85,72 @@ def device_sizes(path, cell):
     return sizes
 
 
+def filter_devices(path, cell):
+    """The rppd and nmos instances of the cell's base filters (XRB and XMB) in a CDL netlist"""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CurrentError(f"cannot read {path}: {error}") from None
+    found, inside = {}, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].upper().startswith(("XRB", "XMB")):
+            parameters = {}
+            for word in words[1:]:
+                key, equals, value = word.partition("=")
+                if equals:
+                    try:
+                        parameters[key.lower()] = spice_number(value)
+                    except ValueError:
+                        raise CurrentError(f"{path}: {words[0]} has {word}, not a number") from None
+            model = next((word for word in words[1:] if "=" not in word and word in ("rppd", "sg13_lv_nmos")), None)
+            found[words[0].upper()] = (model, parameters)
+    return found
+
+
+def filter_size(rules, current_ma, sides):
+    """Resistor length and capacitor fingers of one filter, by the template's rule"""
+    rule = rules["bias_filter"]
+    ohms = 1000.0 * rule["resistance_kohm_ma"] / current_ma * sides
+    body = ohms - 2 * RPPD_END_OHM_UM / rule["resistor_width"]
+    length = round(body * (rule["resistor_width"] + RPPD_WIDTH_BIAS) / RPPD_SHEET_OHM, 2)
+    fingers = max(round(rule["time_ns"] * 1e6 / ohms / rule["finger_ff"]), 1)
+    return length, fingers
+
+
+def filter_problems(devices, rules, cell, current_ma, sides):
+    """What differs between a cell's two filters and the rule, for a tail split in sides"""
+    rule = rules["bias_filter"]
+    length, fingers = filter_size(rules, current_ma, sides)
+    expected = {
+        "XRB1": ("rppd", {"w": rule["resistor_width"] * 1e-6, "l": length * 1e-6}),
+        "XRB2": ("rppd", {"w": rule["resistor_width"] * 1e-6, "l": length * 1e-6}),
+        "XMB1": ("sg13_lv_nmos", {"w": rule["finger_width"] * fingers * 1e-6, "l": rule["finger_length"] * 1e-6, "ng": fingers}),
+        "XMB2": ("sg13_lv_nmos", {"w": rule["finger_width"] * fingers * 1e-6, "l": rule["finger_length"] * 1e-6, "ng": fingers}),
+    }
+    problems = []
+    for name in sorted(set(devices) - set(expected)):
+        problems.append(f"{cell}: {name} is not one of the filter devices {', '.join(expected)}")
+    for name, (model, values) in expected.items():
+        if name not in devices:
+            problems.append(f"{cell}: netlist/{cell}.cdl has no filter device {name}")
+            continue
+        drawn_model, drawn = devices[name]
+        if drawn_model != model:
+            problems.append(f"{cell}: {name} is {drawn_model}, not {model}")
+        for key, value in values.items():
+            if key not in drawn or not same(drawn[key], value):
+                problems.append(f"{cell}: {name} has {key}={drawn.get(key)}, the filter rule at "
+                                f"{current_ma} mA gives {value:g}")
+    return problems
+
+
 def instanced(text, cells):
     """Cells of the table that a SPICE text instances"""
     return {words[-1] for words in map(str.split, text.splitlines())
@@ -129,6 +200,11 @@ def check(root=PROJECT):
     rows = read_rows(root / "signoff" / "cml.limits.toml")
     config = read_toml(root / "signoff" / "cml.toml")
     decks = {bench.get("name"): bench.get("deck") for bench in config.get("bench", []) if bench.get("deck")}
+    try:
+        rules_table = yaml.safe_load((root / "rules" / "template.yml").read_text())
+        rules_table["bias_filter"]["resistance_kohm_ma"]
+    except (OSError, yaml.YAMLError, KeyError, TypeError) as error:
+        raise CurrentError(f"cannot read the bias_filter rule of rules/template.yml: {error}") from None
     problems, checked, used = [], [], set()
 
     for cell, entry in cells.items():
@@ -167,6 +243,15 @@ def check(root=PROJECT):
                     problems.append(f"{cell}: {device} has Nx={nx} in netlist/{cell}.cdl, "
                                     f"{key} {current} mA needs Nx={units:g}")
             checked.append(f"{cell} {', '.join(f'{device} Nx={nx}' for device, nx in counts.items())}")
+
+        # Hold the base filters to the template's rule: two alike on a tail, one a follower source
+        for key, sides in (("tail_ma", 2), ("follower_ma", 1)):
+            if key in entry:
+                devices = filter_devices(root / "netlist" / f"{cell}.cdl", cell)
+                found = filter_problems(devices, rules_table, cell, entry[key], sides)
+                problems += found
+                length, fingers = filter_size(rules_table, entry[key], sides)
+                checked.append(f"{cell} filters rppd l={length} um and {fingers} nmos fingers at {entry[key]} mA")
 
         # Add up the supply of a stack and its followers
         if "tail_ma" in entry or "follower_ma" in entry:

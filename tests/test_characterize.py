@@ -304,18 +304,19 @@ def test_bias_pin_capacitance_against_a_step(tmp_path):
     from_ac = ch.capacitance_job(job)["bias_capacitance"]
 
     # Step VB by 10 mV on top of the mirror's own level and integrate the charge into the pin
+    # for 2.9 ns, over 15 time constants of the tail filter
     lines = [f"* {cell.name} VB step"] + ch.header(tt) + ch.netlist_includes(cell)
     lines += [f"xdut a a_n y y_n vbd vcc vee {cell.name}", f"vvcc vcc 0 {tt.vdd:g}", "vvee vee 0 0",
               "vstep vb vbd pwl(0 0 100p 0 110p 10m)", "va a 0 2.5", "va_n a_n 0 2.18",
               "cy y 0 17f", "cy_n y_n 0 17f"]
     lines += [line for line in cell.fixture.splitlines() if line.strip()]
     lines += [ch.OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "tran 0.1p 600p 0 0.1p", "wrdata step.txt i(vstep)", "quit", ".endc", ".end", ""]
+              "tran 0.5p 3000p 0 0.5p", "wrdata step.txt i(vstep)", "quit", ".endc", ".end", ""]
     ch.run_ngspice(tmp_path / "step", "\n".join(lines))
     columns = ch.read_wrdata(tmp_path / "step" / "step.txt")
     current = [-value for value in columns["i(vstep)"]]
-    settled = ch.value_at(columns["time"], current, 599.0)
-    charge = ch.integral(columns["time"], current, 100.0, 599.0, settled)
+    settled = ch.value_at(columns["time"], current, 2999.0)
+    charge = ch.integral(columns["time"], current, 100.0, 2999.0, settled)
     from_step = charge * 1e3 / 10e-3
     print(f"AC {from_ac:.2f} fF, step {from_step:.2f} fF")
     assert from_step == pytest.approx(from_ac, rel=0.2)

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from cmlcells import currents  # noqa: E402
 
-INPUTS = ["cells/library.yml", "signoff/cml.limits.toml", "signoff/cml.toml", "netlist", "benches"]
+INPUTS = ["cells/library.yml", "signoff/cml.limits.toml", "signoff/cml.toml", "netlist", "benches", "rules/template.yml"]
 
 # Currents of the real table, so that the cases follow a change of the cells
 TABLE = yaml.safe_load((ROOT / "cells" / "library.yml").read_text())["cells"]
@@ -138,11 +138,57 @@ def test_disagreeing_entry_fails(tmp_path, cell, changes, expected):
 
 def test_netlist_with_other_nx_fails(tmp_path):
     path = copy_project(tmp_path) / "netlist" / "cml_ef_x1.cdl"
-    drawn, other = f"XQS2 S2 VB E2 VEE npn13G2 Nx={units(FOLLOWER)}", f"XQS2 S2 VB E2 VEE npn13G2 Nx={units(FOLLOWER) + 1}"
+    drawn, other = f"XQS2 S2 BS2 E2 VEE npn13G2 Nx={units(FOLLOWER)}", f"XQS2 S2 BS2 E2 VEE npn13G2 Nx={units(FOLLOWER) + 1}"
     assert drawn in path.read_text()
     path.write_text(path.read_text().replace(drawn, other))
     print(f"currents: XQS2 of cml_ef_x1 drawn with Nx={units(FOLLOWER) + 1}")
     assert any(f"XQS2 has Nx={units(FOLLOWER) + 1}" in problem for problem in problems_of(tmp_path))
+
+
+# Base filters against the template's rule
+
+def filter_line(path, name):
+    return next(line for line in path.read_text().splitlines() if line.startswith(name + " "))
+
+
+def test_filter_rule_by_hand():
+    rules = yaml.safe_load((ROOT / "rules" / "template.yml").read_text())
+    # 0.7 kohm mA over 0.7 mA, split on two sides: 2000 ohm, less 70 ohm at each end, at 260 ohm
+    # per square over 0.506 um: 3.62 um; 0.18 ns over 2000 ohm is 90 fF, three 30 fF fingers
+    assert currents.filter_size(rules, 0.7, 2) == (3.62, 3)
+    assert currents.filter_size(rules, 0.7, 1) == (1.67, 6)
+    assert currents.filter_size(rules, 1.0, 2) == (2.45, 4)
+
+
+@pytest.mark.parametrize("cell, name, old, new, expected", [
+    ("cml_buf_x1", "XRB2", "l=3.62e-6", "l=3.63e-6", "XRB2 has l="),
+    ("cml_buf_x1", "XRB1", "l=3.62e-6", "l=3.61e-6", "XRB1 has l="),
+    ("cml_latch_x1", "XMB1", "ng=3", "ng=2", "XMB1 has ng=2"),
+    ("cml_mux2_x1", "XMB2", "w=16u", "w=12u", "XMB2 has w="),
+    ("cml_ef_x1", "XMB2", "sg13_lv_nmos", "sg13_hv_nmos", "XMB2 is None"),
+])
+def test_filter_off_the_rule_fails(tmp_path, cell, name, old, new, expected):
+    path = copy_project(tmp_path) / "netlist" / f"{cell}.cdl"
+    line = filter_line(path, name)
+    assert old in line
+    path.write_text(path.read_text().replace(line, line.replace(old, new)))
+    print(f"currents: {cell} {name} with {new} in place of {old}")
+    assert any(expected in problem for problem in problems_of(tmp_path))
+
+
+def test_missing_filter_fails(tmp_path):
+    path = copy_project(tmp_path) / "netlist" / "cml_buf_x1.cdl"
+    path.write_text(path.read_text().replace(filter_line(path, "XRB2") + "\n", ""))
+    print("currents: cml_buf_x1 without XRB2")
+    assert any("has no filter device XRB2" in problem for problem in problems_of(tmp_path))
+
+
+def test_garbled_filter_value_fails(tmp_path):
+    path = copy_project(tmp_path) / "netlist" / "cml_buf_x1.cdl"
+    line = filter_line(path, "XRB1")
+    path.write_text(path.read_text().replace(line, line.replace("l=3.62e-6", "l=three")))
+    with pytest.raises(currents.CurrentError, match="not a number"):
+        currents.check(tmp_path)
 
 
 def test_mirror_row_with_two_fed_cells_fails(tmp_path):

@@ -49,7 +49,8 @@ def run_deck(deck, folder, hbt="hbt_typ", res="res_typ", celsius=27, supply=2.5)
     # build the wrapper beside the kit's start-up file
     shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
     title, body = (BENCHES / deck).read_text().split("\n", 1)
-    header = [f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {res}", f".temp {celsius}", f".param vdd={supply}"]
+    header = [f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {res}", ".lib cornerMOSlv.lib mos_tt",
+              f".temp {celsius}", f".param vdd={supply}"]
     (folder / "run.sp").write_text("\n".join([title, *header, netlist_text(built.extracted("cml_bias", "cml_buf_x1")), body.replace("{vdd}", str(supply))]))
 
     # run in batch on one thread
