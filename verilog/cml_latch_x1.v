@@ -17,10 +17,10 @@ module cml_latch_x1 (D, D_N, CK, CK_N, Q, Q_N, VB);
   always @(*) if (CK) begin Q = D; Q_N = !D; end
 
   specify
-    (D => Q) = (14.206, 12.238);
-    (CK => Q) = (12.673, 16.118);
-    (D => Q_N) = (14.005, 12.816);
-    (CK => Q_N) = (12.104, 16.602);
-    $setuphold(negedge CK, D, 7.812, 6.250);
+    (D => Q) = (14.429, 12.481);
+    (CK => Q) = (12.318, 16.350);
+    (D => Q_N) = (14.107, 12.800);
+    (CK => Q_N) = (12.305, 16.372);
+    $setuphold(negedge CK, D, 7.812, 5.625);
   endspecify
 endmodule

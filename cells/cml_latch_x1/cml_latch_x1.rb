@@ -62,18 +62,31 @@ bar_y = data_left.collector_strip.top + 0.6
 end
 
 # Hold pair bases cross-coupled to the opposite outputs
-# Each base leaves on Metal1 at the cell side. Q is reached on Metal2 in the gap
-# between the emitter Metal2 and the output pins, Q_N on Metal2 above the pins.
-pin_half = T.rules['pins']['min_width'] / 2.0 + 0.04
-[[hold_left, -1, 24.385, 25.0], [hold_right, 1, 27.65, 27.0]].each do |hold, side, y, pin_end|
+# Each base leaves on Metal1 at the cell side and rises on Metal2 to a run across the
+# load resistors, clear of the other output's collector wiring. Beside the axis it
+# steps over on Metal1 and drops to the far output pin. The two runs are mirror
+# images but for the height of the Metal1 step, which lets them cross once, the run
+# to Q on Metal1 under the run to Q_N.
+tap_y = 24.385
+near_y = 28.6
+far_y = 25.2
+outer_step = 1.2
+inner_step = 0.48
+[[hold_left, -1, data_right, 26.2], [hold_right, 1, data_left, 27.2]].each do |hold, side, output, step_y|
   x = hold.x + side * 1.92
-  output = side < 0 ? data_right : data_left
+  first = xc + side * outer_step
+  second = xc - side * inner_step
   base = hold.base_strip
   T.wire(cell, 'Metal1', hold.x, base.bottom, x - side * 0.2, base.top)
-  T.wire(cell, 'Metal1', x - 0.2, base.bottom, x + 0.2, y + 0.25)
-  T.via_stack(cell, x, y, 'Metal1', 'Metal2')
-  T.wire(cell, 'Metal2', x, y - 0.12, output.x - side * pin_half, y + 0.12)
-  T.wire(cell, 'Metal2', output.x - pin_half, y, output.x + pin_half, pin_end)
+  T.wire(cell, 'Metal1', x - 0.2, base.bottom, x + 0.2, tap_y + 0.25)
+  T.via_stack(cell, x, tap_y, 'Metal1', 'Metal2')
+  T.wire(cell, 'Metal2', x - 0.12, tap_y, x + 0.12, near_y + 0.12)
+  T.wire(cell, 'Metal2', x, near_y - 0.12, first, near_y + 0.12)
+  T.wire(cell, 'Metal2', first - 0.12, step_y, first + 0.12, near_y + 0.12)
+  [first, second].each { |step_x| T.via_stack(cell, step_x, step_y, 'Metal1', 'Metal2') }
+  T.wire(cell, 'Metal1', first, step_y - 0.15, second, step_y + 0.15)
+  T.wire(cell, 'Metal2', second - 0.12, far_y - 0.12, second + 0.12, step_y)
+  T.wire(cell, 'Metal2', second, far_y - 0.12, output.x, far_y + 0.12)
 end
 
 T.write(layout, cell, T.output_path(File.join(T::ROOT, 'build', 'gds', 'cml_latch_x1.gds')))
