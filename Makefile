@@ -16,7 +16,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/netlist/%.cdl)
 
-.PHONY: all gds netlists extract lef lib verilog block decks views libs test levels rails currents unit signoff clean
+.PHONY: all gds netlists extract lef lib verilog block decks views libs test levels rails currents balance unit signoff clean
 
 all: netlists gds extract lef lib verilog block
 
@@ -98,6 +98,10 @@ currents:
 rails: block
 	$(PYTHON) -m cmlcells rails build/block/cml_block.def
 
+# Coupling balance of every output pair on the extracted netlists
+balance: extract
+	$(PYTHON) -m cmlcells balance
+
 # Unit tests, one test file a worker, since the ngspice-bound files take longest
 unit:
 	$(PYTHON) -m pytest -q -n $(shell nproc) --dist loadfile tests
@@ -118,7 +122,7 @@ sweep: $(SWEEP_CELLS:%=build/gds/%.gds)
 		echo "sweep: $${verdict:-no verdict line} (exit $${status:-unknown}), rows in build/signoff/sweep/spec/table.md"; \
 		test "$$status" = 0 && test -n "$$verdict" && ! echo "$$verdict" | grep -q '^SIGNOFF \(FAIL\|ERROR\)'
 
-test: all decks levels currents rails unit signoff
+test: all decks levels currents rails balance unit signoff
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@ import sys
 
 # Subcommands and their modules
 COMMANDS = {
+    "balance": "cmlcells.balance",
     "characterize": "cmlcells.characterize",
     "currents": "cmlcells.currents",
     "datasheet": "cmlcells.datasheet",
