@@ -17,10 +17,10 @@ module cml_latch_x1 (D, D_N, CK, CK_N, Q, Q_N, VB);
   always @(*) if (CK) begin Q = D; Q_N = !D; end
 
   specify
-    (D => Q) = (14.205, 12.233);
-    (CK => Q) = (13.763, 14.911);
-    (D => Q_N) = (14.005, 12.810);
-    (CK => Q_N) = (13.244, 15.425);
-    $setuphold(negedge CK, D, 8.125, 1.875);
+    (D => Q) = (14.428, 12.476);
+    (CK => Q) = (13.432, 15.156);
+    (D => Q_N) = (14.108, 12.795);
+    (CK => Q_N) = (13.418, 15.188);
+    $setuphold(negedge CK, D, 8.125, 1.563);
   endspecify
 endmodule
