@@ -30,6 +30,12 @@ LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
 SETTLE_PS = 300.0
 WINDOW_PS = 500.0
 STEP_PS = 1.0
+# The npn13G2 self-heating remembers for nanoseconds which pair conducted, so a
+# CK to Q run walks to its hold state as the sign-off arcs check does: from the
+# operating point of the transparent latch, one input vector every HOLD_PS,
+# with leading edges of LEAD_SLEW_PS.
+HOLD_PS = 2000.0
+LEAD_SLEW_PS = 50.0
 # Constraint trials start from the operating point, so they need little settling
 CLOSING_PS = 300.0
 TRIAL_WINDOW_PS = 300.0
@@ -191,6 +197,7 @@ class Mark:
     slew: float
     state: str
     end: float
+    stored: bool = None
 
 
 @dataclass
@@ -210,9 +217,9 @@ def ramp_of(slew):
 
 
 def pin_drive(cell, corner, pin):
-    """Return (low, high) of an input pin's drive."""
+    """Return (low, high) of an input pin's drive, or of an output's stated levels."""
     if pin not in cell.levels:
-        raise SpiceError(f"{cell.name}: input {pin} has no levels in the configuration")
+        raise SpiceError(f"{cell.name}: {pin} has no levels in the configuration")
     low, high = (level_value(value, corner) for value in cell.levels[pin])
     if not high > low:
         raise SpiceError(f"{cell.name}: levels of {pin} do not rise ({low} to {high} V)")
@@ -387,11 +394,24 @@ class Edge:
     transition: float
 
 
+def check_stored(cell, run, columns, mark):
+    """Fail unless the output pair holds the mark's stored value, decided, when its edge starts."""
+    true_pin, complement = cell.outputs[0], cell.outputs[1]
+    times = columns["time"]
+    difference = (value_at(times, columns[f"v({true_pin.lower()})"], mark.start)
+                  - value_at(times, columns[f"v({complement.lower()})"], mark.start))
+    if abs(difference) < DECIDED_V or (difference > 0) != mark.stored:
+        raise SpiceError(f"{cell.name} {run.name}: {true_pin} does not hold {int(mark.stored)} at the "
+                         f"{mark.pin} edge at {mark.start:g} ps ({true_pin} - {complement} = {difference:+.3f} V)")
+
+
 def measure_edges(cell, corner, run, columns):
     """Delay and slew of every output that switched at each marked input edge."""
     times = columns["time"]
     edges = []
     for mark in run.marks:
+        if mark.stored is not None:
+            check_stored(cell, run, columns, mark)
         low, high = pin_drive(cell, corner, mark.pin)
         input_middle = mark.start + mark.ramp * MIDDLE
         switched = 0
@@ -427,9 +447,11 @@ def measure_charges(cell, corner, run, columns):
             low, high = pin_drive(cell, corner, pin)
             current = [-value for value in columns[f"i(v{pin.lower()})"]]
             for start, _, _ in sorted(changes):
-                # Close the window before any other edge, which moves the pin's base current
+                # Close the window before any other edge, which moves the pin's base current,
+                # and at most WINDOW_PS after its own, because the base current settles for
+                # nanoseconds and a longer window would read a larger charge
                 later = [moment for moment in starts if moment > start]
-                stop = (later[0] if later else run.stop) - 1.0
+                stop = min(later[0] if later else run.stop, start + WINDOW_PS) - 1.0
                 settled = value_at(times, current, stop)
                 charge = integral(times, current, start, stop, settled)
                 result.setdefault(pin, []).append(abs(charge) * 1e3 / (high - low))
@@ -496,7 +518,7 @@ def latch_pins(cell):
 
 
 def latch_plan(cell):
-    """D to Q while transparent, and CK to Q with D set during hold."""
+    """D to Q while transparent, and CK to Q after the latch has held the other value."""
     enable, data = latch_pins(cell)
     plans = []
 
@@ -512,22 +534,20 @@ def latch_plan(cell):
         runs.append(run)
     plans.append((data, runs))
 
-    # Enable rising with the data changed during hold
-    runs = []
-    clock_ramp = ramp_of(SLEWS_PS[1])
-    for slew, load in itertools.product(SLEWS_PS, LOADS_FF):
-        ramp = ramp_of(slew)
-        close1, change1, open1 = 200.0, 350.0, 500.0
-        close2, change2, open2 = 1000.0, 1150.0, 1300.0
-        run = Run(f"{enable} slew {slew:g} load {load:g}", {enable: True, data: False},
-                  {enable: [(close1, False, clock_ramp), (open1, True, ramp),
-                            (close2, False, clock_ramp), (open2, True, ramp)],
-                   data: [(change1, True, clock_ramp), (change2, False, clock_ramp)]},
-                  load, open2 + WINDOW_PS)
-        run.marks = [Mark(enable, open1, ramp, True, slew, f"{data}=1", close2 - 1.0),
-                     Mark(enable, open2, ramp, True, slew, f"{data}=0", run.stop - 1.0)]
-        runs.append(run)
-    plans.append((enable, runs))
+    # Enable rising after the latch has closed on the other value and held the new data
+    lead = ramp_of(LEAD_SLEW_PS)
+    close, change, opening = HOLD_PS, 2 * HOLD_PS, 3 * HOLD_PS
+    for new in (False, True):
+        runs = []
+        for slew, load in itertools.product(SLEWS_PS, LOADS_FF):
+            ramp = ramp_of(slew)
+            state = f"{data}={int(new)}"
+            run = Run(f"{enable} {state} slew {slew:g} load {load:g}", {enable: True, data: not new},
+                      {enable: [(close, False, lead), (opening, True, ramp)], data: [(change, new, lead)]},
+                      load, opening + WINDOW_PS)
+            run.marks = [Mark(enable, opening, ramp, True, slew, state, run.stop - 1.0, stored=not new)]
+            runs.append(run)
+        plans.append((f"{enable}_{data}{int(new)}", runs))
     return plans
 
 
@@ -551,11 +571,13 @@ def constraint_run(cell, kind, data_rising, offset, clock_slew, data_slew):
     return run
 
 
-def works(cell, columns, run):
+def works(cell, corner, columns, run):
     """Whether the stored pair at the end of a trial holds the expected value.
 
     In a hold trial the outputs must also stand: neither may stray from its
-    starting level by more than STAND_SHARE of the swing at any time.
+    starting level by more than STAND_SHARE of the swing at any time, nor by
+    more than STAND_SHARE of its stated levels' swing from the stated level
+    that it stands at.
     """
     true_pin, complement = cell.outputs[0], cell.outputs[1]
     first = columns[f"v({true_pin.lower()})"]
@@ -569,6 +591,14 @@ def works(cell, columns, run):
         swing = abs(first[0] - second[0])
         for values in (first, second):
             if max(abs(value - values[0]) for value in values) > STAND_SHARE * swing:
+                return False
+
+        # The sign-off judges a glitch against the stated levels, which lie inside the swing
+        for pin, values, high in ((true_pin, first, bool(run.judged)), (complement, second, not run.judged)):
+            low_level, high_level = pin_drive(cell, corner, pin)
+            stated = high_level - low_level
+            moved = [(high_level - value if high else value - low_level) / stated for value in values]
+            if max(moved) > STAND_SHARE:
                 return False
     return True
 
@@ -610,7 +640,7 @@ def trial(job, offset, step):
     kind, data_rising, clock_slew, data_slew = job.search
     run = constraint_run(job.cell, kind, data_rising, offset, clock_slew, data_slew)
     single = Job("trial", job.cell, job.corner, job.folder / f"step{step}", job.label, [run], extracted=job.extracted)
-    return works(job.cell, run_transients(single)[0], run)
+    return works(job.cell, job.corner, run_transients(single)[0], run)
 
 
 def bisect(passes, low, high, steps):

@@ -1,5 +1,6 @@
 """Characteriser measurements, search and configuration."""
 
+import dataclasses
 import math
 
 import pytest
@@ -225,10 +226,16 @@ def test_bisection_crash_is_not_a_result():
         ch.bisect(passes, -40.0, 40.0, 8)
 
 
-def latch_cell():
-    entry = {"pins": {"Q": {"direction": "output"}, "Q_N": {"direction": "output"}},
-             "pairs": [["Q", "Q_N"]], "liberty": {"latch": {"enable": "CK", "data_in": "D"}}}
-    return ch.Cell("latch", ["Q", "Q_N"], {}, "", entry, 1.0)
+OUTPUT_LEVELS = {"Q": ["vdd - 0.25", "vdd - 0.05"], "Q_N": ["vdd - 0.25", "vdd - 0.05"]}
+
+
+def latch_cell(levels=OUTPUT_LEVELS):
+    entry = {"pins": {"D": {"direction": "input"}, "D_N": {"direction": "input"},
+                      "CK": {"direction": "input"}, "CK_N": {"direction": "input"},
+                      "Q": {"direction": "output"}, "Q_N": {"direction": "output"}},
+             "pairs": [["D", "D_N"], ["CK", "CK_N"], ["Q", "Q_N"]],
+             "liberty": {"latch": {"enable": "CK", "data_in": "D"}}}
+    return ch.Cell("latch", ["D", "D_N", "CK", "CK_N", "Q", "Q_N"], dict(levels), "", entry, 1.0)
 
 
 @pytest.mark.parametrize("glitch, expected", [(0.159, True), (0.161, False)])
@@ -239,7 +246,39 @@ def test_hold_trial_glitch_bound(glitch, expected):
     q_n = [2.5, 2.5, 2.5]
     run = ch.Run("hold rise +1.000 ps", {}, {}, 5.0, 600.0)
     run.judged = False
-    assert ch.works(cell, {"v(q)": q, "v(q_n)": q_n}, run) is expected
+    assert ch.works(cell, corner(), {"v(q)": q, "v(q_n)": q_n}, run) is expected
+
+
+# Stated levels at 2.5 V are 2.25 V and 2.45 V, so a standing output may not pass 2.35 V
+@pytest.mark.parametrize("low, expected", [(2.351, True), (2.349, False)])
+def test_hold_trial_high_output_against_stated_levels(low, expected):
+    print(f"hold: Q standing at 2.5 V dips to {low} V, within half of a 0.34 V swing; "
+          f"{'stands' if expected else 'passes the middle of the stated levels'}")
+    cell = latch_cell()
+    run = ch.Run("hold fall -3.000 ps", {}, {}, 5.0, 600.0)
+    run.judged = True
+    columns = {"v(q)": [2.5, low, 2.5], "v(q_n)": [2.16, 2.16, 2.16]}
+    assert ch.works(cell, corner(), columns, run) is expected
+
+
+@pytest.mark.parametrize("high, expected", [(2.349, True), (2.351, False)])
+def test_hold_trial_low_output_against_stated_levels(high, expected):
+    print(f"hold: Q_N standing at 2.22 V rises to {high} V, within half of a 0.28 V swing; "
+          f"{'stands' if expected else 'passes the middle of the stated levels'}")
+    cell = latch_cell()
+    run = ch.Run("hold fall -3.000 ps", {}, {}, 5.0, 600.0)
+    run.judged = True
+    columns = {"v(q)": [2.5, 2.5, 2.5], "v(q_n)": [2.22, high, 2.22]}
+    assert ch.works(cell, corner(), columns, run) is expected
+
+
+def test_hold_trial_without_output_levels_fails():
+    print("hold: a latch whose outputs have no stated levels cannot be judged")
+    cell = latch_cell(levels={})
+    run = ch.Run("hold fall -3.000 ps", {}, {}, 5.0, 600.0)
+    run.judged = True
+    with pytest.raises(SpiceError, match="Q has no levels"):
+        ch.works(cell, corner(), {"v(q)": [2.5, 2.5], "v(q_n)": [2.18, 2.18]}, run)
 
 
 def test_trial_with_wrong_or_undecided_output_fails():
@@ -247,9 +286,51 @@ def test_trial_with_wrong_or_undecided_output_fails():
     cell = latch_cell()
     run = ch.Run("setup rise +5.000 ps", {}, {}, 5.0, 600.0)
     run.judged = True
-    assert ch.works(cell, {"v(q)": [2.18, 2.5], "v(q_n)": [2.5, 2.18]}, run)
-    assert not ch.works(cell, {"v(q)": [2.18, 2.18], "v(q_n)": [2.5, 2.5]}, run)
-    assert not ch.works(cell, {"v(q)": [2.18, 2.36], "v(q_n)": [2.5, 2.32]}, run)
+    assert ch.works(cell, corner(), {"v(q)": [2.18, 2.5], "v(q_n)": [2.5, 2.18]}, run)
+    assert not ch.works(cell, corner(), {"v(q)": [2.18, 2.18], "v(q_n)": [2.5, 2.5]}, run)
+    assert not ch.works(cell, corner(), {"v(q)": [2.18, 2.36], "v(q_n)": [2.5, 2.32]}, run)
+
+
+# CK to Q runs
+
+def test_clock_runs_walk_to_the_other_value():
+    print("CK to Q: each run stores the other value, holds the new data, then opens")
+    cell = latch_cell()
+    plans = dict(ch.latch_plan(cell))
+    assert set(plans) == {"D", "CK_D0", "CK_D1"}
+    for label, new in (("CK_D0", False), ("CK_D1", True)):
+        assert len(plans[label]) == len(ch.SLEWS_PS) * len(ch.LOADS_FF)
+        for run in plans[label]:
+            assert run.initial == {"CK": True, "D": not new}
+            (close, closed, _), (opening, opened, _) = run.edges["CK"]
+            [(change, value, _)] = run.edges["D"]
+            assert (closed, value, opened) == (False, new, True)
+            assert change - close == opening - change == ch.HOLD_PS
+            [mark] = run.marks
+            assert (mark.pin, mark.start, mark.stored) == ("CK", opening, not new)
+
+
+def held(difference, start=1000.0):
+    """Q and Q_N about 2.35 V, apart by difference until start, then crossing over."""
+    times, q = ramp(start, 20.0, 2.35 + difference / 2, 2.35 - 0.17, stop=2000.0)
+    _, q_n = ramp(start, 20.0, 2.35 - difference / 2, 2.35 + 0.17, stop=2000.0)
+    _, ck = ramp(start, 20.0, 1.36, 1.68, stop=2000.0)
+    return {"time": times, "v(q)": q, "v(q_n)": q_n, "v(ck)": ck, "v(ck_n)": ck}
+
+
+@pytest.mark.parametrize("difference, expected", [(0.151, True), (0.149, False), (-0.3, False)])
+def test_stored_value_at_the_clock_edge(difference, expected):
+    print(f"CK to Q: Q - Q_N = {difference:+.3f} V at the edge, with 1 stored, "
+          f"{'is measured' if expected else 'fails'}")
+    cell = latch_cell(dict(OUTPUT_LEVELS, CK=["vdd - vbe - 0.32", "vdd - vbe"]))
+    run = ch.Run("CK D=0", {}, {}, 5.0, 2000.0)
+    run.marks = [ch.Mark("CK", 1000.0, 20.0, True, 12.0, "D=0", 1999.0, stored=True)]
+    if expected:
+        [edge] = [edge for edge in ch.measure_edges(cell, corner(), run, held(difference)) if edge.output == "Q"]
+        assert not edge.rising
+    else:
+        with pytest.raises(SpiceError, match="does not hold 1"):
+            ch.measure_edges(cell, corner(), run, held(difference))
 
 
 def test_missing_table_point_fails():
@@ -258,6 +339,27 @@ def test_missing_table_point_fails():
     edges = [ch.Edge("Y", "A", True, True, 10.0, 5.0, "only", 5.0, 5.0)]
     with pytest.raises(SpiceError, match="load 17 fF"):
         ch.arc_tables(cell, edges)
+
+
+def test_clock_run_on_the_extracted_latch(tmp_path):
+    print("CK to Q: on the extracted latch at tt the walk holds Q=1 at the edge, and a run that stores 0 fails")
+    cells = {cell.name: cell for cell in ch.read_cells()}
+    cell = cells["cml_latch_x1"]
+    tt = [item for item in ch.read_corners() if item.name == "tt"][0]
+    run = dict(ch.latch_plan(cell))["CK_D0"][0]
+    wrong = dataclasses.replace(run, name=f"{run.name} stored 0", initial={"CK": True, "D": False})
+    right_columns, wrong_columns = ch.run_transients(ch.Job("arcs", cell, tt, tmp_path, "CK_D0", [run, wrong]))
+
+    # Q - Q_N when the opening edge starts, and the edge measured after it
+    [mark] = run.marks
+    held = (ch.value_at(right_columns["time"], right_columns["v(q)"], mark.start)
+            - ch.value_at(right_columns["time"], right_columns["v(q_n)"], mark.start))
+    print(f"Q - Q_N = {held:+.3f} V at {mark.start:g} ps")
+    assert held > ch.DECIDED_V
+    edges = {edge.output: edge for edge in ch.measure_edges(cell, tt, run, right_columns)}
+    assert not edges["Q"].rising and edges["Q_N"].rising
+    with pytest.raises(SpiceError, match="does not hold 1"):
+        ch.measure_edges(cell, tt, wrong, wrong_columns)
 
 
 # Liberty text
@@ -295,6 +397,8 @@ def test_garbled_liberty_fails(text):
 
 # Second method of the bias pin capacitance
 
+@pytest.mark.xfail(strict=True, reason="the VB filter's rppd and capacitor: the step's charge after 500 ps counts "
+                   "the whole filter capacitor, which the 1 GHz admittance sees only in part (AC 67.7 fF, step 118.6 fF at tt)")
 def test_bias_pin_capacitance_against_a_step(tmp_path):
     print("bias pin: VB capacitance of cml_buf_x1 at tt from the AC point against the charge of a 10 mV step")
     cells = {cell.name: cell for cell in ch.read_cells()}
@@ -319,6 +423,34 @@ def test_bias_pin_capacitance_against_a_step(tmp_path):
     from_step = charge * 1e3 / 10e-3
     print(f"AC {from_ac:.2f} fF, step {from_step:.2f} fF")
     assert from_step == pytest.approx(from_ac, rel=0.2)
+
+
+def test_bias_pin_capacitance_against_a_sine(tmp_path):
+    print("bias pin: VB capacitance of cml_buf_x1 at tt from the AC point against a 1 GHz sine in a transient")
+    cells = {cell.name: cell for cell in ch.read_cells()}
+    cell = cells["cml_buf_x1"]
+    tt = [item for item in ch.read_corners() if item.name == "tt"][0]
+    job = ch.Job("capacitance", cell, tt, tmp_path / "ac", "bias_pin")
+    from_ac = ch.capacitance_job(job)["bias_capacitance"]
+
+    # Add 10 mV at 1 GHz to the mirror's VB and run until the filter has settled
+    lines = [f"* {cell.name} VB sine"] + ch.header(tt) + ch.netlist_includes(cell)
+    lines += [f"xdut a a_n y y_n vbd vcc vee {cell.name}", f"vvcc vcc 0 {tt.vdd:g}", "vvee vee 0 0",
+              "vsine vb vbd sin(0 10m 1g)", "va a 0 2.5", "va_n a_n 0 2.18",
+              "cy y 0 17f", "cy_n y_n 0 17f"]
+    lines += [line for line in cell.fixture.splitlines() if line.strip()]
+    lines += [ch.OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "tran 1p 5000p 0 1p", "wrdata sine.txt i(vsine)", "quit", ".endc", ".end", ""]
+    ch.run_ngspice(tmp_path / "sine", "\n".join(lines))
+    columns = ch.read_wrdata(tmp_path / "sine" / "sine.txt")
+
+    # Capacitance from the current in quadrature with the sine over the last three periods
+    times, current = columns["time"], [-value for value in columns["i(vsine)"]]
+    quadrature = [value * math.cos(2 * math.pi * time / 1000.0) for time, value in zip(times, current)]
+    amplitude = 2 * ch.integral(times, quadrature, 2000.0, 5000.0, 0.0) / 3000.0
+    from_sine = amplitude / (2 * math.pi * 1e9 * 10e-3) * 1e15
+    print(f"AC {from_ac:.2f} fF, sine {from_sine:.2f} fF")
+    assert from_sine == pytest.approx(from_ac, rel=0.1)
 
 
 def test_liberty_continuation_and_early_end():

@@ -18,9 +18,9 @@ module cml_latch_x1 (D, D_N, CK, CK_N, Q, Q_N, VB);
 
   specify
     (D => Q) = (14.205, 12.233);
-    (CK => Q) = (13.763, 14.911);
+    (CK => Q) = (14.160, 16.029);
     (D => Q_N) = (14.005, 12.810);
-    (CK => Q_N) = (13.244, 15.425);
+    (CK => Q_N) = (13.434, 16.574);
     $setuphold(negedge CK, D, 8.125, 1.875);
   endspecify
 endmodule
