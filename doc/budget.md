@@ -57,7 +57,7 @@ The five central cells with their Liberty files, Verilog models, spec benches an
 
 On 2 cores the sign-off's checks took, as it printed them: spec 197 s, logic 57 s, arcs 56 s, faults 24 s, drc 20 s, abutment 17 s, lvs and pex 9 s each. The spec benches are dominated by the four toggle-rate searches, 12 simulations each at each corner, of which the latch's take about 30 s a corner. The unit tests spend most of their time in ngspice: the toggle search tests about 35 s, the kit comparison tests about 25 s and the bench tests about 16 s. They run one process at a time, so they take about as long on 2 cores as on 8.
 
-The characterisation runs 64 jobs a time on a process pool as large as the usable cores: 32 setup and hold searches of 10 trials each for the latch, and one deck of 9 transients for every input and side state of every logic cell. Each search is sequential in itself, so the step scales with the cores only up to 32 workers.
+The characterisation runs 66 jobs a time on a process pool as large as the usable cores: 32 setup and hold searches of 10 trials each for the latch, one deck of 9 transients for every input and side state of every logic cell, and two decks of 9 transients for the latch's clock, one for each stored value. Each search is sequential in itself, so the step scales with the cores only up to 32 workers. A clock run of the latch lasts 6.5 ns, because it holds each input vector for 2 ns before the measured edge. On one core of a shared machine each clock deck took about 24 s at ss, where the single clock deck of 1.8 ns runs that it replaced took 7.8 s, so the times in the table above predate it.
 
 ## Measured with the five central cells
 
