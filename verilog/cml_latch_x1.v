@@ -18,9 +18,9 @@ module cml_latch_x1 (D, D_N, CK, CK_N, Q, Q_N, VB);
 
   specify
     (D => Q) = (14.428, 12.476);
-    (CK => Q) = (13.432, 15.156);
+    (CK => Q) = (13.686, 16.277);
     (D => Q_N) = (14.108, 12.795);
-    (CK => Q_N) = (13.418, 15.188);
+    (CK => Q_N) = (13.669, 16.286);
     $setuphold(negedge CK, D, 8.125, 1.563);
   endspecify
 endmodule
