@@ -22,6 +22,10 @@ NETLISTS = PROJECT / "build" / "extracted"
 # budget. The largest residue of the redrawn cells is 16 aF, the latch's totals.
 TOLERANCE_AF = 50.0
 
+# Magic gives the area and perimeter of a diffusion that several MOS fingers share to one
+# of them, so the match of devices leaves them out
+JUNCTION = {"as", "ad", "ps", "pd"}
+
 # Pairing rule
 # Ports: a pin of a pair is partnered by the other pin (Y by Y_N, D by D_N), and every
 # other port by itself. Internal nets on devices: the partner of a net is its image
@@ -199,7 +203,8 @@ def read_netlist(path, cell):
         # Devices
         if keyword.startswith("x"):
             positional = [token for token in tokens[1:] if "=" not in token]
-            params = tuple(sorted(token.lower() for token in tokens[1:] if "=" in token))
+            params = tuple(sorted(token.lower() for token in tokens[1:]
+                                  if "=" in token and token.split("=", 1)[0].lower() not in JUNCTION))
             if len(positional) < 3 or positional != tokens[1:1 + len(positional)]:
                 raise BalanceError(f"{where}: cannot read nets and model of: {line}")
             nets = netlist.add(*positional[:-1])

@@ -117,6 +117,20 @@ def test_internal_pair_crossed_fails(capsys, tmp_path):
     assert "zb against na: 0.0 against 100.0 aF" in out
 
 
+def test_shared_diffusion_area_is_left_out(capsys, tmp_path):
+    status, out = case(capsys, tmp_path, "follower_filters", "bfollow")
+    assert status == 0
+    netlist = balance.read_netlist(CASES / "balance_follower_filters.spice", "bfollow")
+    mapping, kept = balance.pairing(netlist, ("y", "y_n"), [("a", "a_n")])
+    assert (mapping["bs1"], mapping["bs2"]) == ("bs2", "bs1")
+
+
+def test_unequal_finger_breaks_the_symmetry(capsys, tmp_path):
+    status, out = case(capsys, tmp_path, "follower_filters_unequal", "bfollow")
+    assert status == 1
+    assert "no symmetry of the netlist swaps Y and Y_N" in out
+
+
 def test_no_symmetry_fails(capsys, tmp_path):
     status, out = case(capsys, tmp_path, "unmatched", "bfollow")
     assert status == 1
