@@ -248,8 +248,26 @@ def extend(mapping, used, source, target, fixed):
     return mapping, used
 
 
+def merged(devices):
+    """One device for each set of parallel ones, with their count among its parameters.
+
+    The fingers of a capacitor are parallel and alike, and searching their orders one by
+    one multiplies the mappings by the factorial of their count.
+    """
+    counts = {}
+    for device in devices:
+        key = (device.model, device.params, device.nets)
+        counts[key] = counts.get(key, 0) + 1
+    first = {}
+    for device in devices:
+        first.setdefault((device.model, device.params, device.nets), device)
+    return [Device(device.name, device.nets, device.model, device.params + (f"parallel={count}",))
+            for key, count in counts.items() for device in [first[key]]]
+
+
 def symmetries(devices, fixed):
     """Every mapping of internal nets that takes the devices onto themselves."""
+    devices = merged(devices)
     found = []
 
     def search(index, mapping, used, taken):

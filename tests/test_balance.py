@@ -131,6 +131,16 @@ def test_unequal_finger_breaks_the_symmetry(capsys, tmp_path):
     assert "no symmetry of the netlist swaps Y and Y_N" in out
 
 
+def test_parallel_fingers_are_counted(capsys, tmp_path):
+    text = (CASES / "balance_follower_filters.spice").read_text()
+    extra = "X14 VEE bs2 VEE VEE sg13_lv_nmos ad=0.76p pd=4.38u as=0 ps=0 w=4u l=0.6u pre_layout=0\n"
+    (tmp_path / "bfollow.spice").write_text(text.replace(".ends bfollow", extra + ".ends bfollow"))
+    print("balance: a third capacitor finger on bs2 only")
+    status, out = run(capsys, tmp_path, "bfollow")
+    assert status == 1
+    assert "no symmetry of the netlist swaps Y and Y_N" in out
+
+
 def test_no_symmetry_fails(capsys, tmp_path):
     status, out = case(capsys, tmp_path, "unmatched", "bfollow")
     assert status == 1
