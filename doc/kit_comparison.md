@@ -11,7 +11,7 @@ Each central cell of the library is set beside the kit's CMOS cell of the same f
 
 ## Sources
 
-Our delays and maximum toggle rates are the spec-row figures of the spec table. `build/signoff/cml/spec/values.csv` was written by the sign-off run of 2026-12-22 (report `build/signoff/cml/report.json`, verdict OPEN).
+Our delays and maximum toggle rates are the spec-row figures of the spec table. `build/signoff/cml/spec/values.csv` was written by the sign-off run of 2026-12-23 (report `build/signoff/cml/report.json`, verdict OPEN).
 
 Our areas, Liberty delays and power come from `lib/cml_tt.lib` and `lib/cml_ss.lib`, written by `python3 -m cmlcells characterize`. The kit's come from `sg13g2_stdcell_typ_1p20V_25C.lib` and `sg13g2_stdcell_slow_1p08V_125C.lib` in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/`. The kit's maximum toggle rates come from the runs in `build/kit/`, one folder a cell and corner.
 
@@ -21,11 +21,11 @@ Our areas, Liberty delays and power come from `lib/cml_tt.lib` and `lib/cml_ss.l
 |---|---|---|---|---|---|
 | Area (µm²) | 689.47 | 7.26 | 689.47 | 7.26 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
 | Load of the Liberty delays and kit power (fF) | 17.00 | 12.26 | 17.00 | 12.12 | our Liberty grid point, `A` capacitance of sg13g2_buf_1 plus 10 fF |
-| A to Y delay, sign-off bench (ps) | 8.02 | no bench | 9.84 | no bench | `buf_delay.a_y_ps` in `build/signoff/cml/spec/values.csv` |
-| A to Y delay, Liberty at 20 ps (ps) | 8.94 | 83.30 | 10.48 | 125.91 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
-| Power at 1 GHz (µW) | 1726.9 | 29.41 | 1688.8 | 23.64 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
-| Power at 20 GHz (µW) | 1726.9 | 588.29 (above its maximum rate) | 1688.8 | 472.74 (above its maximum rate) | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
-| Maximum toggle rate (GHz) | 22.88 | 4.65 | 20.74 | 2.98 | `buf_toggle.fmax_ghz` in `build/signoff/cml/spec/values.csv`, `build/kit/sg13g2_buf_1_typ` and `build/kit/sg13g2_buf_1_slow` |
+| A to Y delay, sign-off bench (ps) | 7.54 | no bench | 9.42 | no bench | `buf_delay.a_y_ps` in `build/signoff/cml/spec/values.csv` |
+| A to Y delay, Liberty at 20 ps (ps) | 7.97 | 83.30 | 9.61 | 125.91 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
+| Power at 1 GHz (µW) | 1719.1 | 29.41 | 1665.2 | 23.64 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
+| Power at 20 GHz (µW) | 1719.1 | 588.29 (above its maximum rate) | 1665.2 | 472.74 (above its maximum rate) | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
+| Maximum toggle rate (GHz) | 24.35 | 4.65 | 21.39 | 2.98 | `buf_toggle.fmax_ghz` in `build/signoff/cml/spec/values.csv`, `build/kit/sg13g2_buf_1_typ` and `build/kit/sg13g2_buf_1_slow` |
 
 ## cml_latch_x1 and sg13g2_dlhq_1
 
@@ -33,13 +33,13 @@ Our areas, Liberty delays and power come from `lib/cml_tt.lib` and `lib/cml_ss.l
 |---|---|---|---|---|---|
 | Area (µm²) | 1161.22 | 30.84 | 1161.22 | 30.84 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
 | Load of the Liberty delays and kit power (fF) | 17.00 | 12.28 | 17.00 | 12.13 | our Liberty grid point, `D` capacitance of sg13g2_dlhq_1 plus 10 fF |
-| D to Q delay, sign-off bench (ps) | 15.12 | no bench | 18.33 | no bench | `latch_delay.d_q_ps` in `build/signoff/cml/spec/values.csv` |
-| D to Q delay, Liberty at 20 ps (ps) | 14.21 | 210.72 | 17.05 | 325.12 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
-| CK to Q delay, sign-off bench (ps) | 15.29 | no bench | 19.18 | no bench | `latch_delay.ck_q_ps` in `build/signoff/cml/spec/values.csv` |
-| CK to Q delay, Liberty at 20 ps (ps) | 16.12 | 189.70 | 19.96 | 297.05 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
-| Power at 1 GHz (µW) | 1479.0 | 40.43 | 1445.6 | 31.52 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
-| Power at 20 GHz (µW) | 1479.0 | 808.68 (above its maximum rate) | 1445.6 | 630.27 (above its maximum rate) | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
-| Maximum clock rate (GHz) | 23.97 | 6.61 | 21.06 | 4.11 | `latch_toggle.fmax_ghz` in `build/signoff/cml/spec/values.csv`, `build/kit/sg13g2_dlhq_1_typ` and `build/kit/sg13g2_dlhq_1_slow` |
+| D to Q delay, sign-off bench (ps) | 15.57 | no bench | 18.74 | no bench | `latch_delay.d_q_ps` in `build/signoff/cml/spec/values.csv` |
+| D to Q delay, Liberty at 20 ps (ps) | 14.43 | 210.72 | 17.28 | 325.12 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
+| CK to Q delay, sign-off bench (ps) | 15.12 | no bench | 19.01 | no bench | `latch_delay.ck_q_ps` in `build/signoff/cml/spec/values.csv` |
+| CK to Q delay, Liberty at 20 ps (ps) | 16.28 | 189.70 | 19.96 | 297.05 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
+| Power at 1 GHz (µW) | 1470.9 | 40.43 | 1423.8 | 31.52 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
+| Power at 20 GHz (µW) | 1470.9 | 808.68 (above its maximum rate) | 1423.8 | 630.27 (above its maximum rate) | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
+| Maximum clock rate (GHz) | 24.60 | 6.61 | 21.28 | 4.11 | `latch_toggle.fmax_ghz` in `build/signoff/cml/spec/values.csv`, `build/kit/sg13g2_dlhq_1_typ` and `build/kit/sg13g2_dlhq_1_slow` |
 
 ## cml_mux2_x1 and sg13g2_mux2_1
 
@@ -47,13 +47,13 @@ Our areas, Liberty delays and power come from `lib/cml_tt.lib` and `lib/cml_ss.l
 |---|---|---|---|---|---|
 | Area (µm²) | 1161.22 | 18.14 | 1161.22 | 18.14 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
 | Load of the Liberty delays and kit power (fF) | 17.00 | 12.78 | 17.00 | 12.59 | our Liberty grid point, `A0` capacitance of sg13g2_mux2_1 plus 10 fF |
-| D to Y delay, sign-off bench (ps) | 7.80 | no bench | 9.33 | no bench | `mux_delay.d_y_ps` in `build/signoff/cml/spec/values.csv` |
-| D to Y delay, Liberty at 20 ps (ps) | 7.60 | 136.91 | 8.92 | 213.07 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
-| S to Y delay, sign-off bench (ps) | 10.43 | no bench | 12.72 | no bench | `mux_delay.s_y_ps` in `build/signoff/cml/spec/values.csv` |
-| S to Y delay, Liberty at 20 ps (ps) | 12.49 | 173.96 | 14.24 | 269.79 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
-| Power at 1 GHz (µW) | 2460.5 | 36.64 | 2403.8 | 29.50 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
-| Power at 20 GHz (µW) | 2460.5 | 732.85 (above its maximum rate) | 2403.8 | 589.95 (above its maximum rate) | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
-| Maximum toggle rate (GHz) | 22.53 | 3.11 | 20.21 | 1.94 | `mux_toggle.fmax_ghz` in `build/signoff/cml/spec/values.csv`, `build/kit/sg13g2_mux2_1_typ` and `build/kit/sg13g2_mux2_1_slow` |
+| D to Y delay, sign-off bench (ps) | 7.21 | no bench | 8.67 | no bench | `mux_delay.d_y_ps` in `build/signoff/cml/spec/values.csv` |
+| D to Y delay, Liberty at 20 ps (ps) | 7.15 | 136.91 | 8.41 | 213.07 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
+| S to Y delay, sign-off bench (ps) | 9.70 | no bench | 12.14 | no bench | `mux_delay.s_y_ps` in `build/signoff/cml/spec/values.csv` |
+| S to Y delay, Liberty at 20 ps (ps) | 10.96 | 173.96 | 12.72 | 269.79 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
+| Power at 1 GHz (µW) | 2449.0 | 36.64 | 2369.9 | 29.50 | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
+| Power at 20 GHz (µW) | 2449.0 | 732.85 (above its maximum rate) | 2369.9 | 589.95 (above its maximum rate) | `lib/cml_tt.lib`, `lib/cml_ss.lib`, `sg13g2_stdcell_typ_1p20V_25C.lib`, `sg13g2_stdcell_slow_1p08V_125C.lib` |
+| Maximum toggle rate (GHz) | 24.73 | 3.11 | 21.62 | 1.94 | `mux_toggle.fmax_ghz` in `build/signoff/cml/spec/values.csv`, `build/kit/sg13g2_mux2_1_typ` and `build/kit/sg13g2_mux2_1_slow` |
 
 ## Delay
 
