@@ -374,3 +374,51 @@ Changes during the build
      - ``bias_tail`` feeds a cml_buf_x1, whose tail is now 0.7 mA, while the plan's row speaks of one 0.6 mA tail.
      - The row takes plus or minus 10 % of the buffer's tail from the cell table (0.63 mA to 0.77 mA), and the mirror equation in ``tests/test_mirror.py`` reads the buffer's Nx and emitter resistor from the schematic and gives 0.700 mA.
      - Spec row ``bias_tail``, the fault ``buf_tail_detached_current`` and ``tests/test_mirror.py``.
+   * - B30
+     - A switching tail kicked the shared bias track
+     - high
+     - The ``bias_kick`` bench (eight cml_buf_x1 toggling in phase at 10 GHz and a quiet victim on one track fed by cml_bias) gave the victim a tail ripple of 27.10 % at tt and 20.72 % at ss on the Release 1 cells without a filter (``signoff sim`` of the bench on the cells of ``6c1b35e``, with the base ripple read at VB: 28.62 % and 21.90 % by the second method).
+     - Every tail takes its base through an rppd from the track and an LV nmos capacitor to VEE, sized from its current (``bias_filter`` in ``rules/template.yml``, 0.18 ns), two alike on a single tail and one beside each follower source, and cml_bias holds VB with about 1.3 pF of nmos capacitors. On ``51e0200`` the victim's ripple is 0.0066 % at tt and 0.0052 % at ss. The toggle rates rose with the filter alone (sign-off run of the first filtered cells, before the outputs were redrawn): buffer 22.88 to 24.35 GHz at tt and 20.74 to 21.39 GHz at ss, selector 20.21 to 20.85 GHz at ss. The base resistor costs every tail the same drop, 0.48 % of the victim's tail at tt in the two ``bias_kick`` runs, and the least selector tail of the sweep went from 0.954 mA to 0.950 mA.
+     - Spec rows ``bias_kick`` and ``bias_gate`` at tt and ss, the second method inside ``python3 -m cmlcells kick`` (the base ripple over RE + 1/gm within 25 % at every run) with ``tests/test_kick.py``, the filter sizes of every schematic in ``make currents`` with ``tests/test_currents.py``, the tail rows at tt and ss from -40 °C to 125 °C at both supply ends, and ``make sweep``.
+   * - B31
+     - The filter's Via1 to VEE sat under the router's strap vias
+     - medium
+     - The first filter layout dropped its capacitor's link to VEE through a Via1 inside the rail. The cells passed drc and abutment, but the routed block failed the kit's V1.a, V1.b and M2.c1 rules where the strap stacks on the rail landed on the same spot.
+     - The link's Via1 sits 1.5 um above the cell bottom, clear of the rail, and Metal1 carries it down into the rail.
+     - Check ``routed`` of the sign-off (kit DRC and LVS of the block).
+   * - B32
+     - A rail cut that the ptap strip bridged passed every check
+     - medium
+     - In a random fault draw, a VEE rail cut over one site of cml_ef_x1 passed drc, lvs, abutment, lef and the rail check, because the ptap strip's Metal1 bridged the cut at a third of the rail's width.
+     - ``decks/supply_rails.drc`` judges the merged Metal1 in each rail's band: its net label, its centre on the cell edge, its 1.80 um width and no break from edge to edge. The one-site cut now fails with "VEE rail open over x 2.880..3.840 um, 0.600 um of 1.800 um left".
+     - ``make decks`` and ``tests/test_decks.py``, with 22 planted rail cases on cml_ef_x1 from ``tests/cases/decks_planted.rb`` (cuts bridged and not, one grid step narrow, wide or shifted, a missing or swapped label) and every built cell.
+   * - B33
+     - The latch's and the selector's outputs were wired unalike
+     - medium
+     - Magic coupled the latch's Q 980 aF and Q_N 138 aF to the data pair's emitter node, and the selector's Y 637 aF and Y_N 149 aF to e1, because their cross-coupling runs and collector crossings were drawn at different heights. The symmetry deck compares device and contact layers only.
+     - The selector holds the D1 pair inside and the D0 pair outside, so Y and Y_N are mirror images, and the latch's cross-coupling runs are mirror images that cross once with equal Metal1 steps. The latch's D to Q grew by 0.27 ps.
+     - ``python3 -m cmlcells balance`` in ``make test``, 50 aF on every coupling and total of every output pair, with ``tests/test_balance.py``. It matches devices without the junction area that Magic gives to one finger of a shared diffusion, and merges parallel fingers before its symmetry search.
+   * - B34
+     - Duty-cycle distortion had no bench, and a start from one state faked it
+     - medium
+     - A bench that started with the data input held in one state read -0.75 ps or +0.85 ps on the buffer, by which state, because the npn13G2 self-heating keeps the side that conducted at the operating point warmer for nanoseconds.
+     - Each logic cell's DCD bench toggles one data input at 10 GHz from its crossing point and takes the worst of eight periods. Each delay bench also times a copy with its data pair swapped, and twice the mean falling minus rising differential delay of both copies must agree with the signed DCD within 1 ps. On ``51e0200`` the worst DCD is 0.04 ps, against 2 ps.
+     - Spec rows ``buf_dcd``, ``ef_dcd``, ``latch_dcd`` and ``mux_dcd`` at tt and ss, ``tests/test_dcd.py`` with the comparison at both corners, planted outputs and the fault patch ``tests/faults/buf_y_offset.patch``. With one copy alone the selector at tt misses 1 ps (1.064 ps), a listed miss.
+   * - B35
+     - The latch's CK to Q and hold tables disagreed with the arcs check
+     - medium
+     - With the filter, the characteriser's CK to Q fall at ss and 17 fF read 18.56 ps where signoff read 20.56 ps, because the characteriser opened the latch 150 ps after a data change and the arcs check holds each input for 2 ns. Its hold trial allowed half the real swing where signoff allows half of the stated levels.
+     - Each CK to Q run walks to its hold state as the arcs check does (open, close, 2 ns, new data, 2 ns, open) and fails unless the pair holds the stored value at the edge. A hold trial also fails when a standing output passes the middle of its stated levels. The CK to Q fall at ss and 17 fF now reads 20.60 ps.
+     - Check ``arcs`` at tt and ss (312 items), and ``tests/test_characterize.py``.
+   * - B36
+     - The bias pin's capacitance depended on where it was read
+     - low
+     - Through the filter, VB's capacitance at 1 GHz was 67.7 fF on the buffer at tt and a 10 mV step charged 118.6 fF in 500 ps, because the filter's capacitor sits behind its resistor.
+     - The characteriser reads the bias pins at 10 MHz, below the filters' 0.9 GHz corner, which gives 210.9 fF, and the step's charge is counted over 2.9 ns, which gives 187.9 fF.
+     - ``tests/test_characterize.py``, the step against the AC point within 20 %.
+   * - B37
+     - The selector's operating point failed again at bcs, 125 °C and 2.625 V
+     - medium
+     - After the filters and the redrawn selector, ``make sweep`` lost one state of ``mux_dc`` at swing_high: gmin and source stepping ended on a singular matrix at an inner collector node of the selector.
+     - Both configurations add ``rshunt=1e12`` to ``noopiter``, 1 pA at a volt from every node to ground, which solves that state. More gmin or source steps and more iterations did not.
+     - ``make sweep`` (20 rows) and ``tests/test_sweep.py``, which holds the two configurations and the VCE tests' header to the same options.

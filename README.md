@@ -110,22 +110,26 @@ The VCE bench solves -40 °C, 27 °C and 125 °C at both supply ends within each
 
 ## Release 1 status
 
-Release 1 is the bias mirror, the buffer, the follower, the latch, the selector and the four fillers, placed and routed in the block. Every spec row is met at tt and ss. It is not signed off yet, because two items stay open as tool problems, each with the project's own check in its place, and `signoff/pending` still lists the later cells, rows and views of the specification. The figures below come from `signoff run signoff/cml.toml` on `63dea41` (verdict SIGNOFF OPEN), from `make rails` and from `make sweep` on the same sources.
+Release 1 is the bias mirror, the buffer, the follower, the latch, the selector and the four fillers, placed and routed in the block. Every spec row is met at tt and ss. It is not signed off yet, because two items stay open as tool problems, each with the project's own check in its place, and `signoff/pending` still lists the later cells, rows and views of the specification. The figures below come from `signoff run signoff/cml.toml` on `51e0200` (verdict SIGNOFF OPEN), from `make rails` and from `make sweep` on the same sources.
 
 | Item | Result |
 |---|---|
 | DRC, LVS and extraction of every cell | pass: drc 9 of 9, lvs 18 of 18, pex 9 of 9 |
 | abutment | pass: every pair of cells side by side in both flips, and above and below each cell with itself and a sample of the others |
 | LEF abstracts | 26 of 27 items pass. The antenna area of the latch's Q and Q_N is a tool row, and `tests/test_lef_antenna.py` checks it instead |
-| Liberty, arcs and logic | pass: 59, 252 and 34 items |
+| Liberty, arcs and logic | pass: 59, 312 and 34 items |
 | routed block | pass: 40 instances (13 cells and 27 fillers) on 197.76 um by 138.36 um, kit DRC and LVS clean |
 | rail segments | pass: worst 0.768 mA and 0.072 mV, against 0.9 mA and 5 mV |
-| swing at tt and ss, -40 °C to 125 °C, 2.375 V to 2.625 V, each output | pass: 306.6 mV to 349.2 mV |
-| tail and follower currents, same points | pass: buffer 0.682 to 0.715 mA, latch 0.584 to 0.615 mA, selector 0.972 to 1.019 mA, follower 0.680 to 0.712 mA |
-| largest DC VCE at tt and ss | pass: 1.267 V (cml_ef_x1), against 1.40 V |
-| corner sweep, 19 rows | pass: swing 274.3 mV to 351.9 mV, largest VCE 1.340 V (cml_ef_x1 at bcs models), least selector tail 0.954 mA |
-| delays at ss | pass: buffer 9.84 ps, follower 2.78 ps, latch D to Q 18.33 ps and CK to Q 19.18 ps, selector D to Y 9.33 ps and S to Y 12.72 ps |
-| toggle rates at tt and ss | pass: buffer 22.88 and 20.74 GHz, follower 53.18 and 42.57 GHz, latch 23.97 and 21.06 GHz, selector 22.53 and 20.21 GHz |
+| swing at tt and ss, -40 °C to 125 °C, 2.375 V to 2.625 V, each output | pass: 305.9 mV to 343.1 mV |
+| tail and follower currents, same points | pass: buffer 0.680 to 0.705 mA, latch 0.582 to 0.605 mA, selector 0.969 to 1.005 mA, follower 0.678 to 0.702 mA |
+| VB, the gate of the filter capacitors, same points | pass: 0.837 V to 1.019 V, against 1.2 V |
+| largest DC VCE at tt and ss | pass: 1.272 V (cml_ef_x1), against 1.40 V |
+| corner sweep, 20 rows | pass: swing 273.2 mV to 350.8 mV, largest VCE 1.341 V (cml_ef_x1 at bcs models), least selector tail 0.950 mA, VB at most 1.019 V |
+| delays at ss | pass: buffer 9.42 ps, follower 2.58 ps, latch D to Q 18.74 ps and CK to Q 19.01 ps, selector D to Y 8.67 ps and S to Y 12.14 ps |
+| toggle rates at tt and ss | pass: buffer 24.35 and 21.39 GHz, follower 53.74 and 42.80 GHz, latch 24.60 and 21.28 GHz, selector 24.73 and 21.62 GHz |
+| bias kick, a quiet buffer's tail ripple with eight toggling at 10 GHz | pass: 0.0066 % at tt and 0.0052 % at ss, against 5 % |
+| duty-cycle distortion at 10 GHz, tt and ss | pass: at most 0.04 ps (cml_ef_x1 at ss), against 2 ps |
+| output balance of the extracted cells | pass: every coupling and total of each output pair within 50 aF, worst 15.5 aF (the latch's totals) |
 | faults | 4 of 5 caught. The selector swap for the logic check stops ngspice in its first picosecond, a tool row, and the same patch is caught by the VCE bench |
 
 ## Layout

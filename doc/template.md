@@ -41,7 +41,7 @@ Every tail takes its base from the bias track through a filter, so that the kick
 | cml_mux2_x1 (1.0 mA) | 2 | 1.40 kohm, l = 2.45 um | 4 fingers |
 | cml_ef_x1 (0.7 mA a source) | 1 a source | 1.00 kohm, l = 1.67 um | 6 fingers |
 
-The gate sits at VB, which the row `bias_gate` holds under 1.2 V, the LV device's rating, at every corner of the sign-off and the sweep, from -40 to 125 °C. An LV gate gives about 12.6 fF per um2 at 1 V against 4.7 for the HV device, and a MIM capacitor would take Metal5 and TopMetal1, which the router and the straps use. cml_bias holds VB with two more nmos capacitors, three fingers of 28 um by 0.6 um each in columns at its sides (about 1.3 pF in all).
+The gate sits at VB, which the row `bias_gate` holds under 1.2 V, the LV device's rating, at every corner of the sign-off and the sweep, from -40 to 125 °C. An LV gate gives about 12.6 fF per um2 at 1 V (an ngspice AC point of `sg13_lv_nmos` at tt), three times what the HV device's 7.4 nm oxide gives against the LV device's 2.2 nm, and a MIM capacitor would take Metal5 and TopMetal1, which the router and the straps use. cml_bias holds VB with two more nmos capacitors, three fingers of 28 um by 0.6 um each in columns at its sides (about 1.3 pF in all).
 
 ## Device stacks of the tallest cells
 
