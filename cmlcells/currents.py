@@ -60,13 +60,13 @@ def read_cells(path):
     return cells
 
 
-def device_sizes(path, cell):
-    """Nx of every device in the cell's subcircuit of a CDL netlist"""
+def subckt_words(path, cell):
+    """The words of every device line in the cell's subcircuit of a CDL netlist"""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise CurrentError(f"cannot read {path}: {error}") from None
-    sizes, inside = {}, False
+    lines, inside = [], False
     for line in text.splitlines():
         words = line.split()
         if not words:
@@ -76,10 +76,18 @@ def device_sizes(path, cell):
         elif words[0].lower() == ".ends":
             inside = False
         elif inside:
-            for word in words[1:]:
-                key, _, value = word.partition("=")
-                if key.lower() == "nx" and value.isdigit():
-                    sizes[words[0]] = int(value)
+            lines.append(words)
+    return lines
+
+
+def device_sizes(path, cell):
+    """Nx of every device in the cell's subcircuit of a CDL netlist"""
+    sizes = {}
+    for words in subckt_words(path, cell):
+        for word in words[1:]:
+            key, _, value = word.partition("=")
+            if key.lower() == "nx" and value.isdigit():
+                sizes[words[0]] = int(value)
     if not sizes:
         raise CurrentError(f"{path}: no device with Nx in subcircuit {cell}")
     return sizes
@@ -87,30 +95,20 @@ def device_sizes(path, cell):
 
 def filter_devices(path, cell):
     """The rppd and nmos instances of the cell's base filters (XRB and XMB) in a CDL netlist"""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CurrentError(f"cannot read {path}: {error}") from None
-    found, inside = {}, False
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
+    found = {}
+    for words in subckt_words(path, cell):
+        if not words[0].upper().startswith(("XRB", "XMB")):
             continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].upper().startswith(("XRB", "XMB")):
-            parameters = {}
-            for word in words[1:]:
-                key, equals, value = word.partition("=")
-                if equals:
-                    try:
-                        parameters[key.lower()] = spice_number(value)
-                    except ValueError:
-                        raise CurrentError(f"{path}: {words[0]} has {word}, not a number") from None
-            model = next((word for word in words[1:] if "=" not in word and word in ("rppd", "sg13_lv_nmos")), None)
-            found[words[0].upper()] = (model, parameters)
+        parameters = {}
+        for word in words[1:]:
+            key, equals, value = word.partition("=")
+            if equals:
+                try:
+                    parameters[key.lower()] = spice_number(value)
+                except ValueError:
+                    raise CurrentError(f"{path}: {words[0]} has {word}, not a number") from None
+        model = next((word for word in words[1:] if "=" not in word and word in ("rppd", "sg13_lv_nmos")), None)
+        found[words[0].upper()] = (model, parameters)
     return found
 
 
