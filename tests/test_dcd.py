@@ -216,7 +216,7 @@ def delay(rise, fall, rise_swapped, fall_swapped, edge="a_y"):
 def test_delay_dcd_is_twice_the_mean_edge_difference():
     # Mean rise 7.05 ps, mean fall 8.25 ps: the high time gains 1.2 ps and the low time loses 1.2 ps
     value = figures.delay_dcd(delay(7.0, 8.2, 7.1, 8.3), "a_y")
-    print(f"rise 7.0 and 7.1 ps, fall 8.2 and 8.3 ps: {value:+.3f} ps, by hand +2.400 ps")
+    print(f"rise 7.0 and 7.1 ps, fall 8.2 and 8.3 ps: {value:+.3f} ps, 2 x (8.25 - 7.05) = +2.400 ps")
     assert value == pytest.approx(2.4)
     assert figures.dcd_agrees(dcd(2.4), delay(7.0, 8.2, 7.1, 8.3), "a_y")[1] == pytest.approx(2.4)
     print("a DCD of half that, as without the factor of 2, must fail")
