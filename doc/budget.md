@@ -2,6 +2,27 @@
 
 CI must finish within 60 minutes, and the budget must close on a 2-core machine with 10 minutes to spare. Every step below was timed with `time` from a clean `build/`, once on the 8-core machine and once under `taskset -c 0,1`, in the order that `.ci/run` runs them.
 
+## Measured with the base filters
+
+Every tail with its base filter, the bias-kick and duty-cycle benches, the redrawn latch and selector outputs, the characteriser's 2 ns clock runs and the balance check, timed on 2026-12-23 on a clean clone of `e1e0e6e` under `taskset -c 0,1`, one step after the other, in the order that `.ci/run` runs them. The whole `.ci/run` ran on another clean clone of the same sources under `taskset -c 2-7` (6 cores) at the same time, packages already present.
+
+| Step | Command | 2 cores |
+|---|---|---|
+| layouts, netlists, extraction, LEF | `make -j2 netlists gds extract lef` | 18 s |
+| characterisation and Verilog | `make lib verilog` | 3 min 5 s |
+| routed block, OpenROAD and the GDS merge | `make block` | 5 s |
+| template decks | `make decks` | 6 s |
+| level, current, rail and balance checks | `make levels currents rails balance` | 1 s |
+| unit tests | `make unit` | 4 min 39 s |
+| sign-off | `signoff run signoff/cml.toml` | 8 min 17 s |
+| total of the steps | | 16 min 32 s |
+| corner sweep, outside CI | `make sweep` | 1 min 28 s |
+| whole `.ci/run` on a clean clone | `CI=true HOME=/nonexistent bash .ci/run` | 7 min 17 s on 6 cores |
+
+On 2 cores the sign-off's checks took, as it printed them: spec 452 s, arcs 90 s, logic 88 s, faults 44 s, routed 38 s, drc 27 s, lvs and pex 23 s each and abutment 22 s. The spec check more than doubled: the delay benches now time a second copy of each cell with its data pair swapped, the four duty-cycle benches are new, and `bias_kick` simulates nine buffers, two mirrors and eight loads for 6 ns at each corner. The unit tests grew by `tests/test_dcd.py` (2 min 49 s on 2 cores, most of it the duty-cycle and delay benches at tt and ss through `signoff sim`), and the characterisation by the latch's clock runs of 6.5 ns. The balance check took 2 min 17 s on one core until it merged the parallel fingers of the filter capacitors before its symmetry search, and now takes 0.2 s.
+
+Scaled to the whole library as the projection below scales them, these steps break the 60-minute bar. Characterisation grows to about 11 min with five sequential cells, sign-off to about 28 min for 17 cells and the unit tests to about 10 min, which with the set-up, layouts, block and the upset study's 13 min makes about 66 min. The projection table below still holds the figures of the plan's first budget. The single ngspice process a search and the shared readers of the next issue are where this must be won back, and its timed steps replace these rows.
+
 ## Measured with the re-sized cells
 
 The buffer at 0.7 mA, the follower at 0.7 mA a side, the selector at 1.0 mA and the latch at 0.6 mA, with the block's straps every 10 um, timed on 2026-12-22 on a clean clone of `82c115a` under `taskset -c 0,1`, one step after the other, in the order that `.ci/run` runs them. The 8-core column comes from runs in the working tree on the same sources, and the whole `.ci/run` from a clean clone under `taskset -c 2-7` (6 cores), packages already present.
