@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from cmlcells import config, liberty, table
-from cmlcells.spice import SpiceError, kit_folder, run_ngspice
+from cmlcells.spice import Session, SpiceError, bisect, kit_folder, read_wrdata, run_ngspice
 
 PROJECT = Path(__file__).resolve().parent.parent
 CONFIG = PROJECT / "signoff" / "cml.toml"
@@ -296,56 +296,51 @@ def circuit(cell, corner, folder=EXTRACTED):
     return lines
 
 
-def transient_deck(cell, corner, runs, folder=EXTRACTED):
+def circuit_deck(cell, corner, run, folder=EXTRACTED):
+    """The deck up to its control block, with the sources of one run, which run_commands can change."""
     lines = [f"* {cell.name} at {corner.name}"] + header(corner) + circuit(cell, corner, folder)
-    first = waveforms(cell, corner, runs[0])
-    for pin, series in first.items():
+    for pin, series in waveforms(cell, corner, run).items():
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({pwl_text(series)})")
     for pin in cell.outputs:
-        lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {runs[0].load:g}f")
-    lines.append(OPTIONS)
+        lines.append(f"cload_{pin.lower()} {pin.lower()} 0 {run.load:g}f")
+    return lines + [OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
-    vectors = [f"v({pin.lower()})" for pin in first] + [f"v({pin.lower()})" for pin in cell.outputs]
-    vectors += [f"i(v{pin.lower()})" for pin in first] + ["i(vvccd)"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+def run_commands(cell, corner, run, wave):
+    """Set the sources and the load of one run, simulate it and write its waveforms."""
+    commands = []
+    inputs = waveforms(cell, corner, run)
+    for pin, series in inputs.items():
+        values = " ".join(f"{time * 1e-12:.6e} {volts:.6f}" for time, volts in series)
+        commands.append(f"alter @v{pin.lower()}[pwl] = [ {values} 1 {series[-1][1]:.6f} ]")
+    for pin in cell.outputs:
+        commands.append(f"alter cload_{pin.lower()} = {run.load * 1e-15:.6e}")
+    vectors = [f"v({pin.lower()})" for pin in [*inputs, *cell.outputs]]
+    vectors += [f"i(v{pin.lower()})" for pin in inputs] + ["i(vvccd)"]
+    return commands + [f"tran {run.step:g}p {run.stop:g}p 0 {run.step:g}p",
+                       f"wrdata {wave} {' '.join(vectors)}", "destroy all"]
+
+
+def transient_deck(cell, corner, runs, folder=EXTRACTED):
+    lines = circuit_deck(cell, corner, runs[0], folder)
     for index, run in enumerate(runs):
-        for pin, series in waveforms(cell, corner, run).items():
-            values = " ".join(f"{time * 1e-12:.6e} {volts:.6f}" for time, volts in series)
-            lines.append(f"alter @v{pin.lower()}[pwl] = [ {values} 1 {series[-1][1]:.6f} ]")
-        for pin in cell.outputs:
-            lines.append(f"alter cload_{pin.lower()} = {run.load * 1e-15:.6e}")
-        lines.append(f"tran {run.step:g}p {run.stop:g}p 0 {run.step:g}p")
-        lines.append(f"wrdata run{index}.txt {' '.join(vectors)}")
-        lines.append("destroy all")
-    lines += ["quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+        lines += run_commands(cell, corner, run, f"run{index}.txt")
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
 # Waveform reading
 
-def read_wrdata(path):
+def read_columns(path):
+    """The vectors of a wrdata file by name, time in ps."""
     try:
         text = Path(path).read_text()
     except OSError:
         raise SpiceError(f"ngspice wrote no {path}") from None
-    rows = text.split("\n")
-    names = rows[0].split()
-    if not names or names[0] != "time":
-        raise SpiceError(f"{path}: no vector names in the first line")
-    columns = {name: [] for name in names}
-    for number, row in enumerate(rows[1:], start=2):
-        if not row.strip():
-            continue
-        items = row.split()
-        if len(items) != len(names):
-            raise SpiceError(f"{path} line {number}: {len(items)} values for {len(names)} vectors")
-        try:
-            for name, item in zip(names, items):
-                columns[name].append(float(item))
-        except ValueError:
-            raise SpiceError(f"{path} line {number}: cannot read {row!r}") from None
-    if len(columns["time"]) < 2:
-        raise SpiceError(f"{path} holds no waveform")
+    try:
+        names, rows = read_wrdata(text)
+    except SpiceError as error:
+        raise SpiceError(f"{path}: {error}") from None
+    columns = {name: list(values) for name, values in zip(names, zip(*rows))}
     columns["time"] = [time * 1e12 for time in columns["time"]]
     return columns
 
@@ -624,7 +619,7 @@ def run_transients(job):
     run_ngspice(job.folder, text)
     results = []
     for index, run in enumerate(job.runs):
-        results.append(read_wrdata(job.folder / f"run{index}.txt"))
+        results.append(read_columns(job.folder / f"run{index}.txt"))
     return results
 
 
@@ -638,38 +633,29 @@ def arc_job(job):
     return {"edges": edges, "charges": charges, "power": power}
 
 
-def trial(job, offset, step):
-    kind, data_rising, clock_slew, data_slew = job.search
-    run = constraint_run(job.cell, kind, data_rising, offset, clock_slew, data_slew)
-    single = Job("trial", job.cell, job.corner, job.folder / f"step{step}", job.label, [run], extracted=job.extracted)
-    return works(job.cell, job.corner, run_transients(single)[0], run)
-
-
-def bisect(passes, low, high, steps):
-    """Least passing value between a failing low end and a passing high end.
-
-    passes(value, step) runs one trial. Both ends are tried first, and a search
-    whose ends do not fail and pass is undecided and raises.
-    """
-    if not passes(high, 0):
-        raise SpiceError(f"undecided: the trial at {high:g} ps, the passing end, failed")
-    if passes(low, 1):
-        raise SpiceError(f"undecided: the trial at {low:g} ps, the failing end, passed")
-    for step in range(steps):
-        middle = (low + high) / 2
-        if passes(middle, step + 2):
-            high = middle
-        else:
-            low = middle
-    return high
-
-
 def constraint_job(job):
+    """The least passing offset, every trial a step of one ngspice process."""
     kind, data_rising, clock_slew, data_slew = job.search
+    cell, corner = job.cell, job.corner
+    steps = itertools.count()
+
+    def trial_run(offset):
+        return constraint_run(cell, kind, data_rising, offset, clock_slew, data_slew)
+
+    def passes(offset):
+        run = trial_run(offset)
+        wave = job.folder / f"step{next(steps)}.txt"
+        wave.unlink(missing_ok=True)
+        session.step(["reset", *run_commands(cell, corner, run, wave.name)])
+        return works(cell, corner, read_columns(wave), run)
+
+    deck = circuit_deck(cell, corner, trial_run(0.0), job.extracted) + [".endc", ".end", ""]
     try:
-        value = bisect(lambda offset, step: trial(job, offset, step), *SEARCH_RANGE_PS, SEARCH_STEPS)
+        with Session(job.folder, "\n".join(deck)) as session:
+            value = bisect(passes, SEARCH_RANGE_PS[1], SEARCH_RANGE_PS[0], SEARCH_STEPS,
+                           name=lambda offset: f"{offset:g} ps").passed
     except SpiceError as error:
-        raise SpiceError(f"{job.cell.name} {job.corner.name} {job.label}: {error}") from None
+        raise SpiceError(f"{cell.name} {corner.name} {job.label}: {error}") from None
     return {"constraint": (kind, data_rising, clock_slew, data_slew, value)}
 
 

@@ -148,7 +148,7 @@ def wave_source(cell):
 def draw_wave(path, out, width=640, height=360):
     """An SVG of every voltage in a characterisation run."""
     try:
-        columns = characterize.read_wrdata(path)
+        columns = characterize.read_columns(path)
     except SpiceError as error:
         raise DatasheetError(str(error)) from None
     times = columns["time"]

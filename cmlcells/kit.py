@@ -11,10 +11,10 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cmlcells import liberty, toggle, vce
+from cmlcells import liberty, toggle
 from cmlcells.characterize import workers
 from cmlcells.runs import RunError, check_inputs, read_spec_table
-from cmlcells.spice import SpiceError, kit_folder, read_subckts, run_ngspice
+from cmlcells.spice import SpiceError, kit_folder, read_subckts
 
 PROJECT = Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m cmlcells kit"
@@ -438,15 +438,17 @@ def kit_function(text):
     return text.replace("*", "&").replace("+", "|")
 
 
-class KitBench:
-    """Run and judge one kit cell at one toggle frequency a call, one folder a run."""
+class KitBench(toggle.Bench):
+    """Run and judge one kit cell, the steps of a search in one ngspice process."""
 
     def __init__(self, pair, corner, library, workdir, load=WIRE_LOAD, out=sys.stdout):
         self.pair, self.corner, self.library = pair, corner, library
         self.workdir = Path(workdir)
         self.wire = load
         self.out = out
-        self.runs = 0
+        self.title = f"{pair.kit} {corner.kit} "
+        self.temperature = corner.kit_temperature
+        self.outputs = [pair.output.lower()]
         kit = kit_folder()
         self.netlist = kit / STDCELL / "spice" / "sg13g2_stdcell.spice"
         self.models = kit / MODELS / "cornerMOSlv.lib"
@@ -458,7 +460,7 @@ class KitBench:
         subckt = read_subckts(self.netlist.read_text()).get(pair.kit)
         if subckt is None:
             raise SpiceError(f"no .subckt {pair.kit} in {self.netlist}")
-        self.ports = subckt.ports
+        self.ports = [port.lower() for port in subckt.ports]
         cell = library.cell(pair.kit)
         pins = {group.arguments[0].lower() for group in cell.find("pin")}
         if set(self.ports) != pins | {"vdd", "vss"}:
@@ -477,23 +479,24 @@ class KitBench:
     def deck(self, schedule):
         supply = self.corner.kit_supply
         lines = [
-            f"Kit toggle bench {self.pair.kit} at {schedule.frequency / 1e9:.4g} GHz, {self.corner.kit} corner",
+            f"Kit toggle bench {self.pair.kit}, {self.corner.kit} corner",
             f".lib {self.models} {self.corner.mos}",
             f".include {self.netlist}",
             f".temp {self.corner.kit_temperature:g}",
+            ".param " + " ".join(f"{name}={toggle.number(value)}"
+                                 for name, value in toggle.parameters(schedule).items()),
             f"vvdd vdd 0 {supply:g}",
             "vvss vss 0 0",
         ]
 
         # Drive the toggled input, the latch's data and the held inputs
         half = supply / 2
-        drives = [(self.pair.toggled, schedule.frequency, None if self.pair.data else schedule.freeze)]
+        drives = [(self.pair.toggled, "toggle_frequency", not self.pair.data)]
         if self.pair.data:
-            drives.append((self.pair.data, schedule.frequency / 2, schedule.freeze))
-        for name, frequency, freeze in drives:
-            argument = f"2*pi*{toggle.number(frequency)}*" + (
-                f"min(time, {toggle.number(freeze)})" if freeze else "time")
-            lines.append(f"bin_{name.lower()} {name.lower()} vss V = {half:g} + {half:g}*cos({argument})")
+            drives.append((self.pair.data, "data_frequency", True))
+        for name, frequency, frozen in drives:
+            lines.append(f"bin_{name.lower()} {name.lower()} vss V = {half:g} + "
+                         f"{half:g}*cos({toggle.sine_argument(frequency, frozen)})")
         for name, high in self.pair.held.items():
             lines.append(f"vin_{name.lower()} {name.lower()} vss {supply if high else 0:g}")
         lines.append("xdut " + " ".join(self.ports) + f" {self.pair.kit}")
@@ -513,47 +516,16 @@ class KitBench:
                     lines.append(f"vload_{port} load_{port} vss {supply if held[port] else 0:g}")
         lines.append("xload " + " ".join(nets) + f" {self.pair.kit}")
         lines.append(f"cwire {output} vss {self.wire:g}")
+        return "\n".join(lines + toggle.CONTROL)
 
-        lines += [
-            ".control",
-            "set num_threads=1",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"tran {toggle.number(schedule.step)} {toggle.number(schedule.stop)} 0 {toggle.number(schedule.step)}",
-            f"linearize v({output})",
-            f"wrdata {toggle.WAVE_FILE} v({output})",
-            ".endc",
-            ".end",
-            "",
-        ]
-        return "\n".join(lines)
+    def folder(self, label=""):
+        return self.workdir / f"{self.pair.kit}_{self.corner.kit}" / label
 
-    def folder(self):
-        return self.workdir / f"{self.pair.kit}_{self.corner.kit}"
+    def schedule(self, frequency):
+        return toggle.plan_run(self.pair.kit, self.plan, self.entry, frequency)
 
-    def run(self, frequency, label):
-        schedule = toggle.plan_run(self.pair.kit, self.plan, self.entry, frequency)
-        folder = self.folder() / f"{label}_{frequency / 1e9:08.3f}ghz"
-        wave = folder / toggle.WAVE_FILE
-        if wave.exists():
-            wave.unlink()
-        self.runs += 1
-        log = run_ngspice(folder, self.deck(schedule))
-        try:
-            vce.check_temperature(log, self.corner.kit_temperature)
-            if not wave.is_file():
-                raise SpiceError(f"ngspice wrote no {toggle.WAVE_FILE}")
-            samples = toggle.read_waveform(wave.read_text(), [self.pair.output.lower()],
-                                           schedule.stop, schedule.step)
-            result = judge(samples, schedule, self.pair.output, self.corner.kit_supply)
-        except SpiceError as error:
-            raise SpiceError(f"{error}, see {folder}") from None
-        print(f"* {self.pair.kit} {self.corner.kit} {label} {toggle.describe(result)}", file=self.out, flush=True)
-        return result
-
-    def passes(self, label):
-        counter = iter(range(1, 1000))
-        return lambda frequency: self.run(frequency, f"{label}{next(counter):02d}").passed
+    def judge(self, samples, schedule):
+        return judge(samples, schedule, self.pair.output, self.corner.kit_supply)
 
 
 def rail_transitions(samples, low, high):
@@ -622,7 +594,8 @@ def search_kit(pair, corner, workdir, load=WIRE_LOAD, out=sys.stdout):
     bench = KitBench(pair, corner, library, workdir, load=load, out=out)
     started = time.monotonic()
     try:
-        found = toggle.search(bench.passes("step"))
+        with bench.passes("step") as passes:
+            found = toggle.search(passes)
     except toggle.Undecided as error:
         raise SpiceError(f"{pair.kit} at {corner.kit}: {error}") from None
     return Toggle(pair.kit, corner.kit, found.passed, found.failed, found.steps,

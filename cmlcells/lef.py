@@ -131,22 +131,19 @@ def antenna_areas(lef_text):
 
 def schematic_bases(cdl_text, cell):
     """Sum the npn13G2 base areas on every port of a cell's schematic netlist."""
-    from .spice import read_instance, read_subckts
+    from .spice import read_instance, read_subckts, value
 
     subckt = read_subckts(cdl_text).get(cell.lower())
     if subckt is None:
         raise ValueError(f'no .subckt {cell} in the netlist')
-    areas = {port: 0.0 for port in subckt.ports}
-    for line in subckt.lines:
-        if line[0] not in 'xX':
+    areas = {port.lower(): 0.0 for port in subckt.ports}
+    for statement in subckt.statements:
+        if statement.keyword[0] != 'x':
             continue
-        instance = read_instance(line)
+        instance = read_instance(statement)
         if instance.model.lower() != 'npn13g2':
             continue
-        nx = 1
-        for word in line.split():
-            if word.lower().startswith('nx='):
-                nx = int(word.split('=', 1)[1])
+        nx = int(value(instance.parameters.get('nx', '1')))
         base = instance.nodes[1].lower()
         if base in areas:
             areas[base] += base_area(nx)

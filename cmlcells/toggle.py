@@ -1,6 +1,8 @@
 """Maximum toggle rate bench."""
 
 import argparse
+import contextlib
+import itertools
 import math
 import sys
 import time
@@ -8,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from cmlcells import config, vce
-from cmlcells.spice import SpiceError, parse_number, read_subckts, run_ngspice
+from cmlcells.spice import Session, SpiceError, Undecided, bisect, read_subckts, read_wrdata
 
 PROJECT = Path(__file__).resolve().parent.parent
 CONFIG = PROJECT / "signoff" / "cml.toml"
@@ -36,11 +38,6 @@ REFERENCE_CURRENT = 100e-6
 WIRE_LOAD = 10e-15
 MIRROR = "cml_bias"
 INSTANCE = "xdut"
-WAVE_FILE = "wave.txt"
-
-
-class Undecided(Exception):
-    pass
 
 
 @dataclass
@@ -90,17 +87,6 @@ class Result:
     swing_pin: str = ""
     crossings: int = 0
     latency: float = None
-
-
-@dataclass
-class Search:
-    passed: float
-    failed: float
-    points: list
-
-    @property
-    def steps(self):
-        return len(self.points)
 
 
 # Levels
@@ -214,21 +200,39 @@ def number(value):
     return f"{value:.12g}"
 
 
-def sine_source(name, net, low, high, frequency, freeze, inverted):
+def parameters(schedule):
+    """The deck's parameters at one frequency, which each step sets with alterparam."""
+    return {"toggle_frequency": schedule.frequency, "data_frequency": schedule.frequency / 2,
+            "freeze": schedule.freeze}
+
+
+def sine_argument(frequency, frozen):
+    return f"2*pi*{frequency}*" + ("min(time, freeze)" if frozen else "time")
+
+
+def sine_source(name, net, low, high, frequency, frozen, inverted):
     middle, half = (high + low) / 2, (high - low) / 2
-    argument = f"2*pi*{number(frequency)}*" + (f"min(time, {number(freeze)})" if freeze else "time")
     sign = "-" if inverted else "+"
-    return f"{name} {net} vee V = {number(middle)} {sign} {number(half)}*cos({argument})"
+    return f"{name} {net} vee V = {number(middle)} {sign} {number(half)}*cos({sine_argument(frequency, frozen)})"
+
+
+def step_commands(schedule, outputs, wave):
+    """Set the frequency and run one step into the wave file; reset rebuilds the circuit from the deck."""
+    vectors = " ".join(f"v({net})" for net in outputs)
+    return [*(f"alterparam {name}={number(value)}" for name, value in parameters(schedule).items()), "reset",
+            f"tran {number(schedule.step)} {number(schedule.stop)} 0 {number(schedule.step)}",
+            f"linearize {vectors}", f"wrdata {wave} {vectors}", "destroy all"]
 
 
 def build_deck(cell, plan, entries, levels, header, netlists, schedule, supply, vbe, temperature=None):
-    """Write the deck of one toggle frequency; return it with the output vectors."""
+    """Write the deck at one toggle frequency, which step_commands can change; return it with the outputs."""
     entry = entries[cell]
     nets = vce.port_nets(entry)
     lines = [
-        f"Toggle bench {cell} at {schedule.frequency / 1e9:.4g} GHz",
+        f"Toggle bench {cell}",
         *header,
         *(f'.include "{path}"' for path in netlists),
+        ".param " + " ".join(f"{name}={number(value)}" for name, value in parameters(schedule).items()),
     ]
     if temperature is not None:
         lines.append(f".temp {temperature:g}")
@@ -241,14 +245,14 @@ def build_deck(cell, plan, entries, levels, header, netlists, schedule, supply, 
 
     # Drive the toggled pair, the latch's data pair and the held pins
     cell_levels = levels[cell]
-    for pair, frequency, freeze in ((plan.toggled, schedule.frequency, None if plan.data else schedule.freeze),
-                                    (plan.data, schedule.frequency / 2, schedule.freeze)):
+    for pair, frequency, frozen in ((plan.toggled, "toggle_frequency", not plan.data),
+                                    (plan.data, "data_frequency", True)):
         if not pair:
             continue
         for pin, inverted in zip(pair, (False, True)):
             low, high = pin_levels(cell_levels, cell, pin, supply, vbe)
             lines.append(sine_source(f"bin_{pin.lower()}", nets[pin.lower()], low, high,
-                                     frequency, freeze, inverted))
+                                     frequency, frozen, inverted))
     for pin, value in plan.held.items():
         for name, high in ((pin, value), (pin + "_N", not value)):
             low_level, high_level = pin_levels(cell_levels, cell, name, supply, vbe)
@@ -260,19 +264,11 @@ def build_deck(cell, plan, entries, levels, header, netlists, schedule, supply, 
     outputs = [nets[pin.lower()] for pin in plan.output]
     lines += load_lines(plan, entries[plan.load], levels[plan.load], outputs, supply, vbe)
 
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {number(schedule.step)} {number(schedule.stop)} 0 {number(schedule.step)}",
-        "linearize " + " ".join(f"v({net})" for net in outputs),
-        f"wrdata {WAVE_FILE} " + " ".join(f"v({net})" for net in outputs),
-        ".endc",
-        ".end",
-        "",
-    ]
+    lines += CONTROL
     return "\n".join(lines), outputs
+
+
+CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ".endc", ".end", ""]
 
 
 def load_lines(plan, entry, load_levels, outputs, supply, vbe):
@@ -310,23 +306,8 @@ def load_lines(plan, entry, load_levels, outputs, supply, vbe):
 # Waveform
 
 def read_waveform(text, outputs, stop, step):
-    """Read the wrdata file: a header of vector names, then time and one column a vector."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise SpiceError("the waveform file is empty")
-    names = [name.lower() for name in lines[0]]
-    wanted = ["time"] + [f"v({net})" for net in outputs]
-    if names != wanted:
-        raise SpiceError(f"the waveform file names {' '.join(lines[0])}, not {' '.join(wanted)}")
-    samples = []
-    for row_number, row in enumerate(lines[1:], start=2):
-        if len(row) != len(wanted):
-            raise SpiceError(f"waveform line {row_number} holds {len(row)} values, not {len(wanted)}")
-        samples.append(tuple(parse_number(value, f"waveform line {row_number}") for value in row))
-    if len(samples) < 2:
-        raise SpiceError("the waveform file holds no samples")
-    if any(later[0] <= earlier[0] for earlier, later in zip(samples, samples[1:])):
-        raise SpiceError("the waveform's time does not increase")
+    """Read the wrdata file of one step and check that it reaches the end of the run."""
+    _, samples = read_wrdata(text, ["time"] + [f"v({net})" for net in outputs])
     # Linearize can drop the last step to rounding
     if samples[-1][0] < stop - 1.01 * step:
         raise SpiceError(f"the waveform ends at {samples[-1][0] * 1e12:.1f} ps, "
@@ -423,27 +404,8 @@ def bracket(points):
 
 
 def search(passes, low=LOWEST, high=HIGHEST, limit=MAX_SIMULATIONS):
-    """Bisect in log(f) between low and high; passes(frequency) returns True or False.
-
-    Both ends are run first. The search is undecided unless low passes and high fails.
-    """
-    points = [(low, bool(passes(low))), (high, bool(passes(high)))]
-    if not points[0][1] or points[1][1]:
-        raise Undecided(
-            f"the search has not decided: {low / 1e9:g} GHz must pass and {high / 1e9:g} GHz "
-            f"must fail, but {low / 1e9:g} GHz {'passed' if points[0][1] else 'failed'} and "
-            f"{high / 1e9:g} GHz {'passed' if points[1][1] else 'failed'}"
-        )
-    while len(points) < limit:
-        middle = math.sqrt(low * high)
-        passed = bool(passes(middle))
-        points.append((middle, passed))
-        if passed:
-            low = middle
-        else:
-            high = middle
-    passed, failed, _ = bracket(points)
-    return Search(passed, failed, points)
+    """Bisect in log(f) between low, which must pass, and high, in limit simulations in all."""
+    return bisect(passes, low, high, limit - 2, geometric=True, name=lambda frequency: f"{frequency / 1e9:g} GHz")
 
 
 def sweep(passes, frequencies=SWEEP):
@@ -453,7 +415,41 @@ def sweep(passes, frequencies=SWEEP):
 # Runs
 
 class Bench:
-    """Run and judge the cell at one frequency a call, one folder a run."""
+    """Judge one frequency a step, with the steps of a search in one ngspice process.
+
+    A bench gives title, temperature, outputs, folder(label), schedule(frequency),
+    deck(schedule) and judge(samples, schedule).
+    """
+
+    @contextlib.contextmanager
+    def passes(self, label):
+        """Open an ngspice process in the label's folder and yield passes(frequency) for its steps."""
+        with Session(self.folder(label), self.deck(self.schedule(LOWEST))) as session:
+            counter = itertools.count(1)
+            yield lambda frequency: self.step(session, frequency, f"{label}{next(counter):02d}").passed
+
+    def step(self, session, frequency, label):
+        schedule = self.schedule(frequency)
+        wave = session.folder / f"{label}_{frequency / 1e9:08.3f}ghz.txt"
+        wave.unlink(missing_ok=True)
+        log = session.step(step_commands(schedule, self.outputs, wave.name))
+        try:
+            if self.temperature is not None:
+                vce.check_temperature(log, self.temperature)
+            if not wave.is_file():
+                raise SpiceError(f"ngspice wrote no {wave.name}")
+            samples = read_waveform(wave.read_text(), self.outputs, schedule.stop, schedule.step)
+            result = self.judge(samples, schedule)
+        except SpiceError as error:
+            raise SpiceError(f"{error}, see {session.folder}") from None
+        print(f"* {self.title}{label} {describe(result)}", file=self.out, flush=True)
+        return result
+
+
+class CellBench(Bench):
+    """The toggle bench of one of our cells."""
+
+    title = ""
 
     def __init__(self, cell, netlists, header, workdir, supply, vbe, temperature=None,
                  table=vce.TABLE, config_path=CONFIG, out=sys.stdout):
@@ -471,7 +467,8 @@ class Bench:
         self.workdir = Path(workdir)
         self.supply, self.vbe, self.temperature = supply, vbe, temperature
         self.out = out
-        self.runs = 0
+        nets = vce.port_nets(cells[cell])
+        self.outputs = [nets[pin.lower()] for pin in self.plan.output]
         self.check_netlists(text)
 
     def check_netlists(self, text):
@@ -485,35 +482,23 @@ class Bench:
                 )
             if name in self.entries:
                 ports = [port.lower() for port in self.entries[name]["ports"]]
-                if found.ports != ports:
-                    raise SpiceError(f".subckt {name} has ports {' '.join(found.ports)}, "
+                found_ports = [port.lower() for port in found.ports]
+                if found_ports != ports:
+                    raise SpiceError(f".subckt {name} has ports {' '.join(found_ports)}, "
                                      f"the cell table {' '.join(ports)}")
 
-    def run(self, frequency, label):
-        schedule = plan_run(self.cell, self.plan, self.entries[self.cell], frequency)
-        deck, outputs = build_deck(self.cell, self.plan, self.entries, self.levels, self.header,
-                                   self.netlists, schedule, self.supply, self.vbe, self.temperature)
-        folder = self.workdir / "toggle" / f"{label}_{frequency / 1e9:08.3f}ghz"
-        wave = folder / WAVE_FILE
-        if wave.exists():
-            wave.unlink()
-        self.runs += 1
-        log = run_ngspice(folder, deck)
-        try:
-            if self.temperature is not None:
-                vce.check_temperature(log, self.temperature)
-            if not wave.is_file():
-                raise SpiceError(f"ngspice wrote no {WAVE_FILE}")
-            samples = read_waveform(wave.read_text(), outputs, schedule.stop, schedule.step)
-            result = judge(samples, schedule, self.plan.output)
-        except SpiceError as error:
-            raise SpiceError(f"{error}, see {folder}") from None
-        print(f"* {label} {describe(result)}", file=self.out, flush=True)
-        return result
+    def folder(self, label):
+        return self.workdir / "toggle" / label
 
-    def passes(self, label):
-        counter = iter(range(1, 1000))
-        return lambda frequency: self.run(frequency, f"{label}{next(counter):02d}").passed
+    def schedule(self, frequency):
+        return plan_run(self.cell, self.plan, self.entries[self.cell], frequency)
+
+    def deck(self, schedule):
+        return build_deck(self.cell, self.plan, self.entries, self.levels, self.header, self.netlists,
+                          schedule, self.supply, self.vbe, self.temperature)[0]
+
+    def judge(self, samples, schedule):
+        return judge(samples, schedule, self.plan.output)
 
 
 def describe(result):
@@ -591,14 +576,18 @@ def main(argv=None):
         if supply is None:
             supply = vce.NOMINAL_SUPPLY
             print(f"* no corner supply given, {supply} V taken", flush=True)
-        bench = Bench(options.cell, netlists, header, workdir, supply,
-                      vce.float_option(options.vbe, "SIGNOFF_VBE"),
-                      vce.float_option(options.temp, "SIGNOFF_TEMP"), options.table, options.config)
+        bench = CellBench(options.cell, netlists, header, workdir, supply,
+                          vce.float_option(options.vbe, "SIGNOFF_VBE"),
+                          vce.float_option(options.temp, "SIGNOFF_TEMP"), options.table, options.config)
 
         # Run the sweep first, so that a failed search still shows it
-        points = sweep(bench.passes("sweep")) if options.sweep else None
+        points = None
+        if options.sweep:
+            with bench.passes("sweep") as passes:
+                points = sweep(passes)
         started = time.monotonic()
-        found = search(bench.passes("step"))
+        with bench.passes("step") as passes:
+            found = search(passes)
         report_search(found, time.monotonic() - started)
         if points is not None:
             problems = check_sweep(points, found)

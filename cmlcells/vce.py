@@ -93,7 +93,7 @@ def parse_devices(netlist_text, cell):
         raise SpiceError(f"the netlist has no .subckt {cell}")
 
     devices = []
-    scope = {port: port for port in top.ports}
+    scope = {port.lower(): port.lower() for port in top.ports}
     _collect(subckts, top, scope, "", devices, [top.name.lower()])
     if not devices:
         raise SpiceError(f".subckt {cell} holds no npn13G2")
@@ -106,21 +106,22 @@ def _collect(subckts, subckt, scope, prefix, devices, stack):
             return "0"
         return scope.get(node, prefix + node)
 
-    for line in subckt.lines:
-        if line[0] not in "xX":
+    for statement in subckt.statements:
+        if statement.keyword[0] != "x":
             continue
-        instance = read_instance(line)
+        instance = read_instance(statement)
+        nodes = [node.lower() for node in instance.nodes]
         model = instance.model.lower()
         name = prefix + instance.name
 
         # Record a device
         if model == DEVICE_MODEL:
-            if len(instance.nodes) != 4:
+            if len(nodes) != 4:
                 raise SpiceError(
                     f"{name} in {subckt.name}: npn13G2 needs 4 nodes (C B E S), "
-                    f"found {len(instance.nodes)}"
+                    f"found {len(nodes)}"
                 )
-            devices.append(Device(name, *(resolve(node) for node in instance.nodes)))
+            devices.append(Device(name, *(resolve(node) for node in nodes)))
             continue
 
         # Descend into a subcircuit of the netlist
@@ -129,12 +130,12 @@ def _collect(subckts, subckt, scope, prefix, devices, stack):
             continue
         if model in stack:
             raise SpiceError(f"{subckt.name} instances itself through {instance.model}")
-        if len(instance.nodes) != len(child.ports):
+        if len(nodes) != len(child.ports):
             raise SpiceError(
-                f"{name} in {subckt.name}: {len(instance.nodes)} nodes "
+                f"{name} in {subckt.name}: {len(nodes)} nodes "
                 f"for the {len(child.ports)} ports of {child.name}"
             )
-        child_scope = {port: resolve(node) for port, node in zip(child.ports, instance.nodes)}
+        child_scope = {port.lower(): resolve(node) for port, node in zip(child.ports, nodes)}
         _collect(subckts, child, child_scope, name.lower() + ".", devices, stack + [model])
 
 
@@ -668,11 +669,11 @@ def plan(cell, entry, netlists, netlist_text, header, workdir, temperatures, sup
     devices = parse_devices(netlist_text, cell)
 
     # Check the netlist against the cell table
-    top = read_subckts(netlist_text)[cell.lower()]
+    ports = [port.lower() for port in read_subckts(netlist_text)[cell.lower()].ports]
     table_ports = [port.lower() for port in entry["ports"]]
-    if top.ports != table_ports:
+    if ports != table_ports:
         raise SpiceError(
-            f".subckt {cell} has ports {' '.join(top.ports)}, "
+            f".subckt {cell} has ports {' '.join(ports)}, "
             f"the cell table {' '.join(table_ports)}"
         )
     expected = {name.lower(): count for name, count in (entry.get("devices") or {}).items()}
