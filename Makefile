@@ -97,7 +97,7 @@ currents:
 
 # Current and drop of every rail segment of the routed block
 rails: block
-	$(PYTHON) -m cmlcells rails build/block/cml_block.def
+	$(PYTHON) -m cmlcells rails build/block/cml_block.odb
 
 # Coupling balance of every output pair on the extracted netlists
 balance: extract

@@ -1,11 +1,15 @@
 """Rail check tests."""
 
+import functools
+import io
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -13,12 +17,24 @@ sys.path.insert(0, str(ROOT))
 from cmlcells import rails  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-# The cases were placed on the Release 1 abstracts, so they keep their own copies
-LEFS = sorted(str(path) for path in (CASES / "rails_lef").glob("*.lef"))
+# The cases were placed on the Release 1 abstracts, so they keep their own copies, the site first
+SITE = CASES / "rails_lef" / "cml_site.lef"
+LEFS = [str(SITE)] + sorted(str(path) for path in (CASES / "rails_lef").glob("*.lef") if path != SITE)
 CELLS = CASES / "rails_library.yml"
 
 # Rail of the rule table: Metal1 0.135 ohm/sq over 1.80 um, and a buffer's 0.6 mA over 18.24 um
+SHEET = 0.135
 BUFFER_DENSITY = 0.6 / 18.24
+
+# Write a DEF into a database as the block flow does
+WRITE_DB = """import sys
+import odb
+database = odb.dbDatabase.create()
+for lef in sys.argv[3:]:
+    odb.read_lef(database, lef)
+odb.read_def(database.getTech(), sys.argv[2])
+odb.write_db(database, sys.argv[1])
+"""
 
 
 def tech_lef():
@@ -28,12 +44,28 @@ def tech_lef():
 
 
 def ohm_per_um():
-    technology = rails.read_technology(tech_lef())
-    width = rails.table.rules()["rails"]["width"]
-    return technology.sheet_resistance["Metal1"] / width
+    return SHEET / rails.table.rules()["rails"]["width"]
 
 
-def run(case, capsys, *extra):
+@functools.lru_cache(maxsize=None)
+def read(case, tech=None):
+    """Read a case through openroad once for every test that uses it."""
+    return rails.read_block(CASES / case, LEFS, tech or tech_lef())
+
+
+def check(case, **options):
+    return rails.check(read(case, options.get("tech")), CELLS)
+
+
+def run(case):
+    """Report a case as the command does; return its exit status and what it printed."""
+    out = io.StringIO()
+    code = rails.report(check(case), out)
+    print(f"{case}: exit {code}, {out.getvalue().strip().splitlines()[-1]}")
+    return code, out.getvalue()
+
+
+def run_command(case, capsys, *extra):
     if "--lef" not in extra:
         extra = ("--lef", *LEFS, *extra)
     arguments = [str(CASES / case), "--cells", str(CELLS), "--tech-lef", str(tech_lef()), *extra]
@@ -50,15 +82,10 @@ def segment(result, y, net, start):
     return found[0]
 
 
-def check(case, **options):
-    return rails.check(CASES / case, options.get("lefs", LEFS), CELLS,
-                       options.get("tech", tech_lef()))
-
-
 # Cases that must pass or fail on a limit
 
-def test_openroad_block_passes(capsys):
-    code, out = run("rails_block.def", capsys)
+def test_openroad_block_passes():
+    code, out = run("rails_block.def")
     assert code == 0
     assert out.strip().splitlines()[-1].startswith("rails: PASS")
     result = check("rails_block.def")
@@ -73,8 +100,8 @@ def test_openroad_block_passes(capsys):
     ("rails_current_over.def", 21.16, False),
     ("rails_current_under.def", 21.08, True),
 ])
-def test_segment_current_limit(capsys, case, edge, passes):
-    code, out = run(case, capsys)
+def test_segment_current_limit(case, edge, passes):
+    code, out = run(case)
     assert code == (0 if passes else 1)
     assert out.strip().splitlines()[-1].startswith("rails: PASS" if passes else "rails: FAIL")
 
@@ -91,8 +118,8 @@ def test_segment_current_limit(capsys, case, edge, passes):
     ("rails_drop_over.def", 120.5, False),
     ("rails_drop_under.def", 120.0, True),
 ])
-def test_segment_drop_limit(capsys, case, edge, passes):
-    code, out = run(case, capsys)
+def test_segment_drop_limit(case, edge, passes):
+    code, out = run(case)
     assert code == (0 if passes else 1)
 
     # One buffer at the far end of a rail fed from one side: its current times the distance to its centre
@@ -129,10 +156,14 @@ def test_uniform_load_against_hand_calculation():
 
 
 def test_sheet_resistance_read_from_technology(tmp_path):
+    # The hand values take Metal1's sheet resistance from the technology LEF as text
     original = tech_lef().read_text()
-    assert "RESISTANCE RPERSQ 0.135 ;" in original
+    metal1 = re.search(r"^LAYER Metal1$.*?^END Metal1$", original, re.S | re.M)
+    assert f"RESISTANCE RPERSQ {SHEET} ;" in metal1.group()
     doubled = tmp_path / "tech.lef"
-    doubled.write_text(original.replace("RESISTANCE RPERSQ 0.135 ;", "RESISTANCE RPERSQ 0.270 ;", 1))
+    doubled.write_text(original[:metal1.start()]
+                       + metal1.group().replace(f"RPERSQ {SHEET} ;", f"RPERSQ {2 * SHEET:.3f} ;")
+                       + original[metal1.end():])
     normal = segment(check("rails_uniform.def"), 0.0, "VEE", 2.88).drop
     scaled = segment(check("rails_uniform.def", tech=doubled), 0.0, "VEE", 2.88).drop
     print(f"drop {normal:.5f} mV at 0.135 ohm/sq, {scaled:.5f} mV at 0.270 ohm/sq")
@@ -141,8 +172,8 @@ def test_sheet_resistance_read_from_technology(tmp_path):
 
 # Feed points
 
-def test_stripe_without_stack_does_not_feed(capsys):
-    code, out = run("rails_unfed.def", capsys)
+def test_stripe_without_stack_does_not_feed():
+    code, out = run("rails_unfed.def")
     assert code == 1
     result = check("rails_unfed.def")
 
@@ -160,8 +191,8 @@ def test_stripe_without_stack_does_not_feed(capsys):
     assert any("75.600" in problem and "no feed point" in problem for problem in result.problems)
 
 
-def test_rows_that_disagree_fail(capsys):
-    code, out = run("rails_rows_disagree.def", capsys)
+def test_rows_that_disagree_fail():
+    code, out = run("rails_rows_disagree.def")
     assert code == 1
     assert "rows disagree about its net" in out
 
@@ -239,26 +270,56 @@ def test_piecewise_load_against_point_loads(pieces):
 # Inputs that must fail
 
 @pytest.mark.parametrize("case, words", [
-    ("rails_missing.def", "no DEF"),
-    ("rails_garbled.def", "cannot read statement"),
-    ("rails_truncated.def", "truncated"),
-    ("rails_bad_line.def", "line 20: cannot read point"),
-    ("rails_bad_special.def", "line 41: cannot read point"),
-    ("rails_unplaced.def", "u3 (cml_buf_x1) is not placed"),
-    ("rails_no_placement.def", "u3 (cml_buf_x1) is not placed"),
-    ("rails_unknown_cell.def", "line 20: component u3: cell cml_unknown_x1 is not in the cell table"),
-    ("rails_no_components.def", "no COMPONENTS"),
+    ("rails_missing.def", "no block"),
+    ("rails_garbled.def", "rails_garbled.def at line 17, on token C0MP%%ENTS"),
+    ("rails_truncated.def", "Incomplete def file"),
+    ("rails_bad_line.def", "rails_bad_line.def at line 20"),
+    ("rails_bad_special.def", "rails_bad_special.def at line 41"),
+    ("rails_unplaced.def", "component u3 (cml_buf_x1) is not placed"),
+    ("rails_no_placement.def", "component u3 (cml_buf_x1) is not placed"),
+    ("rails_unknown_cell.def", "unknown library cell referenced (cml_unknown_x1) for instance (u3)"),
+    ("rails_no_components.def", "no components"),
 ])
 def test_bad_input_fails(capsys, case, words):
-    code, out = run(case, capsys)
+    code, out = run_command(case, capsys)
     last = out.strip().splitlines()[-1]
     assert code == 2
     assert last.startswith("rails: FAIL")
     assert words in last
 
 
+def test_cell_outside_the_table_fails(tmp_path):
+    table = yaml.safe_load(CELLS.read_text())
+    del table["cells"]["cml_buf_x1"]
+    smaller = tmp_path / "library.yml"
+    smaller.write_text(yaml.safe_dump(table))
+    with pytest.raises(rails.RailError, match="component u1: cell cml_buf_x1 is not in the cell table"):
+        rails.check(read("rails_current_over.def"), smaller)
+
+
+@pytest.mark.parametrize("damage, words", [
+    ("missing", "no LEF"),
+    ("truncated", "Lef parser has encountered an error in file"),
+])
+def test_bad_cell_lef_fails(tmp_path, capsys, damage, words):
+    lefs = []
+    for name in LEFS:
+        copy = tmp_path / Path(name).name
+        text = Path(name).read_text()
+        if copy.name == "cml_buf_x1.lef":
+            if damage == "missing":
+                lefs.append(str(copy))
+                continue
+            text = text[:len(text) // 2]
+        copy.write_text(text)
+        lefs.append(str(copy))
+    code, out = run_command("rails_current_over.def", capsys, "--lef", *lefs)
+    assert code == 2
+    assert words in out.strip().splitlines()[-1]
+
+
 def test_missing_technology_fails(tmp_path, capsys):
-    code = rails.main([str(CASES / "rails_block.def"), "--tech-lef", str(tmp_path / "nokit.lef")])
+    code = rails.main([str(CASES / "rails_block.def"), "--lef", *LEFS, "--tech-lef", str(tmp_path / "nokit.lef")])
     out = capsys.readouterr().out
     print(out.strip())
     assert code == 2
@@ -268,7 +329,7 @@ def test_missing_technology_fails(tmp_path, capsys):
 def test_technology_without_sheet_resistance_fails(tmp_path, capsys):
     stripped = tmp_path / "tech.lef"
     stripped.write_text(tech_lef().read_text().replace("RESISTANCE RPERSQ 0.135 ;", "", 1))
-    code = rails.main([str(CASES / "rails_block.def"), "--tech-lef", str(stripped)])
+    code = rails.main([str(CASES / "rails_block.def"), "--lef", *LEFS, "--tech-lef", str(stripped)])
     out = capsys.readouterr().out
     print(out.strip())
     assert code == 2
@@ -283,3 +344,46 @@ def test_command_line():
     print(f"exit {done.returncode}: {last}")
     assert done.returncode == 1
     assert last.startswith("rails: FAIL, 1 of 10 segments over a limit")
+
+
+# Database of the block flow
+
+@pytest.fixture(scope="module")
+def database(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("odb")
+    script = folder / "write_db.py"
+    script.write_text(WRITE_DB)
+    path = folder / "rails_block.odb"
+    done = subprocess.run(["openroad", "-python", "-no_splash", "-exit", str(script), str(path),
+                           str(CASES / "rails_block.def"), str(tech_lef()), *LEFS],
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0 and path.is_file(), done.stdout[-2000:] + done.stderr[-2000:]
+    return path
+
+
+def test_database_reads_as_its_def(database):
+    from_def = check("rails_block.def")
+    from_database = rails.check(rails.read_block(database), CELLS)
+    print(from_database.header[0])
+    assert len(from_database.segments) == 12
+    assert from_database.segments == from_def.segments
+    assert from_database.problems == from_def.problems == []
+
+
+@pytest.mark.parametrize("damage, words", [
+    ("missing", "no block"),
+    ("truncated", "is invalid"),
+    ("garbled", "not an OpenDB Database"),
+])
+def test_bad_database_fails(tmp_path, capsys, database, damage, words):
+    path = tmp_path / "block.odb"
+    if damage == "truncated":
+        data = database.read_bytes()
+        path.write_bytes(data[:len(data) // 2])
+    elif damage == "garbled":
+        path.write_bytes(b"C0MP%%ENTS ~~~~" * 64)
+    code = rails.main([str(path), "--cells", str(CELLS)])
+    last = capsys.readouterr().out.strip().splitlines()[-1]
+    print(f"{damage}: exit {code}, {last}")
+    assert code == 2
+    assert last.startswith("rails: FAIL") and words in last
