@@ -1,8 +1,11 @@
 """Signal level check."""
 
 import argparse
+import json
 import re
+import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -107,323 +110,125 @@ def attach(scope, cell, instance, pin, net):
     scope.connect(net, Connection(instance, pin, direction, level))
 
 
-# Verilog
+# Verilog, read by yosys
 
-VERILOG_TOKEN = re.compile(r"""
-    (?P<space>\s+)
-  | (?P<comment>//[^\n]*|/\*.*?\*/)
-  | (?P<directive>`(?:timescale|default_nettype)\b[^\n]*)
-  | (?P<escaped>\\\S+)
-  | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
-  | (?P<number>[0-9]+)
-  | (?P<symbol>[()\[\],;.:\#=])
-""", re.S | re.X)
-
-DIRECTIONS = ("input", "output", "inout")
-NET_TYPES = ("wire", "supply0", "supply1")
-KEYWORDS = {"module", "endmodule", *DIRECTIONS, *NET_TYPES}
-RESERVED = {
-    "assign", "reg", "logic", "tri", "wand", "wor", "integer", "real", "parameter", "localparam",
-    "defparam", "always", "initial", "generate", "genvar", "specify", "function", "task", "primitive",
-}
+YOSYS_MESSAGE = re.compile(r"(?:.*?:(?P<line>\d+): )?(?:ERROR|Warning): (?P<text>.*)")
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
 
 
-@dataclass
-class Token:
-    kind: str
-    text: str
-    line: int
+def source_position(item):
+    """Return (line, column) of the first source range of a yosys object."""
+    source = item.get("attributes", {}).get("src", "")
+    match = re.search(r":(\d+)\.(\d+)", source.split("|")[0])
+    return (int(match[1]), int(match[2])) if match else (0, 0)
 
 
-class Syntax(Exception):
-    def __init__(self, line, message):
-        super().__init__(message)
-        self.line = line
-
-
-def verilog_tokens(text):
-    tokens = []
-    position = 0
-    line = 1
-    while position < len(text):
-        match = VERILOG_TOKEN.match(text, position)
-        if not match:
-            if text.startswith("/*", position):
-                raise Syntax(line, "comment /* has no end")
-            raise Syntax(line, f"cannot read {text[position:position + 20].splitlines()[0]!r}")
-        kind = match.lastgroup
-        if kind in ("name", "escaped", "number", "symbol"):
-            tokens.append(Token(kind, match.group(), line))
-        line += match.group().count("\n")
-        position = match.end()
-    return tokens
-
-
-class VerilogReader:
-    def __init__(self, netlist, cells, tokens):
-        self.netlist = netlist
-        self.cells = cells
-        self.tokens = tokens
-        self.index = 0
-
-    def peek(self):
-        return self.tokens[self.index] if self.index < len(self.tokens) else None
-
-    def line(self):
-        token = self.peek()
-        return token.line if token else (self.tokens[-1].line if self.tokens else 0)
-
-    def take(self, wanted=None, what=None):
-        token = self.peek()
-        if token is None:
-            raise Syntax(self.line(), f"file ends where {what or repr(wanted)} is due")
-        if wanted is not None and token.text != wanted:
-            raise Syntax(token.line, f"{token.text!r} where {what or repr(wanted)} is due")
-        self.index += 1
-        return token
-
-    def identifier(self, what):
-        token = self.take(what=what)
-        if token.kind not in ("name", "escaped") or token.text in KEYWORDS:
-            raise Syntax(token.line, f"{token.text!r} where {what} is due")
-        return token
-
-    def number(self, what):
-        token = self.take(what=what)
-        if token.kind != "number":
-            raise Syntax(token.line, f"{token.text!r} where {what} is due")
-        return int(token.text)
-
-    def skip_statement(self):
-        """Skip to the next ';' or endmodule after an error."""
-        while (token := self.peek()) is not None:
-            if token.text == "endmodule":
-                return
-            self.index += 1
-            if token.text == ";":
-                return
-
-    def read(self):
-        if not self.tokens:
-            raise Syntax(0, "the file holds no Verilog")
-        while self.peek() is not None:
-            token = self.peek()
-            if token.text != "module":
-                self.netlist.error(token.line, f"{token.text!r} outside a module")
-                self.skip_statement()
+def bit_names(module):
+    """Return {bit: [net names]} of the module's named wires, a vector's bits as name[index]."""
+    names = {}
+    for name, net in module["netnames"].items():
+        if net.get("hide_name"):
+            continue
+        shown = name if IDENTIFIER.fullmatch(name) else "\\" + name
+        bits = net["bits"]
+        for index, bit in enumerate(bits):
+            if isinstance(bit, str):
                 continue
-            self.module()
-
-    # Module header and body
-
-    def module(self):
-        start = self.take("module")
-        try:
-            name = self.identifier("a module name").text
-        except Syntax as error:
-            self.netlist.error(error.line, str(error))
-            self.skip_statement()
-            return
-        scope = Scope(name)
-        self.netlist.scopes.append(scope)
-        self.vectors = {}
-        self.directions = {}
-        self.header = []
-        try:
-            if self.peek() and self.peek().text == "(":
-                self.port_list()
-            self.take(";")
-        except Syntax as error:
-            self.netlist.error(error.line, str(error))
-            self.skip_statement()
-
-        while True:
-            token = self.peek()
-            if token is None:
-                self.netlist.error(start.line, f"module {name} has no endmodule")
-                break
-            if token.text == "endmodule":
-                self.index += 1
-                break
-            try:
-                self.statement(scope)
-            except Syntax as error:
-                self.netlist.error(error.line, str(error))
-                self.skip_statement()
-
-        # Check the ports against their directions
-        for port in self.header:
-            if port not in self.directions:
-                self.netlist.error(start.line, f"module {name} port {port} has no direction")
-        for port, direction in self.directions.items():
-            width = self.vectors.get(port)
-            nets = [f"{port}[{bit}]" for bit in range(width[0], width[1] + 1)] if width else [port]
-            if direction in ("input", "inout"):
-                scope.outside.update(nets)
-            if direction == "input":
-                scope.inputs.update(nets)
-        if not scope.instances:
-            self.netlist.error(start.line, f"module {name} holds no cell instance")
-
-    def port_list(self):
-        self.take("(")
-        if self.peek() and self.peek().text == ")":
-            self.take(")")
-            return
-        ansi = self.peek() is not None and self.peek().text in DIRECTIONS
-        direction = width = None
-        while True:
-            # A bare name in an ANSI list takes the direction and range before it
-            if ansi:
-                if self.peek() and self.peek().text in DIRECTIONS:
-                    direction = self.take().text
-                    if self.peek() and self.peek().text == "wire":
-                        self.take()
-                    width = self.range()
-                name = self.identifier("a port name")
-                self.declare_direction(name, direction, width)
+            if len(bits) > 1:
+                place = len(bits) - 1 - index if net.get("upto") else index
+                names.setdefault(bit, []).append(f"{shown}[{net.get('offset', 0) + place}]")
             else:
-                self.header.append(self.identifier("a port name").text)
-            separator = self.take(what="',' or ')'")
-            if separator.text == ")":
-                return
-            if separator.text != ",":
-                raise Syntax(separator.line, f"{separator.text!r} where ',' or ')' is due")
-
-    def range(self):
-        if not self.peek() or self.peek().text != "[":
-            return None
-        self.take("[")
-        first = self.number("a range bound")
-        self.take(":")
-        second = self.number("a range bound")
-        self.take("]")
-        return (min(first, second), max(first, second))
-
-    def declare_direction(self, token, direction, width):
-        name = token.text
-        if name in self.directions:
-            raise Syntax(token.line, f"port {name} is declared {self.directions[name]} and {direction}")
-        self.directions[name] = direction
-        self.declare_net(token, width)
-
-    def declare_net(self, token, width):
-        name = token.text
-        if name in self.vectors and self.vectors[name] != width:
-            raise Syntax(token.line, f"net {name} is declared with two widths")
-        self.vectors[name] = width
-
-    def names(self, declare):
-        width = self.range()
-        while True:
-            declare(self.identifier("a net name"), width)
-            separator = self.take(what="',' or ';'")
-            if separator.text == ";":
-                return
-            if separator.text != ",":
-                raise Syntax(separator.line, f"{separator.text!r} where ',' or ';' is due")
-
-    def statement(self, scope):
-        token = self.peek()
-        if token.text in DIRECTIONS:
-            self.take()
-            if self.peek() and self.peek().text == "wire":
-                self.take()
-            self.names(lambda name, width: self.body_direction(name, token.text, width))
-        elif token.text in NET_TYPES:
-            self.take()
-            self.names(self.declare_net)
-        elif token.text in RESERVED:
-            raise Syntax(token.line, f"{token.text!r} is not understood in a structural netlist")
-        elif token.kind in ("name", "escaped"):
-            self.instance(scope)
-        else:
-            raise Syntax(token.line, f"{token.text!r} is not a declaration or an instance")
-
-    def body_direction(self, token, direction, width):
-        if token.text not in self.header:
-            raise Syntax(token.line, f"{direction} {token.text} is not in the module's port list")
-        self.declare_direction(token, direction, width)
-
-    # Instances
-
-    def instance(self, scope):
-        cell_token = self.identifier("a cell name")
-        if self.peek() and self.peek().text == "#":
-            raise Syntax(self.line(), f"parameters of {cell_token.text} are not understood")
-        name_token = self.identifier("an instance name")
-        if self.peek() and self.peek().text == "[":
-            raise Syntax(self.line(), f"instance array {name_token.text} is not understood")
-        cell = self.cells.get(cell_token.text)
-        if cell is None:
-            raise Syntax(cell_token.line, f"{cell_token.text} {name_token.text}: "
-                                          f"{cell_token.text} is not a library cell")
-        if name_token.text in scope.instances:
-            raise Syntax(name_token.line, f"instance {name_token.text} appears twice")
-
-        # Read the named connections before recording any
-        connections = []
-        self.take("(")
-        if self.peek() and self.peek().text != ")":
-            while True:
-                if self.peek() and self.peek().text != ".":
-                    raise Syntax(self.line(), f"{name_token.text}: positional connections are not understood")
-                self.take(".")
-                pin = self.identifier("a pin name")
-                self.take("(")
-                net = None
-                if self.peek() and self.peek().text != ")":
-                    net = self.net_reference()
-                self.take(")")
-                connections.append((pin, net))
-                separator = self.take(what="',' or ')'")
-                if separator.text == ")":
-                    break
-                if separator.text != ",":
-                    raise Syntax(separator.line, f"{separator.text!r} where ',' or ')' is due")
-        else:
-            self.take(")")
-        self.take(";")
-
-        scope.instances[name_token.text] = cell.name
-        seen = set()
-        for pin, net in connections:
-            if pin.text not in cell.ports:
-                self.netlist.error(pin.line, f"{name_token.text}: {cell.name} has no pin {pin.text}")
-                continue
-            if pin.text in seen:
-                self.netlist.error(pin.line, f"{name_token.text}: pin {pin.text} is connected twice")
-                continue
-            seen.add(pin.text)
-            if net is not None:
-                attach(scope, cell, name_token.text, pin.text, net)
-
-    def net_reference(self):
-        token = self.identifier("a net name")
-        name = token.text
-        width = self.vectors.get(name)
-        if self.peek() and self.peek().text == "[":
-            self.take("[")
-            bit = self.number("a bit index")
-            self.take("]")
-            if width is None:
-                raise Syntax(token.line, f"{name}[{bit}]: {name} is not declared as a vector")
-            if not width[0] <= bit <= width[1]:
-                raise Syntax(token.line, f"{name}[{bit}] is outside {name}[{width[1]}:{width[0]}]")
-            return f"{name}[{bit}]"
-        if width is not None:
-            raise Syntax(token.line, f"vector {name} connects to a single pin")
-        return name
+                names.setdefault(bit, []).append(shown)
+    return names
 
 
-def read_verilog(path, text, cells):
+def read_verilog(path, cells):
     netlist = Netlist(str(path))
-    try:
-        reader = VerilogReader(netlist, cells, verilog_tokens(text))
-        reader.read()
-    except Syntax as error:
-        netlist.error(error.line, str(error))
+    with tempfile.TemporaryDirectory() as folder:
+        out = Path(folder) / "netlist.json"
+        try:
+            done = subprocess.run(["yosys", "-q", "-f", "verilog", "-b", "json", "-o", str(out), str(path)],
+                                  capture_output=True, text=True, timeout=300)
+        except FileNotFoundError:
+            raise LevelError("yosys is not on the PATH") from None
+        except subprocess.TimeoutExpired:
+            raise LevelError(f"{path}: yosys did not finish reading it") from None
+
+        # Every yosys warning is an input error, because the netlist was not read as written
+        for line in (done.stdout + done.stderr).splitlines():
+            match = YOSYS_MESSAGE.match(line.strip())
+            if match:
+                netlist.error(int(match["line"] or 0), match["text"])
+        if done.returncode != 0 or not out.is_file():
+            if not netlist.errors:
+                netlist.error(0, f"yosys exit {done.returncode}, no error line")
+            return netlist
+        data = json.loads(out.read_text())
+
+    modules = sorted(data.get("modules", {}).items(), key=lambda item: source_position(item[1]))
+    if not modules:
+        netlist.error(0, "the file holds no Verilog module")
+    for name, module in modules:
+        read_module(netlist, cells, name, module)
     return netlist
+
+
+def read_module(netlist, cells, name, module):
+    scope = Scope(name)
+    netlist.scopes.append(scope)
+    start = source_position(module)[0]
+    names = bit_names(module)
+
+    # Two names on one net come from an assign
+    joined = {tuple(found) for found in names.values() if len(found) > 1}
+    for found in sorted(joined):
+        netlist.error(start, f"module {name}: nets {' and '.join(found)} are joined by an assign, "
+                             "which is not understood in a structural netlist")
+
+    # Ports
+    for port in module["ports"].values():
+        nets = [names[bit][0] for bit in port["bits"] if bit in names]
+        if port["direction"] in ("input", "inout"):
+            scope.outside.update(nets)
+        if port["direction"] == "input":
+            scope.inputs.update(nets)
+
+    # Instances in the order they are written, pins in the cell table's order
+    for instance, item in sorted(module["cells"].items(), key=lambda pair: source_position(pair[1])):
+        line = source_position(item)[0]
+        kind = item["type"]
+        cell = cells.get(kind)
+        if kind.startswith("$"):
+            netlist.error(line, f"{instance}: {kind.split(':')[0]} from an expression, gate or instance array "
+                                "is not understood in a structural netlist")
+            continue
+        if cell is None:
+            netlist.error(line, f"{kind} {instance}: {kind} is not a library cell")
+            continue
+        if item["parameters"]:
+            netlist.error(line, f"parameters of {kind} are not understood")
+            continue
+        connections = item["connections"]
+        if any(pin.startswith("$") for pin in connections):
+            netlist.error(line, f"{instance}: positional connections are not understood")
+            continue
+        scope.instances[instance] = kind
+        order = {port: index for index, port in enumerate(cell.ports)}
+        for pin in sorted(connections, key=lambda pin: (order.get(pin, len(order)), pin)):
+            bits = connections[pin]
+            if pin not in cell.ports:
+                netlist.error(line, f"{instance}: {kind} has no pin {pin}")
+            elif len(bits) > 1:
+                shown = ", ".join(names.get(bit, [str(bit)])[0] for bit in bits)
+                netlist.error(line, f"{instance}: {len(bits)} bits ({shown}) connect to the single pin {pin}")
+            elif bits and isinstance(bits[0], str):
+                # A supply pin carries no level, so supply0 and supply1 may feed it
+                if pin in cell.pins:
+                    netlist.error(line, f"{instance}: pin {pin} is tied to the constant {bits[0]}")
+            elif bits:
+                attach(scope, cell, instance, pin, names.get(bits[0], [f"bit {bits[0]}"])[0])
+    if not scope.instances:
+        netlist.error(start, f"module {name} holds no cell instance")
 
 
 # SPICE
@@ -752,7 +557,7 @@ def read_netlist(path, cells):
     if not text.strip():
         raise LevelError(f"{path}: the file is empty")
     if path.suffix.lower() in VERILOG:
-        return read_verilog(path, text, cells)
+        return read_verilog(path, cells)
     return read_spice(path, text, cells)
 
 
