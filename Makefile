@@ -16,9 +16,15 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/netlist/%.cdl)
 
-.PHONY: all gds netlists extract lef lib verilog block decks views libs test levels rails currents balance unit signoff clean
+.PHONY: all config gds netlists extract lef lib verilog block decks views libs test levels rails currents balance unit signoff clean
 
-all: netlists gds extract lef lib verilog block
+all: config netlists gds extract lef lib verilog block
+
+# Sign-off cell entries from the cell table, to compare with the committed signoff/cml.cells.toml
+config: build/config/cml.cells.toml
+
+build/config/cml.cells.toml: cells/library.yml cmlcells/config.py cmlcells/table.py
+	$(PYTHON) -m cmlcells config --out $@
 
 # Layouts from the Ruby macros
 .SECONDEXPANSION:
@@ -41,7 +47,7 @@ build/extracted/%.spice: build/gds/%.gds netlist/%.cdl
 
 # Liberty at both corners from the extracted netlists, rerun only when an input changes
 CHARACTERIZE := $(addprefix cmlcells/,characterize.py liberty.py config.py table.py spice.py vce.py)
-LIB_INPUTS := $(LOGIC:%=build/extracted/%.spice) $(CHARACTERIZE) $(LOGIC:%=lef/%.lef) signoff/cml.toml signoff/cml.limits.toml cells/library.yml
+LIB_INPUTS := $(LOGIC:%=build/extracted/%.spice) $(CHARACTERIZE) $(LOGIC:%=lef/%.lef) signoff/cml.toml signoff/cml.cells.toml signoff/cml.limits.toml cells/library.yml
 
 lib: build/lib/cml_tt.lib
 

@@ -8,6 +8,7 @@ import sys
 COMMANDS = {
     "balance": "cmlcells.balance",
     "characterize": "cmlcells.characterize",
+    "config": "cmlcells.config",
     "currents": "cmlcells.currents",
     "datasheet": "cmlcells.datasheet",
     "headroom": "cmlcells.headroom",

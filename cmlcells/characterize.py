@@ -121,24 +121,13 @@ def level_value(expression, corner):
     return config.level_value(expression, dict(corner.params, vdd=corner.vdd))
 
 
-read_toml = config.read_toml
-
-
 def read_corners(config_path=CONFIG):
-    """Merge the corners of the configuration and its include, by name."""
-    config = read_toml(config_path)
-    sources = [config]
-    if "include" in config:
-        sources.insert(0, read_toml(PROJECT / config["include"]))
-    merged = {}
-    for source in sources:
-        for item in source.get("corner", []):
-            name = item.get("name")
-            if not name:
-                raise SpiceError(f"{config_path}: a corner has no name")
-            merged.setdefault(name, {}).update(item)
+    """Read the corners of the configuration and its included files."""
     corners = []
-    for name, item in merged.items():
+    for item in config.load(config_path).get("corner", []):
+        name = item.get("name")
+        if not name:
+            raise SpiceError(f"{config_path}: a corner has no name")
         try:
             corners.append(Corner(name=name, vdd=float(item["vdd"]), temp=float(item["temp"]),
                                   hbt=item["hbt"], res=item["res"], cap=item["cap"],
@@ -146,7 +135,7 @@ def read_corners(config_path=CONFIG):
         except KeyError as error:
             raise SpiceError(f"corner {name} has no {error.args[0]}") from None
     if not corners:
-        raise SpiceError(f"{config_path} and its include give no corner")
+        raise SpiceError(f"{config_path} and its included files give no corner")
     return corners
 
 
@@ -164,12 +153,12 @@ def lef_area(cell, folder=LEF):
 
 
 def read_cells(config_path=CONFIG, table_path=None, lef_folder=LEF):
-    config = read_toml(config_path)
+    configuration = config.load(config_path)
     entries = table.load(table_path)
-    names = config.get("library", {}).get("cells")
+    names = configuration.get("library", {}).get("cells")
     if not names:
         raise SpiceError(f"{config_path} lists no cells")
-    described = {item.get("name"): item for item in config.get("cell", [])}
+    described = {item.get("name"): item for item in configuration.get("cell", [])}
     cells = []
     for name in names:
         if name not in entries:

@@ -3,13 +3,13 @@
 import argparse
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 import yaml
 
-from cmlcells import table, toggle, vce
+from cmlcells import config, table, toggle, vce
 from cmlcells.mirror import spice_number
+from cmlcells.spice import SpiceError
 
 PROJECT = Path(__file__).resolve().parent.parent
 UNIT_MA = 0.1
@@ -32,11 +32,12 @@ class CurrentError(ValueError):
 
 # Inputs
 
-def read_toml(path):
+def read_toml(path, root=PROJECT):
+    """Read a configuration or limits file with its included files."""
     try:
-        return tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CurrentError(f"cannot read {path}: {error}") from None
+        return config.load(path, root)
+    except SpiceError as error:
+        raise CurrentError(str(error)) from None
 
 
 def read_rows(path):
@@ -196,8 +197,8 @@ def check(root=PROJECT):
     root = Path(root)
     cells = read_cells(root / "cells" / "library.yml")
     rows = read_rows(root / "signoff" / "cml.limits.toml")
-    config = read_toml(root / "signoff" / "cml.toml")
-    decks = {bench.get("name"): bench.get("deck") for bench in config.get("bench", []) if bench.get("deck")}
+    configuration = read_toml(root / "signoff" / "cml.toml", root)
+    decks = {bench.get("name"): bench.get("deck") for bench in configuration.get("bench", []) if bench.get("deck")}
     try:
         rules_table = yaml.safe_load((root / "rules" / "template.yml").read_text())
         rules_table["bias_filter"]["resistance_kohm_ma"]
@@ -267,7 +268,7 @@ def check(root=PROJECT):
                                 f"which the mirror returns to VEE")
             texts = {path.relative_to(root): path.read_text() for path in sorted((root / "benches").glob("*.sp"))}
             texts |= {f"signoff/cml.toml fixture of {item.get('name')}": item["fixture"]
-                      for item in config.get("cell", []) if item.get("fixture")}
+                      for item in configuration.get("cell", []) if item.get("fixture")}
             sources = [(where, instance, amps) for where, text in texts.items()
                        for instance, amps in reference_sources(text)]
             if not sources:

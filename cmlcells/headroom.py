@@ -5,11 +5,12 @@ import datetime
 import json
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from cmlcells.config import load as load_config
 from cmlcells.runs import RunError, check_inputs, read_spec_table, source_version
+from cmlcells.spice import SpiceError
 
 PROJECT = Path(__file__).resolve().parent.parent
 RUN = PROJECT / "build" / "signoff" / "cml"
@@ -111,22 +112,10 @@ def collect(run, config, root=PROJECT):
 
 def read_config(path, root=PROJECT):
     """The sweep configuration with its included files, whose tables add up."""
-    path = Path(path)
-    if not path.is_file():
-        raise RunError(f"no sweep configuration {path}")
     try:
-        config = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise RunError(f"{path}: {error}") from None
-    included = config.pop("include", [])
-    for other in [included] if isinstance(included, str) else included:
-        part = read_config(Path(root) / other, root)
-        for key, value in part.items():
-            if isinstance(value, list):
-                config[key] = config.get(key, []) + value
-            else:
-                config.setdefault(key, value)
-    return config
+        return load_config(path, root)
+    except SpiceError as error:
+        raise RunError(str(error)) from None
 
 
 def extremes(candidates, pick, same=lambda item: None):

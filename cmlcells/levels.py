@@ -11,8 +11,6 @@ import yaml
 from cmlcells import table
 
 LOGIC = ("L0", "L1")
-NON_LOGIC = ("bias", "current")
-SUPPLIES = ("VCC", "VEE")
 VERILOG = (".v",)
 SPICE = (".sp", ".spi", ".spice", ".cir")
 
@@ -71,34 +69,10 @@ def read_cells(path=None):
         entries = table.load(path)
     except (OSError, ValueError, yaml.YAMLError) as error:
         raise LevelError(f"cannot read the cell table {path or 'cells/library.yml'}: {error}") from None
-    cells = {}
-    for name, entry in entries.items():
-        if not isinstance(entry, dict) or not isinstance(entry.get("ports"), list):
-            raise LevelError(f"cell table: {name} has no ports list")
-        ports = [str(port) for port in entry["ports"]]
-        pins = entry.get("pins") or {}
-        if not isinstance(pins, dict):
-            raise LevelError(f"cell table: {name} pins is not a table")
-        levels = {}
-        for pin, info in pins.items():
-            if pin not in ports:
-                raise LevelError(f"cell table: {name} pin {pin} is not among its ports")
-            if not isinstance(info, dict):
-                raise LevelError(f"cell table: {name} pin {pin} gives no direction and level")
-            level = info.get("level")
-            direction = info.get("direction")
-            if level not in LOGIC + NON_LOGIC:
-                raise LevelError(f"cell table: {name} pin {pin} has level {level!r}, "
-                                 f"not one of {', '.join(LOGIC + NON_LOGIC)}")
-            if level in LOGIC and direction not in ("input", "output"):
-                raise LevelError(f"cell table: {name} pin {pin} at {level} has direction {direction!r}, "
-                                 f"not input or output")
-            levels[pin] = (direction, level)
-        for port in ports:
-            if port not in pins and port not in SUPPLIES:
-                raise LevelError(f"cell table: {name} port {port} is neither a supply nor in its pins")
-        cells[name] = Cell(name, ports, levels)
-    return cells
+    try:
+        return {name: Cell(name, *table.pins(name, entry)) for name, entry in entries.items()}
+    except table.TableError as error:
+        raise LevelError(str(error)) from None
 
 
 def attach(scope, cell, instance, pin, net):

@@ -112,8 +112,8 @@ def level(expression, supply, vbe):
 
 
 def read_levels(path, cells):
-    """Read the levels of each named [[cell]] of the sign-off configuration."""
-    data = config.read_toml(path)
+    """Read the levels of each named [[cell]] of the sign-off configuration and its included files."""
+    data = config.load(path)
     entries = {entry.get("name"): entry for entry in data.get("cell", []) if isinstance(entry, dict)}
     result = {}
     for cell in cells:

@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from cmlcells import currents  # noqa: E402
 
-INPUTS = ["cells/library.yml", "signoff/cml.limits.toml", "signoff/cml.toml", "netlist", "benches", "rules/template.yml"]
+INPUTS = ["cells/library.yml", "signoff/cml.limits.toml", "signoff/cml.toml", "signoff/cml.cells.toml", "netlist", "benches",
+          "rules/template.yml"]
 
 # Currents of the real table, so that the cases follow a change of the cells
 TABLE = yaml.safe_load((ROOT / "cells" / "library.yml").read_text())["cells"]
@@ -215,6 +216,8 @@ def test_bench_with_other_reference_fails(tmp_path):
     ("signoff/cml.limits.toml", None),
     ("signoff/cml.limits.toml", "[[spec]\nname = \"buf_tail\"\n"),
     ("signoff/cml.limits.toml", "kind = \"cells\"\n"),
+    ("signoff/cml.cells.toml", None),
+    ("signoff/cml.cells.toml", "[[cell]\nname = \"cml_buf_x1\"\n"),
     ("netlist/cml_buf_x1.cdl", None),
     ("netlist/cml_buf_x1.cdl", ".subckt cml_other A\n.ends\n"),
 ])
