@@ -15,6 +15,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/netlist/%.cdl)
+LEF := $(CELLS:%=build/lef/%.lef) build/lef/cml_site.lef
 
 .PHONY: all gds netlists extract lef lib verilog block decks views libs test levels rails currents balance unit signoff clean
 
@@ -29,19 +30,21 @@ build/gds/%.gds: cells/$$*/$$*.rb layout/template.rb rules/template.yml
 	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r $< -rd out=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 # Schematic netlists from xschem
-netlists:
-	scripts/netlist.sh -o build/netlist $(CELLS)
+netlists: $(CDL)
+
+build/netlist/%.cdl: cells/$$*/$$*.sch scripts/netlist.sh
+	scripts/netlist.sh -o build/netlist $*
 
 # Extracted netlists for characterisation
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 extract: $(EXTRACTED)
 
-build/extracted/%.spice: build/gds/%.gds netlist/%.cdl
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.cdl
 	signoff extract signoff/cml.toml $*
 
 # Liberty at both corners from the extracted netlists, rerun only when an input changes
 CHARACTERIZE := $(addprefix cmlcells/,characterize.py liberty.py config.py table.py spice.py vce.py)
-LIB_INPUTS := $(LOGIC:%=build/extracted/%.spice) $(CHARACTERIZE) $(LOGIC:%=lef/%.lef) signoff/cml.toml signoff/cml.limits.toml cells/library.yml
+LIB_INPUTS := $(LOGIC:%=build/extracted/%.spice) $(CHARACTERIZE) $(LOGIC:%=build/lef/%.lef) signoff/cml.toml signoff/cml.limits.toml cells/library.yml
 
 lib: build/lib/cml_tt.lib
 
@@ -54,13 +57,15 @@ verilog: $(LOGIC:%=build/verilog/%.v)
 build/verilog/%.v: build/lib/cml_tt.lib cells/$$*/$$*.v cmlcells/verilog.py
 	$(PYTHON) -m cmlcells verilog --lib build/lib/cml_tt.lib --out build/verilog $*
 
-# LEF abstracts from Magic
-lef: gds
+# LEF abstracts from Magic, all in one run, since each run writes the site too
+lef: $(LEF)
+
+$(LEF) &: $(GDS) cmlcells/lef.py magic/lef.tcl cells/library.yml rules/template.yml
 	$(PYTHON) -m cmlcells lef --out build/lef $(CELLS)
 
 # Routed block from OpenROAD, with the cells' GDS merged in
 BLOCK_INPUTS := block/cml_block.v block/route.tcl block/merge.py block/sg13g2_block.map rules/template.yml \
-	$(GDS) $(CELLS:%=lef/%.lef) lef/cml_site.lef
+	$(GDS) $(LEF)
 block: build/block/cml_block.gds
 
 build/block/cml_block.gds: $(BLOCK_INPUTS)
@@ -92,12 +97,12 @@ levels:
 	$(PYTHON) -m cmlcells levels block/cml_block.v benches/*.sp
 
 # Cell table currents against the spec rows, the schematics and the reference current
-currents:
+currents: netlists
 	$(PYTHON) -m cmlcells currents
 
 # Current and drop of every rail segment of the routed block
 rails: block
-	$(PYTHON) -m cmlcells rails build/block/cml_block.def
+	$(PYTHON) -m cmlcells rails build/block/cml_block.def --lef $(LEF)
 
 # Coupling balance of every output pair on the extracted netlists
 balance: extract
@@ -114,7 +119,7 @@ signoff: all
 SWEEP_CELLS := cml_bias cml_buf_x1 cml_ef_x1 cml_latch_x1 cml_mux2_x1
 .PHONY: sweep
 
-sweep: $(SWEEP_CELLS:%=build/gds/%.gds)
+sweep: $(SWEEP_CELLS:%=build/gds/%.gds) $(SWEEP_CELLS:%=build/netlist/%.cdl)
 	@mkdir -p build
 	@rm -f build/sweep.status
 	@{ signoff run signoff/sweep.toml --only spec; echo $$? > build/sweep.status; } 2>&1 | tee build/sweep.log

@@ -32,8 +32,8 @@ options = pya.LoadLayoutOptions()
 config = options.lefdef_config
 config.map_file = os.path.abspath("block/sg13g2_block.map")
 config.read_lef_with_def = False
-config.lef_files = [tech_lef, os.path.abspath("lef/cml_site.lef")] + \
-    sorted(os.path.abspath(path) for path in glob.glob("lef/cml_*.lef")
+config.lef_files = [tech_lef, os.path.abspath("build/lef/cml_site.lef")] + \
+    sorted(os.path.abspath(path) for path in glob.glob("build/lef/cml_*.lef")
            if not path.endswith("cml_site.lef"))
 config.macro_resolution_mode = 2
 config.macro_layouts = cell_layouts

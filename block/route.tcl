@@ -11,8 +11,8 @@ file mkdir $out
 
 # Technology, site and cells
 read_lef $platform/lef/sg13g2_tech.lef
-read_lef lef/cml_site.lef
-foreach lef [lsort [glob lef/cml_*.lef]] {
+read_lef build/lef/cml_site.lef
+foreach lef [lsort [glob build/lef/cml_*.lef]] {
   if {[file tail $lef] ne "cml_site.lef"} { read_lef $lef }
 }
 read_verilog block/cml_block.v

@@ -15,7 +15,7 @@ from cmlcells.spice import SpiceError, kit_folder, run_ngspice
 PROJECT = Path(__file__).resolve().parent.parent
 CONFIG = PROJECT / "signoff" / "cml.toml"
 EXTRACTED = PROJECT / "build" / "extracted"
-LEF = PROJECT / "lef"
+LEF = PROJECT / "build" / "lef"
 MIRROR = "cml_bias"
 
 # Table grid, in ps and fF

@@ -137,7 +137,7 @@ def filter_problems(devices, rules, cell, current_ma, sides):
         problems.append(f"{cell}: {name} is not one of the filter devices {', '.join(expected)}")
     for name, (model, values) in expected.items():
         if name not in devices:
-            problems.append(f"{cell}: netlist/{cell}.cdl has no filter device {name}")
+            problems.append(f"{cell}: build/netlist/{cell}.cdl has no filter device {name}")
             continue
         drawn_model, drawn = devices[name]
         if drawn_model != model:
@@ -226,10 +226,10 @@ def check(root=PROJECT):
             if not devices or not all(isinstance(device, str) for device in devices):
                 problems.append(f"{cell}: {key} needs {devices_key}")
                 continue
-            sizes = sizes or device_sizes(root / "netlist" / f"{cell}.cdl", cell)
+            sizes = sizes or device_sizes(root / "build" / "netlist" / f"{cell}.cdl", cell)
             missing = [device for device in devices if device not in sizes]
             if missing:
-                problems.append(f"{cell}: netlist/{cell}.cdl has no {', '.join(missing)}")
+                problems.append(f"{cell}: build/netlist/{cell}.cdl has no {', '.join(missing)}")
                 continue
             units = current / UNIT_MA
             if key == "tail_ma":
@@ -238,14 +238,14 @@ def check(root=PROJECT):
                 counts = {device: sizes[device] for device in devices}
             for device, nx in counts.items():
                 if not same(nx, units):
-                    problems.append(f"{cell}: {device} has Nx={nx} in netlist/{cell}.cdl, "
+                    problems.append(f"{cell}: {device} has Nx={nx} in build/netlist/{cell}.cdl, "
                                     f"{key} {current} mA needs Nx={units:g}")
             checked.append(f"{cell} {', '.join(f'{device} Nx={nx}' for device, nx in counts.items())}")
 
         # Hold the base filters to the template's rule: two alike on a tail, one a follower source
         for key, sides in (("tail_ma", 2), ("follower_ma", 1)):
             if key in entry:
-                devices = filter_devices(root / "netlist" / f"{cell}.cdl", cell)
+                devices = filter_devices(root / "build" / "netlist" / f"{cell}.cdl", cell)
                 found = filter_problems(devices, rules_table, cell, entry[key], sides)
                 problems += found
                 length, fingers = filter_size(rules_table, entry[key], sides)

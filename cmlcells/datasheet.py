@@ -67,11 +67,11 @@ def read_rows(path=LIMITS):
 def read_libraries():
     libraries = {}
     for corner in CORNERS:
-        path = PROJECT / "lib" / f"cml_{corner}.lib"
+        path = PROJECT / "build" / "lib" / f"cml_{corner}.lib"
         try:
             libraries[corner] = liberty.parse(path.read_text())
         except OSError:
-            raise DatasheetError(f"no Liberty file {path}: run make libs") from None
+            raise DatasheetError(f"no Liberty file {path}: run make lib") from None
     return libraries
 
 

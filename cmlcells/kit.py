@@ -837,7 +837,7 @@ def main(argv=None):
     )
     parser.add_argument("--values", action="append", default=[],
                         help=f"spec table, repeatable (default: {display(VALUES)})")
-    parser.add_argument("--lib", default=str(PROJECT / "lib"), help="folder of our Liberty files")
+    parser.add_argument("--lib", default=str(PROJECT / "build" / "lib"), help="folder of our Liberty files")
     parser.add_argument("--workdir", default=str(WORKDIR), help="folder of the kit toggle runs")
     parser.add_argument("--out", default=str(PAGE))
     parser.add_argument("--jobs", type=int, default=workers())

@@ -908,14 +908,14 @@ def main(argv=None):
         description="Check the current and drop of every rail segment between straps in a placed block.",
     )
     parser.add_argument("def_file", help="placed or routed DEF")
-    parser.add_argument("--lef", nargs="+", help="cell and site LEF files (default lef/*.lef)")
+    parser.add_argument("--lef", nargs="+", help="cell and site LEF files (default build/lef/*.lef)")
     parser.add_argument("--cells", default=str(PROJECT / "cells" / "library.yml"), help="cell table")
     parser.add_argument("--rules", default=str(PROJECT / "rules" / "template.yml"), help="template rules")
     parser.add_argument("--tech-lef", help="technology LEF (default $FLOW_HOME/" + str(TECH_LEF) + ")")
     options = parser.parse_args(argv)
 
     try:
-        lefs = options.lef or sorted(str(path) for path in (PROJECT / "lef").glob("*.lef"))
+        lefs = options.lef or sorted(str(path) for path in (PROJECT / "build" / "lef").glob("*.lef"))
         if not lefs:
             raise RailError("no LEF files")
         tech = options.tech_lef

@@ -18,3 +18,23 @@ def require(paths):
 def extracted(*cells):
     """Netlists that make extracts from the cells' layouts"""
     return require([ROOT / "build" / "extracted" / f"{cell}.spice" for cell in cells])
+
+
+def netlists(*cells):
+    """Schematic netlists that make writes from the cells' xschem schematics"""
+    return require([ROOT / "build" / "netlist" / f"{cell}.cdl" for cell in cells])
+
+
+def abstracts(*names):
+    """LEF abstracts that make writes, the site's among them as cml_site"""
+    return require([ROOT / "build" / "lef" / f"{name}.lef" for name in names])
+
+
+def liberty(*corners):
+    """Liberty files that make characterises"""
+    return require([ROOT / "build" / "lib" / f"cml_{corner}.lib" for corner in corners])
+
+
+def models(*cells):
+    """Verilog models that make writes from the typical Liberty file"""
+    return require([ROOT / "build" / "verilog" / f"{cell}.v" for cell in cells])

@@ -7,10 +7,13 @@ from pathlib import Path
 
 import pytest
 
+import built
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "cases" / "cml_block_tb.v"
 LINE = re.compile(r"half (\d+) ck ([01]) y ([01x]) y_n ([01x])$")
 PAIRS = 24
+MODELS = ["cml_bias", "cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1"]
 
 
 def words():
@@ -28,7 +31,7 @@ def simulate(netlist, folder):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog and vvp must be on the PATH")
     image = folder / "block.vvp"
-    models = sorted(str(path) for path in (ROOT / "verilog").glob("cml_*.v"))
+    models = [str(path) for path in built.models(*MODELS)]
     subprocess.run(["iverilog", "-g2005", "-o", str(image), str(BENCH), str(netlist), *models],
                    check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)

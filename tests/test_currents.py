@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from cmlcells import currents  # noqa: E402
 
-INPUTS = ["cells/library.yml", "signoff/cml.limits.toml", "signoff/cml.toml", "netlist", "benches", "rules/template.yml"]
+INPUTS = ["cells/library.yml", "signoff/cml.limits.toml", "signoff/cml.toml", "build/netlist", "benches", "rules/template.yml"]
 
 # Currents of the real table, so that the cases follow a change of the cells
 TABLE = yaml.safe_load((ROOT / "cells" / "library.yml").read_text())["cells"]
@@ -137,7 +137,7 @@ def test_disagreeing_entry_fails(tmp_path, cell, changes, expected):
 
 
 def test_netlist_with_other_nx_fails(tmp_path):
-    path = copy_project(tmp_path) / "netlist" / "cml_ef_x1.cdl"
+    path = copy_project(tmp_path) / "build" / "netlist" / "cml_ef_x1.cdl"
     drawn, other = f"XQS2 S2 BS2 E2 VEE npn13G2 Nx={units(FOLLOWER)}", f"XQS2 S2 BS2 E2 VEE npn13G2 Nx={units(FOLLOWER) + 1}"
     assert drawn in path.read_text()
     path.write_text(path.read_text().replace(drawn, other))
@@ -168,7 +168,7 @@ def test_filter_rule_by_hand():
     ("cml_ef_x1", "XMB2", "sg13_lv_nmos", "sg13_hv_nmos", "XMB2 is None"),
 ])
 def test_filter_off_the_rule_fails(tmp_path, cell, name, old, new, expected):
-    path = copy_project(tmp_path) / "netlist" / f"{cell}.cdl"
+    path = copy_project(tmp_path) / "build" / "netlist" / f"{cell}.cdl"
     line = filter_line(path, name)
     assert old in line
     path.write_text(path.read_text().replace(line, line.replace(old, new)))
@@ -177,14 +177,14 @@ def test_filter_off_the_rule_fails(tmp_path, cell, name, old, new, expected):
 
 
 def test_missing_filter_fails(tmp_path):
-    path = copy_project(tmp_path) / "netlist" / "cml_buf_x1.cdl"
+    path = copy_project(tmp_path) / "build" / "netlist" / "cml_buf_x1.cdl"
     path.write_text(path.read_text().replace(filter_line(path, "XRB2") + "\n", ""))
     print("currents: cml_buf_x1 without XRB2")
     assert any("has no filter device XRB2" in problem for problem in problems_of(tmp_path))
 
 
 def test_garbled_filter_value_fails(tmp_path):
-    path = copy_project(tmp_path) / "netlist" / "cml_buf_x1.cdl"
+    path = copy_project(tmp_path) / "build" / "netlist" / "cml_buf_x1.cdl"
     line = filter_line(path, "XRB1")
     path.write_text(path.read_text().replace(line, line.replace("l=3.62e-6", "l=three")))
     with pytest.raises(currents.CurrentError, match="not a number"):
@@ -215,8 +215,8 @@ def test_bench_with_other_reference_fails(tmp_path):
     ("signoff/cml.limits.toml", None),
     ("signoff/cml.limits.toml", "[[spec]\nname = \"buf_tail\"\n"),
     ("signoff/cml.limits.toml", "kind = \"cells\"\n"),
-    ("netlist/cml_buf_x1.cdl", None),
-    ("netlist/cml_buf_x1.cdl", ".subckt cml_other A\n.ends\n"),
+    ("build/netlist/cml_buf_x1.cdl", None),
+    ("build/netlist/cml_buf_x1.cdl", ".subckt cml_other A\n.ends\n"),
 ])
 def test_unreadable_input_fails(tmp_path, name, text):
     path = copy_project(tmp_path) / name

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from cmlcells import kit, toggle  # noqa: E402
 from cmlcells.spice import SpiceError  # noqa: E402
+import built  # noqa: E402
 
 RESOLUTION = (toggle.HIGHEST / toggle.LOWEST) ** (1 / 2 ** (toggle.MAX_SIMULATIONS - 2))
 BUFFER = kit.PAIRS[0]
@@ -185,8 +186,9 @@ def test_cell_missing_from_our_liberty_fails(tmp_path, capsys):
     values.write_text(values_text())
     folder = tmp_path / "lib"
     folder.mkdir()
-    shutil.copy(ROOT / "lib" / "cml_ss.lib", folder)
-    text = (ROOT / "lib" / "cml_tt.lib").read_text()
+    typical, slow = built.liberty("tt", "ss")
+    shutil.copy(slow, folder)
+    text = typical.read_text()
     text = text.replace("cell (cml_mux2_x1)", "cell (cml_mux2_x9)")
     (folder / "cml_tt.lib").write_text(text)
     page = tmp_path / "page.md"
@@ -206,7 +208,7 @@ def test_cell_missing_from_kit_liberty_fails():
 
 def test_truncated_liberty_fails(tmp_path):
     path = tmp_path / "cml_tt.lib"
-    text = (ROOT / "lib" / "cml_tt.lib").read_text()
+    text = built.liberty("tt")[0].read_text()
     path.write_text(text[: len(text) // 2])
     with pytest.raises(SpiceError) as error:
         kit.read_library(path)

@@ -9,8 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cmlcells import lef, table  # noqa: E402
-
-CELLS = [name for name in table.load() if (ROOT / "lef" / f"{name}.lef").is_file()]
+import built  # noqa: E402
 
 LEF = """MACRO cell
   PIN A
@@ -33,18 +32,18 @@ XQT E VB VEE VEE npn13G2 Nx=6
 """
 
 
-def test_every_committed_abstract():
-    assert len(CELLS) >= 5, f"only {CELLS} have a committed LEF"
-    for name in CELLS:
-        lef_text = (ROOT / "lef" / f"{name}.lef").read_text()
-        cdl_text = (ROOT / "netlist" / f"{name}.cdl").read_text()
+def test_every_built_abstract():
+    names = list(table.load())
+    for name, lef_path, cdl_path in zip(names, built.abstracts(*names), built.netlists(*names)):
+        lef_text = lef_path.read_text()
+        cdl_text = cdl_path.read_text()
         problems = lef.antenna_mismatches(lef_text, cdl_text, name)
         print(f"{name}: {len(problems)} mismatches", *problems)
         assert problems == []
 
 
 def test_hold_pair_bases_on_the_latch_outputs():
-    lef_text = (ROOT / "lef" / "cml_latch_x1.lef").read_text()
+    lef_text = built.abstracts("cml_latch_x1")[0].read_text()
     areas = lef.antenna_areas(lef_text)
     print("latch gate areas", areas)
     assert areas["Q"] == pytest.approx(lef.base_area(1), abs=1e-3)

@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 from cmlcells import mirror, table  # noqa: E402
 import built  # noqa: E402
 
-# Design values from the committed schematics, runs on the extracted layouts
-SCHEMATICS = [ROOT / "netlist" / "cml_bias.cdl", ROOT / "netlist" / "cml_buf_x1.cdl"]
+# Design values from the schematics, runs on the extracted layouts
+SCHEMATICS = [ROOT / "build" / "netlist" / "cml_bias.cdl", ROOT / "build" / "netlist" / "cml_buf_x1.cdl"]
 
 
 def netlist_text(paths):

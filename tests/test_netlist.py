@@ -1,14 +1,13 @@
 """Cell netlist checks"""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import built
+
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "scripts" / "netlist.sh"
 COMMITTED = ROOT / "netlist"
 
 # Port order per cell
@@ -24,21 +23,11 @@ MULTIPLIER = re.compile(r"(?:^|\s)m\s*=\s*(\S+)", re.IGNORECASE)
 
 
 @pytest.fixture(scope="module")
-def regenerated(tmp_path_factory):
-    # Require xschem
-    # A missing tool fails the run: a skip would let stale netlists pass.
-    if shutil.which("xschem") is None:
-        pytest.fail("xschem not found on PATH; cannot regenerate netlists")
-
-    # Regenerate all cells
-    outdir = tmp_path_factory.mktemp("netlist")
-    cmd = [str(SCRIPT), "-o", str(outdir), *PORTS]
-    print(f"running {' '.join(cmd)}")
-    run = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    print(run.stdout, end="")
-    print(run.stderr, end="")
-    assert run.returncode == 0, f"netlist.sh exited with {run.returncode}"
-    return outdir
+def netlists():
+    # Take the netlists that make wrote from the schematics
+    paths = built.netlists(*PORTS)
+    print(f"reading {', '.join(str(path.relative_to(ROOT)) for path in paths)}")
+    return paths[0].parent
 
 
 def subckt_line(text):
@@ -50,28 +39,28 @@ def subckt_line(text):
 
 
 @pytest.mark.parametrize("cell", PORTS)
-def test_matches_committed(regenerated, cell):
-    fresh = (regenerated / f"{cell}.cdl").read_text()
+def test_matches_committed(netlists, cell):
+    fresh = (netlists / f"{cell}.cdl").read_text()
     committed = COMMITTED / f"{cell}.cdl"
-    print(f"comparing {committed.relative_to(ROOT)} with the regenerated netlist")
+    print(f"comparing {committed.relative_to(ROOT)} with the built netlist")
     assert committed.is_file(), f"{committed} missing"
     assert fresh == committed.read_text(), (
-        f"netlist/{cell}.cdl is stale; run scripts/netlist.sh -o netlist {cell}"
+        f"{committed.relative_to(ROOT)} is stale; run make views"
     )
 
 
 @pytest.mark.parametrize("cell", PORTS)
-def test_port_order(regenerated, cell):
-    words = subckt_line((regenerated / f"{cell}.cdl").read_text())
+def test_port_order(netlists, cell):
+    words = subckt_line((netlists / f"{cell}.cdl").read_text())
     print(f"{cell}: {' '.join(words)}")
     assert words[:2] == [".subckt", cell]
     assert words[2:] == PORTS[cell]
 
 
 @pytest.mark.parametrize("cell", PORTS)
-def test_no_multiplier(regenerated, cell):
+def test_no_multiplier(netlists, cell):
     print(f"{cell}: scanning for m= other than 1")
-    for number, line in enumerate((regenerated / f"{cell}.cdl").read_text().splitlines(), 1):
+    for number, line in enumerate((netlists / f"{cell}.cdl").read_text().splitlines(), 1):
         if line.startswith("*"):
             continue
         for value in MULTIPLIER.findall(line):

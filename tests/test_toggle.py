@@ -360,7 +360,7 @@ def test_inverted_rc_buffer_never_passes(tmp_path):
 def test_bad_netlist_fails(tmp_path, case, cell, message):
     netlists = [tmp_path / "missing.spice"] if case == "missing" else [CASES / case]
     if case == "no_load":
-        netlists = [ROOT / "netlist" / "cml_ef_x1.cdl", RC_BUFFER]
+        netlists = [*built.netlists("cml_ef_x1"), RC_BUFFER]
     completed = rc_command(tmp_path, *netlists, cell=cell)
     assert completed.returncode == 2
     assert message in completed.stderr

@@ -181,9 +181,9 @@ def test_tail_device_against_hand_value(tmp_path):
                                tmp_path, supply=2.5)
     assert wrong == []
 
-    # Take the tail from the cell table and its emitter resistor from the committed schematic
+    # Take the tail from the cell table and its emitter resistor from the schematic
     tail = table.load()["cml_buf_x1"]["tail_ma"] * 1e-3
-    schematic = (ROOT / "netlist" / "cml_buf_x1.cdl").read_text()
+    schematic = built.netlists("cml_buf_x1")[0].read_text()
     resistor = mirror.rppd_resistance(mirror.instance_line(schematic, "cml_buf_x1", "XRE"))
     print(f"tail {tail * 1e3:g} mA from the cell table, XRE {resistor:.1f} ohm")
     check_tail(results, 2.5 - 2 * vbe(tail) - tail * resistor, 2, "", within="A=")
@@ -337,7 +337,7 @@ def test_function_bound(difference, expected, right):
 
 def test_swapped_selector_is_counted(tmp_path):
     netlist = tmp_path / "swapped.spice"
-    text = (ROOT / "netlist" / "cml_mux2_x1.cdl").read_text()
+    text = built.netlists("cml_mux2_x1")[0].read_text()
     swapped = {"D0": "S", "D0_N": "S_N", "S": "D0", "S_N": "D0_N"}
     lines = []
     for line in text.splitlines():

@@ -7,9 +7,9 @@ import pytest
 
 from cmlcells import liberty, verilog
 from cmlcells.spice import SpiceError
+import built
 
 ROOT = Path(__file__).resolve().parent.parent
-TYPICAL = ROOT / "lib" / "cml_tt.lib"
 CELLS = ["cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1"]
 PATH = re.compile(r"\((\w+) => (\w+)\) = \(([-\d.]+), ([-\d.]+)\);")
 CHECK = re.compile(r"\$setuphold\(negedge (\w+), (\w+), ([-\d.]+), ([-\d.]+)\);")
@@ -17,7 +17,7 @@ CHECK = re.compile(r"\$setuphold\(negedge (\w+), (\w+), ([-\d.]+), ([-\d.]+)\);"
 
 @pytest.fixture(scope="module")
 def library():
-    return liberty.parse(TYPICAL.read_text())
+    return liberty.parse(built.liberty("tt")[0].read_text())
 
 
 def entries(table):
@@ -36,7 +36,7 @@ def timing(library, cell, output, related, kind=None):
 @pytest.mark.parametrize("cell", CELLS)
 def test_each_path_delay_is_the_specified_entry(library, cell):
     print(f"verilog: {cell} path delays are the 20 ps, 17 fF entry of cml_tt.lib")
-    text = (ROOT / "verilog" / f"{cell}.v").read_text()
+    text = built.models(cell)[0].read_text()
     paths = PATH.findall(text)
     assert paths, f"{cell} has no path delays"
     slews = [value * 1000.0 for value in liberty.index(library, "delay_template", "index_1")]
@@ -52,7 +52,7 @@ def test_each_path_delay_is_the_specified_entry(library, cell):
 
 def test_latch_checks_are_the_largest_constraints(library):
     print("verilog: the latch's $setuphold limits are the largest entries of its tables")
-    text = (ROOT / "verilog" / "cml_latch_x1.v").read_text()
+    text = built.models("cml_latch_x1")[0].read_text()
     checks = CHECK.findall(text)
     assert len(checks) == 1
     clock, data, setup, hold = checks[0]
@@ -67,7 +67,7 @@ def test_latch_checks_are_the_largest_constraints(library):
 
 def test_mirror_has_no_specify():
     print("verilog: the bias mirror's model has no specify block")
-    assert "specify" not in (ROOT / "verilog" / "cml_bias.v").read_text()
+    assert "specify" not in built.models("cml_bias")[0].read_text()
 
 
 def test_entry_missing_from_the_grid_fails(library, monkeypatch):
