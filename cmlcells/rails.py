@@ -469,7 +469,7 @@ def main(argv=None):
         description="Check the current and drop of every rail segment between straps in a placed block.",
     )
     parser.add_argument("block", help="placed or routed OpenROAD database (.odb), or a DEF read with --lef")
-    parser.add_argument("--lef", nargs="+", help="site and cell LEF files of a DEF (default lef/*.lef)")
+    parser.add_argument("--lef", nargs="+", help="site and cell LEF files of a DEF (default build/lef/*.lef)")
     parser.add_argument("--cells", default=str(PROJECT / "cells" / "library.yml"), help="cell table")
     parser.add_argument("--rules", default=str(PROJECT / "rules" / "template.yml"), help="template rules")
     parser.add_argument("--tech-lef", help="technology LEF of a DEF (default $FLOW_HOME/" + str(TECH_LEF) + ")")
@@ -479,7 +479,7 @@ def main(argv=None):
         lefs, tech = [], None
         if Path(options.block).suffix != ".odb":
             # The site goes first, so the cells find it
-            lefs = options.lef or sorted((str(path) for path in (PROJECT / "lef").glob("*.lef")),
+            lefs = options.lef or sorted((str(path) for path in (PROJECT / "build" / "lef").glob("*.lef")),
                                          key=lambda name: (Path(name).name != "cml_site.lef", name))
             if not lefs:
                 raise RailError("no LEF files")
