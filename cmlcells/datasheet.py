@@ -112,14 +112,15 @@ def cell_rows(rows, prefix):
 def pin_capacitance(libraries, cell, pin):
     result = []
     for corner in CORNERS:
-        group = libraries[corner].one("cell", cell).find("pin", pin)
-        value = group[0].attributes.get("capacitance") if group else None
+        group = liberty.one(libraries[corner], "cell", cell).get_groups("pin", pin)
+        value = liberty.text(group[0], "capacitance") if group else None
         result.append(f"{float(value):.2f}" if value is not None else "")
     return result
 
 
 def leakage(libraries, cell):
-    return [float(libraries[corner].one("cell", cell).attributes["cell_leakage_power"]) for corner in CORNERS]
+    return [float(liberty.text(liberty.one(libraries[corner], "cell", cell), "cell_leakage_power"))
+            for corner in CORNERS]
 
 
 # Pictures
@@ -189,7 +190,7 @@ def sentence(text):
 
 def page(cell, entry, rows, values, status, libraries, run_text, pictures):
     pins = entry.get("pins") or {}
-    area = float(libraries["tt"].one("cell", cell).attributes["area"])
+    area = float(liberty.text(liberty.one(libraries["tt"], "cell", cell), "area"))
     lines = [f"# {cell}", "",
              f"{sentence(entry.get('function', ''))}, {area:.1f} µm² on the CMLSite row.", "",
              "## Pins", "",

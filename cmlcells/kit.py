@@ -129,7 +129,7 @@ PAIRS = (
 def unit_value(text, base):
     """Read a Liberty unit such as "1ns", "1pW" or (1, ff) into SI."""
     if isinstance(text, list):
-        text = "".join(text)
+        text = "".join(map(str, text))
     match = re.fullmatch(rf"\s*([0-9.eE+-]*)\s*([fpnum]?){base}\s*", str(text), re.IGNORECASE)
     if not match:
         raise SpiceError(f"Liberty: cannot read the unit {text!r}")
@@ -147,7 +147,7 @@ class Library:
     voltage: float
 
     def cell(self, name):
-        found = self.group.find("cell", name)
+        found = self.group.get_groups("cell", name)
         if len(found) != 1:
             raise SpiceError(f"{self.path.name} holds {len(found)} cells named {name}, not one")
         return found[0]
@@ -162,18 +162,17 @@ def read_library(path):
         group = liberty.parse(path.read_text())
     except SpiceError as error:
         raise SpiceError(f"{display(path)}: {error}") from None
-    attributes = group.attributes
-    for name in ("time_unit", "capacitive_load_unit", "leakage_power_unit", "voltage_unit"):
-        if name not in attributes:
+    names = ("time_unit", "capacitive_load_unit", "leakage_power_unit", "voltage_unit")
+    units = {name: liberty.text(group, name) for name in names}
+    for name, value in units.items():
+        if value is None:
             raise SpiceError(f"{path.name} gives no {name}")
-    return Library(path, group, unit_value(attributes["time_unit"], "s"),
-                   unit_value(attributes["capacitive_load_unit"], "f"),
-                   unit_value(attributes["leakage_power_unit"], "W"),
-                   unit_value(attributes["voltage_unit"], "V"))
+    return Library(path, group, unit_value(units["time_unit"], "s"), unit_value(units["capacitive_load_unit"], "f"),
+                   unit_value(units["leakage_power_unit"], "W"), unit_value(units["voltage_unit"], "V"))
 
 
 def number(group, name, where):
-    text = group.attributes.get(name)
+    text = liberty.text(group, name)
     try:
         return float(text)
     except (TypeError, ValueError):
@@ -209,38 +208,34 @@ def interpolate(rows, first, second, x, y):
 
 
 def template(library, table):
-    name = table.arguments[0] if table.arguments else None
-    found = library.group.find("lu_table_template", name) + library.group.find("power_lut_template", name)
+    name = table.args[0] if table.args else None
+    found = library.group.get_groups("lu_table_template", name) + library.group.get_groups("power_lut_template", name)
     if len(found) != 1:
-        raise SpiceError(f"{library.path.name}: {len(found)} templates named {name} for table {table.kind}")
+        raise SpiceError(f"{library.path.name}: {len(found)} templates named {name} for table {table.group_name}")
     return found[0]
 
 
 def grid(library, table, name):
     """A table's own index, else its template's."""
-    items = table.attributes.get(name)
+    items = liberty.text(table, name)
     if items is None:
-        items = template(library, table).attributes.get(name)
+        items = liberty.text(template(library, table), name)
     if not isinstance(items, list) or len(items) != 1:
-        raise SpiceError(f"{library.path.name}: table {table.kind} has no readable {name}")
-    try:
-        return [float(item) for item in items[0].split(",")]
-    except ValueError:
-        raise SpiceError(f"{library.path.name}: cannot read {name} of table {table.kind}") from None
+        raise SpiceError(f"{library.path.name}: table {table.group_name} has no readable {name}")
+    return liberty.numbers(items[0], f"{name} of table {table.group_name} in {library.path.name}")
 
 
 def lookup(library, table, slew, load=None):
     """Value of a one- or two-dimensional table at slew (s) and load (F), in the table's units."""
     group = template(library, table)
-    variables = [group.attributes[name] for name in ("variable_1", "variable_2", "variable_3")
-                 if name in group.attributes]
+    variables = [liberty.text(group, name) for name in ("variable_1", "variable_2", "variable_3") if name in group]
     if not variables:
-        raise SpiceError(f"{library.path.name}: template {group.arguments[0]} has no variables")
+        raise SpiceError(f"{library.path.name}: template {group.args[0]} has no variables")
     rows = liberty.values(table)
     x = slew / library.time
     if len(variables) == 1:
         if variables[0] not in SLEW_VARIABLES:
-            raise SpiceError(f"{library.path.name}: table {table.kind} is indexed by {variables[0]}")
+            raise SpiceError(f"{library.path.name}: table {table.group_name} is indexed by {variables[0]}")
         return interpolate([[value] for value in rows[0]], grid(library, table, "index_1"), [0.0], x, 0.0)
     y = load / library.capacitance
     first, second = grid(library, table, "index_1"), grid(library, table, "index_2")
@@ -248,42 +243,42 @@ def lookup(library, table, slew, load=None):
         return interpolate(rows, first, second, x, y)
     if variables[0] in LOAD_VARIABLES and variables[1] in SLEW_VARIABLES:
         return interpolate([list(column) for column in zip(*rows)], second, first, x, y)
-    raise SpiceError(f"{library.path.name}: table {table.kind} is indexed by {', '.join(variables)}")
+    raise SpiceError(f"{library.path.name}: table {table.group_name} is indexed by {', '.join(variables)}")
 
 
 # Figures from the Liberty files
 
 def pin(library, cell, name):
-    found = cell.find("pin", name)
+    found = cell.get_groups("pin", name)
     if len(found) != 1:
-        raise SpiceError(f"{library.path.name}: cell {cell.arguments[0]} has no pin {name}")
+        raise SpiceError(f"{library.path.name}: cell {cell.args[0]} has no pin {name}")
     return found[0]
 
 
 def area(library, cell):
-    return number(cell, "area", f"{library.path.name} cell {cell.arguments[0]}")
+    return number(cell, "area", f"{library.path.name} cell {cell.args[0]}")
 
 
 def capacitance(library, cell, name):
     return number(pin(library, cell, name), "capacitance",
-                  f"{library.path.name} cell {cell.arguments[0]} pin {name}") * library.capacitance
+                  f"{library.path.name} cell {cell.args[0]} pin {name}") * library.capacitance
 
 
 def delay(library, cell, arc, slew, load):
     """Worst of cell_rise and cell_fall over every timing group of the arc, in s."""
     output, related = arc
     found = []
-    for group in pin(library, cell, output).find("timing"):
-        if group.attributes.get("related_pin") not in related:
+    for group in pin(library, cell, output).get_groups("timing"):
+        if liberty.text(group, "related_pin") not in related:
             continue
         for kind in ("cell_rise", "cell_fall"):
-            tables = group.find(kind)
+            tables = group.get_groups(kind)
             if len(tables) != 1:
-                raise SpiceError(f"{library.path.name}: {cell.arguments[0]} {'/'.join(related)} to {output} "
+                raise SpiceError(f"{library.path.name}: {cell.args[0]} {'/'.join(related)} to {output} "
                                  f"has {len(tables)} {kind} tables")
             found.append(lookup(library, tables[0], slew, load) * library.time)
     if not found:
-        raise SpiceError(f"{library.path.name}: cell {cell.arguments[0]} has no arc from "
+        raise SpiceError(f"{library.path.name}: cell {cell.args[0]} has no arc from "
                          f"{' or '.join(related)} to {output}")
     return max(found)
 
@@ -295,18 +290,18 @@ def normal(when):
 def energy(library, cell, event, slew, load):
     """Internal energy of one event, in J; the kit's tables are in its capacitance unit times V squared."""
     groups = []
-    for group in pin(library, cell, event.pin).find("internal_power"):
-        if group.attributes.get("related_pin") != event.related:
+    for group in pin(library, cell, event.pin).get_groups("internal_power"):
+        if liberty.text(group, "related_pin") != event.related:
             continue
-        if normal(group.attributes.get("when")) == normal(event.when):
+        if normal(liberty.text(group, "when")) == normal(event.when):
             groups.append(group)
     if len(groups) != 1:
-        raise SpiceError(f"{library.path.name}: cell {cell.arguments[0]} has {len(groups)} internal_power "
+        raise SpiceError(f"{library.path.name}: cell {cell.args[0]} has {len(groups)} internal_power "
                          f"groups on {event.pin} for {event.related or 'the pin itself'} "
                          f"when {event.when or 'unconditional'}, not one")
-    tables = groups[0].find(f"{event.edge}_power")
+    tables = groups[0].get_groups(f"{event.edge}_power")
     if len(tables) != 1:
-        raise SpiceError(f"{library.path.name}: {cell.arguments[0]} {event.pin} has no {event.edge}_power")
+        raise SpiceError(f"{library.path.name}: {cell.args[0]} {event.pin} has no {event.edge}_power")
     return lookup(library, tables[0], slew, load) * library.capacitance * library.voltage ** 2
 
 
@@ -320,11 +315,11 @@ def kit_power(library, cell, pair, supply, load, rate):
 
 def our_power(library, cell):
     """Static power of a current-mode cell, in W; an internal_power table would break the premise."""
-    for group in cell.find("pin"):
-        if group.find("internal_power"):
-            raise SpiceError(f"{library.path.name}: {cell.arguments[0]} pin {group.arguments[0]} has "
+    for group in cell.get_groups("pin"):
+        if group.get_groups("internal_power"):
+            raise SpiceError(f"{library.path.name}: {cell.args[0]} pin {group.args[0]} has "
                              f"internal_power, but the comparison counts static power only")
-    return number(cell, "cell_leakage_power", f"{library.path.name} cell {cell.arguments[0]}") * library.leakage
+    return number(cell, "cell_leakage_power", f"{library.path.name} cell {cell.args[0]}") * library.leakage
 
 
 def check_corner(library, corner):
@@ -460,11 +455,11 @@ class KitBench:
             raise SpiceError(f"no .subckt {pair.kit} in {self.netlist}")
         self.ports = subckt.ports
         cell = library.cell(pair.kit)
-        pins = {group.arguments[0].lower() for group in cell.find("pin")}
+        pins = {str(group.args[0]).lower() for group in cell.get_groups("pin")}
         if set(self.ports) != pins | {"vdd", "vss"}:
             raise SpiceError(f".subckt {pair.kit} has ports {' '.join(self.ports)}, its Liberty cell the "
                              f"pins {' '.join(sorted(pins))}")
-        function = pin(library, cell, pair.output).attributes.get("function")
+        function = liberty.text(pin(library, cell, pair.output), "function")
         if not function:
             raise SpiceError(f"{library.path.name}: {pair.kit} {pair.output} has no function")
         self.entry = {"liberty": {pair.output: kit_function(function)}}

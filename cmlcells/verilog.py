@@ -40,23 +40,23 @@ def specify_lines(library, cell):
     """Path delays and timing checks of one Liberty cell, in ps."""
     row, column = delay_entry(library)
     paths, checks = [], []
-    for pin in cell.find("pin"):
-        for timing in pin.find("timing"):
-            related = timing.attributes.get("related_pin")
-            kind = timing.attributes.get("timing_type", "combinational")
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = liberty.text(timing, "related_pin")
+            kind = liberty.text(timing, "timing_type", "combinational")
             if not related:
-                raise SpiceError(f"{cell.arguments[0]}: a timing group of {pin.arguments[0]} has no related_pin")
+                raise SpiceError(f"{cell.args[0]}: a timing group of {pin.args[0]} has no related_pin")
             if kind in ("combinational", "rising_edge", "falling_edge"):
-                rise = liberty.values(timing.one("cell_rise"))[row][column]
-                fall = liberty.values(timing.one("cell_fall"))[row][column]
-                paths.append(f"    ({related} => {pin.arguments[0]}) = ({ps(rise)}, {ps(fall)});")
+                rise = liberty.values(liberty.one(timing, "cell_rise"))[row][column]
+                fall = liberty.values(liberty.one(timing, "cell_fall"))[row][column]
+                paths.append(f"    ({related} => {pin.args[0]}) = ({ps(rise)}, {ps(fall)});")
             elif kind in ("setup_falling", "hold_falling", "setup_rising", "hold_rising"):
                 worst = max(value for name in ("rise_constraint", "fall_constraint")
-                            for row_values in liberty.values(timing.one(name)) for value in row_values)
+                            for row_values in liberty.values(liberty.one(timing, name)) for value in row_values)
                 edge = "negedge" if kind.endswith("falling") else "posedge"
-                checks.append((kind.split("_")[0], edge, related, pin.arguments[0], worst))
+                checks.append((kind.split("_")[0], edge, related, pin.args[0], worst))
             else:
-                raise SpiceError(f"{cell.arguments[0]}: timing_type {kind} is not written to Verilog")
+                raise SpiceError(f"{cell.args[0]}: timing_type {kind} is not written to Verilog")
 
     # Setup and hold of one pin pair go into one $setuphold, which takes negative limits
     pairs = {}
@@ -64,14 +64,14 @@ def specify_lines(library, cell):
         pairs.setdefault((edge, related, data), {})[kind] = value
     for (edge, related, data), limits in sorted(pairs.items()):
         if set(limits) != {"setup", "hold"}:
-            raise SpiceError(f"{cell.arguments[0]}: {data} has a {' '.join(limits)} limit without its partner")
+            raise SpiceError(f"{cell.args[0]}: {data} has a {' '.join(limits)} limit without its partner")
         paths.append(f"    $setuphold({edge} {related}, {data}, "
                      f"{limits['setup'] * 1000.0:.3f}, {limits['hold'] * 1000.0:.3f});")
     return paths
 
 
 def model(source_text, library, name, source_name, library_name):
-    cells = library.find("cell", name)
+    cells = library.get_groups("cell", name)
     if len(cells) != 1:
         raise SpiceError(f"{library_name} holds {len(cells)} cells named {name}")
     lines = specify_lines(library, cells[0])

@@ -373,11 +373,12 @@ def test_liberty_round_trip():
                "arcs": [("Y", "A", "combinational", "positive_unate", tables)], "constraints": {}}
     text = liberty.write(corner(), [(cell, figures)], ch.grid())
     library = liberty.parse(text)
-    parsed = library.one("cell", "cml_buf_x1")
-    timing = parsed.one("pin", "Y").one("timing")
-    assert timing.attributes["related_pin"] == "A"
-    assert liberty.values(timing.one("cell_rise"))[1][2] == pytest.approx(0.006)
+    parsed = liberty.one(library, "cell", "cml_buf_x1")
+    timing = liberty.one(liberty.one(parsed, "pin", "Y"), "timing")
+    assert liberty.text(timing, "related_pin") == "A"
+    assert liberty.values(liberty.one(timing, "cell_rise"))[1][2] == pytest.approx(0.006)
     assert liberty.index(library, "delay_template", "index_2") == [5.0, 17.0, 40.0]
+    assert [liberty.plain(value) for value in library.get_attributes("voltage_map")] == [["VCC", 2.5], ["VEE", 0]]
 
 
 def test_liberty_input_without_capacitance_fails():
@@ -388,11 +389,30 @@ def test_liberty_input_without_capacitance_fails():
         liberty.write(corner(), [(cell, figures)], ch.grid())
 
 
-@pytest.mark.parametrize("text", ["cell (x) { }", "library (x) { area : 1 ", "library (x) { a : 1; } }"])
+@pytest.mark.parametrize("text", ["cell (x) { }", "library (x) { area : 1 ", "library (x) { a : 1; } }",
+                                  "library (x) { } library (y) { }"])
 def test_garbled_liberty_fails(text):
     print(f"liberty: {text!r} is refused")
     with pytest.raises(SpiceError):
         liberty.parse(text)
+
+
+@pytest.mark.xfail(strict=True, reason="liberty-parser reads a simple attribute without its semicolon, "
+                                       "and a lone semicolon as a value")
+@pytest.mark.parametrize("text", ["library (x) { a : 1 b : 2; }", "library (x) { a : ; }"])
+def test_liberty_without_semicolon_fails(text):
+    print(f"liberty: {text!r} is refused")
+    with pytest.raises(SpiceError):
+        liberty.parse(text)
+
+
+def test_liberty_repeated_attribute_and_garbled_number_fail():
+    print("liberty: an attribute read twice over and a table entry that is no number are refused")
+    library = liberty.parse('library (x) { a : 1; a : 2; t (y) { values ("1, x"); } }')
+    with pytest.raises(SpiceError, match="gives a 2 times"):
+        liberty.text(library, "a")
+    with pytest.raises(SpiceError, match="cannot read the numbers"):
+        liberty.values(liberty.one(library, "t"))
 
 
 # Second method of the bias pin capacitance
@@ -427,6 +447,6 @@ def test_bias_pin_capacitance_against_a_step(tmp_path):
 def test_liberty_continuation_and_early_end():
     print("liberty: a backslash continues a line, and a file that stops inside a group fails")
     library = liberty.parse('library (x) {\n  index_1 ("1, 2", \\\n    "3, 4");\n}\n')
-    assert library.attributes["index_1"] == ["1, 2", "3, 4"]
-    with pytest.raises(SpiceError, match="ends inside a group"):
+    assert liberty.text(library, "index_1") == ["1, 2", "3, 4"]
+    with pytest.raises(SpiceError, match="ends inside a statement"):
         liberty.parse("library (x) { cell (a) { area")

@@ -1,5 +1,6 @@
 """Kit comparison tests."""
 
+import functools
 import json
 import math
 import os
@@ -12,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cmlcells import kit, toggle  # noqa: E402
+from cmlcells import kit, liberty, toggle  # noqa: E402
 from cmlcells.spice import SpiceError  # noqa: E402
 
 RESOLUTION = (toggle.HIGHEST / toggle.LOWEST) ** (1 / 2 ** (toggle.MAX_SIMULATIONS - 2))
@@ -63,6 +64,8 @@ SMALL_LIBRARY = """library (small) {
 """
 
 
+# Read each kit file once a worker, since the parser takes most of a second over it
+@functools.cache
 def kit_library(corner=TYPICAL):
     if "PDK_ROOT" not in os.environ:
         pytest.fail("PDK_ROOT is not set")
@@ -104,7 +107,7 @@ def test_interpolation_between_grid_points(tmp_path):
 def test_interpolation_of_the_kit_buffer():
     library = kit_library()
     cell = library.cell("sg13g2_buf_1")
-    table = kit.pin(library, cell, "X").one("timing").one("cell_rise")
+    table = liberty.one(liberty.one(kit.pin(library, cell, "X"), "timing"), "cell_rise")
 
     # Corners of the cell (18.6 ps, 96.6 ps) by (1 fF, 23.4 fF): 49.7009, 115.315 / 82.9743, 149.228 ps.
     # At 20 ps, s = 1.4 / 78 = 0.0179487, and at 12 fF, t = 11 / 22.4 = 0.491071:

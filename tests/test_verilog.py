@@ -27,8 +27,8 @@ def entries(table):
 
 
 def timing(library, cell, output, related, kind=None):
-    for group in library.one("cell", cell).one("pin", output).find("timing"):
-        if group.attributes.get("related_pin") == related and (kind is None or group.attributes.get("timing_type") == kind):
+    for group in liberty.one(liberty.one(library, "cell", cell), "pin", output).get_groups("timing"):
+        if liberty.text(group, "related_pin") == related and kind in (None, liberty.text(group, "timing_type")):
             return group
     raise AssertionError(f"{cell}: no timing of {output} from {related}")
 
@@ -45,7 +45,7 @@ def test_each_path_delay_is_the_specified_entry(library, cell):
     for related, output, rise, fall in paths:
         group = timing(library, cell, output, related)
         for name, value in (("cell_rise", float(rise)), ("cell_fall", float(fall))):
-            table = liberty.values(group.one(name))
+            table = liberty.values(liberty.one(group, name))
             found = [(row, column) for row, column, entry in entries(table) if abs(entry - value) < 0.0005]
             assert wanted in found, f"{cell} ({related} => {output}) {name} {value} ps is entry {found}"
 
@@ -56,12 +56,12 @@ def test_latch_checks_are_the_largest_constraints(library):
     checks = CHECK.findall(text)
     assert len(checks) == 1
     clock, data, setup, hold = checks[0]
-    pin = library.one("cell", "cml_latch_x1").one("pin", data)
+    pin = liberty.one(liberty.one(library, "cell", "cml_latch_x1"), "pin", data)
     for kind, value in (("setup_falling", float(setup)), ("hold_falling", float(hold))):
-        group = [item for item in pin.find("timing") if item.attributes.get("timing_type") == kind][0]
-        assert group.attributes["related_pin"] == clock
+        group = [item for item in pin.get_groups("timing") if liberty.text(item, "timing_type") == kind][0]
+        assert liberty.text(group, "related_pin") == clock
         largest = max(entry for name in ("rise_constraint", "fall_constraint")
-                      for _, _, entry in entries(liberty.values(group.one(name))))
+                      for _, _, entry in entries(liberty.values(liberty.one(group, name))))
         assert value == pytest.approx(largest, abs=0.0005)
 
 
