@@ -3,13 +3,13 @@
 import argparse
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 import yaml
 
-from cmlcells import table, toggle, vce
+from cmlcells import config, table, toggle, vce
 from cmlcells.mirror import spice_number
+from cmlcells.spice import SpiceError
 
 PROJECT = Path(__file__).resolve().parent.parent
 UNIT_MA = 0.1
@@ -32,11 +32,12 @@ class CurrentError(ValueError):
 
 # Inputs
 
-def read_toml(path):
+def read_toml(path, root=PROJECT):
+    """Read a configuration or limits file with its included files."""
     try:
-        return tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CurrentError(f"cannot read {path}: {error}") from None
+        return config.load(path, root)
+    except SpiceError as error:
+        raise CurrentError(str(error)) from None
 
 
 def read_rows(path):
@@ -137,7 +138,7 @@ def filter_problems(devices, rules, cell, current_ma, sides):
         problems.append(f"{cell}: {name} is not one of the filter devices {', '.join(expected)}")
     for name, (model, values) in expected.items():
         if name not in devices:
-            problems.append(f"{cell}: netlist/{cell}.cdl has no filter device {name}")
+            problems.append(f"{cell}: build/netlist/{cell}.cdl has no filter device {name}")
             continue
         drawn_model, drawn = devices[name]
         if drawn_model != model:
@@ -196,8 +197,8 @@ def check(root=PROJECT):
     root = Path(root)
     cells = read_cells(root / "cells" / "library.yml")
     rows = read_rows(root / "signoff" / "cml.limits.toml")
-    config = read_toml(root / "signoff" / "cml.toml")
-    decks = {bench.get("name"): bench.get("deck") for bench in config.get("bench", []) if bench.get("deck")}
+    configuration = read_toml(root / "signoff" / "cml.toml", root)
+    decks = {bench.get("name"): bench.get("deck") for bench in configuration.get("bench", []) if bench.get("deck")}
     try:
         rules_table = yaml.safe_load((root / "rules" / "template.yml").read_text())
         rules_table["bias_filter"]["resistance_kohm_ma"]
@@ -226,10 +227,10 @@ def check(root=PROJECT):
             if not devices or not all(isinstance(device, str) for device in devices):
                 problems.append(f"{cell}: {key} needs {devices_key}")
                 continue
-            sizes = sizes or device_sizes(root / "netlist" / f"{cell}.cdl", cell)
+            sizes = sizes or device_sizes(root / "build" / "netlist" / f"{cell}.cdl", cell)
             missing = [device for device in devices if device not in sizes]
             if missing:
-                problems.append(f"{cell}: netlist/{cell}.cdl has no {', '.join(missing)}")
+                problems.append(f"{cell}: build/netlist/{cell}.cdl has no {', '.join(missing)}")
                 continue
             units = current / UNIT_MA
             if key == "tail_ma":
@@ -238,14 +239,14 @@ def check(root=PROJECT):
                 counts = {device: sizes[device] for device in devices}
             for device, nx in counts.items():
                 if not same(nx, units):
-                    problems.append(f"{cell}: {device} has Nx={nx} in netlist/{cell}.cdl, "
+                    problems.append(f"{cell}: {device} has Nx={nx} in build/netlist/{cell}.cdl, "
                                     f"{key} {current} mA needs Nx={units:g}")
             checked.append(f"{cell} {', '.join(f'{device} Nx={nx}' for device, nx in counts.items())}")
 
         # Hold the base filters to the template's rule: two alike on a tail, one a follower source
         for key, sides in (("tail_ma", 2), ("follower_ma", 1)):
             if key in entry:
-                devices = filter_devices(root / "netlist" / f"{cell}.cdl", cell)
+                devices = filter_devices(root / "build" / "netlist" / f"{cell}.cdl", cell)
                 found = filter_problems(devices, rules_table, cell, entry[key], sides)
                 problems += found
                 length, fingers = filter_size(rules_table, entry[key], sides)
@@ -267,7 +268,7 @@ def check(root=PROJECT):
                                 f"which the mirror returns to VEE")
             texts = {path.relative_to(root): path.read_text() for path in sorted((root / "benches").glob("*.sp"))}
             texts |= {f"signoff/cml.toml fixture of {item.get('name')}": item["fixture"]
-                      for item in config.get("cell", []) if item.get("fixture")}
+                      for item in configuration.get("cell", []) if item.get("fixture")}
             sources = [(where, instance, amps) for where, text in texts.items()
                        for instance, amps in reference_sources(text)]
             if not sources:

@@ -1,5 +1,6 @@
 """Kit comparison tests."""
 
+import functools
 import json
 import math
 import os
@@ -12,8 +13,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cmlcells import kit, toggle  # noqa: E402
+from cmlcells import kit, liberty, toggle  # noqa: E402
 from cmlcells.spice import SpiceError  # noqa: E402
+import built  # noqa: E402
 
 RESOLUTION = (toggle.HIGHEST / toggle.LOWEST) ** (1 / 2 ** (toggle.MAX_SIMULATIONS - 2))
 BUFFER = kit.PAIRS[0]
@@ -63,6 +65,8 @@ SMALL_LIBRARY = """library (small) {
 """
 
 
+# Read each kit file once a worker, since the parser takes most of a second over it
+@functools.cache
 def kit_library(corner=TYPICAL):
     if "PDK_ROOT" not in os.environ:
         pytest.fail("PDK_ROOT is not set")
@@ -104,7 +108,7 @@ def test_interpolation_between_grid_points(tmp_path):
 def test_interpolation_of_the_kit_buffer():
     library = kit_library()
     cell = library.cell("sg13g2_buf_1")
-    table = kit.pin(library, cell, "X").one("timing").one("cell_rise")
+    table = liberty.one(liberty.one(kit.pin(library, cell, "X"), "timing"), "cell_rise")
 
     # Corners of the cell (18.6 ps, 96.6 ps) by (1 fF, 23.4 fF): 49.7009, 115.315 / 82.9743, 149.228 ps.
     # At 20 ps, s = 1.4 / 78 = 0.0179487, and at 12 fF, t = 11 / 22.4 = 0.491071:
@@ -185,8 +189,9 @@ def test_cell_missing_from_our_liberty_fails(tmp_path, capsys):
     values.write_text(values_text())
     folder = tmp_path / "lib"
     folder.mkdir()
-    shutil.copy(ROOT / "lib" / "cml_ss.lib", folder)
-    text = (ROOT / "lib" / "cml_tt.lib").read_text()
+    typical, slow = built.liberty("tt", "ss")
+    shutil.copy(slow, folder)
+    text = typical.read_text()
     text = text.replace("cell (cml_mux2_x1)", "cell (cml_mux2_x9)")
     (folder / "cml_tt.lib").write_text(text)
     page = tmp_path / "page.md"
@@ -206,7 +211,7 @@ def test_cell_missing_from_kit_liberty_fails():
 
 def test_truncated_liberty_fails(tmp_path):
     path = tmp_path / "cml_tt.lib"
-    text = (ROOT / "lib" / "cml_tt.lib").read_text()
+    text = built.liberty("tt")[0].read_text()
     path.write_text(text[: len(text) // 2])
     with pytest.raises(SpiceError) as error:
         kit.read_library(path)
