@@ -19,8 +19,10 @@ CONFIG = ROOT / "signoff" / "cml.toml"
 GENERATED = ROOT / "signoff" / "cml.cells.toml"
 FROZEN = ROOT / "tests" / "cases" / "config_cml_42a26a1.toml"
 
-# [library] keys that a later change moved on purpose, with the value it set
-MOVED = {}
+# Keys that the one-way flow moved from the committed views to build/, with the value it set
+MOVED = {"schematic": "build/netlist/{cell}.cdl", "lef": ["build/lef/{cell}.lef", "build/lef/cml_site.lef"],
+         "verilog": "build/verilog/{cell}.v"}
+MOVED_LIB = {"tt": ["build/lib/cml_tt.lib"], "ss": ["build/lib/cml_ss.lib"]}
 
 
 def table_data():
@@ -73,6 +75,12 @@ def test_signoff_gets_the_entries_of_42a26a1():
     for before, now in zip(old["cell"], new["cell"]):
         found += differences(before, now, f"[[cell]] {before['name']}")
         print(f"config: {before['name']} {len(now)} keys")
+
+    # Compare every [[corner]], its Liberty path moved to build/
+    if [corner["name"] for corner in old["corner"]] != [corner["name"] for corner in new["corner"]]:
+        found.append("[[corner]] names differ")
+    for before, now in zip(old["corner"], new["corner"]):
+        found += differences(before | {"lib": MOVED_LIB[before["name"]]}, now, f"[[corner]] {before['name']}")
     assert found == []
 
 
@@ -90,7 +98,7 @@ def test_a_changed_entry_is_found():
 def test_readers_take_the_entries_through_the_include():
     levels = toggle.read_levels(CONFIG, ["cml_latch_x1"])
     assert levels["cml_latch_x1"]["CK"] == ["vdd - vbe - 0.32", "vdd - vbe"]
-    cells = characterize.read_cells(CONFIG, lef_folder=ROOT / "lef")
+    cells = characterize.read_cells(CONFIG, lef_folder=ROOT / "build" / "lef")
     print("config: characterised cells", [cell.name for cell in cells])
     assert [cell.name for cell in cells] == ["cml_bias", "cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1"]
     assert cells[1].fixture == "xbias IREF VB VCC VEE cml_bias\niref VCC IREF 100u"

@@ -26,7 +26,7 @@ You need a Debian machine with the IHP SG13G2 kit in the folder that `$PDK_ROOT`
 Install the Python packages that the drivers and tests import:
 
 ```
-python3 -m pip install pytest pytest-xdist pyyaml
+python3 -m pip install pytest pytest-xdist pyyaml liberty-parser
 ```
 
 The Makefile sets `PDK=ihp-sg13g2` and `KLAYOUT_PATH` for every tool, so a shell whose `PDK` names another kit still builds the right thing.
