@@ -422,3 +422,27 @@ Changes during the build
      - After the filters and the redrawn selector, ``make sweep`` lost one state of ``mux_dc`` at swing_high: gmin and source stepping ended on a singular matrix at an inner collector node of the selector.
      - Both configurations add ``rshunt=1e12`` to ``noopiter``, 1 pA at a volt from every node to ground, which solves that state. More gmin or source steps and more iterations did not.
      - ``make sweep`` (20 rows) and ``tests/test_sweep.py``, which holds the two configurations and the VCE tests' header to the same options.
+   * - B38
+     - A cell was written in several places
+     - medium
+     - A cell's ports, levels, legal states, bias and fixture stood in ``cells/library.yml`` and again by hand-copied text in ``signoff/cml.toml``, so each Release 2 cell would have cost edits in both, with nothing to compare them.
+     - ``python3 -m cmlcells config`` writes the ``[library]`` cells list and every ``[[cell]]`` entry from the cell table into ``signoff/cml.cells.toml``, which ``signoff/cml.toml`` includes. The table gains a ``signoff`` section with the level expressions of L0 and L1 and the mirror fixture.
+     - ``tests/test_config.py``: the committed file equals a fresh generation, and the merged configuration gives signoff the cell entries of ``42a26a1`` key by key, with the ``[library]`` and ``[[corner]]`` paths that B39 moved as the only listed differences.
+   * - B39
+     - Steps read the committed views
+     - medium
+     - The characteriser took each cell's area from the committed ``lef/``, and the Makefile, the rail check and the currents check read the committed ``lef/`` and ``netlist/``, so a changed cell was characterised and checked against its stale abstract.
+     - Every step reads what the steps before it wrote into ``build/``, and the netlists and LEF abstracts are file targets of make. Only signoff's rebuilt check reads ``lef/``, ``netlist/``, ``lib/`` and ``verilog/``.
+     - ``tests/test_flow.py`` scans the flow's files for reads of a committed view, checks make's dependency graph, and plants a built LEF wider than the committed one to show that the characterised area follows it.
+   * - B40
+     - The rail and level checks kept parsers of their own
+     - low
+     - ``cmlcells rails`` read DEF and LEF with its own parser and ``cmlcells levels`` read Verilog with its own, each a second reader of a format that OpenROAD and Yosys read already.
+     - The rail check reads ``build/block/cml_block.odb`` through OpenROAD's database (``openroad -python``), and the level check reads gate-level Verilog through Yosys's ``write_json``. On the merged ``main`` the rail check still finds 72 segments with the worst current 0.7675 mA and the worst drop 0.0720 mV, as before.
+     - ``make rails levels`` and ``tests/test_rails.py``, ``tests/test_levels.py``. Yosys keeps the last of two connections to one pin without a warning, so a pin connected twice is not caught, a listed miss in ``tests/test_levels.py``.
+   * - B41
+     - Liberty had a reader and writer of its own
+     - low
+     - ``cmlcells/liberty.py`` parsed the kit's files and wrote the project's with its own code.
+     - Liberty is read and written through the liberty-parser package. ``make libs`` regenerated ``lib/``: the table layout and the place of ``default_operating_conditions`` changed, and every group and figure is the same, and ``verilog/`` did not change.
+     - Checks ``liberty``, ``arcs``, ``logic`` and ``rebuilt`` of ``signoff run``, ``tests/test_characterize.py``, ``tests/test_kit.py``. The package accepts a simple attribute without its semicolon, which the old reader refused, so those two garbled cases are listed misses.
