@@ -1,7 +1,8 @@
 # SG13G2 current-mode cell library
 
-FILLERS := cml_fill_1 cml_fill_2 cml_fill_4 cml_fill_8
-CELLS := cml_bias cml_buf_x1 cml_ef_x1 cml_latch_x1 cml_mux2_x1 $(FILLERS)
+# Every folder under cells/ is a cell of the table
+CELLS := $(sort $(notdir $(patsubst %/,%,$(wildcard cells/*/))))
+FILLERS := $(filter cml_fill_%,$(CELLS))
 LOGIC := $(filter-out $(FILLERS),$(CELLS))
 PYTHON ?= python3
 ifndef PDK_ROOT

@@ -212,6 +212,19 @@ def write_cells(path=None):
     return "\n".join(lines) + "\n"
 
 
+def check_folders(path=None):
+    """Fail unless every folder beside the cell table is a cell of the table, and every cell has its folder."""
+    source = Path(path) if path else PROJECT / "cells" / "library.yml"
+    names, _ = cell_entries(path)
+    folders = sorted(item.name for item in source.parent.iterdir() if item.is_dir())
+    unlisted = [name for name in folders if name not in names]
+    missing = [name for name in names if name not in folders]
+    if unlisted:
+        raise SpiceError(f"{source}: folders with no table entry: {', '.join(unlisted)}")
+    if missing:
+        raise SpiceError(f"{source}: cells with no folder: {', '.join(missing)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cmlcells config",
                                      description="Write the sign-off cell entries from the cell table.")
@@ -219,6 +232,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(CELLS), help="generated file (default: signoff/cml.cells.toml)")
     options = parser.parse_args(argv)
     try:
+        check_folders(options.table)
         text = write_cells(options.table)
     except SpiceError as error:
         print(f"config: {error}", file=sys.stderr)

@@ -107,6 +107,23 @@ def test_readers_take_the_entries_through_the_include():
 
 # Generator
 
+def test_folders_and_table_agree():
+    print("config: folders under cells/ against the table")
+    config.check_folders()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda folder: (folder / "cml_spare_x1").mkdir(), "folders with no table entry: cml_spare_x1"),
+    (lambda folder: (folder / "cml_ef_x1").rmdir(), "cells with no folder: cml_ef_x1"),
+])
+def test_folder_without_entry_fails(tmp_path, change, message):
+    path = write_table(tmp_path, table_data())
+    for name in table_data()["cells"]:
+        (tmp_path / name).mkdir()
+    change(tmp_path)
+    with pytest.raises(SpiceError, match=message):
+        config.check_folders(path)
+
 def test_new_cell_appears(tmp_path):
     data = table_data()
     data["cells"]["cml_and2_x1"] = {
