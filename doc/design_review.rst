@@ -425,7 +425,7 @@ Changes during the build
    * - B38
      - A cell was written in several places
      - medium
-     - A cell's ports, levels, legal states, bias and fixture stood in ``cells/library.yml`` and again by hand-copied text in ``signoff/cml.toml``, so each Release 2 cell would have cost edits in both, with nothing to compare them.
+     - A cell's ports, levels, legal states, bias and fixture stood in ``cells/library.yml`` and again, as a second copy, in ``signoff/cml.toml``, so each Release 2 cell would have cost edits in both, with nothing to compare them.
      - ``python3 -m cmlcells config`` writes the ``[library]`` cells list and every ``[[cell]]`` entry from the cell table into ``signoff/cml.cells.toml``, which ``signoff/cml.toml`` includes. The table gains a ``signoff`` section with the level expressions of L0 and L1 and the mirror fixture.
      - ``tests/test_config.py``: the committed file equals a fresh generation, and the merged configuration gives signoff the cell entries of ``42a26a1`` key by key, with the ``[library]`` and ``[[corner]]`` paths that B39 moved as the only listed differences.
    * - B39
