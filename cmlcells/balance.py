@@ -3,14 +3,13 @@
 import argparse
 import itertools
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import yaml
 
-from cmlcells import table
+from cmlcells import spice, table
 
 PROJECT = Path(__file__).resolve().parent.parent
 NETLISTS = PROJECT / "build" / "extracted"
@@ -41,8 +40,6 @@ POOL = "floating nets"
 GROUND = "0"
 # Models whose first two terminals are interchangeable
 TWO_ENDED = ("rppd", "rsil", "rhigh")
-SCALE = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$", re.IGNORECASE)
 
 
 class BalanceError(Exception):
@@ -123,31 +120,13 @@ class Result:
 # Extracted netlist
 
 def value(text, where):
-    match = NUMBER.match(text)
-    scale = 1.0
-    if match and match.group(2):
-        scale = SCALE.get(match.group(2)[0].lower())
-    if not match or scale is None:
-        raise BalanceError(f"{where}: cannot read a value from {text!r}")
-    number = float(match.group(1)) * scale
+    try:
+        number = spice.value(text, where)
+    except spice.SpiceError as error:
+        raise BalanceError(str(error)) from None
     if not math.isfinite(number) or number < 0:
         raise BalanceError(f"{where}: value {text!r} is not a capacitance")
     return number
-
-
-def logical_lines(text, path):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BalanceError(f"{path}:{number}: continuation with no line before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
 
 
 def read_netlist(path, cell):
@@ -158,29 +137,26 @@ def read_netlist(path, cell):
     except OSError as error:
         raise BalanceError(f"cannot read {path}: {error.strerror or error}") from None
 
-    netlist = None
-    closed = False
-    for number, line in logical_lines(text, path):
-        where = f"{path}:{number}"
-        tokens = line.split()
-        keyword = tokens[0].lower()
+    # Subcircuit frame
+    read = spice.read(text, deck=False)
+    for number, message in read.problems:
+        raise BalanceError(f"{path}:{number}: {message}")
+    subckt = read.subckts.get(cell.lower())
+    if subckt is None:
+        raise BalanceError(f"{path}: no .subckt {cell}")
+    for other in read.subckts.values():
+        if other is not subckt:
+            raise BalanceError(f"{path}:{other.line}: unexpected .subckt {other.name}")
+    for statement in read.top:
+        raise BalanceError(f"{path}:{statement.line}: line outside the subcircuit {cell}: "
+                           f"{' '.join(statement.words)}")
+    netlist = Netlist(path, [])
+    netlist.ports = list(netlist.add(*subckt.ports))
 
-        # Subcircuit frame
-        if keyword == ".subckt":
-            if netlist is not None or len(tokens) < 2:
-                raise BalanceError(f"{where}: unexpected .subckt line")
-            if tokens[1].lower() == cell.lower():
-                netlist = Netlist(path, [])
-                netlist.ports = list(netlist.add(*tokens[2:]))
-            continue
-        if keyword == ".ends":
-            if netlist is not None and not closed:
-                closed = True
-            continue
-        if keyword == ".end":
-            continue
-        if netlist is None or closed:
-            raise BalanceError(f"{where}: line outside the subcircuit {cell}: {line}")
+    for statement in subckt.statements:
+        where = f"{path}:{statement.line}"
+        tokens, keyword = statement.words, statement.keyword
+        line = " ".join(tokens)
 
         # Coupling capacitors
         if keyword.startswith("c"):
@@ -202,21 +178,19 @@ def read_netlist(path, cell):
 
         # Devices
         if keyword.startswith("x"):
-            positional = [token for token in tokens[1:] if "=" not in token]
-            params = tuple(sorted(token.lower() for token in tokens[1:]
-                                  if "=" in token and token.split("=", 1)[0].lower() not in JUNCTION))
-            if len(positional) < 3 or positional != tokens[1:1 + len(positional)]:
+            try:
+                instance = spice.read_instance(statement)
+            except spice.SpiceError as error:
+                raise BalanceError(f"{where}: {error}") from None
+            if len(instance.nodes) < 2:
                 raise BalanceError(f"{where}: cannot read nets and model of: {line}")
-            nets = netlist.add(*positional[:-1])
-            netlist.devices.append(Device(tokens[0], nets, positional[-1].lower(), params))
+            params = tuple(sorted(f"{name}={text.lower()}" for name, text in instance.parameters.items()
+                                  if name not in JUNCTION))
+            nets = netlist.add(*instance.nodes)
+            netlist.devices.append(Device(tokens[0], nets, instance.model.lower(), params))
             continue
 
         raise BalanceError(f"{where}: cannot read: {line}")
-
-    if netlist is None:
-        raise BalanceError(f"{path}: no .subckt {cell}")
-    if not closed:
-        raise BalanceError(f"{path}: .subckt {cell} has no .ends")
     return netlist
 
 

@@ -622,6 +622,12 @@ def arc_job(job):
     return {"edges": edges, "charges": charges, "power": power}
 
 
+def least_passing(passes):
+    """The least offset in ps that passes, searched down from the passing end of the range."""
+    found = bisect(passes, SEARCH_RANGE_PS[1], SEARCH_RANGE_PS[0], SEARCH_STEPS, name=lambda offset: f"{offset:g} ps")
+    return found.passed
+
+
 def constraint_job(job):
     """The least passing offset, every trial a step of one ngspice process."""
     kind, data_rising, clock_slew, data_slew = job.search
@@ -641,8 +647,7 @@ def constraint_job(job):
     deck = circuit_deck(cell, corner, trial_run(0.0), job.extracted) + [".endc", ".end", ""]
     try:
         with Session(job.folder, "\n".join(deck)) as session:
-            value = bisect(passes, SEARCH_RANGE_PS[1], SEARCH_RANGE_PS[0], SEARCH_STEPS,
-                           name=lambda offset: f"{offset:g} ps").passed
+            value = least_passing(passes)
     except SpiceError as error:
         raise SpiceError(f"{cell.name} {corner.name} {job.label}: {error}") from None
     return {"constraint": (kind, data_rising, clock_slew, data_slew, value)}

@@ -8,7 +8,7 @@ from pathlib import Path
 import yaml
 
 from cmlcells import config, table, toggle, vce
-from cmlcells.mirror import spice_number
+from cmlcells import spice
 from cmlcells.spice import SpiceError
 
 PROJECT = Path(__file__).resolve().parent.parent
@@ -61,34 +61,32 @@ def read_cells(path):
     return cells
 
 
-def subckt_words(path, cell):
-    """The words of every device line in the cell's subcircuit of a CDL netlist"""
+def subckt_instances(path, cell):
+    """The instances of the cell's subcircuit of a CDL netlist"""
     try:
-        text = Path(path).read_text()
+        subckt = spice.read_subckts(Path(path).read_text()).get(cell.lower())
     except OSError as error:
         raise CurrentError(f"cannot read {path}: {error}") from None
-    lines, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            lines.append(words)
-    return lines
+    except SpiceError as error:
+        raise CurrentError(f"{path}: {error}") from None
+    if subckt is None:
+        raise CurrentError(f"{path}: no subcircuit {cell}")
+    try:
+        return [spice.read_instance(statement) for statement in subckt.statements if statement.keyword[0] == "x"]
+    except SpiceError as error:
+        raise CurrentError(f"{path}: {error}") from None
 
 
 def device_sizes(path, cell):
     """Nx of every device in the cell's subcircuit of a CDL netlist"""
     sizes = {}
-    for words in subckt_words(path, cell):
-        for word in words[1:]:
-            key, _, value = word.partition("=")
-            if key.lower() == "nx" and value.isdigit():
-                sizes[words[0]] = int(value)
+    for instance in subckt_instances(path, cell):
+        if "nx" not in instance.parameters:
+            continue
+        text = instance.parameters["nx"]
+        if not text.isdigit():
+            raise CurrentError(f"{path}: {instance.name} has Nx={text}, not a whole number")
+        sizes[instance.name] = int(text)
     if not sizes:
         raise CurrentError(f"{path}: no device with Nx in subcircuit {cell}")
     return sizes
@@ -97,19 +95,16 @@ def device_sizes(path, cell):
 def filter_devices(path, cell):
     """The rppd and nmos instances of the cell's base filters (XRB and XMB) in a CDL netlist"""
     found = {}
-    for words in subckt_words(path, cell):
-        if not words[0].upper().startswith(("XRB", "XMB")):
+    for instance in subckt_instances(path, cell):
+        if not instance.name.upper().startswith(("XRB", "XMB")):
             continue
         parameters = {}
-        for word in words[1:]:
-            key, equals, value = word.partition("=")
-            if equals:
-                try:
-                    parameters[key.lower()] = spice_number(value)
-                except ValueError:
-                    raise CurrentError(f"{path}: {words[0]} has {word}, not a number") from None
-        model = next((word for word in words[1:] if "=" not in word and word in ("rppd", "sg13_lv_nmos")), None)
-        found[words[0].upper()] = (model, parameters)
+        for key, text in instance.parameters.items():
+            try:
+                parameters[key] = spice.value(text)
+            except SpiceError:
+                raise CurrentError(f"{path}: {instance.name} has {key}={text}, not a number") from None
+        found[instance.name.upper()] = (instance.model, parameters)
     return found
 
 
@@ -150,25 +145,41 @@ def filter_problems(devices, rules, cell, current_ma, sides):
     return problems
 
 
-def instanced(text, cells):
+def deck_statements(where, text):
+    """Every statement of a bench deck or fixture, inside subcircuits too"""
+    read = spice.read(text)
+    for number, message in read.problems:
+        raise CurrentError(f"{where} line {number}: {message}")
+    return read.statements
+
+
+def instances(where, text):
+    try:
+        return [spice.read_instance(statement) for statement in deck_statements(where, text)
+                if statement.keyword[0] == "x"]
+    except SpiceError as error:
+        raise CurrentError(f"{where}: {error}") from None
+
+
+def instanced(where, text, cells):
     """Cells of the table that a SPICE text instances"""
-    return {words[-1] for words in map(str.split, text.splitlines())
-            if len(words) > 2 and words[0][0] in "xX" and words[-1] in cells}
+    return {instance.model for instance in instances(where, text) if instance.model in cells}
 
 
-def reference_sources(text):
+def reference_sources(where, text):
     """The current in A of the one source on the IREF net of each cml_bias instance, or None"""
-    lines = [line.split() for line in text.splitlines()]
+    statements = deck_statements(where, text)
     found = []
-    for words in lines:
-        if len(words) < 3 or words[0][0] not in "xX" or words[-1] != "cml_bias":
+    for instance in instances(where, text):
+        if instance.model != "cml_bias" or not instance.nodes:
             continue
-        sources = [[word for word in source[3:] if word.lower() != "dc"] for source in lines
-                   if len(source) > 3 and source[0][0] in "iI" and source[2].lower() == words[1].lower()]
+        sources = [[word for word in statement.words[3:] if word.lower() != "dc"] for statement in statements
+                   if len(statement.words) > 3 and statement.keyword[0] == "i"
+                   and statement.words[2].lower() == instance.nodes[0].lower()]
         try:
-            found.append((words[0], spice_number(sources[0][0]) if len(sources) == 1 else None))
-        except (ValueError, IndexError):
-            found.append((words[0], None))
+            found.append((instance.name, spice.value(sources[0][0]) if len(sources) == 1 else None))
+        except (SpiceError, IndexError):
+            found.append((instance.name, None))
     return found
 
 
@@ -270,7 +281,7 @@ def check(root=PROJECT):
             texts |= {f"signoff/cml.toml fixture of {item.get('name')}": item["fixture"]
                       for item in configuration.get("cell", []) if item.get("fixture")}
             sources = [(where, instance, amps) for where, text in texts.items()
-                       for instance, amps in reference_sources(text)]
+                       for instance, amps in reference_sources(where, text)]
             if not sources:
                 problems.append(f"{cell}: no bench deck or fixture feeds its IREF")
             sources += [("cmlcells/toggle.py", "its mirrors", toggle.REFERENCE_CURRENT),
@@ -295,7 +306,7 @@ def check(root=PROJECT):
             continue
         bench = str(row.get("figure", "")).partition(".")[0]
         deck = root / decks[bench] if bench in decks else None
-        fed = [cell for cell in sorted(instanced(deck.read_text(), cells)) if key in cells[cell]] \
+        fed = [cell for cell in sorted(instanced(deck, deck.read_text(), cells)) if key in cells[cell]] \
             if deck and deck.is_file() else []
         if len(fed) != 1:
             problems.append(f"row {name}: its bench {bench} feeds {len(fed)} cells with {key}, not one")

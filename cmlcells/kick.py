@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from cmlcells.spice import SpiceError, parse_number
+from cmlcells.spice import SpiceError, read_wrdata
 
 DATA = "bias_kick.dat"
 COLUMNS = ("time", "v(xvic.et)", "v(xvic.bt)", "i(vvic)", "v(y1)")
@@ -30,23 +30,10 @@ class KickError(ValueError):
 
 def read_data(text):
     """Rows of the wrdata file under its header of vector names"""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise KickError("the data file is empty")
-    names = tuple(name.lower() for name in lines[0])
-    if names != COLUMNS:
-        raise KickError(f"the data file names {' '.join(lines[0])}, not {' '.join(COLUMNS)}")
-    rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(COLUMNS):
-            raise KickError(f"data line {number} holds {len(words)} values, not {len(COLUMNS)}")
-        try:
-            rows.append(tuple(parse_number(word, f"data line {number}") for word in words))
-        except SpiceError as error:
-            raise KickError(str(error)) from None
-    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
-        raise KickError("the data's time does not increase")
-    return rows
+    try:
+        return read_wrdata(text, COLUMNS, what="data")[1]
+    except SpiceError as error:
+        raise KickError(str(error)) from None
 
 
 def periods(rows, period=PERIOD, count=PERIODS):

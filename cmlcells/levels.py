@@ -11,7 +11,7 @@ from pathlib import Path
 
 import yaml
 
-from cmlcells import table
+from cmlcells import spice, table
 
 LOGIC = ("L0", "L1")
 VERILOG = (".v",)
@@ -225,146 +225,51 @@ ANALYSES = {
 NODE = re.compile(r"^[^\s=(){}'\"]+$")
 
 
-def spice_tokens(text):
-    """Split a statement on blanks outside (), {} and quotes."""
-    tokens, current, depth, quote = [], "", 0, None
-    for character in text:
-        if quote:
-            current += character
-            if character == quote:
-                quote = None
-        elif character in "'\"":
-            quote = character
-            current += character
-        elif character in "({":
-            depth += 1
-            current += character
-        elif character in ")}":
-            depth -= 1
-            if depth < 0:
-                raise ValueError(f"unbalanced {character!r}")
-            current += character
-        elif character.isspace() and depth == 0:
-            if current:
-                tokens.append(current)
-            current = ""
-        else:
-            current += character
-    if quote or depth:
-        raise ValueError("unbalanced brackets or quotes")
-    if current:
-        tokens.append(current)
-    return tokens
-
-
-def spice_statements(netlist, text):
-    """Return (line, text) statements with comments, control blocks and the title taken out."""
-    lines = text.splitlines()
-    body = [line.split(";", 1)[0].strip() for line in lines]
-    meaningful = [line for line in body if line and not line.startswith("*")]
-    deck = bool(meaningful) and meaningful[-1].lower() == ".end"
-
-    statements = []
-    control = None
-    ended = None
-    for number, line in enumerate(body, start=1):
-        # SPICE reads the first line of a deck as its title, whatever it holds
-        if deck and number == 1:
-            continue
-        if control is not None:
-            if line.lower().split()[:1] == [".endc"]:
-                control = None
-            continue
-        if not line or line.startswith("*"):
-            continue
-        if re.search(r"(^|\s)(\$|//)", line):
-            netlist.error(number, "'$' and '//' comments are not understood; use ';'")
-            continue
-        if ended is not None:
-            netlist.error(number, f"text after .end on line {ended}")
-            continue
-        if line.startswith("+"):
-            if not statements or statements[-1][1] is None:
-                netlist.error(number, "continuation line with no statement before it")
-                continue
-            start, previous = statements[-1]
-            statements[-1] = (start, previous + " " + line[1:].strip())
-            continue
-        keyword = line.split()[0].lower()
-        if keyword == ".control":
-            control = number
-            statements.append((number, None))
-            continue
-        if keyword == ".endc":
-            netlist.error(number, ".endc without .control")
-            continue
-        if keyword == ".end":
-            ended = number
-            continue
-        statements.append((number, line))
-    if control is not None:
-        netlist.error(control, ".control has no .endc")
-    return [(number, statement) for number, statement in statements if statement is not None], ended
-
-
 def read_spice(path, text, cells):
     netlist = Netlist(str(path))
     names = {name.lower(): cell for name, cell in cells.items()}
+    read = spice.read(text)
+    for line, message in read.problems:
+        netlist.error(line, message)
+
+    # Read the top level, then each subcircuit in its own scope
     top = Scope("")
     netlist.scopes.append(top)
-    scope = top
-    top_elements = False
-    subckt_line = None
+    top_elements = read_scope(netlist, top, names, read.top)
+    elements = top_elements
+    for subckt in read.subckts.values():
+        ports = [port.lower() for port in subckt.ports]
+        cell = names.get(subckt.name.lower())
+        if cell and ports != [port.lower() for port in cell.ports]:
+            netlist.error(subckt.line, f".subckt {subckt.name} has ports {' '.join(ports)}, "
+                                       f"the cell table {' '.join(cell.ports)}")
+        scope = Scope(subckt.name.lower())
+        scope.outside.update(ports)
+        netlist.scopes.append(scope)
+        elements += read_scope(netlist, scope, names, subckt.statements)
+
+    # A deck ends with .end, so a deck without one has been cut short
+    if top_elements and read.ended is None:
+        netlist.error(0, "the deck has no .end line, so it may be cut short")
+    if not elements:
+        netlist.error(0, "the file holds no instance or element")
+    return netlist
+
+
+def read_scope(netlist, scope, names, statements):
+    """Record the statements of one scope; return how many instances and elements it holds."""
     elements = 0
-    statements, ended = spice_statements(netlist, text)
-
-    for number, statement in statements:
-        try:
-            tokens = spice_tokens(statement)
-        except ValueError as error:
-            netlist.error(number, f"{error}: {statement}")
-            continue
-        keyword = tokens[0].lower()
-
-        # Open and close subcircuits
-        if keyword == ".subckt":
-            if scope is not top:
-                netlist.error(number, f".subckt inside .subckt {scope.name} is not understood")
-                continue
-            if len(tokens) < 2:
-                netlist.error(number, ".subckt without a name")
-                continue
-            ports = []
-            for token in tokens[2:]:
-                if "=" in token or token.lower() == "params:":
-                    break
-                ports.append(token.lower())
-            name = tokens[1].lower()
-            cell = names.get(name)
-            if cell and ports != [port.lower() for port in cell.ports]:
-                netlist.error(number, f".subckt {tokens[1]} has ports {' '.join(ports)}, "
-                                      f"the cell table {' '.join(cell.ports)}")
-            scope = Scope(name)
-            scope.outside.update(ports)
-            netlist.scopes.append(scope)
-            subckt_line = number
-            continue
-        if keyword == ".ends":
-            if scope is top:
-                netlist.error(number, ".ends without .subckt")
-            elif len(tokens) > 1 and tokens[1].lower() != scope.name:
-                netlist.error(number, f".ends {tokens[1]} closes .subckt {scope.name}")
-            scope = top
-            continue
+    for statement in statements:
+        tokens, number, keyword = statement.words, statement.line, statement.keyword
 
         # Pass statements that carry no level
         if keyword in (".include", ".inc"):
             if len(tokens) != 2:
-                netlist.error(number, f"{keyword} takes one file name: {statement}")
+                netlist.error(number, f"{keyword} takes one file name: {' '.join(tokens)}")
             continue
         if keyword == ".lib":
             if len(tokens) != 3:
-                netlist.error(number, f".lib takes a file and a section: {statement}")
+                netlist.error(number, f".lib takes a file and a section: {' '.join(tokens)}")
             continue
         if keyword == ".global":
             netlist.globals.update(token.lower() for token in tokens[1:])
@@ -377,11 +282,9 @@ def read_spice(path, text, cells):
 
         # Read instances and elements
         elements += 1
-        if scope is top:
-            top_elements = True
         letter = keyword[0]
         if letter == "x":
-            spice_instance(netlist, scope, names, tokens, number)
+            spice_instance(netlist, scope, names, statement)
         elif letter in ELEMENTS:
             least, driven = ELEMENTS[letter]
             if len(tokens) < least:
@@ -391,59 +294,41 @@ def read_spice(path, text, cells):
                 scope.outside.add(node.lower())
         else:
             netlist.error(number, f"element {tokens[0]} is not understood")
-
-    if scope is not top:
-        netlist.error(subckt_line, f".subckt {scope.name} has no .ends")
-
-    # A deck ends with .end, so a deck without one has been cut short
-    if top_elements and ended is None:
-        netlist.error(0, "the deck has no .end line, so it may be cut short")
-    if not elements:
-        netlist.error(0, "the file holds no instance or element")
-    return netlist
+    return elements
 
 
-def spice_instance(netlist, scope, names, tokens, number):
-    positional = []
-    for index, token in enumerate(tokens[1:], start=1):
-        if "=" in token or token.lower() == "params:":
-            rest = tokens[index:]
-            if any(token.startswith("=") or token.endswith("=") for token in rest):
-                netlist.error(number, f"{tokens[0]}: parameters must be written key=value")
-                return
-            if any("=" not in token and token.lower() != "params:" for token in rest):
-                netlist.error(number, f"{tokens[0]}: node after a parameter")
-                return
-            break
-        positional.append(token)
-    if not positional:
-        netlist.error(number, f"{tokens[0]} names no subcircuit")
+def spice_instance(netlist, scope, names, statement):
+    number = statement.line
+    try:
+        instance = spice.read_instance(statement)
+    except spice.SpiceError as error:
+        netlist.error(number, str(error))
         return
-    *nodes, subckt = positional
+    name, nodes, subckt = instance.name, instance.nodes, instance.model
     for node in nodes:
         if not NODE.match(node):
-            netlist.error(number, f"{tokens[0]}: {node!r} is not a node name")
+            netlist.error(number, f"{name}: {node!r} is not a node name")
             return
     cell = names.get(subckt.lower())
     if cell is None:
         misplaced = [node for node in nodes if node.lower() in names]
         if misplaced:
-            netlist.error(number, f"{tokens[0]}: cell {misplaced[0]} is not the last name before the parameters")
+            netlist.error(number, f"{name}: cell {misplaced[0]} is not the last name before the parameters")
             return
         netlist.left_out[subckt.lower()] = netlist.left_out.get(subckt.lower(), 0) + 1
         for node in nodes:
             scope.outside.add(node.lower())
         return
     if len(nodes) != len(cell.ports):
-        netlist.error(number, f"{tokens[0]}: {cell.name} takes {len(cell.ports)} nodes "
+        netlist.error(number, f"{name}: {cell.name} takes {len(cell.ports)} nodes "
                               f"({' '.join(cell.ports)}), the line gives {len(nodes)}")
         return
-    if tokens[0].lower() in scope.instances:
-        netlist.error(number, f"instance {tokens[0]} appears twice")
+    if name.lower() in scope.instances:
+        netlist.error(number, f"instance {name} appears twice")
         return
-    scope.instances[tokens[0].lower()] = cell.name
+    scope.instances[name.lower()] = cell.name
     for port, node in zip(cell.ports, nodes):
-        attach(scope, cell, tokens[0], port, node.lower())
+        attach(scope, cell, name, port, node.lower())
 
 
 # Judging

@@ -36,9 +36,9 @@ def tail_current(re_tail, re_ref, iref, nx_ref=1, nx_tail=1, celsius=27.0):
     def excess(current):
         return re_tail * current + vt * math.log(current * density) - target
 
-    # bracket the root
+    # bracket the root, low strictly below it
     low, high = iref, iref
-    while excess(low) > 0:
+    while excess(low) >= 0:
         low /= 2
     while excess(high) < 0:
         high *= 2

@@ -85,7 +85,10 @@ class Instance:
 # Netlist reading
 
 def words(text):
-    """Split a statement on blanks outside (), {} and quotes, and join name = value as ngspice does."""
+    """Split a statement on blanks outside (), {} and quotes.
+
+    Blanks around '=' are kept as words, so that read_instance refuses them.
+    """
     tokens, current, depth, quote = [], "", 0, None
     for character in text:
         if quote:
@@ -108,14 +111,7 @@ def words(text):
         raise SpiceError("unbalanced brackets or quotes")
     if current:
         tokens.append(current)
-
-    joined = []
-    for token in tokens:
-        if joined and (token.startswith("=") or joined[-1].endswith("=")):
-            joined[-1] += token
-        else:
-            joined.append(token)
-    return joined
+    return tokens
 
 
 def read(text, deck=None):
@@ -303,8 +299,8 @@ def bisect(passes, passing, failing, steps, geometric=False, name="{:g}".format)
     points = [(passing, bool(passes(passing))), (failing, bool(passes(failing)))]
     if not points[0][1] or points[1][1]:
         said = [f"{name(point)} {'passed' if passed else 'failed'}" for point, passed in points]
-        raise Undecided(f"undecided search: {name(passing)} must pass and {name(failing)} must fail, "
-                        f"but {said[0]} and {said[1]}")
+        raise Undecided(f"the search has not decided: {name(passing)} must pass and {name(failing)} "
+                        f"must fail, but {said[0]} and {said[1]}")
     for _ in range(steps):
         middle = math.sqrt(passing * failing) if geometric else (passing + failing) / 2
         points.append((middle, bool(passes(middle))))
@@ -416,7 +412,8 @@ class Session:
             self.process.stdin.write("".join(f"{command}\n" for command in commands).encode())
             self.process.stdin.flush()
         except BrokenPipeError:
-            raise SpiceError(f"ngspice ended (exit {self.process.wait()}), see {self.log}") from None
+            raise SpiceError(f"ngspice ended (exit {self.process.wait()}) in step {self.steps}, "
+                             f"see {self.log}") from None
 
     def line(self, deadline):
         while b"\n" not in self.pending:

@@ -39,6 +39,9 @@ WIRE_LOAD = 10e-15
 MIRROR = "cml_bias"
 INSTANCE = "xdut"
 
+# The deck's control block only sets the options, since each step's commands come from the search
+CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ".endc", ".end", ""]
+
 
 @dataclass
 class Plan:
@@ -266,9 +269,6 @@ def build_deck(cell, plan, entries, levels, header, netlists, schedule, supply, 
 
     lines += CONTROL
     return "\n".join(lines), outputs
-
-
-CONTROL = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ".endc", ".end", ""]
 
 
 def load_lines(plan, entry, load_levels, outputs, supply, vbe):

@@ -160,12 +160,12 @@ def test_wrdata_garbled_and_missing(tmp_path):
     path = tmp_path / "run0.txt"
     path.write_text("time v(a)\n0 1\n1e-12 x\n")
     with pytest.raises(SpiceError, match="cannot read"):
-        ch.read_wrdata(path)
+        ch.read_columns(path)
     path.write_text("time v(a)\n0 1 2\n")
-    with pytest.raises(SpiceError, match="values for"):
-        ch.read_wrdata(path)
+    with pytest.raises(SpiceError, match="holds 3 values, not 2"):
+        ch.read_columns(path)
     with pytest.raises(SpiceError, match="wrote no"):
-        ch.read_wrdata(tmp_path / "missing.txt")
+        ch.read_columns(tmp_path / "missing.txt")
 
 
 # Picking and searching
@@ -193,11 +193,11 @@ def test_bisection_finds_a_known_boundary():
     print("search: a boundary at 3.3 ps is found within one step from above")
     trials = []
 
-    def passes(value, step):
+    def passes(value):
         trials.append(value)
         return value >= 3.3
 
-    found = ch.bisect(passes, -40.0, 40.0, 8)
+    found = ch.least_passing(passes)
     assert 3.3 <= found <= 3.3 + 80.0 / 2 ** 8
     assert len(trials) == 10
 
@@ -205,25 +205,25 @@ def test_bisection_finds_a_known_boundary():
 @pytest.mark.parametrize("boundary", [-40.5, 40.5])
 def test_bisection_outside_its_range_is_undecided(boundary):
     print(f"search: a boundary at {boundary} ps, just outside the range, is undecided")
-    with pytest.raises(SpiceError, match="undecided"):
-        ch.bisect(lambda value, step: value >= boundary, -40.0, 40.0, 8)
+    with pytest.raises(SpiceError, match="has not decided"):
+        ch.least_passing(lambda value: value >= boundary)
 
 
 @pytest.mark.parametrize("boundary", [-39.5, 39.5])
 def test_bisection_just_inside_its_range(boundary):
     print(f"search: a boundary at {boundary} ps, just inside the range, is found")
-    found = ch.bisect(lambda value, step: value >= boundary, -40.0, 40.0, 8)
+    found = ch.least_passing(lambda value: value >= boundary)
     assert boundary <= found <= boundary + 80.0 / 2 ** 8
 
 
 def test_bisection_crash_is_not_a_result():
     print("search: a failed trial stops the search")
 
-    def passes(value, step):
+    def passes(value):
         raise SpiceError("ngspice reported 'Timestep too small'")
 
     with pytest.raises(SpiceError, match="Timestep"):
-        ch.bisect(passes, -40.0, 40.0, 8)
+        ch.least_passing(passes)
 
 
 OUTPUT_LEVELS = {"Q": ["vdd - 0.25", "vdd - 0.05"], "Q_N": ["vdd - 0.25", "vdd - 0.05"]}
@@ -435,7 +435,7 @@ def test_bias_pin_capacitance_against_a_step(tmp_path):
     lines += [ch.OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "tran 0.5p 3000p 0 0.5p", "wrdata step.txt i(vstep)", "quit", ".endc", ".end", ""]
     ch.run_ngspice(tmp_path / "step", "\n".join(lines))
-    columns = ch.read_wrdata(tmp_path / "step" / "step.txt")
+    columns = ch.read_columns(tmp_path / "step" / "step.txt")
     current = [-value for value in columns["i(vstep)"]]
     settled = ch.value_at(columns["time"], current, 2999.0)
     charge = ch.integral(columns["time"], current, 100.0, 2999.0, settled)

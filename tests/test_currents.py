@@ -166,7 +166,7 @@ def test_filter_rule_by_hand():
     ("cml_buf_x1", "XRB1", "l=3.62e-6", "l=3.61e-6", "XRB1 has l="),
     ("cml_latch_x1", "XMB1", "ng=3", "ng=2", "XMB1 has ng=2"),
     ("cml_mux2_x1", "XMB2", "w=16u", "w=12u", "XMB2 has w="),
-    ("cml_ef_x1", "XMB2", "sg13_lv_nmos", "sg13_hv_nmos", "XMB2 is None"),
+    ("cml_ef_x1", "XMB2", "sg13_lv_nmos", "sg13_hv_nmos", "XMB2 is sg13_hv_nmos, not sg13_lv_nmos"),
 ])
 def test_filter_off_the_rule_fails(tmp_path, cell, name, old, new, expected):
     path = copy_project(tmp_path) / "build" / "netlist" / f"{cell}.cdl"

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cmlcells import kit, liberty, toggle  # noqa: E402
-from cmlcells.spice import SpiceError  # noqa: E402
+from cmlcells.spice import SpiceError, run_ngspice  # noqa: E402
 import built  # noqa: E402
 
 RESOLUTION = (toggle.HIGHEST / toggle.LOWEST) ** (1 / 2 ** (toggle.MAX_SIMULATIONS - 2))
@@ -263,12 +263,13 @@ def test_kit_buffer_finds_a_rate_inside_its_sweep(tmp_path):
     assert found.steps == toggle.MAX_SIMULATIONS
     assert toggle.LOWEST < found.passed < found.failed < toggle.HIGHEST
     assert found.failed / found.passed <= RESOLUTION * 1.000001
-    assert len(list(tmp_path.glob("sg13g2_buf_1_typ/step*/deck.sp"))) == found.steps
+    assert len(list(tmp_path.glob("sg13g2_buf_1_typ/step/deck.sp"))) == 1
+    assert len(list(tmp_path.glob("sg13g2_buf_1_typ/step/step*ghz.txt"))) == found.steps
 
     # The ten-frequency sweep must bracket the search's answer
     bench = kit.KitBench(BUFFER, TYPICAL, kit_library(), tmp_path / "sweep")
-    results = [(frequency, bench.run(frequency, f"sweep{number:02d}").passed)
-               for number, frequency in enumerate(toggle.SWEEP)]
+    with bench.passes("sweep") as passes:
+        results = [(frequency, passes(frequency)) for frequency in toggle.SWEEP]
     passing = [frequency for frequency, passed in results if passed]
     failing = [frequency for frequency, passed in results if not passed]
     print(f"sweep passes up to {max(passing) / 1e9:g} GHz and fails from {min(failing) / 1e9:g} GHz")
@@ -281,7 +282,7 @@ def test_kit_search_failing_at_the_low_end_is_undecided(tmp_path):
     with pytest.raises(SpiceError, match="has not decided") as error:
         kit.search_kit(BUFFER, TYPICAL, tmp_path, load=10e-9)
     print("undecided:", error.value)
-    assert len(list(tmp_path.glob("sg13g2_buf_1_typ/step*/deck.sp"))) == 2
+    assert len(list(tmp_path.glob("sg13g2_buf_1_typ/step/step*ghz.txt"))) == 2
 
 
 def test_kit_search_passing_at_the_high_end_is_undecided(tmp_path, monkeypatch):
@@ -292,7 +293,7 @@ def test_kit_search_passing_at_the_high_end_is_undecided(tmp_path, monkeypatch):
     with pytest.raises(SpiceError, match="has not decided") as error:
         kit.search_kit(BUFFER, TYPICAL, tmp_path)
     print("undecided:", error.value)
-    assert len(list(tmp_path.glob("sg13g2_buf_1_typ/step*/deck.sp"))) == 2
+    assert len(list(tmp_path.glob("sg13g2_buf_1_typ/step/step*ghz.txt"))) == 2
 
 
 # Second methods
@@ -330,7 +331,7 @@ def test_kit_power_against_a_simulation(tmp_path):
     folder = kit.kit_folder()
     deck = POWER_DECK.format(models=folder / kit.MODELS / "cornerMOSlv.lib",
                              netlist=folder / kit.STDCELL / "spice" / "sg13g2_stdcell.spice")
-    output = kit.run_ngspice(tmp_path, deck)
+    output = run_ngspice(tmp_path, deck)
     simulated = None
     for line in output.splitlines():
         tokens = line.replace("=", " ").split()

@@ -237,7 +237,6 @@ def test_missing_table_fails(capsys, tmp_path):
 
 @pytest.mark.parametrize("lines, message", [
     (["XB a a_n y y_n vb vcc cml_buf_x1"], "cml_buf_x1 takes 7 nodes"),
-    (["XB a a_n y y_n vb vcc 0 cml_buf_x1 $ buffer"], "'$' and '//' comments are not understood"),
     (["XB a a_n y y_n cml_buf_x1 vb vcc 0"], "cell cml_buf_x1 is not the last name"),
     (["XB a a_n y y_n vb vcc 0 cml_buf_x1 m=2 extra"], "node after a parameter"),
     (["XB a a_n y y_n vb vcc 0 cml_buf_x1 m = 2"], "parameters must be written key=value"),
@@ -287,6 +286,21 @@ def test_spice_reading(tmp_path):
     assert [item.label() for item in nets["f"].drivers] == ["XF.Y"]
     assert [item.label() for item in nets["f"].loads] == ["XL.CK"]
     assert nets["f"].faults == []
+
+
+@pytest.mark.parametrize("tail", [" $ buffer", "\t$buffer", " // buffer", "//buffer", " ; buffer", ";buffer",
+                                  "$buffer"])
+def test_spice_inline_comment_is_read_as_ngspice_reads_it(tmp_path, tail):
+    # ngspice ends a line at ';' and '//' anywhere, and at '$' only after a blank
+    path = write(tmp_path, "comment.sp", deck("VA vcc a 0", "VA_N vcc a_n 0.32",
+                                              f"XB a a_n y y_n vb vcc 0 cml_buf_x1{tail}"))
+    netlist = levels.read_netlist(path, levels.read_cells())
+    print(repr(tail), "errors", netlist.errors, "left out", netlist.left_out)
+    assert netlist.errors == []
+    if tail == "$buffer":
+        assert netlist.left_out == {"cml_buf_x1$buffer": 1}
+    else:
+        assert netlist.scopes[0].instances == {"xb": "cml_buf_x1"}
 
 
 def test_spice_title_is_not_read(tmp_path):

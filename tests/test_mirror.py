@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from cmlcells import mirror, table  # noqa: E402
+from cmlcells.spice import value  # noqa: E402
 import built  # noqa: E402
 
 # Design values from the schematics, runs on the extracted layouts
@@ -30,10 +31,10 @@ IREF = 100e-6
 
 def hand_solution(celsius):
     netlist = netlist_text(SCHEMATICS)
-    re_ref = mirror.rppd_resistance(mirror.instance_line(netlist, "cml_bias", "XRE"))
-    re_tail = mirror.rppd_resistance(mirror.instance_line(netlist, "cml_buf_x1", "XRE"))
-    nx_ref = mirror.instance_parameters(mirror.instance_line(netlist, "cml_bias", "XQR"))[3]["nx"]
-    nx_tail = mirror.instance_parameters(mirror.instance_line(netlist, "cml_buf_x1", "XQT"))[3]["nx"]
+    re_ref = mirror.rppd_resistance(mirror.instance(netlist, "cml_bias", "XRE"))
+    re_tail = mirror.rppd_resistance(mirror.instance(netlist, "cml_buf_x1", "XRE"))
+    nx_ref = value(mirror.instance(netlist, "cml_bias", "XQR").parameters["nx"])
+    nx_tail = value(mirror.instance(netlist, "cml_buf_x1", "XQT").parameters["nx"])
     return mirror.tail_current(re_tail, re_ref, IREF, nx_ref, nx_tail, celsius)
 
 
@@ -78,8 +79,8 @@ def test_solver_paper_case():
 
 def test_solver_on_cell_resistors():
     netlist = netlist_text(SCHEMATICS)
-    re_ref = mirror.rppd_resistance(mirror.instance_line(netlist, "cml_bias", "XRE"))
-    re_tail = mirror.rppd_resistance(mirror.instance_line(netlist, "cml_buf_x1", "XRE"))
+    re_ref = mirror.rppd_resistance(mirror.instance(netlist, "cml_bias", "XRE"))
+    re_tail = mirror.rppd_resistance(mirror.instance(netlist, "cml_buf_x1", "XRE"))
     current = hand_solution(27)
     tail = table.load()["cml_buf_x1"]["tail_ma"] * 1e-3
     print(f"mirror equation on the schematic values: RE,ref {re_ref:.1f} ohm, RE,tail {re_tail:.1f} ohm, "

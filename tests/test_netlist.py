@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 import built
+from cmlcells.spice import read_subckts
 
 ROOT = Path(__file__).resolve().parents[1]
 COMMITTED = ROOT / "netlist"
@@ -30,14 +31,6 @@ def netlists():
     return paths[0].parent
 
 
-def subckt_line(text):
-    # Find the .subckt card
-    for line in text.splitlines():
-        if line.lower().startswith(".subckt"):
-            return line.split()
-    return []
-
-
 @pytest.mark.parametrize("cell", PORTS)
 def test_matches_committed(netlists, cell):
     fresh = (netlists / f"{cell}.cdl").read_text()
@@ -51,10 +44,11 @@ def test_matches_committed(netlists, cell):
 
 @pytest.mark.parametrize("cell", PORTS)
 def test_port_order(netlists, cell):
-    words = subckt_line((netlists / f"{cell}.cdl").read_text())
-    print(f"{cell}: {' '.join(words)}")
-    assert words[:2] == [".subckt", cell]
-    assert words[2:] == PORTS[cell]
+    subckts = read_subckts((netlists / f"{cell}.cdl").read_text())
+    print(f"{cell}: subcircuits {', '.join(subckts)}")
+    assert list(subckts) == [cell]
+    assert subckts[cell].name == cell
+    assert subckts[cell].ports == PORTS[cell]
 
 
 @pytest.mark.parametrize("cell", PORTS)

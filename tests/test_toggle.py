@@ -3,6 +3,7 @@
 import io
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cmlcells import toggle, vce  # noqa: E402
-from cmlcells.spice import SpiceError  # noqa: E402
+from cmlcells.spice import Search, SpiceError  # noqa: E402
 import built  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -111,7 +112,7 @@ def test_pass_above_a_fail_is_reported(order):
     points = [(10e9, True), (20e9, False), (30e9, True), (40e9, False)][::order]
     print("points", points)
     assert toggle.bracket(points) == (30e9, 20e9, [30e9])
-    found = toggle.Search(12e9, 12.1e9, [])
+    found = Search(12e9, 12.1e9, [])
     problems = toggle.check_sweep(points, found, out=io.StringIO())
     print("problems", problems)
     assert any("passes at 30 GHz, above its fail at 20 GHz" in problem for problem in problems)
@@ -122,7 +123,7 @@ def test_pass_above_a_fail_is_reported(order):
 ])
 def test_sweep_bracket(last_pass, first_fail, brackets):
     points = [(1e9, True), (last_pass, True), (first_fail, False), (200e9, False)]
-    found = toggle.Search(12.1e9, 12.15e9, [])
+    found = Search(12.1e9, 12.15e9, [])
     problems = toggle.check_sweep(points, found, out=io.StringIO())
     print(f"sweep {last_pass / 1e9:g} to {first_fail / 1e9:g} GHz around 12.1 to 12.15 GHz:", problems)
     assert (problems == []) == brackets
@@ -248,7 +249,11 @@ def test_follower_deck_loads_a_latch_clock():
     assert {"cwire_out_y out_y vee 1e-14", "cwire_out_y_n out_y_n vee 1e-14"} <= set(lines)
     assert "xbias iref vb vcc vee cml_bias" in lines and "iref vcc iref 0.0001" in lines
     assert "set num_threads=1" in lines
-    assert f"tran 1.25e-13 {toggle.number(schedule.stop)} 0 1.25e-13" in lines
+    assert ".param toggle_frequency=40000000000 data_frequency=20000000000 freeze=4e-10" in lines
+    commands = toggle.step_commands(schedule, outputs, "wave.txt")
+    assert commands[:4] == ["alterparam toggle_frequency=40000000000", "alterparam data_frequency=20000000000",
+                            "alterparam freeze=4e-10", "reset"]
+    assert f"tran 1.25e-13 {toggle.number(schedule.stop)} 0 1.25e-13" in commands
 
 
 def test_selector_deck_holds_data_opposite():
@@ -375,19 +380,56 @@ def test_failed_simulation_fails(tmp_path):
     assert "fmax_ghz" not in completed.stdout
 
 
-@pytest.mark.parametrize("script, message", [
-    ("echo 'time v(out_y)' > wave.txt; echo '0 2.5 x' >> wave.txt", "the waveform file names"),
-    ("true", "wrote no wave.txt"),
-])
-def test_unreadable_ngspice_output_fails(tmp_path, script, message):
+def fake_ngspice(tmp_path, wrdata):
+    """A stand-in for ngspice in pipe mode whose wrdata runs a shell line on the file's name."""
     folder = tmp_path / "bin"
     folder.mkdir()
     fake = folder / "ngspice"
-    fake.write_text(f"#!/bin/sh\n{script}\necho 'Doing analysis at TEMP = 27.000000'\n")
+    fake.write_text("#!/bin/sh\n"
+                    "while read -r command rest; do\n"
+                    "  case $command in\n"
+                    "    tran) echo 'Doing analysis at TEMP = 27.000000' ;;\n"
+                    f"    wrdata) set -- $rest; {wrdata} ;;\n"
+                    "    echo) echo \"$rest\" ;;\n"
+                    "    quit) exit 0 ;;\n"
+                    "  esac\n"
+                    "done\n")
     fake.chmod(0o755)
+    return folder
+
+
+@pytest.mark.parametrize("wrdata, message", [
+    ("echo 'time v(out_y)' > $1; echo '0 2.5 x' >> $1", "the waveform file names"),
+    ("true", "ngspice wrote no step01_0001.000ghz.txt"),
+])
+def test_unreadable_ngspice_output_fails(tmp_path, wrdata, message):
+    completed = rc_command(tmp_path, RC_BUFFER, path=fake_ngspice(tmp_path, wrdata))
+    assert completed.returncode == 2
+    assert message in completed.stderr
+    assert "fmax_ghz" not in completed.stdout
+
+
+@pytest.mark.parametrize("after_second, message", [
+    ("break", "ngspice ended (exit 0) in step 3"),
+    ("late=1", "TSTOP is invalid"),
+])
+def test_ngspice_failing_mid_search_fails(tmp_path, after_second, message):
+    # Real ngspice runs the first two steps, then its input ends or the third step's tran is garbled
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    wrapper = folder / "ngspice"
+    wrapper.write_text("#!/bin/sh\n"
+                       "late=\n"
+                       "while IFS= read -r line; do\n"
+                       '  [ -n "$late" ] && [ "${line%% *}" = tran ] && line="tran 1p"\n'
+                       "  printf '%s\\n' \"$line\"\n"
+                       f'  [ "$line" = "echo @step 2" ] && {after_second}\n'
+                       f"done | {shutil.which('ngspice')} \"$@\"\n")
+    wrapper.chmod(0o755)
     completed = rc_command(tmp_path, RC_BUFFER, path=folder)
     assert completed.returncode == 2
     assert message in completed.stderr
+    assert "step01" in completed.stdout and "step02" in completed.stdout
     assert "fmax_ghz" not in completed.stdout
 
 

@@ -184,7 +184,7 @@ def test_tail_device_against_hand_value(tmp_path):
     # Take the tail from the cell table and its emitter resistor from the schematic
     tail = table.load()["cml_buf_x1"]["tail_ma"] * 1e-3
     schematic = built.netlists("cml_buf_x1")[0].read_text()
-    resistor = mirror.rppd_resistance(mirror.instance_line(schematic, "cml_buf_x1", "XRE"))
+    resistor = mirror.rppd_resistance(mirror.instance(schematic, "cml_buf_x1", "XRE"))
     print(f"tail {tail * 1e3:g} mA from the cell table, XRE {resistor:.1f} ohm")
     check_tail(results, 2.5 - 2 * vbe(tail) - tail * resistor, 2, "", within="A=")
 

@@ -48,7 +48,7 @@ builds every cell from source into `build/`: the layouts from `cells/NAME/NAME.r
 | delay and slew | input slew 10, 20 and 40 ps by output load 5, 17 and 40 fF |
 | setup and hold of the latch | CK slew 10 and 40 ps by D slew 10 and 40 ps |
 
-Every arc is measured single-ended on its own pin. A delay runs from the input's 50 % point to the output's 50 % point and a slew from 20 % to 80 %, each on that pin's settled levels in that run. The thresholds in the files are written the same way. Inputs are ramped between the levels that `signoff/cml.toml` gives each pin, and the differential partner moves the other way. Where another input picks the path (the selector), a table holds the slowest side state. Setup and hold are found by bisection in eight halvings of -40 ps to 40 ps. A hold trial fails when an output that should stand moves by more than half its swing. Pin capacitance is the charge over swing at each edge, and the figure in the file is the geometric mean of its least and greatest value. A current-mode cell draws the same current whichever way it switches, so its power is given as `cell_leakage_power`, the cell's own static draw without the mirror's, and the files hold no `internal_power` tables.
+Every arc is measured single-ended on its own pin. A delay runs from the input's 50 % point to the output's 50 % point and a slew from 20 % to 80 %, each on that pin's settled levels in that run. The thresholds in the files are written the same way. Inputs are ramped between the levels that `signoff/cml.toml` gives each pin, and the differential partner moves the other way. Where another input picks the path (the selector), a table holds the slowest side state. Setup and hold are found by bisection in eight halvings of -40 ps to 40 ps, with the trials of each search in one ngspice process. A hold trial fails when an output that should stand moves by more than half its swing. Pin capacitance is the charge over swing at each edge, and the figure in the file is the geometric mean of its least and greatest value. A current-mode cell draws the same current whichever way it switches, so its power is given as `cell_leakage_power`, the cell's own static draw without the mirror's, and the files hold no `internal_power` tables.
 
 `python3 -m cmlcells verilog` (`make verilog`) writes each model in `verilog/` from its functional model in `cells/NAME/NAME.v` and adds a specify block from `lib/cml_tt.lib`. Path delays are the table entry at 20 ps and 17 fF, the load of one cml_buf_x1 input and 10 fF of wire. The latch's `$setuphold` takes the largest entry of each table.
 
@@ -83,7 +83,7 @@ builds everything, runs the three template decks on every cell (`make decks`), t
 
 After a sign-off run, three commands write the generated documents from what the run left in `build/signoff/cml/`. `python3 -m cmlcells headroom` writes `doc/headroom.md` from the VCE tables of that run and of the corner sweep below (with `--no-sweep` the page says that no sweep was read), `python3 -m cmlcells datasheet` writes `doc/datasheets/` from the spec table and the Liberty files, and draws each cell's layout and a waveform of its characterisation into `build/datasheets/`, and `python3 -m cmlcells kit` simulates the kit's sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_mux2_1 for their toggle rates and writes `doc/kit_comparison.md`. Each refuses a run whose inputs have changed since. Commit the pages with the change that moved the figures.
 
-The spec benches in `benches/` and the toggle-rate search (`python3 -m cmlcells toggle`) print the swing, tail current, delay and maximum toggle rate of each cell, and signoff judges them against the specification's rows. The toggle rate is the highest frequency at which the output still swings 250 mV with the right sequence, found by bisection between 1 GHz and 200 GHz in 12 simulations.
+The spec benches in `benches/` and the toggle-rate search (`python3 -m cmlcells toggle`) print the swing, tail current, delay and maximum toggle rate of each cell, and signoff judges them against the specification's rows. The toggle rate is the highest frequency at which the output still swings 250 mV with the right sequence, found by bisection between 1 GHz and 200 GHz in 12 simulations. The simulations of one search run in one ngspice process, which sets each frequency with `alterparam` and `reset`, so that its start-up is paid once.
 
 Two benches judge the cells together with their wiring. `bias_kick` puts eight cml_buf_x1 toggling in phase at 10 GHz and one quiet victim on one track fed by cml_bias, and `python3 -m cmlcells kick` reads the victim's tail ripple from the emitter resistor and again from the base ripple over RE + 1/gm, and fails when the two disagree by more than 25 %. The duty-cycle benches (`*_dcd.sp`) toggle one data input of each logic cell at 10 GHz and time the high and low halves of the differential output, and `tests/test_dcd.py` holds them to twice the difference of the cell's falling and rising differential delays. `python3 -m cmlcells balance` (`make balance`) compares the extracted coupling of the two outputs of every pair, net by net, within 50 aF.
 
