@@ -135,7 +135,7 @@ sweep: $(SWEEP_CELLS:%=build/gds/%.gds) $(SWEEP_CELLS:%=build/netlist/%.cdl)
 		echo "sweep: $${verdict:-no verdict line} (exit $${status:-unknown}), rows in build/signoff/sweep/spec/table.md"; \
 		test "$$status" = 0 && test -n "$$verdict" && ! echo "$$verdict" | grep -q '^SIGNOFF \(FAIL\|ERROR\)'
 
-test: all decks levels currents rails balance unit signoff
+test: all decks levels currents rails balance signoff unit
 
 clean:
 	rm -rf build

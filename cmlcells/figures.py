@@ -1,6 +1,7 @@
 """Figures printed by signoff sim"""
 
 import re
+from pathlib import Path
 
 # One result line, as in "buf_dc tt temp=27 vdd=2.5: swing_mv=307.07..307.69, tail_ma=0.59205".
 # A figure printed more than once shows its least and greatest value joined by "..".
@@ -38,6 +39,24 @@ def parse_line(line):
             raise FigureError(f"{match['bench']} {match['where']}: {name} is printed twice")
         figures[name] = (float(low), float(high)) if dots else float(value)
     return match["bench"], match["where"], figures
+
+
+def read_log(path):
+    """Return the figures that a bench's control section printed into an ngspice log, as NAME = NUMBER lines"""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"no log {path}")
+    figures = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        name, equals, value = line.strip().partition(" = ")
+        if not equals or not NAME.fullmatch(name):
+            continue
+        if not NUMBER.fullmatch(value):
+            raise FigureError(f"{path} line {number}: {name} = {value!r} is no number")
+        if name in figures:
+            raise FigureError(f"{path} line {number}: {name} is printed twice")
+        figures[name] = float(value)
+    return figures
 
 
 def read(text, bench, where):

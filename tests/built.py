@@ -1,5 +1,6 @@
 """Paths that make writes, for tests that need them"""
 
+import json
 from pathlib import Path
 
 import pytest
@@ -38,3 +39,17 @@ def liberty(*corners):
 def models(*cells):
     """Verilog models that make writes from the typical Liberty file"""
     return require([ROOT / "build" / "verilog" / f"{cell}.v" for cell in cells])
+
+
+def signoff_run(name="cml"):
+    """The folder of a finished sign-off run whose inputs have not changed since"""
+    from cmlcells import runs
+    folder = ROOT / "build" / "signoff" / name
+    report = folder / "report.json"
+    if not report.is_file():
+        pytest.fail(f"missing {report.relative_to(ROOT)}: run signoff run signoff/{name}.toml first")
+    try:
+        runs.check_inputs(json.loads(report.read_text()).get("inputs"))
+    except (runs.RunError, ValueError) as error:
+        pytest.fail(f"sign-off run {folder.relative_to(ROOT)}: {error}")
+    return folder

@@ -100,22 +100,26 @@ def configured():
 
 
 @pytest.fixture(scope="module", params=["tt", "ss"])
-def printed(request, configured):
+def printed(request):
+    """The figures that the sign-off run's duty-cycle and delay benches printed at one corner"""
     corner = request.param
-    benches = [f"{prefix}_{kind}" for prefix in CELLS for kind in ("dcd", "delay")]
-    status, text = simulate(corner, *benches)
-    assert status == 0
-    return corner, text
+    spec = built.signoff_run() / "spec"
+    found = {}
+    for prefix in CELLS:
+        for kind in ("dcd", "delay"):
+            log = spec / f"{prefix}_{kind}" / corner / "run.log"
+            print(f"reading {log.relative_to(ROOT)}", flush=True)
+            found[prefix, kind] = figures.read_log(log)
+    return corner, found
 
 
 # Second method
 
 @pytest.mark.parametrize("prefix", CELLS)
 def test_dcd_agrees_with_delay_edges(printed, prefix):
-    corner, text = printed
+    corner, found = printed
     cell, edge = CELLS[prefix]
-    dcd = figures.read(text, f"{prefix}_dcd", corner)
-    delay = figures.read(text, f"{prefix}_delay", corner)
+    dcd, delay = found[prefix, "dcd"], found[prefix, "delay"]
     rise, fall = figures.single(delay, f"{edge}_diff_rise_ps", f"{edge}_diff_fall_ps")
     signed, second = figures.dcd_agrees(dcd, delay, edge)
     print(f"{cell} at {corner}: DCD {signed:+.3f} ps at 10 GHz, {second:+.3f} ps from both copies' "
@@ -131,10 +135,9 @@ ONE_COPY_MISSES = {("mux", "tt")}
 
 @pytest.mark.parametrize("prefix", CELLS)
 def test_dcd_agrees_with_one_copy_alone(printed, prefix):
-    corner, text = printed
+    corner, found = printed
     cell, edge = CELLS[prefix]
-    dcd = figures.read(text, f"{prefix}_dcd", corner)
-    delay = figures.read(text, f"{prefix}_delay", corner)
+    dcd, delay = found[prefix, "dcd"], found[prefix, "delay"]
 
     # Stand the first copy's edges in for the swapped copy's
     alone = dict(delay)
@@ -296,3 +299,39 @@ def test_garbled_line_fails(line):
     print("reading", line)
     with pytest.raises(figures.FigureError):
         figures.read(line, "latch_dcd", "tt")
+
+
+# Reading a bench's ngspice log
+
+LOG = """No. of Data Rows : 15020
+xload2.net_0_65_12                           0
+vcc#branch                         -0.00314177
+a_y_diff_rise_ps = 7.2350260000e+00
+a_y_diff_fall_ps = 6.8823870000e+00
+Note: Simulation executed from .control section
+"""
+
+
+def test_log_figures_are_read(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(LOG)
+    found = figures.read_log(path)
+    print(f"read {found}")
+    assert found == {"a_y_diff_rise_ps": pytest.approx(7.235026), "a_y_diff_fall_ps": pytest.approx(6.882387)}
+
+
+@pytest.mark.parametrize("extra, message", [
+    ("a_y_diff_rise_ps = 7.3\n", "printed twice"),
+    ("dcd_ps = failed\n", "is no number"),
+    ("dcd_ps = nan\n", "is no number"),
+])
+def test_garbled_log_fails(tmp_path, extra, message):
+    path = tmp_path / "run.log"
+    path.write_text(LOG + extra)
+    with pytest.raises(figures.FigureError, match=message):
+        figures.read_log(path)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(figures.FigureError, match="no log"):
+        figures.read_log(tmp_path / "run.log")

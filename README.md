@@ -79,13 +79,13 @@ Two checks of the project run on the block in `make test`:
 make test
 ```
 
-builds everything, runs the three template decks on every cell (`make decks`), the level, current, rail and output balance checks (`make levels currents rails balance`), the unit tests with one test file a worker and then `signoff run signoff/cml.toml`. The last line of the sign-off run gives the verdict. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` means something failed that is not listed.
+builds everything, runs the three template decks on every cell (`make decks`), the level, current, rail and output balance checks (`make levels currents rails balance`), `signoff run signoff/cml.toml` and then the unit tests with one test file a worker. The unit tests that compare figures of the real cells with a second method read the benches' logs of that sign-off run (`build/signoff/cml/spec/`), and fail when it is missing or when one of its inputs has changed since. The last line of the sign-off run gives the verdict. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` means something failed that is not listed.
 
 After a sign-off run, three commands write the generated documents from what the run left in `build/signoff/cml/`. `python3 -m cmlcells headroom` writes `doc/headroom.md` from the VCE tables of that run and of the corner sweep below (with `--no-sweep` the page says that no sweep was read), `python3 -m cmlcells datasheet` writes `doc/datasheets/` from the spec table and the Liberty files, and draws each cell's layout and a waveform of its characterisation into `build/datasheets/`, and `python3 -m cmlcells kit` simulates the kit's sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_mux2_1 for their toggle rates and writes `doc/kit_comparison.md`. Each refuses a run whose inputs have changed since. Commit the pages with the change that moved the figures.
 
 The spec benches in `benches/` and the toggle-rate search (`python3 -m cmlcells toggle`) print the swing, tail current, delay and maximum toggle rate of each cell, and signoff judges them against the specification's rows. The toggle rate is the highest frequency at which the output still swings 250 mV with the right sequence, found by bisection between 1 GHz and 200 GHz in 12 simulations. The simulations of one search run in one ngspice process, which sets each frequency with `alterparam` and `reset`, so that its start-up is paid once.
 
-Two benches judge the cells together with their wiring. `bias_kick` puts eight cml_buf_x1 toggling in phase at 10 GHz and one quiet victim on one track fed by cml_bias, and `python3 -m cmlcells kick` reads the victim's tail ripple from the emitter resistor and again from the base ripple over RE + 1/gm, and fails when the two disagree by more than 25 %. The duty-cycle benches (`*_dcd.sp`) toggle one data input of each logic cell at 10 GHz and time the high and low halves of the differential output, and `tests/test_dcd.py` holds them to twice the difference of the cell's falling and rising differential delays. `python3 -m cmlcells balance` (`make balance`) compares the extracted coupling of the two outputs of every pair, net by net, within 50 aF.
+Two benches judge the cells together with their wiring. `bias_kick` puts eight cml_buf_x1 toggling in phase at 10 GHz and one quiet victim on one track fed by cml_bias, and `python3 -m cmlcells kick` reads the victim's tail ripple from the emitter resistor and again from the base ripple over RE + 1/gm, and fails when the two disagree by more than 25 %. The duty-cycle benches (`*_dcd.sp`) toggle one data input of each logic cell at 10 GHz and time the high and low halves of the differential output, and `tests/test_dcd.py` reads both benches' logs from the sign-off run and holds each DCD to twice the difference of the cell's falling and rising differential delays. `python3 -m cmlcells balance` (`make balance`) compares the extracted coupling of the two outputs of every pair, net by net, within 50 aF.
 
 `signoff/pending` holds every figure not yet met and every cell, bench, study and fault of the specification that is not built yet. CI prints it on every run. No release is cut while it holds a row.
 
