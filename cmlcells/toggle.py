@@ -53,15 +53,25 @@ class Plan:
     data: tuple = None
 
 
-# The selector holds D0 and D1 opposite and toggles S, the slower path. The latch
-# toggles D once a clock period, so Q must change at every period.
-PLANS = {
-    "cml_buf_x1": Plan(("A", "A_N"), ("Y", "Y_N"), "cml_buf_x1", ("A", "A_N")),
-    "cml_ef_x1": Plan(("A", "A_N"), ("Y", "Y_N"), "cml_latch_x1", ("CK", "CK_N")),
-    "cml_latch_x1": Plan(("CK", "CK_N"), ("Q", "Q_N"), "cml_buf_x1", ("A", "A_N"), data=("D", "D_N")),
-    "cml_mux2_x1": Plan(("S", "S_N"), ("Y", "Y_N"), "cml_buf_x1", ("A", "A_N"),
-                        held={"D0": False, "D1": True}),
-}
+def plans(table=None):
+    """Return the toggle plan of every cell of the table that gives one"""
+    found = {}
+    for name, entry in vce.read_table(table or vce.TABLE).items():
+        given = entry.get("toggle")
+        if given is None:
+            continue
+        try:
+            pins = {key: tuple(given[key]) for key in ("input", "output", "load_pins")}
+            data = tuple(given["data"]) if "data" in given else None
+            held = dict(given.get("held") or {})
+            if not all(isinstance(value, bool) for value in held.values()):
+                raise ValueError("a held pin is not true or false")
+            if any(len(pair) != 2 for pair in [*pins.values(), *([data] if data else [])]):
+                raise ValueError("a pin pair is not two pins")
+            found[name] = Plan(pins["input"], pins["output"], str(given["load"]), pins["load_pins"], held, data)
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise SpiceError(f"cell table: {name} has a garbled toggle plan ({error})") from None
+    return found
 
 
 @dataclass
@@ -453,9 +463,10 @@ class CellBench(Bench):
 
     def __init__(self, cell, netlists, header, workdir, supply, vbe, temperature=None,
                  table=vce.TABLE, config_path=CONFIG, out=sys.stdout):
-        if cell not in PLANS:
-            raise SpiceError(f"no toggle plan for {cell}; the bench knows {', '.join(sorted(PLANS))}")
-        self.cell, self.plan = cell, PLANS[cell]
+        known = plans(table)
+        if cell not in known:
+            raise SpiceError(f"no toggle plan for {cell}; the cell table gives one for {', '.join(sorted(known))}")
+        self.cell, self.plan = cell, known[cell]
         cells = vce.read_table(table)
         for name in (cell, self.plan.load):
             if name not in cells:
@@ -554,7 +565,7 @@ def main(argv=None):
         prog="python3 -m cmlcells toggle",
         description="Maximum toggle rate of a logic cell, by bisection in log(f) from 1 GHz to 200 GHz.",
     )
-    parser.add_argument("--cell", required=True, choices=sorted(PLANS))
+    parser.add_argument("--cell", required=True, help="cell whose toggle plan the cell table gives")
     parser.add_argument("--netlist", action="append", default=[],
                         help="netlist file, repeatable (default: $SIGNOFF_NETLIST)")
     parser.add_argument("--header", help="model header file (default: $SIGNOFF_HEADER)")

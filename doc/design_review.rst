@@ -426,8 +426,8 @@ Changes during the build
      - A cell was written in several places
      - medium
      - A cell's ports, levels, legal states, bias and fixture stood in ``cells/library.yml`` and again, as a second copy, in ``signoff/cml.toml``, so each Release 2 cell would have cost edits in both, with nothing to compare them.
-     - ``python3 -m cmlcells config`` writes the ``[library]`` cells list and every ``[[cell]]`` entry from the cell table into ``signoff/cml.cells.toml``, which ``signoff/cml.toml`` includes. The table gains a ``signoff`` section with the level expressions of L0 and L1 and the mirror fixture.
-     - ``tests/test_config.py``: the committed file equals a fresh generation, and the merged configuration gives signoff the cell entries of ``42a26a1`` key by key, with the ``[library]`` and ``[[corner]]`` paths that B39 moved as the only listed differences.
+     - ``python3 -m cmlcells config`` writes the ``[library]`` cells list and every ``[[cell]]`` entry from the cell table into ``signoff/cml.cells.toml``, which ``signoff/cml.toml`` includes. The table gains a ``signoff`` section with the level expressions of L0 and L1 and the mirror fixture, and each logic cell's toggle plan (the toggled pair, the output pair, the load cell and the held pins). The Makefile takes its cells from the folders under ``cells/``, and the generator fails when a folder has no table entry or an entry has no folder.
+     - ``tests/test_config.py`` and ``tests/test_toggle.py``: the committed file equals a fresh generation, a folder without an entry and a garbled toggle plan fail, and the merged configuration gives signoff the cell entries of ``42a26a1`` key by key, with the ``[library]`` and ``[[corner]]`` paths that B39 moved as the only listed differences.
    * - B39
      - Steps read the committed views
      - medium
@@ -446,3 +446,15 @@ Changes during the build
      - ``cmlcells/liberty.py`` parsed the kit's files and wrote the project's with its own code.
      - Liberty is read and written through the liberty-parser package. ``make libs`` regenerated ``lib/``: the table layout and the place of ``default_operating_conditions`` changed, and every group and figure is the same, and ``verilog/`` did not change.
      - Checks ``liberty``, ``arcs``, ``logic`` and ``rebuilt`` of ``signoff run``, ``tests/test_characterize.py``, ``tests/test_kit.py``. The package accepts a simple attribute without its semicolon, which the old reader refused, so those two garbled cases are listed misses.
+   * - B42
+     - SPICE was read in four places, and every search paid ngspice's start-up at each step
+     - medium
+     - The level, balance, currents, mirror, LEF, VCE and toggle code each read SPICE with rules of their own, which disagreed about ``$`` and ``//`` comments, and the balance check read ``meg`` as 1e-3. The characteriser and the kick check read wrdata files twice over, and the toggle search, the setup and hold searches and the mirror solver each bisected in their own code. Each step of a search started ngspice again, 0.32 s of start-up against 0.07 s for a ``reset``.
+     - ``cmlcells/spice.py`` holds the one SPICE reader, read as ngspice 45 reads comments, continuations and case, one wrdata reader and one bisection, which fails when its ends do not pass and fail as expected or when ngspice stops partway. Each toggle search runs in one ngspice process and steps its frequency with ``alterparam`` and ``reset``, and each setup and hold search steps its offset with ``reset`` and ``alter``. No figure changed: the rebuilt ``cml_tt.lib`` and ``cml_ss.lib`` are byte-identical, including all 32 setup and hold figures, and all 302 values of the spec table, the eight toggle rows among them, are equal to those of ``3814d3f``. The setup and hold searches took 63 s in place of 85 s on 2 cores, and the toggle searches gained under 2 %, because a toggle simulation takes about 4 s against 0.3 s of start-up.
+     - ``tests/test_spice.py`` (comments, continuation, garbled netlists and wrdata files, the bisection just inside and just past each end in both directions, a failure partway), and two cases in ``tests/test_toggle.py`` in which ngspice stops or gets a garbled ``tran`` at the third step and no figure may come out.
+   * - B43
+     - The duty-cycle comparison simulated the spec benches a second time
+     - low
+     - ``tests/test_dcd.py`` ran the duty-cycle and delay benches of the four logic cells at tt and ss through ``signoff sim``, 218 s of one core, to read figures that the sign-off run had simulated already.
+     - ``make test`` runs the sign-off before the unit tests, and the comparison reads both benches' ngspice logs from that run (``build/signoff/cml/spec/``). It fails when the run is missing or when an input of the run has changed since. Its synthetic cases and the planted offset still run their own benches.
+     - ``tests/test_dcd.py``, with reader cases for a figure printed twice, a value that is no number and a missing log.

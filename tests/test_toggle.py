@@ -135,9 +135,40 @@ def entry(cell):
     return vce.read_table()[cell]
 
 
-@pytest.mark.parametrize("cell", sorted(toggle.PLANS))
+def test_plans_come_from_the_cell_table():
+    found = toggle.plans()
+    print(f"toggle plans of {', '.join(sorted(found))}")
+    assert sorted(found) == ["cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1"]
+    assert found["cml_mux2_x1"] == toggle.Plan(("S", "S_N"), ("Y", "Y_N"), "cml_buf_x1", ("A", "A_N"),
+                                               {"D0": False, "D1": True})
+    assert found["cml_latch_x1"].data == ("D", "D_N")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda plan: plan.pop("load"), "garbled toggle plan"),
+    (lambda plan: plan.update(input=["CK"]), "not two pins"),
+    (lambda plan: plan.update(held={"D0": "low"}), "not true or false"),
+    (lambda plan: plan.update(data=7), "garbled toggle plan"),
+])
+def test_garbled_plan_fails(tmp_path, change, message):
+    import yaml
+    data = yaml.safe_load((ROOT / "cells" / "library.yml").read_text())
+    plan = data["cells"]["cml_latch_x1"]["toggle"]
+    change(plan)
+    path = tmp_path / "library.yml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(SpiceError, match=message):
+        toggle.plans(path)
+
+
+def test_cell_without_plan_fails():
+    with pytest.raises(SpiceError, match="no toggle plan for cml_bias"):
+        toggle.CellBench("cml_bias", [], None, "/nonexistent", 2.5, None)
+
+
+@pytest.mark.parametrize("cell", sorted(toggle.plans()))
 def test_output_changes_every_half_cycle(cell):
-    schedule = toggle.plan_run(cell, toggle.PLANS[cell], entry(cell), 30e9)
+    schedule = toggle.plan_run(cell, toggle.plans()[cell], entry(cell), 30e9)
     judged = [change for change in schedule.changes if change[0] >= schedule.settle]
     print(f"{cell}: {len(judged)} changes in the judged cycles, final {schedule.final}")
     assert len(judged) == 2 * toggle.JUDGED_CYCLES
@@ -147,7 +178,7 @@ def test_output_changes_every_half_cycle(cell):
 
 
 def test_latch_holds_data_at_closing_edges():
-    schedule = toggle.plan_run("cml_latch_x1", toggle.PLANS["cml_latch_x1"], entry("cml_latch_x1"), 20e9)
+    schedule = toggle.plan_run("cml_latch_x1", toggle.plans()["cml_latch_x1"], entry("cml_latch_x1"), 20e9)
     period = schedule.period
     for when, value in schedule.changes[:6]:
         closing = when + period / 2
@@ -178,7 +209,7 @@ def waveform(schedule, swing, latency, invert=False):
 
 @pytest.mark.parametrize("swing, passed", [(0.2505, True), (0.2495, False)])
 def test_swing_bound(swing, passed):
-    schedule = toggle.plan_run("cml_buf_x1", toggle.PLANS["cml_buf_x1"], entry("cml_buf_x1"), 20e9)
+    schedule = toggle.plan_run("cml_buf_x1", toggle.plans()["cml_buf_x1"], entry("cml_buf_x1"), 20e9)
     result = toggle.judge(waveform(schedule, swing, 9e-12), schedule, ("Y", "Y_N"))
     print(f"swing {1000 * swing:.1f} mV:", toggle.describe(result))
     assert result.passed is passed
@@ -186,7 +217,7 @@ def test_swing_bound(swing, passed):
 
 @pytest.mark.parametrize("latency", [3e-12, 40e-12, 130e-12])
 def test_latency_of_several_cycles(latency):
-    schedule = toggle.plan_run("cml_buf_x1", toggle.PLANS["cml_buf_x1"], entry("cml_buf_x1"), 20e9)
+    schedule = toggle.plan_run("cml_buf_x1", toggle.plans()["cml_buf_x1"], entry("cml_buf_x1"), 20e9)
     result = toggle.judge(waveform(schedule, 0.3, latency), schedule, ("Y", "Y_N"))
     print(toggle.describe(result))
     assert result.passed
@@ -194,7 +225,7 @@ def test_latency_of_several_cycles(latency):
 
 
 def test_inverted_output_fails():
-    schedule = toggle.plan_run("cml_buf_x1", toggle.PLANS["cml_buf_x1"], entry("cml_buf_x1"), 20e9)
+    schedule = toggle.plan_run("cml_buf_x1", toggle.plans()["cml_buf_x1"], entry("cml_buf_x1"), 20e9)
     result = toggle.judge(waveform(schedule, 0.3, 9e-12, invert=True), schedule, ("Y", "Y_N"))
     print(toggle.describe(result))
     assert not result.passed
@@ -202,7 +233,7 @@ def test_inverted_output_fails():
 
 
 def test_missed_toggle_fails():
-    schedule = toggle.plan_run("cml_latch_x1", toggle.PLANS["cml_latch_x1"], entry("cml_latch_x1"), 20e9)
+    schedule = toggle.plan_run("cml_latch_x1", toggle.plans()["cml_latch_x1"], entry("cml_latch_x1"), 20e9)
     judged = [index for index, change in enumerate(schedule.changes) if change[0] >= schedule.settle]
 
     # Drop two neighbouring changes, so that the swing and the final state stay right
@@ -236,7 +267,7 @@ def test_garbled_level(expression, vbe, message):
 
 def test_follower_deck_loads_a_latch_clock():
     cells = vce.read_table()
-    plan = toggle.PLANS["cml_ef_x1"]
+    plan = toggle.plans()["cml_ef_x1"]
     levels = toggle.read_levels(toggle.CONFIG, ["cml_ef_x1", "cml_latch_x1"])
     schedule = toggle.plan_run("cml_ef_x1", plan, cells["cml_ef_x1"], 40e9)
     deck, outputs = toggle.build_deck("cml_ef_x1", plan, cells, levels, ['.include "h.spice"'],
@@ -258,7 +289,7 @@ def test_follower_deck_loads_a_latch_clock():
 
 def test_selector_deck_holds_data_opposite():
     cells = vce.read_table()
-    plan = toggle.PLANS["cml_mux2_x1"]
+    plan = toggle.plans()["cml_mux2_x1"]
     levels = toggle.read_levels(toggle.CONFIG, ["cml_mux2_x1", "cml_buf_x1"])
     schedule = toggle.plan_run("cml_mux2_x1", plan, cells["cml_mux2_x1"], 20e9)
     deck, _ = toggle.build_deck("cml_mux2_x1", plan, cells, levels, [], [Path("cells.spice")],
@@ -291,9 +322,9 @@ def plan_deck(cell, plan):
     return deck
 
 
-@pytest.mark.parametrize("cell", sorted(toggle.PLANS))
+@pytest.mark.parametrize("cell", sorted(toggle.plans()))
 def test_toggle_deck_loads_each_output_at_its_level(cell, tmp_path):
-    assert level_check(plan_deck(cell, toggle.PLANS[cell]), tmp_path) == 0
+    assert level_check(plan_deck(cell, toggle.plans()[cell]), tmp_path) == 0
 
 
 def test_follower_into_a_buffer_input_fails_the_level_check(tmp_path):
