@@ -18,7 +18,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=build/netlist/%.cdl)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/cml_site.lef
 
-.PHONY: all config gds netlists extract lef lib verilog block decks views libs test levels rails currents balance unit signoff clean
+.PHONY: all config gds netlists extract lef lib verilog block decks views libs test levels rails currents balance sta unit signoff clean
 
 all: config netlists gds extract lef lib verilog block
 
@@ -115,6 +115,11 @@ rails: block
 balance: extract
 	$(PYTHON) -m cmlcells balance
 
+# Timing of the routed block with the kit's Liberty read first; any warning, unit other than
+# the kit's or load past a limit fails
+sta: block build/lib/cml_tt.lib
+	$(PYTHON) -m cmlcells sta
+
 # Unit tests, one test file a worker, since the ngspice-bound files take longest
 unit:
 	$(PYTHON) -m pytest -q -n $(shell nproc) --dist loadfile tests
@@ -122,20 +127,24 @@ unit:
 signoff: all
 	signoff run signoff/cml.toml
 
-# Corner sweep of the DC rows, outside make test and CI
+# Corner sweep of the DC rows and the fast-corner Liberty, outside make test and CI
 SWEEP_CELLS := cml_bias cml_buf_x1 cml_ef_x1 cml_latch_x1 cml_mux2_x1
+FAST_CORNER := fast_cold
 .PHONY: sweep
 
-sweep: $(SWEEP_CELLS:%=build/gds/%.gds) $(SWEEP_CELLS:%=build/netlist/%.cdl)
+build/lib/cml_$(FAST_CORNER).lib: $(LIB_INPUTS) signoff/sweep.toml
+	$(PYTHON) -m cmlcells characterize --corners signoff/sweep.toml --corner $(FAST_CORNER) --out build/lib
+
+sweep: $(SWEEP_CELLS:%=build/gds/%.gds) $(SWEEP_CELLS:%=build/netlist/%.cdl) build/lib/cml_$(FAST_CORNER).lib
 	@mkdir -p build
 	@rm -f build/sweep.status
-	@{ signoff run signoff/sweep.toml --only spec; echo $$? > build/sweep.status; } 2>&1 | tee build/sweep.log
+	@{ signoff run signoff/sweep.toml --only spec,rebuilt; echo $$? > build/sweep.status; } 2>&1 | tee build/sweep.log
 	@# Repeat the verdict below the notes, and fail unless signoff gave one and exited 0
 	@verdict=$$(grep '^SIGNOFF ' build/sweep.log | tail -n 1); status=$$(cat build/sweep.status 2>/dev/null); \
 		echo "sweep: $${verdict:-no verdict line} (exit $${status:-unknown}), rows in build/signoff/sweep/spec/table.md"; \
 		test "$$status" = 0 && test -n "$$verdict" && ! echo "$$verdict" | grep -q '^SIGNOFF \(FAIL\|ERROR\)'
 
-test: all decks levels currents rails balance unit signoff
+test: all decks levels currents rails balance sta unit signoff
 
 clean:
 	rm -rf build

@@ -17,6 +17,7 @@ COMMANDS = {
     "lef": "cmlcells.lef",
     "levels": "cmlcells.levels",
     "rails": "cmlcells.rails",
+    "sta": "cmlcells.sta",
     "toggle": "cmlcells.toggle",
     "vce": "cmlcells.vce",
     "verilog": "cmlcells.verilog",

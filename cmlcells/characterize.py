@@ -876,7 +876,7 @@ def characterize(cells, corners, workdir, out, worker_count=None, extracted=EXTR
 
 def grid():
     return {"slews": SLEWS_PS, "loads": LOADS_FF, "constraint_slews": CONSTRAINT_SLEWS_PS,
-            "thresholds": (LOWER, MIDDLE, UPPER)}
+            "thresholds": (LOWER, MIDDLE, UPPER), "levels": table.read()["signoff"]["levels"]}
 
 
 def main(argv=None):
@@ -886,17 +886,18 @@ def main(argv=None):
     parser.add_argument("--out", default=str(PROJECT / "build" / "lib"), help="folder of the Liberty files")
     parser.add_argument("--workdir", default=str(PROJECT / "build" / "characterize"), help="run folders")
     parser.add_argument("--extracted", default=str(EXTRACTED), help="folder of the extracted netlists")
+    parser.add_argument("--corners", help="configuration whose corners are run (default: --config)")
     parser.add_argument("--corner", action="append", help="corner to run, repeatable (default: all)")
     parser.add_argument("--cell", action="append", help="cell to run, repeatable (default: all)")
     parser.add_argument("--workers", type=int, help="process pool size (default: the usable cores)")
     options = parser.parse_args(argv)
     try:
-        corners = read_corners(options.config)
+        corners = read_corners(options.corners or options.config)
         cells = read_cells(options.config)
         if options.corner:
             unknown = set(options.corner) - {corner.name for corner in corners}
             if unknown:
-                raise SpiceError(f"no corner {', '.join(sorted(unknown))} in {options.config}")
+                raise SpiceError(f"no corner {', '.join(sorted(unknown))} in {options.corners or options.config}")
             corners = [corner for corner in corners if corner.name in options.corner]
         if options.cell:
             unknown = set(options.cell) - {cell.name for cell in cells}

@@ -110,17 +110,20 @@ def cell_rows(rows, prefix):
 
 
 def pin_capacitance(libraries, cell, pin):
+    """Capacitance of a pin at each corner, in fF."""
     result = []
     for corner in CORNERS:
+        scale = liberty.unit(libraries[corner], "capacitive_load_unit") / 1e-15
         group = liberty.one(libraries[corner], "cell", cell).get_groups("pin", pin)
         value = liberty.text(group[0], "capacitance") if group else None
-        result.append(f"{float(value):.2f}" if value is not None else "")
+        result.append(f"{float(value) * scale:.2f}" if value is not None else "")
     return result
 
 
 def leakage(libraries, cell):
+    """Static power at each corner, in µW."""
     return [float(liberty.text(liberty.one(libraries[corner], "cell", cell), "cell_leakage_power"))
-            for corner in CORNERS]
+            * liberty.unit(libraries[corner], "leakage_power_unit") / 1e-6 for corner in CORNERS]
 
 
 # Pictures

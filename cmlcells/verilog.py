@@ -27,18 +27,20 @@ def position(points, wanted, what):
 
 
 def delay_entry(library):
-    slews = [value * 1000.0 for value in liberty.index(library, "delay_template", "index_1")]
-    loads = liberty.index(library, "delay_template", "index_2")
+    time, load = liberty.unit(library, "time_unit") / 1e-12, liberty.unit(library, "capacitive_load_unit") / 1e-15
+    slews = [value * time for value in liberty.index(library, "delay_template", "index_1")]
+    loads = [value * load for value in liberty.index(library, "delay_template", "index_2")]
     return position(slews, ENTRY_SLEW_PS, "slew"), position(loads, ENTRY_LOAD_FF, "load")
-
-
-def ps(value_ns):
-    return f"{value_ns * 1000.0:.3f}"
 
 
 def specify_lines(library, cell):
     """Path delays and timing checks of one Liberty cell, in ps."""
     row, column = delay_entry(library)
+    scale = liberty.unit(library, "time_unit") / 1e-12
+
+    def ps(value):
+        return f"{value * scale:.3f}"
+
     paths, checks = [], []
     for pin in cell.get_groups("pin"):
         for timing in pin.get_groups("timing"):
@@ -65,8 +67,7 @@ def specify_lines(library, cell):
     for (edge, related, data), limits in sorted(pairs.items()):
         if set(limits) != {"setup", "hold"}:
             raise SpiceError(f"{cell.args[0]}: {data} has a {' '.join(limits)} limit without its partner")
-        paths.append(f"    $setuphold({edge} {related}, {data}, "
-                     f"{limits['setup'] * 1000.0:.3f}, {limits['hold'] * 1000.0:.3f});")
+        paths.append(f"    $setuphold({edge} {related}, {data}, {ps(limits['setup'])}, {ps(limits['hold'])});")
     return paths
 
 

@@ -377,8 +377,55 @@ def test_liberty_round_trip():
     timing = liberty.one(liberty.one(parsed, "pin", "Y"), "timing")
     assert liberty.text(timing, "related_pin") == "A"
     assert liberty.values(liberty.one(timing, "cell_rise"))[1][2] == pytest.approx(0.006)
-    assert liberty.index(library, "delay_template", "index_2") == [5.0, 17.0, 40.0]
+    assert liberty.index(library, "delay_template", "index_2") == [0.005, 0.017, 0.04]
+    assert liberty.text(parsed, "cell_leakage_power") == 1500000000
+    assert liberty.text(liberty.one(parsed, "pin", "A"), "capacitance") == pytest.approx(0.0072)
     assert [liberty.plain(value) for value in library.get_attributes("voltage_map")] == [["VCC", 2.5], ["VEE", 0]]
+
+
+def test_liberty_units_limits_and_levels():
+    print("liberty: the kit's units, limits at the end of the tables, and a level group on each signal pin")
+    cell = buffer_cell()
+    for pin in ("A", "A_N", "Y", "Y_N"):
+        cell.entry["pins"][pin]["level"] = "L0"
+    cell.entry["pins"]["VB"]["level"] = "bias"
+    figures = {"power_uw": 1500.0, "capacitance_ff": {"A": 7.2, "A_N": 7.3, "VB": 4.0},
+               "arcs": [], "constraints": {}}
+    library = liberty.parse(liberty.write(corner(), [(cell, figures)], ch.grid()))
+    units = {name: liberty.unit(library, name) for name in liberty.BASES}
+    assert units == pytest.approx({"time_unit": 1e-9, "voltage_unit": 1.0, "current_unit": 1e-6,
+                                   "capacitive_load_unit": 1e-12, "pulling_resistance_unit": 1e3,
+                                   "leakage_power_unit": 1e-12})
+    parsed = liberty.one(library, "cell", "cml_buf_x1")
+    for pin in ("A", "A_N"):
+        group = liberty.one(parsed, "pin", pin)
+        assert (liberty.text(group, "input_voltage"), liberty.text(group, "max_transition")) == ("L0", 0.04)
+    for pin in ("Y", "Y_N"):
+        group = liberty.one(parsed, "pin", pin)
+        assert (liberty.text(group, "output_voltage"), liberty.text(group, "max_capacitance")) == ("L0", 0.04)
+    bias = liberty.one(parsed, "pin", "VB")
+    assert [liberty.text(bias, name) for name in ("input_voltage", "max_transition")] == [None, None]
+
+    # L1 is one VBE below L0, at tt's 2.5 V and 0.82 V
+    inputs = {group.args[0]: group for group in library.get_groups("input_voltage")}
+    outputs = {group.args[0]: group for group in library.get_groups("output_voltage")}
+    assert [liberty.text(inputs["L1"], name) for name in ("vil", "vih")] == pytest.approx([1.36, 1.68])
+    assert [liberty.text(outputs["L0"], name) for name in ("vol", "voh")] == pytest.approx([2.25, 2.45])
+
+
+def test_level_without_its_pair_fails():
+    print("liberty: a level with no output pair is refused")
+    grid = dict(ch.grid(), levels={"L0": {"input": ["vdd - 0.32", "vdd"]}})
+    with pytest.raises(SpiceError, match="level L0"):
+        liberty.write(corner(), [], grid)
+
+
+@pytest.mark.parametrize("text", ['library (x) { }', 'library (x) { time_unit : "1 ns"; }',
+                                  'library (x) { time_unit : "1nV"; }', 'library (x) { time_unit : "ns"; }'])
+def test_missing_or_garbled_unit_fails(text):
+    print(f"liberty: the time unit of {text!r} is refused")
+    with pytest.raises(SpiceError, match="time_unit"):
+        liberty.unit(liberty.parse(text), "time_unit")
 
 
 def test_liberty_input_without_capacitance_fails():

@@ -26,8 +26,10 @@ JOINED = re.compile(r"""\b(?:PROJECT|ROOT|root)\s*/\s*["'](?:lef|netlist|lib|ver
 WRITERS = {"views", "libs"}
 RULE = re.compile(r"^([^\t#=:][^=:]*?)\s*&?::?(?!=)")
 
-# The rebuilt comparison of the netlist tests
-ALLOWED = {("tests/test_netlist.py", 'COMMITTED = ROOT / "netlist"')}
+# The rebuilt comparison of the netlist tests, and the fast-corner Liberty, which only make sweep builds,
+# outside CI, so that its second method runs on the committed file that sweep's rebuilt check holds
+ALLOWED = {("tests/test_netlist.py", 'COMMITTED = ROOT / "netlist"'),
+           ("tests/test_fast_lib.py", 'FAST = ROOT / "lib" / "cml_fast_cold.lib"')}
 
 
 def flow_files():
@@ -119,11 +121,20 @@ def test_missing_or_garbled_file_fails(tmp_path):
 
 
 def test_rebuilt_compares_every_committed_view():
-    config = tomllib.loads((ROOT / "signoff" / "cml.toml").read_text())
-    pairs = {(item["committed"], item["built"]) for item in config.get("rebuilt", [])}
+    pairs = set()
+    for name in ("cml.toml", "sweep.toml"):
+        config = tomllib.loads((ROOT / "signoff" / name).read_text())
+        pairs |= {(item["committed"], item["built"]) for item in config.get("rebuilt", [])}
     print("flow: rebuilt pairs", *sorted(pairs))
     assert pairs == {("lef/*.lef", "build/lef/*.lef"), ("netlist/*.cdl", "build/netlist/*.cdl"),
-                     ("lib/*.lib", "build/lib/*.lib"), ("verilog/*.v", "build/verilog/*.v")}
+                     ("lib/cml_tt.lib", "build/lib/cml_tt.lib"), ("lib/cml_ss.lib", "build/lib/cml_ss.lib"),
+                     ("lib/cml_fast_cold.lib", "build/lib/cml_fast_cold.lib"), ("verilog/*.v", "build/verilog/*.v")}
+
+    # Every committed file falls under one pair
+    committed = {str(path.relative_to(ROOT)) for view in VIEWS for path in (ROOT / view).iterdir()}
+    compared = {str(path.relative_to(ROOT)) for pattern, _ in pairs for path in ROOT.glob(pattern)}
+    print(f"flow: {len(committed)} committed files, {len(committed - compared)} not compared")
+    assert committed - compared == set()
 
 
 # Make's own graph

@@ -39,8 +39,10 @@ def test_each_path_delay_is_the_specified_entry(library, cell):
     text = built.models(cell)[0].read_text()
     paths = PATH.findall(text)
     assert paths, f"{cell} has no path delays"
-    slews = [value * 1000.0 for value in liberty.index(library, "delay_template", "index_1")]
-    loads = liberty.index(library, "delay_template", "index_2")
+    time = liberty.unit(library, "time_unit") / 1e-12
+    load = liberty.unit(library, "capacitive_load_unit") / 1e-15
+    slews = [round(value * time, 6) for value in liberty.index(library, "delay_template", "index_1")]
+    loads = [round(value * load, 6) for value in liberty.index(library, "delay_template", "index_2")]
     wanted = (slews.index(20.0), loads.index(17.0))
     for related, output, rise, fall in paths:
         group = timing(library, cell, output, related)
@@ -87,3 +89,31 @@ def test_cell_missing_from_liberty_fails(library):
     print("verilog: a cell absent from the Liberty file fails")
     with pytest.raises(SpiceError, match="0 cells"):
         verilog.model("module nokit_cell;\nendmodule\n", library, "nokit_cell", "source.v", "cml_tt.lib")
+
+
+def grid_library(time_unit, load_unit, slews, loads):
+    return liberty.parse(f'library (x) {{ time_unit : "{time_unit}"; capacitive_load_unit {load_unit}; '
+                         f'lu_table_template (delay_template) {{ index_1 ("{slews}"); index_2 ("{loads}"); }} }}')
+
+
+@pytest.mark.parametrize("time_unit, load_unit, slews, loads", [
+    ("1ns", "(1, pf)", "0.01, 0.02, 0.04", "0.005, 0.017, 0.04"),
+    ("1ps", "(1, ff)", "10, 20, 40", "5, 17, 40"),
+])
+def test_entry_is_found_in_the_files_own_units(time_unit, load_unit, slews, loads):
+    print(f"verilog: the 20 ps, 17 fF entry of a grid in {time_unit} and {load_unit}")
+    assert verilog.delay_entry(grid_library(time_unit, load_unit, slews, loads)) == (1, 1)
+
+
+def test_figures_in_another_unit_than_stated_fail():
+    print("verilog: loads in fF under a capacitive_load_unit of pF have no 17 fF point")
+    with pytest.raises(SpiceError, match="no point at 17"):
+        verilog.delay_entry(grid_library("1ns", "(1, pf)", "0.01, 0.02, 0.04", "5, 17, 40"))
+
+
+@pytest.mark.parametrize("text", ['library (x) { capacitive_load_unit (1, pf); }',
+                                  'library (x) { time_unit : "1 fortnight"; capacitive_load_unit (1, pf); }'])
+def test_missing_or_garbled_unit_fails(text):
+    print(f"verilog: {text!r} is refused")
+    with pytest.raises(SpiceError, match="time_unit"):
+        verilog.delay_entry(liberty.parse(text))

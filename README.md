@@ -50,6 +50,12 @@ builds every cell from source into `build/`: the layouts from `cells/NAME/NAME.r
 
 Every arc is measured single-ended on its own pin. A delay runs from the input's 50 % point to the output's 50 % point and a slew from 20 % to 80 %, each on that pin's settled levels in that run. The thresholds in the files are written the same way. Inputs are ramped between the levels that `signoff/cml.toml` gives each pin, and the differential partner moves the other way. Where another input picks the path (the selector), a table holds the slowest side state. Setup and hold are found by bisection in eight halvings of -40 ps to 40 ps. A hold trial fails when an output that should stand moves by more than half its swing. Pin capacitance is the charge over swing at each edge, and the figure in the file is the geometric mean of its least and greatest value. A current-mode cell draws the same current whichever way it switches, so its power is given as `cell_leakage_power`, the cell's own static draw without the mirror's, and the files hold no `internal_power` tables.
 
+The files use the kit's units: 1 ns, 1 pF, 1 uA, 1 pW, 1 kohm and 1 V. OpenSTA takes the units of its commands from the first Liberty file that it reads, so a library in other units that is read first changes what every `set_load` or `set_input_transition` means, without a warning. With both files in the same units the order does not matter for the figures, but read the kit's file first all the same, as `doc/sta.tcl` does. Every output of a logic cell has a `max_capacitance` at the last load of its tables and every input a `max_transition` at the last input slew, so that STA reports a load or a slew beyond them instead of extrapolating. The bias pins (VB and IREF) carry no signal and have neither.
+
+The levels of each corner are written as `input_voltage` and `output_voltage` groups named L0 and L1, and every logic pin names the group of its level. An input group holds the two drive levels of the cell table at the corner's supply and VBE. An output group holds the highest low and the lowest high that the logic check demands of an output, and the rails as its range.
+
+`make sweep` also writes `lib/cml_fast_cold.lib` at the sweep's fast_cold corner (bcs models, -40 °C, 2.625 V), for hold analysis. Run `make sweep` and then `make libs` to bring it up to date. `tests/test_fast_lib.py` runs signoff's liberty and arcs checks on it at that corner.
+
 `python3 -m cmlcells verilog` (`make verilog`) writes each model in `verilog/` from its functional model in `cells/NAME/NAME.v` and adds a specify block from `lib/cml_tt.lib`. Path delays are the table entry at 20 ps and 17 fF, the load of one cml_buf_x1 input and 10 fF of wire. The latch's `$setuphold` takes the largest entry of each table.
 
 ## Routed block
@@ -73,13 +79,25 @@ Two checks of the project run on the block in `make test`:
 
 `tests/test_block.py` runs the block netlist on the cells' Verilog models in Icarus Verilog and checks the serial order.
 
+### Static timing
+
+`doc/sta.tcl` times the routed block in OpenROAD. Run it from the project's root after `make block`:
+
+```
+openroad -exit -no_init doc/sta.tcl
+```
+
+It reads `build/block/cml_block.odb` and the kit's cell LEF, then the kit's typical Liberty and then `lib/cml_tt.lib`, and extracts the routed wires with the platform's RCX rules. The clock is CK at 20 GHz, with CK_N as its inverse. The inputs have 20 ps edges and each output drives one cml_buf_x1 input and 10 fF. The script reports the worst setup and hold paths and the pin nearest its slew and load limits. `make sta`, which `make test` runs, passes the script to `python3 -m cmlcells sta`. It fails on any warning or error in the log, on command units other than those of the kit's typical Liberty, on a file in `lib/` in other units, and on a pin past its `max_transition` or `max_capacitance`.
+
+If you place the cells in your own OpenROAD script, read the LEF files in this order: the technology LEF of the platform, then `lef/cml_site.lef`, which defines the CMLSite row site, and then the cells' LEF files, which name that site. `block/route.tcl` reads them the same way from `build/lef/`.
+
 ## Testing
 
 ```
 make test
 ```
 
-builds everything, runs the three template decks on every cell (`make decks`), the level, current, rail and output balance checks (`make levels currents rails balance`), the unit tests with one test file a worker and then `signoff run signoff/cml.toml`. The last line of the sign-off run gives the verdict. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` means something failed that is not listed.
+builds everything, runs the three template decks on every cell (`make decks`), the level, current, rail and output balance checks (`make levels currents rails balance`), the static timing of the block (`make sta`), the unit tests with one test file a worker and then `signoff run signoff/cml.toml`. The last line of the sign-off run gives the verdict. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` means something failed that is not listed.
 
 After a sign-off run, three commands write the generated documents from what the run left in `build/signoff/cml/`. `python3 -m cmlcells headroom` writes `doc/headroom.md` from the VCE tables of that run and of the corner sweep below (with `--no-sweep` the page says that no sweep was read), `python3 -m cmlcells datasheet` writes `doc/datasheets/` from the spec table and the Liberty files, and draws each cell's layout and a waveform of its characterisation into `build/datasheets/`, and `python3 -m cmlcells kit` simulates the kit's sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_mux2_1 for their toggle rates and writes `doc/kit_comparison.md`. Each refuses a run whose inputs have changed since. Commit the pages with the change that moved the figures.
 
@@ -95,7 +113,7 @@ Two benches judge the cells together with their wiring. `bias_kick` puts eight c
 make sweep
 ```
 
-runs `signoff run signoff/sweep.toml --only spec`, the VCE, swing, tail-current and follower-current rows of the five central cells at six corners, and fails unless the spec check passes. It is not part of `make test` or CI. Each corner is chosen for the extreme that it reaches.
+writes `build/lib/cml_fast_cold.lib` and runs `signoff run signoff/sweep.toml --only spec,rebuilt`, the VCE, swing, tail-current and follower-current rows of the five central cells at six corners and the comparison of that Liberty file with the committed one, and fails unless both checks pass. It is not part of `make test` or CI. Each corner is chosen for the extreme that it reaches.
 
 | Corner | HBT | Resistors | Temperature | VCC | Reaches |
 |---|---|---|---|---|---|
@@ -141,12 +159,12 @@ Release 1 is the bias mirror, the buffer, the follower, the latch, the selector 
 | `cells/NAME/` | schematic, symbol, layout macro and functional Verilog model of one cell |
 | `cells/library.yml` | the cell table |
 | `decks/` | KLayout decks for the bias track, the supply rails and the mirror symmetry of every cell |
-| `cmlcells/` | Python drivers (`python3 -m cmlcells characterize`, `verilog`, `toggle`, `vce`, `kick`, `lef`, `levels`, `rails`, `balance`, `currents`, `headroom`, `datasheet`, `kit`) |
+| `cmlcells/` | Python drivers (`python3 -m cmlcells characterize`, `verilog`, `toggle`, `vce`, `kick`, `lef`, `levels`, `rails`, `balance`, `currents`, `sta`, `headroom`, `datasheet`, `kit`) |
 | `block/` | the routed block's netlist, OpenROAD script, GDS merge script and DEF layer map |
 | `layout/picture.py` | the KLayout script that draws a cell for its datasheet |
 | `benches/` | SPICE benches that the sign-off runs |
 | `magic/lef.tcl` | the LEF abstract script |
 | `signoff/` | sign-off configuration, the specification's limits, the corner sweep and the pending list |
 | `netlist/`, `lef/`, `lib/`, `verilog/` | committed views, generated |
-| `doc/` | template, headroom, datasheets, kit comparison, budget and design review |
+| `doc/` | template, headroom, datasheets, kit comparison, budget, design review and the block's STA script |
 | `tests/` | unit tests, own cases in `tests/cases/`, fault patches in `tests/faults/` |
