@@ -16,7 +16,7 @@ module cml_block (IREF, CK, CK_N, D0, D0_N, D1, D1_N, Y, Y_N);
   output Y_N;
 
   wire vb;
-  wire ck0, ck0_n, ckl, ckl_n, cks, cks_n;
+  wire ck0, ck0_n, ckla, ckla_n, cklb, cklb_n, cklc, cklc_n, cks, cks_n;
   wire d0b, d0b_n, d1b, d1b_n;
   wire a1, a1_n, a2, a2_n, a3, a3_n;
   wire b1, b1_n, b2, b2_n;
@@ -25,9 +25,11 @@ module cml_block (IREF, CK, CK_N, D0, D0_N, D1, D1_N, Y, Y_N);
   // Bias mirror
   cml_bias ubias (.IREF(IREF), .VB(vb));
 
-  // Clock input and level shift to L1
+  // Clock input and level shift to L1, one follower for each two latch clocks
   cml_buf_x1 uckbuf (.A(CK), .A_N(CK_N), .Y(ck0), .Y_N(ck0_n), .VB(vb));
-  cml_ef_x1 uckef (.A(ck0), .A_N(ck0_n), .Y(ckl), .Y_N(ckl_n), .VB(vb));
+  cml_ef_x1 uckefa (.A(ck0), .A_N(ck0_n), .Y(ckla), .Y_N(ckla_n), .VB(vb));
+  cml_ef_x1 uckefb (.A(ck0), .A_N(ck0_n), .Y(cklb), .Y_N(cklb_n), .VB(vb));
+  cml_ef_x1 uckefc (.A(ck0), .A_N(ck0_n), .Y(cklc), .Y_N(cklc_n), .VB(vb));
   cml_ef_x1 uselef (.A(ck0), .A_N(ck0_n), .Y(cks), .Y_N(cks_n), .VB(vb));
 
   // Data input buffers
@@ -35,13 +37,13 @@ module cml_block (IREF, CK, CK_N, D0, D0_N, D1, D1_N, Y, Y_N);
   cml_buf_x1 ud1buf (.A(D1), .A_N(D1_N), .Y(d1b), .Y_N(d1b_n), .VB(vb));
 
   // D0 path: latches open on high, low and high, so a3 holds while CK is low
-  cml_latch_x1 ua1 (.D(d0b), .D_N(d0b_n), .CK(ckl), .CK_N(ckl_n), .Q(a1), .Q_N(a1_n), .VB(vb));
-  cml_latch_x1 ua2 (.D(a1), .D_N(a1_n), .CK(ckl_n), .CK_N(ckl), .Q(a2), .Q_N(a2_n), .VB(vb));
-  cml_latch_x1 ua3 (.D(a2), .D_N(a2_n), .CK(ckl), .CK_N(ckl_n), .Q(a3), .Q_N(a3_n), .VB(vb));
+  cml_latch_x1 ua1 (.D(d0b), .D_N(d0b_n), .CK(ckla), .CK_N(ckla_n), .Q(a1), .Q_N(a1_n), .VB(vb));
+  cml_latch_x1 ua2 (.D(a1), .D_N(a1_n), .CK(ckla_n), .CK_N(ckla), .Q(a2), .Q_N(a2_n), .VB(vb));
+  cml_latch_x1 ua3 (.D(a2), .D_N(a2_n), .CK(cklb), .CK_N(cklb_n), .Q(a3), .Q_N(a3_n), .VB(vb));
 
   // D1 path: latches open on high and low, so b2 holds while CK is high
-  cml_latch_x1 ub1 (.D(d1b), .D_N(d1b_n), .CK(ckl), .CK_N(ckl_n), .Q(b1), .Q_N(b1_n), .VB(vb));
-  cml_latch_x1 ub2 (.D(b1), .D_N(b1_n), .CK(ckl_n), .CK_N(ckl), .Q(b2), .Q_N(b2_n), .VB(vb));
+  cml_latch_x1 ub1 (.D(d1b), .D_N(d1b_n), .CK(cklb), .CK_N(cklb_n), .Q(b1), .Q_N(b1_n), .VB(vb));
+  cml_latch_x1 ub2 (.D(b1), .D_N(b1_n), .CK(cklc_n), .CK_N(cklc), .Q(b2), .Q_N(b2_n), .VB(vb));
 
   // Selector and output buffer
   cml_mux2_x1 umux (.D0(a3), .D0_N(a3_n), .D1(b2), .D1_N(b2_n), .S(cks), .S_N(cks_n), .Y(y0), .Y_N(y0_n), .VB(vb));

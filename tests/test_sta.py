@@ -190,9 +190,6 @@ def run(script, library=None):
     return found, report
 
 
-@pytest.mark.xfail(strict=True, reason="uckef, the block's one clock follower, drives five latch clock inputs and "
-                                       "about 21 fF of wire on each of ckl and ckl_n, 0.0556 pF on Y and 0.0549 pF "
-                                       "on Y_N against the 0.04 pF at the end of its table")
 def test_routed_block_is_inside_its_limits():
     found, report = run(sta.SCRIPT)
     assert report is not None and found == []
