@@ -39,7 +39,7 @@ build/gds/%.gds: cells/$$*/$$*.rb layout/template.rb rules/template.yml
 # Schematic netlists from xschem
 netlists: $(CDL)
 
-build/netlist/%.cdl: cells/$$*/$$*.sch scripts/netlist.sh
+build/netlist/%.cdl: cells/$$*/$$*.sch scripts/netlist.sh xschemrc
 	scripts/netlist.sh -o build/netlist $*
 
 # Extracted netlists for characterisation

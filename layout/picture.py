@@ -15,7 +15,10 @@ if "lyp" in globals() and lyp and os.path.isfile(lyp):
 view.max_hier()
 view.zoom_fit()
 
-# Keep the cell's aspect ratio at the given width
+# Fit the cell into the box at its own aspect ratio
+# A one-site filler is 40 times taller than wide, so the width has a floor that leaves room for the scale bar.
 box = view.active_cellview().cell.dbbox()
-width = int(globals().get("width", 480))
-view.save_image(out, width, int(width * box.height() / box.width()) + 40)
+width_limit = int(globals().get("width", 480))
+height_limit = int(globals().get("height", 720))
+scale = min(width_limit / box.width(), (height_limit - 40) / box.height())
+view.save_image(out, max(120, int(box.width() * scale)), int(box.height() * scale) + 40)

@@ -26,9 +26,11 @@ done
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 command -v xschem >/dev/null || { echo "netlist.sh: xschem not found on PATH" >&2; exit 1; }
 : "${PDK_ROOT:?netlist.sh: PDK_ROOT is not set}"
-export PDK=ihp-sg13g2
-rcfile="$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc"
-[ -f "$rcfile" ] || { echo "netlist.sh: kit xschemrc not found: $rcfile" >&2; exit 1; }
+[ -f "$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc" ] || \
+    { echo "netlist.sh: kit xschemrc not found under $PDK_ROOT/ihp-sg13g2" >&2; exit 1; }
+
+# The project's xschemrc pins PDK to ihp-sg13g2 and sources the kit's, as it does for xschem started by hand
+rcfile="$root/xschemrc"
 
 # Check every cell before netlisting any
 for cell in "${cells[@]}"; do
@@ -44,7 +46,6 @@ work="$(mktemp -d)"
 trap 'rm -rf "$work"' EXIT
 mkdir -p "$work/home/.xschem" "$work/out"
 mkdir -p "$outdir"
-export XSCHEM_USER_LIBRARY_PATH="$root/cells"
 
 for cell in "${cells[@]}"; do
     sch="cells/$cell/$cell.sch"
@@ -65,8 +66,9 @@ for cell in "${cells[@]}"; do
 
     # Reject missing symbols and connectivity errors
     # xschem exits 0 on both and leaves a missing device as a comment line.
-    if grep -qE 'Symbol not found|^Error' "$work/xschem.log" || grep -q 'IS MISSING' "$raw"; then
-        grep -E 'Symbol not found|^Error|^Warning' "$work/xschem.log" >&2 || true
+    # An error in an xschemrc does not stop xschem, and its exit status stays 0.
+    if grep -qE 'Symbol not found|^Error|Tcl_AppInit\(\) error' "$work/xschem.log" || grep -q 'IS MISSING' "$raw"; then
+        grep -E 'Symbol not found|^Error|^Warning|Tcl_AppInit|xschemrc' "$work/xschem.log" >&2 || true
         grep 'IS MISSING' "$raw" >&2 || true
         echo "netlist.sh: xschem reported errors on $sch" >&2
         exit 1
