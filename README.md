@@ -15,7 +15,7 @@ The cells are drawn from the kit's own PCells by KLayout Ruby macros, their sche
 | cml_mux2_x1 | series-gated 2:1 selector, 1.0 mA tail, Y is D1 while S is high | D0, D0_N, D1, D1_N, S, S_N to Y, Y_N | drawn, DRC and LVS clean, characterised |
 | cml_fill_1, _2, _4, _8 | fillers of 1, 2, 4 and 8 sites: rails, ptap strip and bias track | none | drawn, DRC and LVS clean |
 
-Every cell also has VCC, VEE and VB. VB is the mirror's output and every other cell's bias input, and in a filler it is the bias track alone. Inputs and outputs at the collector level (L0) swing from VCC down by the swing. The follower's outputs and the clock and select inputs sit one VBE lower (L1). The cell table `cells/library.yml` lists each pin's level, and a pin must only be driven from its own level. The DC collector-emitter voltage of every device is listed in `doc/headroom.md`. Each cell's pins, figures and Liberty power are on its page in `doc/datasheets/`, and `doc/kit_comparison.md` sets the buffer, latch and selector beside the kit's own cells. Every cell can be placed in either orientation of a row, so rows that share a rail can be filled. The later cells, rows and views of the specification are on the list of open items in `signoff/pending`.
+Every cell also has VCC, VEE and VB. VB is the mirror's output and every other cell's bias input, and in a filler it is the bias track alone. Inputs and outputs at the collector level (L0) swing from VCC down by the swing. The follower's outputs and the clock and select inputs sit one VBE lower (L1). The cell table `cells/library.yml` lists each pin's level, and a pin must only be driven from its own level. The DC collector-emitter voltage of every device is listed in `doc/headroom.md`. Each cell's function, pin levels, corner conditions, timing tables, figures, power and pictures are on its page in `doc/datasheets/`, and `doc/kit_comparison.md` sets the buffer, latch and selector beside the kit's own cells. Every cell can be placed in either orientation of a row, so rows that share a rail can be filled. The later cells, rows and views of the specification are on the list of open items in `signoff/pending`.
 
 An x1 cell meets its rows with each output driving the reference load of its level: one cml_buf_x1 input and 10 fF for an L0 output, and the CK input of a biased cml_latch_x1 and 10 fF for an L1 output. Each cell's tail and follower currents are the smallest whole number of 0.1 mA units that meet its rows at both corners, so the cells of one drive draw different currents. Tail devices run at the mirror's density, one emitter for every 0.1 mA, and each load resistor is the 320 mV swing over the tail current. `python3 -m cmlcells currents` (`make currents`) checks every current of the cell table against its spec row, the device sizes of the schematic and the 100 uA reference.
 
@@ -29,7 +29,18 @@ Install the Python packages that the drivers and tests import:
 python3 -m pip install pytest pytest-xdist pyyaml liberty-parser
 ```
 
-The Makefile sets `PDK=ihp-sg13g2` and `KLAYOUT_PATH` for every tool, so a shell whose `PDK` names another kit still builds the right thing.
+### Tools
+
+Every tool but OpenROAD takes the kit from `$PDK_ROOT/ihp-sg13g2`. The Makefile exports `PDK=ihp-sg13g2` and `KLAYOUT_PATH` for every tool, so a shell whose `PDK` names another kit still builds the right thing. When you start a tool by hand, it needs the following.
+
+| Tool | Needs |
+|---|---|
+| KLayout | `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout`, where the layout macros find the kit's PCells. Two KLayout runs at the same time need a `TMPDIR` each, as the Makefile gives them. |
+| xschem | `PDK_ROOT`. Start it from the repository root. xschem then reads the project's `xschemrc` in place of `~/.xschem/xschemrc`, and that file sets `PDK` to ihp-sg13g2 before it sources the kit's own xschemrc, whatever `PDK` the shell holds. From another folder, pass the file with `--rcfile`, as `scripts/netlist.sh` does. |
+| ngspice | `PDK_ROOT` and `PDK=ihp-sg13g2`, since the kit's `.spiceinit` loads its OSDI models and sets its model path from `$PDK_ROOT/$PDK`. The project's drivers set `PDK` for every ngspice run that they start. |
+| Magic | `PDK_ROOT`. `python3 -m cmlcells lef` hands Magic the kit's rc file. |
+| OpenROAD and `python3 -m cmlcells rails` | `FLOW_HOME`, whose `platforms/ihp-sg13g2` holds the technology LEF |
+| signoff | the repository root as its working folder, with `PDK_ROOT` and `FLOW_HOME` set as for the build |
 
 ## Building
 
@@ -54,7 +65,7 @@ Every arc is measured single-ended on its own pin. A delay runs from the input's
 
 ## Routed block
 
-`block/cml_block.v` is a half-rate 2:1 serialiser built from every logic cell of the library. The clock enters through a cml_buf_x1 and two cml_ef_x1 shift it to L1 for the latches and the selector. D0 and D1 each pass a cml_buf_x1 and a chain of latches, and the selector sends D1 of a pair while CK is high and then D0 while CK is low. The D0 chain has one latch more, so each selector input holds while it is selected. cml_bias feeds every tail. A cml_buf_x1 drives the output pair.
+`block/cml_block.v` is a half-rate 2:1 serialiser built from every logic cell of the library, 13 cells in all: cml_bias, four cml_buf_x1, two cml_ef_x1, five cml_latch_x1 and one cml_mux2_x1. The clock enters through a cml_buf_x1 and two cml_ef_x1 shift it to L1 for the latches and the selector. D0 and D1 each pass a cml_buf_x1 and a chain of latches, and the selector sends D1 of a pair while CK is high and then D0 while CK is low. The D0 chain has one latch more, so each selector input holds while it is selected. cml_bias feeds every tail. A cml_buf_x1 drives the output pair.
 
 | Port | Level | Function |
 |---|---|---|
@@ -64,7 +75,7 @@ Every arc is measured single-ended on its own pin. A delay runs from the input's
 | IREF | current | 100 uA into the bias mirror |
 | VCC, VEE | supply | TopMetal1 straps |
 
-`make block` places and routes it with OpenROAD (`block/route.tcl`) into `build/block/` and merges the cells' GDS into the routed layout with KLayout (`block/merge.py`). The script lays three rows of 180 sites, every second row flipped so that neighbouring rows share a rail, places the cells, closes every gap with fillers, and routes the signals on Metal2 to Metal5. The rails are joined to vertical TopMetal1 straps by via stacks, one strap of each net every 10 um. The bias tracks of each row abut into one wire, and a Metal4 stripe joins the rows. signoff's `routed` check runs the kit's DRC and LVS on the merged GDS.
+`make block` places and routes it with OpenROAD (`block/route.tcl`) into `build/block/` and merges the cells' GDS into the routed layout with KLayout (`block/merge.py`). The script lays three rows of 180 sites on a die of 197.76 µm by 138.36 µm, every second row flipped so that neighbouring rows share a rail, places the cells, closes every gap with fillers, and routes the signals on Metal2 to Metal5. The built `build/block/cml_block.def` holds 39 instances, the 13 cells and 26 fillers (twenty cml_fill_8, two cml_fill_4, three cml_fill_2 and one cml_fill_1). The rails are joined to vertical TopMetal1 straps by via stacks, one strap of each net every 10 um. The bias tracks of each row abut into one wire, and a Metal4 stripe joins the rows. signoff's `routed` check runs the kit's DRC and LVS on the merged GDS.
 
 Two checks of the project run on the block in `make test`:
 
@@ -81,7 +92,7 @@ make test
 
 builds everything, runs the three template decks on every cell (`make decks`), the level, current, rail and output balance checks (`make levels currents rails balance`), the unit tests with one test file a worker and then `signoff run signoff/cml.toml`. The last line of the sign-off run gives the verdict. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` means something failed that is not listed.
 
-After a sign-off run, three commands write the generated documents from what the run left in `build/signoff/cml/`. `python3 -m cmlcells headroom` writes `doc/headroom.md` from the VCE tables of that run and of the corner sweep below (with `--no-sweep` the page says that no sweep was read), `python3 -m cmlcells datasheet` writes `doc/datasheets/` from the spec table and the Liberty files, and draws each cell's layout and a waveform of its characterisation into `build/datasheets/`, and `python3 -m cmlcells kit` simulates the kit's sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_mux2_1 for their toggle rates and writes `doc/kit_comparison.md`. Each refuses a run whose inputs have changed since. Commit the pages with the change that moved the figures.
+After a sign-off run, three commands write the generated documents from what the run left in `build/signoff/cml/`. `python3 -m cmlcells headroom` writes `doc/headroom.md` from the VCE tables of that run and of the corner sweep below (with `--no-sweep` the page says that no sweep was read), `python3 -m cmlcells datasheet` writes a page for every cell into `doc/datasheets/` from the run's report, its spec table and the Liberty files that it read, with a layout picture (PNG, drawn by KLayout) and a waveform (SVG) beside each page, and `python3 -m cmlcells kit` simulates the kit's sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_mux2_1 for their toggle rates and writes `doc/kit_comparison.md`. Each refuses a run whose inputs have changed since. The datasheet step also refuses a run whose corners or limits differ from the configuration, and a configuration file or cell table newer than the run's report. Commit the pages and pictures with the change that moved the figures.
 
 The spec benches in `benches/` and the toggle-rate search (`python3 -m cmlcells toggle`) print the swing, tail current, delay and maximum toggle rate of each cell, and signoff judges them against the specification's rows. The toggle rate is the highest frequency at which the output still swings 250 mV with the right sequence, found by bisection between 1 GHz and 200 GHz in 12 simulations.
 
@@ -110,7 +121,7 @@ The VCE bench solves -40 °C, 27 °C and 125 °C at both supply ends within each
 
 ## Release 1 status
 
-Release 1 is the bias mirror, the buffer, the follower, the latch, the selector and the four fillers, placed and routed in the block. Every spec row is met at tt and ss. It is not signed off yet, because two items stay open as tool problems, each with the project's own check in its place, and `signoff/pending` still lists the later cells, rows and views of the specification. The figures below come from `signoff run signoff/cml.toml` on `51e0200` (verdict SIGNOFF OPEN), from `make rails` and from `make sweep` on the same sources.
+Release 1 is the bias mirror, the buffer, the follower, the latch, the selector and the four fillers, placed and routed in the block. Every spec row is met at tt and ss. It is not signed off yet, because two items stay open as tool problems, each with the project's own check in its place, and `signoff/pending` still lists the later cells, rows and views of the specification. The figures below come from one sign-off run, `signoff run signoff/cml.toml` of 2026-12-23 on `5e476b1` (verdict SIGNOFF OPEN), and from `make rails`, `make balance` and `make sweep` on the same commit. The datasheets name the same run.
 
 | Item | Result |
 |---|---|
@@ -118,7 +129,7 @@ Release 1 is the bias mirror, the buffer, the follower, the latch, the selector 
 | abutment | pass: every pair of cells side by side in both flips, and above and below each cell with itself and a sample of the others |
 | LEF abstracts | 26 of 27 items pass. The antenna area of the latch's Q and Q_N is a tool row, and `tests/test_lef_antenna.py` checks it instead |
 | Liberty, arcs and logic | pass: 59, 312 and 34 items |
-| routed block | pass: 40 instances (13 cells and 27 fillers) on 197.76 um by 138.36 um, kit DRC and LVS clean |
+| routed block | pass: 39 instances (13 cells and 26 fillers) on 197.76 um by 138.36 um, kit DRC and LVS clean |
 | rail segments | pass: worst 0.768 mA and 0.072 mV, against 0.9 mA and 5 mV |
 | swing at tt and ss, -40 °C to 125 °C, 2.375 V to 2.625 V, each output | pass: 305.9 mV to 343.1 mV |
 | tail and follower currents, same points | pass: buffer 0.680 to 0.705 mA, latch 0.582 to 0.605 mA, selector 0.969 to 1.005 mA, follower 0.678 to 0.702 mA |
@@ -144,9 +155,10 @@ Release 1 is the bias mirror, the buffer, the follower, the latch, the selector 
 | `cmlcells/` | Python drivers (`python3 -m cmlcells characterize`, `verilog`, `toggle`, `vce`, `kick`, `lef`, `levels`, `rails`, `balance`, `currents`, `headroom`, `datasheet`, `kit`) |
 | `block/` | the routed block's netlist, OpenROAD script, GDS merge script and DEF layer map |
 | `layout/picture.py` | the KLayout script that draws a cell for its datasheet |
+| `xschemrc` | the project's xschem start-up file, which pins the kit |
 | `benches/` | SPICE benches that the sign-off runs |
 | `magic/lef.tcl` | the LEF abstract script |
 | `signoff/` | sign-off configuration, the specification's limits, the corner sweep and the pending list |
 | `netlist/`, `lef/`, `lib/`, `verilog/` | committed views, generated |
-| `doc/` | template, headroom, datasheets, kit comparison, budget and design review |
+| `doc/` | template, headroom, datasheets with their pictures, kit comparison, budget and design review |
 | `tests/` | unit tests, own cases in `tests/cases/`, fault patches in `tests/faults/` |
