@@ -965,7 +965,7 @@ def rebuilt_text(content):
     found = {}
     for item in ((content.get("checks") or {}).get("rebuilt") or {}).get("items", []):
         name = item.get("name", "")
-        if name.startswith("lib/"):
+        if Path(name).suffix == ".lib":
             verdict = "equal to" if item.get("status") == "pass" else f"{item.get('status')} against"
             found[Path(name).name] = f"which the run's rebuilt check found {verdict} {name}"
     return found

@@ -92,10 +92,10 @@ def test_netlist_script_refuses_an_rc_error(tmp_path):
 
 @pytest.mark.parametrize("cell", ["cml_buf_x1", "cml_fill_1"])
 def test_netlist_script_under_other_kit(tmp_path, cell):
-    print(f"netlist.sh: {cell} with PDK=nokit equals the committed netlist")
+    print(f"netlist.sh: {cell} with PDK=nokit equals the netlist that make wrote")
     env = dict(os.environ, PDK="nokit")
     done = subprocess.run([str(ROOT / "scripts" / "netlist.sh"), "-o", str(tmp_path), cell],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
     print(done.stdout + done.stderr)
     assert done.returncode == 0
-    assert (tmp_path / f"{cell}.cdl").read_text() == (ROOT / "netlist" / f"{cell}.cdl").read_text()
+    assert (tmp_path / f"{cell}.cdl").read_text() == built.netlists(cell)[0].read_text()
