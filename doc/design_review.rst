@@ -184,8 +184,8 @@ These findings came from one reading of the plan's changes for drive strength, t
      - The datasheet step ran before the sign-off that it reads
      - medium
      - On a clean checkout the spec table did not exist when the datasheets were written.
-     - The pages are written after the sign-off run, from its report, and refuse a run whose inputs have changed.
-     - ``cmlcells/runs.py`` (input check of every page generator), ``tests/test_datasheet.py`` and a clean-clone CI run.
+     - The pages are written after the sign-off run, from its report. They read only the Liberty, LEF and GDS files that the run lists, and refuse a run whose listed inputs have changed, whose decks give other models, temperature, supply or VBE than the configuration, whose spec items carry other limits than the specification, or whose report is older than a configuration file or the cell table.
+     - ``cmlcells/runs.py`` (input check of every page generator), ``tests/test_datasheet.py`` (planted reports without verdict, checks, figures, inputs or a row, a changed digest, an unread Liberty file, a newer configuration, other corner settings, another limit) and a clean-clone CI run.
 
 Changes during the build
 ------------------------
@@ -458,3 +458,39 @@ Changes during the build
      - ``tests/test_dcd.py`` ran the duty-cycle and delay benches of the four logic cells at tt and ss through ``signoff sim``, 218 s of one core, to read figures that the sign-off run had simulated already.
      - ``make test`` runs the sign-off before the unit tests, and the comparison reads both benches' ngspice logs from that run (``build/signoff/cml/spec/``). It fails when the run is missing or when an input of the run has changed since. Its synthetic cases and the planted offset still run their own benches.
      - ``tests/test_dcd.py``, with reader cases for a figure printed twice, a value that is no number and a missing log.
+   * - B44
+     - The Liberty files were in fF where the kit's are in pF
+     - high
+     - OpenSTA takes the units of its commands from the first Liberty file that it reads, so a user's ``set_load 0.2`` in the kit's pF, after reading this library first, was taken as 0.2 fF with no warning.
+     - The tt, ss and fast-corner files use the kit's units (1 ns, 1 pF, 1 uA, 1 pW, 1 kohm, 1 V), and every reader of a Liberty file (Verilog, datasheets, kit comparison) takes the file's own unit attributes.
+     - ``make sta`` in ``make test``, ``tests/test_sta.py`` (a copy in fF read first with a 0.2 pF load is caught), ``tests/test_readers.py``, ``tests/test_verilog.py`` and the checks ``liberty``, ``arcs``, ``logic`` and ``rebuilt`` of ``signoff run``.
+   * - B45
+     - No load or slew limits, and the block's clock follower drove past its table
+     - high
+     - A 200 fF load was extrapolated without a warning. With ``max_capacitance`` in place, the STA script found the block's one clock follower driving five latch clocks and about 21 fF of wire on each output, 55.6 fF on Y and 54.9 fF on Y_N against the 40 fF at the end of its table.
+     - Every output of a logic cell has ``max_capacitance`` at the last load of its tables and every input ``max_transition`` at the last input slew. The bias pins carry no signal and have neither. The block drives its five latch clocks from three cml_ef_x1, two latches a follower, and ``make sta`` passes with the buffer's Y_N at 39.0 fF and the selector's D0_N slew at 39.1 ps against 40, the tightest pins. The block's fillers no longer include a cml_fill_4, so the routed check notes that cell as not placed.
+     - ``make sta``, ``tests/test_sta.py`` (a planted 200 fF load is caught on ``uobuf/Y_N``), ``tests/test_block.py`` (serial order on the new clock nets), the routed check of ``signoff run`` and ``make rails levels``.
+   * - B46
+     - No fast-corner Liberty for hold analysis
+     - medium
+     - Hold is worst at the fast corner, and only tt and ss were characterised.
+     - ``make sweep`` characterises ``lib/cml_fast_cold.lib`` at the sweep's fast_cold corner (bcs models, -40 °C, 2.625 V), and ``signoff/sweep.toml`` compares it as a rebuilt view. The latch's hold there is +1.3 ps to +6.9 ps, against about -4 ps to +2 ps at tt and ss.
+     - ``make sweep`` and ``tests/test_fast_lib.py``, which runs signoff's liberty and arcs checks at fast_cold and catches planted copies with rise and fall swapped and with delays doubled. Signoff's leakage counts the mirror in the fixture, which the Liberty leaves out, and puts the latch 1.367 times off against its factor of 1.35, a listed miss with a stand-in that holds each cell's offset to the shared mirror draw within 2 %.
+   * - B47
+     - The LEF read order and the block's timing were not written down
+     - low
+     - The site LEF must be read before the cell LEFs, which the README did not say, and no script showed a user how to time the block beside the kit's cells.
+     - ``doc/sta.tcl`` reads the technology LEF, the site LEF and the cell LEFs in that order, the kit's typical Liberty and then ``lib/cml_tt.lib``, extracts the routed wires and clocks CK at 20 GHz with CK_N as its inverse. ``python3 -m cmlcells sta`` fails on any warning or error line, on command units other than the kit's and on any pin past its limit.
+     - ``make sta`` and ``tests/test_sta.py`` (a missing block, script or Liberty file each fail).
+   * - B48
+     - The datasheets held no timing, levels or conditions, and their pictures stayed in build/
+     - medium
+     - The pages gave pins, spec figures and power only, and their pictures were drawn into ``build/``.
+     - Each page gives function and truth table, levels in volts at each corner, the conditions of each corner, delay and slew tables with rise and fall apart, setup and hold, the spec figures, power and area, and names the sign-off run. Its layout PNG (under 150 kB, generator in its text entries) and waveform SVG (generator in a comment) are committed beside it. A filler's page gives its size, pins and layout.
+     - ``tests/test_datasheet.py`` (unit sets, picture size and labels, committed pictures, every number of the latch page against the Liberty files and the report).
+   * - B49
+     - xschem started outside the Makefile took the kit from the shell's PDK
+     - medium
+     - With ``PDK=nokit`` the kit's xschemrc takes its models from ``$PDK_ROOT/nokit`` and stops at a Tcl_AppInit error, and xschem still exits 0.
+     - A project ``xschemrc`` at the root sets PDK to ihp-sg13g2 and sources the kit's rc. ``scripts/netlist.sh`` uses it and fails on a Tcl_AppInit error.
+     - ``tests/test_xschemrc.py`` (nokit in the environment and in a home rc gives the built netlist, the kit's rc alone shows the error, a missing ``PDK_ROOT``, a ``PDK_ROOT`` without the kit and a planted rc error each fail).
