@@ -38,7 +38,6 @@ WAVE_LOAD_FF = 17.0
 # Areas of the report, the Liberty file and the LEF SIZE must agree this closely, in um2
 AREA_TOLERANCE = 1e-3
 
-PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 MOS_PROCESS = {"typ": "tt", "wcs": "ss", "bcs": "ff"}
 
 
@@ -56,37 +55,13 @@ class Units:
     power: float
 
 
-def unit_factor(library, name, base, wanted):
-    """Factor from the unit attribute name (such as "1ns" or (1, ff)) to the wanted prefix of base."""
-    value = liberty.text(library, name)
-    if value is None:
-        raise DatasheetError(f"Liberty: the library gives no {name}")
-    if isinstance(value, list):
-        if len(value) != 2:
-            raise DatasheetError(f"Liberty: cannot read {name} {value!r}")
-        number, unit = str(value[0]), str(value[1])
-    else:
-        match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([A-Za-z]+)\s*", str(value))
-        if not match:
-            raise DatasheetError(f"Liberty: cannot read {name} {value!r}")
-        number, unit = match.groups()
-    if not unit.lower().endswith(base.lower()):
-        raise DatasheetError(f"Liberty: {name} {value!r} is not in {base}")
-    prefix = unit[:len(unit) - len(base)]
-    prefix = prefix if prefix in PREFIXES else prefix.lower()
-    if prefix not in PREFIXES or (prefix == "m" and unit[:1] == "M"):
-        raise DatasheetError(f"Liberty: cannot read the prefix of {name} {value!r}")
-    try:
-        scale = float(number)
-    except ValueError:
-        raise DatasheetError(f"Liberty: cannot read {name} {value!r}") from None
-    return scale * PREFIXES[prefix] / PREFIXES[wanted]
-
-
 def read_units(library):
-    return Units(time=unit_factor(library, "time_unit", "s", "p"),
-                 capacitance=unit_factor(library, "capacitive_load_unit", "f", "f"),
-                 power=unit_factor(library, "leakage_power_unit", "W", "u"))
+    try:
+        return Units(time=liberty.unit(library, "time_unit") / 1e-12,
+                     capacitance=liberty.unit(library, "capacitive_load_unit") / 1e-15,
+                     power=liberty.unit(library, "leakage_power_unit") / 1e-6)
+    except SpiceError as error:
+        raise DatasheetError(str(error)) from None
 
 
 # Liberty

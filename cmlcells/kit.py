@@ -36,7 +36,6 @@ RATES = (1e9, 20e9)
 LOW_SHARE = 0.10
 HIGH_SHARE = 0.90
 
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
 
@@ -126,17 +125,6 @@ PAIRS = (
 
 # Units and tables
 
-def unit_value(text, base):
-    """Read a Liberty unit such as "1ns", "1pW" or (1, ff) into SI."""
-    if isinstance(text, list):
-        text = "".join(map(str, text))
-    match = re.fullmatch(rf"\s*([0-9.eE+-]*)\s*([fpnum]?){base}\s*", str(text), re.IGNORECASE)
-    if not match:
-        raise SpiceError(f"Liberty: cannot read the unit {text!r}")
-    scale = float(match.group(1)) if match.group(1) else 1.0
-    return scale * UNITS[match.group(2).lower()]
-
-
 @dataclass
 class Library:
     path: Path
@@ -167,8 +155,8 @@ def read_library(path):
     for name, value in units.items():
         if value is None:
             raise SpiceError(f"{path.name} gives no {name}")
-    return Library(path, group, unit_value(units["time_unit"], "s"), unit_value(units["capacitive_load_unit"], "f"),
-                   unit_value(units["leakage_power_unit"], "W"), unit_value(units["voltage_unit"], "V"))
+    return Library(path, group, liberty.unit(group, "time_unit"), liberty.unit(group, "capacitive_load_unit"),
+                   liberty.unit(group, "leakage_power_unit"), liberty.unit(group, "voltage_unit"))
 
 
 def number(group, name, where):

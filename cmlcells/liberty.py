@@ -262,7 +262,13 @@ def unit(library, name):
     value = text(library, name)
     if value is None:
         raise SpiceError(f"Liberty: the library gives no {name}")
-    words = "".join(str(item) for item in value) if isinstance(value, list) else str(value)
+    if isinstance(value, list):
+        # A complex attribute such as capacitive_load_unit (1, pf) holds a number and a unit
+        if len(value) != 2:
+            raise SpiceError(f"Liberty: cannot read the {name} {value!r}")
+        words = f"{value[0]}{value[1]}"
+    else:
+        words = str(value)
     found = scale(words, BASES[name])
     if found is None:
         raise SpiceError(f"Liberty: cannot read the {name} {words!r}")

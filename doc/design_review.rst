@@ -463,7 +463,7 @@ Changes during the build
      - high
      - OpenSTA takes the units of its commands from the first Liberty file that it reads, so a user's ``set_load 0.2`` in the kit's pF, after reading this library first, was taken as 0.2 fF with no warning.
      - The tt, ss and fast-corner files use the kit's units (1 ns, 1 pF, 1 uA, 1 pW, 1 kohm, 1 V), and every reader of a Liberty file (Verilog, datasheets, kit comparison) takes the file's own unit attributes.
-     - ``make sta`` in ``make test``, ``tests/test_sta.py`` (a copy in fF read first with a 0.2 pF load is caught), ``tests/test_readers.py``, ``tests/test_verilog.py`` and the checks ``liberty``, ``arcs``, ``logic`` and ``rebuilt`` of ``signoff run``.
+     - ``make sta`` in ``make test``, ``tests/test_sta.py`` (a copy in fF read first with a 0.2 pF load is caught), ``tests/test_datasheet.py`` (the same figures from files in either unit set, a garbled or missing unit fails), ``tests/test_verilog.py`` and the checks ``liberty``, ``arcs``, ``logic`` and ``rebuilt`` of ``signoff run``.
    * - B45
      - No load or slew limits, and the block's clock follower drove past its table
      - high
