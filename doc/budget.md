@@ -2,6 +2,43 @@
 
 CI must finish within 60 minutes, and the budget must close on a 2-core machine with 10 minutes to spare. Every step below was timed with `time` from a clean `build/`, once on the 8-core machine and once under `taskset -c 0,1`, in the order that `.ci/run` runs them.
 
+## Measured with one entry a cell and the shared readers
+
+The cell table as the one source of the sign-off cell entries, the one-way flow through `build/`, the rail check through OpenROAD's database, the level check through Yosys, Liberty through liberty-parser, one SPICE and wrdata reader and one bisection, one ngspice process a search, and the duty-cycle comparison reading the sign-off run's logs. Timed on 2026-12-23 on a clean clone of `bada4d4` under `taskset -c 0,1`, one step after the other, in the order that `.ci/run` runs them, which now puts the sign-off before the unit tests. The machine was loaded as for the rows below: a whole `.ci/run` on another clean clone under `taskset -c 2-5` and a sign-off run of another branch under `taskset -c 6,7` ran at the same time.
+
+| Step | Command | 2 cores | Before (base filters) |
+|---|---|---|---|
+| layouts, netlists, extraction, LEF | `make -j2 netlists gds extract lef` | 22 s | 18 s |
+| characterisation and Verilog | `make -j2 lib verilog` | 3 min 14 s | 3 min 5 s |
+| routed block, OpenROAD and the GDS merge | `make block` | 4 s | 5 s |
+| template decks | `make decks` | 8 s | 6 s |
+| level, current, rail and balance checks | `make levels currents rails balance` | 2 s | 1 s |
+| sign-off | `signoff run signoff/cml.toml` | 9 min 45 s | 8 min 17 s |
+| unit tests | `make unit` | 3 min 0 s | 4 min 39 s |
+| total of the steps | | 16 min 34 s | 16 min 32 s |
+| corner sweep, outside CI | `make sweep` | 1 min 47 s | 1 min 28 s |
+| whole `.ci/run` on a clean clone | `CI=true HOME=/nonexistent bash .ci/run` | 10 min 11 s on 4 cores | 7 min 17 s on 6 cores |
+
+On 2 cores the sign-off's checks took, as it printed them: spec 536 s, arcs 118 s, logic 115 s, faults 48 s, routed 47 s, abutment 35 s, lvs and pex 27 s each and drc 20 s. The sign-off gave the same verdict (OPEN, 11 checks passed, lef and faults open on their two tool rows), and every one of its 553 items carries the same text as in the run before the change, figures included.
+
+The unit tests lost 1 min 39 s, because the duty-cycle comparison no longer simulates the spec benches a second time (218 s of one core). The sign-off and the characterisation came out slower in this run than in the one before, though no simulation was added to either. Timed side by side on the same build under `taskset -c 2,3` with the machine less loaded, the setup and hold searches took 63 s in place of 85 s, the characterisation 2 min 46 s in place of 3 min 5 s, the spec and arcs checks 6 min 53 s in place of 7 min 5 s, and the eight toggle searches 168 s in place of 171 s. A toggle simulation takes about 4 s of one core, so the 0.32 s of ngspice start-up that one process a search saves is under 10 % of it. The difference between the two timed runs is the load of the other runs on the shared machine, and the table above carries it.
+
+### Projected for Release 2 and the upset study
+
+Release 2 doubles the logic cells (5 to 10) and adds the demonstrator, and the upset study comes with Release 3. Scaled from this run:
+
+| Step | Work | Wall, 2 cores |
+|---|---|---|
+| set-up | apt and pip | 2 min |
+| layouts, netlists, extraction, LEF, block, decks, checks | 15 cells and a larger block | 1 min |
+| characterisation | twice today's arcs, and the flip-flop's setup and hold | 7 min |
+| sign-off | spec, arcs and logic twice today's, with the divider's bisection, and the demonstrator's PRBS7 bench at 3 clock delays, 2 start states and 2 corners (about 6 min) | 26 min |
+| unit tests | | 4 min |
+| upset study | about 72 nodes, 12 steps, 2 states or phases, 2 corners | 13 min |
+| total | | 53 min |
+
+That is inside the 60-minute bar but not inside the 50 minutes that leave 10 minutes to spare. The spec check's toggle searches are the largest part of the sign-off (about 2 min of one core a cell and corner), and the demonstrator's bench will be the largest single run. The next places to win time back are the search's first trial (today it starts at 1 GHz and 200 GHz and spends two of its twelve steps on ends that every cell passes and fails), and running the demonstrator's clock-window cases as one ngspice process with `alterparam`.
+
 ## Measured with the base filters
 
 Every tail with its base filter, the bias-kick and duty-cycle benches, the redrawn latch and selector outputs, the characteriser's 2 ns clock runs and the balance check, timed on 2026-12-23 on a clean clone of `e1e0e6e` under `taskset -c 0,1`, one step after the other, in the order that `.ci/run` runs them. The whole `.ci/run` ran on another clean clone of the same sources under `taskset -c 2-7` (6 cores) at the same time, packages already present.
