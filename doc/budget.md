@@ -37,7 +37,7 @@ Release 2 doubles the logic cells (5 to 10) and adds the demonstrator, and the u
 | upset study | about 72 nodes, 12 steps, 2 states or phases, 2 corners | 13 min |
 | total | | 53 min |
 
-That is inside the 60-minute bar but not inside the 50 minutes that leave 10 minutes to spare. The spec check's toggle searches are the largest part of the sign-off (about 2 min of one core a cell and corner), and the demonstrator's bench will be the largest single run. The next places to win time back are the search's first trial (today it starts at 1 GHz and 200 GHz and spends two of its twelve steps on ends that every cell passes and fails), and running the demonstrator's clock-window cases as one ngspice process with `alterparam`.
+That is inside the 60-minute bar but not inside the 50 minutes that leave 10 minutes to spare. The spec check's toggle searches are the largest part of the sign-off (about 2 min of one core a cell and corner), and the demonstrator's bench will be the largest single run. The next places to win time back are the search's first trial (today it starts at 1 GHz and 200 GHz and spends two trials on the ends, which every cell passes and fails), and running the demonstrator's clock-window cases as one ngspice process with `alterparam`.
 
 ## Measured with the base filters
 
