@@ -4,6 +4,7 @@ import argparse
 import itertools
 import math
 import os
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -40,6 +41,11 @@ LEAD_SLEW_PS = 50.0
 CLOSING_PS = 300.0
 TRIAL_WINDOW_PS = 300.0
 TRIAL_STEP_PS = 1.0
+# A flip-flop holds no defined state at its operating point, so each of its trials first
+# loads a value at LOAD_PS, opens its master at OPEN_PS and judges the edge at CAPTURE_PS
+LOAD_PS = 300.0
+OPEN_PS = 600.0
+CAPTURE_PS = 900.0
 
 # Constraint search: both ends are tried first, then a fixed number of halvings
 SEARCH_RANGE_PS = (-40.0, 40.0)
@@ -111,7 +117,33 @@ class Cell:
             return "bias"
         if "latch" in functions:
             return "latch"
+        if "ff" in functions:
+            return "flipflop"
         return "combinational"
+
+    @property
+    def clock(self):
+        """The latch's enable or the flip-flop's clock, whose edges time the outputs, or None."""
+        if self.kind == "latch":
+            return latch_pins(self)[0]
+        if self.kind == "flipflop":
+            return ff_pins(self)[0]
+        return None
+
+    @property
+    def constrained(self):
+        """(data pin, clock pin, rising) of the setup and hold checks, or None.
+
+        A latch closes on the falling edge of its enable, and a flip-flop takes its data
+        at the clock edge that clocked_on names.
+        """
+        if self.kind == "latch":
+            enable, data = latch_pins(self)
+            return data, enable, False
+        if self.kind == "flipflop":
+            clock, rising, data = ff_pins(self)
+            return (data, clock, rising) if data else None
+        return None
 
 
 # Configuration
@@ -201,6 +233,8 @@ class Run:
     marks: list = field(default_factory=list)
     judged: tuple = None
     step: float = STEP_PS
+    # A hold trial's outputs must stand from this time on
+    quiet_from: float = 0.0
 
 
 def ramp_of(slew):
@@ -503,6 +537,90 @@ def latch_pins(cell):
     return functions["enable"], functions["data_in"]
 
 
+def ff_pins(cell):
+    """Return the flip-flop's clock input, whether its rising edge clocks it, and its data input.
+
+    The data input is the input that next_state names. A next state of the stored value
+    alone, such as a divider's IQN, has no data input, and None stands in for it.
+    """
+    ff = cell.entry["liberty"]["ff"]
+    if not isinstance(ff, dict) or not all(isinstance(ff.get(key), str) for key in ("clocked_on", "next_state")):
+        raise SpiceError(f"{cell.name}: the ff group needs clocked_on and next_state")
+    match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", ff["clocked_on"])
+    if not match or match.group(2) not in cell.inputs:
+        raise SpiceError(f"{cell.name}: clocked_on {ff['clocked_on']!r} is no clock input of the cell")
+    clock = match.group(2)
+    named = set(re.findall(r"[A-Za-z_]\w*", ff["next_state"]))
+    unknown = named - set(cell.inputs) - {"IQ", "IQN"}
+    if unknown:
+        raise SpiceError(f"{cell.name}: next_state {ff['next_state']!r} names {', '.join(sorted(unknown))}, "
+                         f"which is no input of the cell")
+    data = [pin for pin in cell.inputs if pin in named]
+    if clock in data or len(data) > 1:
+        raise SpiceError(f"{cell.name}: next_state {ff['next_state']!r} must name one data input other than "
+                         f"the clock, or none")
+    return clock, not match.group(1), data[0] if data else None
+
+
+def next_state(cell, data_value, stored):
+    """The value that the flip-flop takes at its clock edge."""
+    from cmlcells.vce import evaluate
+
+    clock, _, data = ff_pins(cell)
+    levels = {"IQ": stored, "IQN": not stored}
+    if data:
+        levels[data] = data_value
+    return evaluate(cell.entry["liberty"]["ff"]["next_state"], levels)
+
+
+def data_for(cell, value):
+    """The data level that clocks the given value into the flip-flop, whatever it stored."""
+    found = [level for level in (False, True)
+             if all(next_state(cell, level, stored) == value for stored in (False, True))]
+    if len(found) != 1:
+        raise SpiceError(f"{cell.name}: no single data level clocks in {int(value)}")
+    return found[0]
+
+
+def ff_plan(cell):
+    """CK to Q after the flip-flop has stored the other value, one input vector every HOLD_PS.
+
+    With a data input, each run clocks in the other value, opens the master, changes the
+    data and clocks the new value in. Without one, the flip-flop takes its next state at
+    every edge, so each run times two edges, one for each direction of the output.
+    """
+    clock, rising, data = ff_pins(cell)
+    lead = ramp_of(LEAD_SLEW_PS)
+    plans = []
+    if data is None:
+        runs = []
+        for slew, load in itertools.product(SLEWS_PS, LOADS_FF):
+            ramp = ramp_of(slew)
+            edges = [(HOLD_PS, rising, lead), (2 * HOLD_PS, not rising, lead), (3 * HOLD_PS, rising, ramp),
+                     (4 * HOLD_PS, not rising, lead), (5 * HOLD_PS, rising, ramp)]
+            run = Run(f"{clock} slew {slew:g} load {load:g}", {clock: not rising}, {clock: edges},
+                      load, 5 * HOLD_PS + WINDOW_PS)
+            run.marks = [Mark(clock, 3 * HOLD_PS, ramp, rising, slew, "next", 4 * HOLD_PS - 1.0),
+                         Mark(clock, 5 * HOLD_PS, ramp, rising, slew, "next", run.stop - 1.0)]
+            runs.append(run)
+        return [(clock, runs)]
+
+    for new in (False, True):
+        runs = []
+        for slew, load in itertools.product(SLEWS_PS, LOADS_FF):
+            ramp = ramp_of(slew)
+            state = f"{data}={int(data_for(cell, new))}"
+            run = Run(f"{clock} {state} slew {slew:g} load {load:g}",
+                      {clock: not rising, data: data_for(cell, not new)},
+                      {clock: [(HOLD_PS, rising, lead), (2 * HOLD_PS, not rising, lead), (4 * HOLD_PS, rising, ramp)],
+                       data: [(3 * HOLD_PS, data_for(cell, new), lead)]},
+                      load, 4 * HOLD_PS + WINDOW_PS)
+            run.marks = [Mark(clock, 4 * HOLD_PS, ramp, rising, slew, state, run.stop - 1.0, stored=not new)]
+            runs.append(run)
+        plans.append((f"{clock}_{data}{int(data_for(cell, new))}", runs))
+    return plans
+
+
 def latch_plan(cell):
     """D to Q while transparent, and CK to Q after the latch has held the other value."""
     enable, data = latch_pins(cell)
@@ -542,6 +660,8 @@ def constraint_run(cell, kind, data_rising, offset, clock_slew, data_slew):
 
     The outputs carry the lightest load of the grid, where a disturbance moves them furthest.
     """
+    if cell.kind == "flipflop":
+        return ff_constraint_run(cell, kind, data_rising, offset, clock_slew, data_slew)
     enable, data = latch_pins(cell)
     clock_ramp, data_ramp = ramp_of(clock_slew), ramp_of(data_slew)
     closing = CLOSING_PS - clock_ramp * MIDDLE
@@ -557,17 +677,43 @@ def constraint_run(cell, kind, data_rising, offset, clock_slew, data_slew):
     return run
 
 
+def ff_constraint_run(cell, kind, data_rising, offset, clock_slew, data_slew):
+    """One setup or hold trial of a flip-flop, the data edge offset from the capturing clock edge.
+
+    Both kinds first clock in the data's old level. A setup trial must then take the new
+    level at the capturing edge, and a hold trial must keep the old one, its outputs standing.
+    """
+    clock, rising, data = ff_pins(cell)
+    lead, clock_ramp, data_ramp = ramp_of(LEAD_SLEW_PS), ramp_of(clock_slew), ramp_of(data_slew)
+    data_middle = CAPTURE_PS - offset if kind == "setup" else CAPTURE_PS + offset
+    old = not data_rising
+    edges = [(LOAD_PS - lead * MIDDLE, rising, lead), (OPEN_PS - lead * MIDDLE, not rising, lead),
+             (CAPTURE_PS - clock_ramp * MIDDLE, rising, clock_ramp)]
+    run = Run(f"{kind} {'rise' if data_rising else 'fall'} {offset:+.3f} ps",
+              {clock: not rising, data: old},
+              {clock: edges, data: [(data_middle - data_ramp * MIDDLE, data_rising, data_ramp)]},
+              LOADS_FF[0], CAPTURE_PS + TRIAL_WINDOW_PS, step=TRIAL_STEP_PS, quiet_from=OPEN_PS)
+    run.judged = next_state(cell, data_rising if kind == "setup" else old, False)
+    return run
+
+
 def works(cell, corner, columns, run):
     """Whether the stored pair at the end of a trial holds the expected value.
 
     In a hold trial the outputs must also stand: neither may stray from its
-    starting level by more than STAND_SHARE of the swing at any time, nor by
+    level at the run's quiet_from (its start, for a latch) by more than
+    STAND_SHARE of the swing at any time, nor by
     more than STAND_SHARE of its stated levels' swing from the stated level
     that it stands at.
     """
     true_pin, complement = cell.outputs[0], cell.outputs[1]
     first = columns[f"v({true_pin.lower()})"]
     second = columns[f"v({complement.lower()})"]
+    if run.quiet_from:
+        start = next((index for index, time in enumerate(columns["time"]) if time >= run.quiet_from), None)
+        if start is None:
+            raise SpiceError(f"{cell.name} {run.name}: the waveform ends before {run.quiet_from:g} ps")
+        first, second = first[start:], second[start:]
     difference = first[-1] - second[-1]
     if abs(difference) < DECIDED_V:
         return False
@@ -716,11 +862,11 @@ def plan_jobs(cells, corners, workdir, extracted=EXTRACTED):
                 jobs.append(Job("mirror", cell, corner, base / "power", "power", extracted=extracted))
                 jobs.append(Job("capacitance", cell, corner, base / "bias_pin", "bias_pin", extracted=extracted))
                 continue
-            plans = combinational_plan(cell) if cell.kind == "combinational" else latch_plan(cell)
+            plans = {"combinational": combinational_plan, "latch": latch_plan, "flipflop": ff_plan}[cell.kind](cell)
             for label, runs in plans:
                 jobs.append(Job("arcs", cell, corner, base / f"arcs_{label}", label, runs, extracted=extracted))
             jobs.append(Job("capacitance", cell, corner, base / "bias_pin", "bias_pin", extracted=extracted))
-            if cell.kind == "latch":
+            if cell.constrained:
                 for kind, rising, clock_slew, data_slew in itertools.product(
                         ("setup", "hold"), (True, False), CONSTRAINT_SLEWS_PS, CONSTRAINT_SLEWS_PS):
                     label = f"{kind}_{'rise' if rising else 'fall'}_ck{clock_slew:g}_d{data_slew:g}"
@@ -773,41 +919,51 @@ def slowest(edges):
 
 
 def arc_tables(cell, edges):
-    """Group measured edges into Liberty arcs: (output, input, timing_type, sense, tables)."""
+    """Group measured edges into Liberty arcs: (output, input, timing_type, sense, tables).
+
+    The edges of a latch's enable or a flip-flop's clock form an arc for each direction
+    of the clock edge that moved the output.
+    """
     arcs = []
-    enable = latch_pins(cell)[0] if cell.kind == "latch" else None
+    clock = cell.clock
     for output in cell.outputs:
         for pin in cell.inputs:
             mine = [edge for edge in edges if edge.output == output and edge.input == pin]
             if not mine:
                 continue
+            if pin == clock:
+                for input_rising, timing_type in ((True, "rising_edge"), (False, "falling_edge")):
+                    timed = [edge for edge in mine if edge.input_rising == input_rising]
+                    if timed:
+                        arcs.append((output, pin, timing_type, "non_unate", delay_tables(cell, output, pin, timed)))
+                continue
             senses = {edge.rising == edge.input_rising for edge in mine}
-            if pin == enable:
-                timing_type, sense = "rising_edge", "non_unate"
-                mine = [edge for edge in mine if edge.input_rising]
-            else:
-                timing_type = "combinational"
-                sense = "non_unate" if len(senses) == 2 else ("positive_unate" if True in senses else "negative_unate")
-            tables = {}
-            for rising, delay_name, slew_name in ((True, "cell_rise", "rise_transition"),
-                                                  (False, "cell_fall", "fall_transition")):
-                delays, slews = [], []
-                for slew in SLEWS_PS:
-                    delay_row, slew_row = [], []
-                    for load in LOADS_FF:
-                        chosen = slowest([edge for edge in mine if edge.rising == rising
-                                          and edge.slew_in == slew and edge.load == load])
-                        if chosen is None:
-                            raise SpiceError(f"{cell.name}: no {'rising' if rising else 'falling'} {output} "
-                                             f"from {pin} at slew {slew:g} ps, load {load:g} fF")
-                        delay_row.append(chosen.delay)
-                        slew_row.append(chosen.transition)
-                    delays.append(delay_row)
-                    slews.append(slew_row)
-                tables[delay_name] = delays
-                tables[slew_name] = slews
-            arcs.append((output, pin, timing_type, sense, tables))
+            sense = "non_unate" if len(senses) == 2 else ("positive_unate" if True in senses else "negative_unate")
+            arcs.append((output, pin, "combinational", sense, delay_tables(cell, output, pin, mine)))
     return arcs
+
+
+def delay_tables(cell, output, pin, edges):
+    """Delay and transition tables of one arc, each entry from the slowest side state."""
+    tables = {}
+    for rising, delay_name, slew_name in ((True, "cell_rise", "rise_transition"),
+                                          (False, "cell_fall", "fall_transition")):
+        delays, slews = [], []
+        for slew in SLEWS_PS:
+            delay_row, slew_row = [], []
+            for load in LOADS_FF:
+                chosen = slowest([edge for edge in edges if edge.rising == rising
+                                  and edge.slew_in == slew and edge.load == load])
+                if chosen is None:
+                    raise SpiceError(f"{cell.name}: no {'rising' if rising else 'falling'} {output} "
+                                     f"from {pin} at slew {slew:g} ps, load {load:g} fF")
+                delay_row.append(chosen.delay)
+                slew_row.append(chosen.transition)
+            delays.append(delay_row)
+            slews.append(slew_row)
+        tables[delay_name] = delays
+        tables[slew_name] = slews
+    return tables
 
 
 def constraint_tables(constraints):
@@ -842,7 +998,7 @@ def cell_figures(cell, results):
         raise SpiceError(f"{cell.name}: no capacitance of {bias_pin} was read")
     pins[bias_pin] = figures["bias_capacitance"]
     arcs = arc_tables(cell, figures["edges"]) if cell.kind != "bias" else []
-    constraints = constraint_tables(figures["constraints"]) if cell.kind == "latch" else {}
+    constraints = constraint_tables(figures["constraints"]) if cell.constrained else {}
     return {"power_uw": power, "capacitance_ff": pins, "arcs": arcs, "constraints": constraints}
 
 

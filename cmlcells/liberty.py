@@ -125,6 +125,10 @@ def cell_group(cell, figures, limits):
         latch = functions["latch"]
         groups.append(group("latch", ["IQ", "IQN"], [("enable", EscapedString(latch["enable"])),
                                                      ("data_in", EscapedString(latch["data_in"]))]))
+    if "ff" in functions:
+        ff = functions["ff"]
+        groups.append(group("ff", ["IQ", "IQN"], [("clocked_on", EscapedString(ff["clocked_on"])),
+                                                  ("next_state", EscapedString(ff["next_state"]))]))
     for port in cell.ports:
         if port in ("VCC", "VEE"):
             continue
@@ -164,9 +168,12 @@ def arc_group(related, timing_type, sense, tables):
 
 
 def constraint_groups(cell, port, constraints):
-    latch = (cell.entry.get("liberty") or {}).get("latch")
-    if not latch or port != latch["data_in"]:
+    """Setup and hold of the cell's data pin against the clock edge that stores it."""
+    constrained = cell.constrained
+    if not constrained or port != constrained[0]:
         return []
+    _, clock, rising = constrained
+    edge = "rising" if rising else "falling"
     groups = []
     for kind in ("setup", "hold"):
         tables = []
@@ -175,8 +182,8 @@ def constraint_groups(cell, port, constraints):
             if rows is None:
                 raise SpiceError(f"{cell.name}: no {kind} {name} was measured")
             tables.append(table(name, "constraint_template", rows))
-        groups.append(group("timing", [], [("related_pin", EscapedString(latch["enable"])),
-                                           ("timing_type", f"{kind}_falling")], tables))
+        groups.append(group("timing", [], [("related_pin", EscapedString(clock)),
+                                           ("timing_type", f"{kind}_{edge}")], tables))
     return groups
 
 

@@ -60,7 +60,20 @@ class Reading:
 class State:
     label: str
     levels: dict
+    # The value that the holding element starts from, None for a state solved in DC
     stored: object = None
+    # The value of each storage element (by index) that the state gives, and the holder
+    expected: dict = None
+    holder: int = None
+
+
+@dataclass
+class Element:
+    """A stored pair: its nets, the inputs that make it hold and the pair that it follows when open."""
+    pair: tuple
+    hold: dict
+    data: tuple = None
+    inner: bool = False
 
 
 @dataclass
@@ -73,8 +86,10 @@ class Run:
     devices: list
     probes: list
     nets: dict
-    stored_pair: tuple = None
+    # The nets of each storage element, by index
+    stored_pairs: list = None
     functions: list = None
+    elements: list = None
 
 
 # Netlist parsing
@@ -179,38 +194,105 @@ def input_states(entry):
 
 
 def storage(entry):
-    """Read the stored output pair and the hold condition of a sequential cell, or None."""
+    """Read the storage elements of a sequential cell, none for a cell that stores nothing.
+
+    The table gives one element, or a list of them. Each names its pair (two outputs, or two
+    nets inside the cell with inner: true), the inputs that make it hold, and optionally the
+    pair that it follows while open: an input pair or another element's pair, either way round.
+    """
     spec = entry.get("storage")
     if spec is None:
-        return None
+        return []
     pins = entry.get("pins") or {}
-    pair = spec.get("pair") if isinstance(spec, dict) else None
-    hold = spec.get("hold") if isinstance(spec, dict) else None
-    if (not isinstance(pair, list) or len(pair) != 2
-            or any(pins.get(pin, {}).get("direction") != "output" for pin in pair)):
-        raise SpiceError(f"storage pair {pair} must name two outputs of the cell")
-    if not isinstance(hold, dict) or not hold:
-        raise SpiceError(f"storage needs a hold condition such as {{CK: 0}}, found {hold}")
-    for pin, value in hold.items():
-        if pins.get(pin, {}).get("direction") != "input" or value not in (0, 1):
-            raise SpiceError(f"hold condition {pin}={value} must set an input to 0 or 1")
-    return tuple(pair), hold
+    ports = entry.get("ports") or []
+    items = spec if isinstance(spec, list) else [spec]
+    if not items:
+        raise SpiceError("storage lists no element")
+    elements = []
+    for item in items:
+        item = item if isinstance(item, dict) else {}
+        pair, hold, inner = item.get("pair"), item.get("hold"), item.get("inner", False)
+        if not isinstance(inner, bool):
+            raise SpiceError(f"storage inner {inner!r} is not true or false")
+        named = isinstance(pair, list) and len(pair) == 2 and all(isinstance(pin, str) for pin in pair)
+        if inner and (not named or any(pin in ports for pin in pair)):
+            raise SpiceError(f"inner storage pair {pair} must name two nets that are no ports of the cell")
+        if not inner and (not named or any(pins.get(pin, {}).get("direction") != "output" for pin in pair)):
+            raise SpiceError(f"storage pair {pair} must name two outputs of the cell")
+        if not isinstance(hold, dict) or not hold:
+            raise SpiceError(f"storage needs a hold condition such as {{CK: 0}}, found {hold}")
+        for pin, value in hold.items():
+            if pins.get(pin, {}).get("direction") != "input" or value not in (0, 1):
+                raise SpiceError(f"hold condition {pin}={value} must set an input to 0 or 1")
+        data = item.get("data")
+        if data is not None and not (isinstance(data, list) and len(data) == 2):
+            raise SpiceError(f"storage data {data} must name a pair")
+        elements.append(Element(tuple(pair), dict(hold), tuple(data) if data else None, inner))
+
+    # Check that each element follows an input pair or another element
+    input_pairs = [tuple(pair) for pair in entry.get("pairs") or []
+                   if all(pins.get(pin, {}).get("direction") == "input" for pin in pair)]
+    stored = [element.pair for element in elements]
+    if len(set(stored)) != len(stored):
+        raise SpiceError("two storage elements name the same pair")
+    for element in elements:
+        if element.data is None:
+            continue
+        known = input_pairs + [pair for pair in stored if pair != element.pair]
+        if element.data not in known and element.data[::-1] not in known:
+            raise SpiceError(f"storage data {list(element.data)} of {list(element.pair)} is neither an input "
+                             f"pair nor another element's pair")
+    return elements
+
+
+def follow(elements, levels, known):
+    """Give each open element the value of the pair it follows, from the inputs and the known values."""
+    values = dict(known)
+    changed = True
+    while changed:
+        changed = False
+        for index, element in enumerate(elements):
+            if index in values or element.data is None:
+                continue
+            value = pair_value(elements, levels, values, element.data)
+            if value is not None:
+                values[index] = value
+                changed = True
+    return values
+
+
+def pair_value(elements, levels, values, pair):
+    true_pin, complement = pair
+    if true_pin in levels:
+        return levels[true_pin]
+    for index, element in enumerate(elements):
+        if index in values and element.pair == (true_pin, complement):
+            return values[index]
+        if index in values and element.pair == (complement, true_pin):
+            return not values[index]
+    return None
 
 
 def solved_states(entry):
-    """List the states to solve; a hold state is solved once with each stored value."""
-    states = [State(label, levels) for label, levels in input_states(entry)]
-    spec = storage(entry)
-    if spec is None:
-        return states
-    (true_pin, _), hold = spec
+    """List the states to solve; a state in which an element holds is solved once with each stored value."""
+    elements = storage(entry)
     result = []
-    for state in states:
-        if all(state.levels[pin] == bool(value) for pin, value in hold.items()):
-            for stored in (True, False):
-                result.append(State(f"{state.label} {true_pin}={int(stored)}", state.levels, stored))
-        else:
-            result.append(state)
+    for label, levels in input_states(entry):
+        if not elements:
+            result.append(State(label, levels))
+            continue
+        holders = [index for index, element in enumerate(elements)
+                   if all(levels[pin] == bool(value) for pin, value in element.hold.items())]
+        if len(holders) > 1:
+            raise SpiceError(f"state {label}: {len(holders)} storage elements hold at once, "
+                             f"which the bench does not solve")
+        if not holders:
+            result.append(State(label, levels, None, follow(elements, levels, {})))
+            continue
+        holder = holders[0]
+        for stored in (True, False):
+            result.append(State(f"{label} {elements[holder].pair[0]}={int(stored)}", levels, stored,
+                                follow(elements, levels, {holder: stored}), holder))
     return result
 
 
@@ -327,6 +409,13 @@ def port_nets(entry):
     return nets
 
 
+def element_nets(element, nets):
+    """The fixture's nets of a storage pair, inside the instance for an inner one."""
+    if element.inner:
+        return tuple(f"{INSTANCE}.{pin.lower()}" for pin in element.pair)
+    return tuple(nets[pin.lower()] for pin in element.pair)
+
+
 def probe(node, nets):
     if node == "0":
         return None
@@ -335,12 +424,12 @@ def probe(node, nets):
     return f"{INSTANCE}.{node}"
 
 
-def build_deck(cell, entry, devices, states, header, netlists, temperature, supply, stored=None):
+def build_deck(cell, entry, devices, states, header, netlists, temperature, supply, start=None):
     """Write the fixture deck for one temperature and supply; return it with its probe list.
 
-    stored, True or False, starts the stored pair at that value. A hold state is then
-    solved by a transient from that start, because a DC solution of a cross-coupled
-    pair can land on its balanced point whatever .nodeset asks (seen at 125 °C).
+    start, True or False for each storage element, starts its pair at that value. A hold
+    state is then solved by a transient from that start, because a DC solution of a
+    cross-coupled pair can land on its balanced point whatever .nodeset asks (seen at 125 °C).
     """
     nets = port_nets(entry)
     pins = entry.get("pins") or {}
@@ -382,16 +471,17 @@ def build_deck(cell, entry, devices, states, header, netlists, temperature, supp
     # Place the cell
     lines.append(f"{INSTANCE} " + " ".join(nets[port.lower()] for port in entry["ports"]) + f" {cell}")
 
-    # Start the stored pair at the value asked
+    # Start every stored pair at the value asked
     probes = []
-    spec = storage(entry)
-    if stored is not None:
-        if spec is None:
-            raise SpiceError(f"{cell} has no storage entry to start from")
-        true_net, complement_net = (nets[pin.lower()] for pin in spec[0])
-        start_true, start_complement = (supply, low) if stored else (low, supply)
-        lines.append(f".ic v({true_net})={start_true:g} v({complement_net})={start_complement:g}")
-        probes += [true_net, complement_net]
+    elements = storage(entry)
+    if start is not None:
+        if len(start) != len(elements):
+            raise SpiceError(f"{cell}: {len(start)} start values for {len(elements)} storage elements")
+        for element, value in zip(elements, start):
+            true_net, complement_net = element_nets(element, nets)
+            start_true, start_complement = (supply, low) if value else (low, supply)
+            lines.append(f".ic v({true_net})={start_true:g} v({complement_net})={start_complement:g}")
+            probes += [true_net, complement_net]
 
     # Probe the outputs that a function judges, then every device node once
     for true_pin, complement_pin, _ in output_functions(entry):
@@ -503,19 +593,23 @@ def check_function(run, voltages):
 
 
 def check_stored(run, voltages):
-    """List the hold states whose solution lost the value it was started from."""
+    """List the states whose holding element lost the value it was started from, or whose open
+    elements do not follow their pairs."""
     wrong = []
     for state, row in zip(run.states, voltages):
-        if state.stored is None:
-            continue
-        true_net, complement_net = run.stored_pair
-        difference = row[run.probes.index(true_net)] - row[run.probes.index(complement_net)]
-        if (difference if state.stored else -difference) < SWING / 2:
-            wrong.append(
-                f"state {state.label} at {run.temperature:g} °C, VCC {run.supply:.3f} V: "
-                f"the cell did not hold the value it was started from "
-                f"(v({true_net}) - v({complement_net}) = {difference:.3f} V)"
-            )
+        for index, value in sorted((state.expected or {}).items()):
+            true_net, complement_net = run.stored_pairs[index]
+            difference = row[run.probes.index(true_net)] - row[run.probes.index(complement_net)]
+            if (difference if value else -difference) >= SWING / 2:
+                continue
+            where = f"state {state.label} at {run.temperature:g} °C, VCC {run.supply:.3f} V"
+            voltage = f"v({true_net}) - v({complement_net}) = {difference:.3f} V"
+            if index == state.holder:
+                wrong.append(f"{where}: the cell did not hold the value it was started from ({voltage})")
+            else:
+                element = run.elements[index]
+                wrong.append(f"{where}: {element.pair[0]} does not follow {element.data[0]}, "
+                             f"which gives {int(value)} ({voltage})")
     return wrong
 
 
@@ -687,29 +781,32 @@ def plan(cell, entry, netlists, netlist_text, header, workdir, temperatures, sup
             f"or list {MIRROR} in the bench's cell"
         )
 
-    # Group the states by the value that the stored pair starts from
+    # Group the states by the values that the stored pairs start from: the state's own where it
+    # gives one, else 1
     states = solved_states(entry)
-    spec = storage(entry)
-    if spec is None:
+    elements = storage(entry)
+    if not elements:
         groups = [("", None, states)]
     else:
-        groups = [
-            ("_q1", True, [state for state in states if state.stored is not False]),
-            ("_q0", False, [state for state in states if state.stored is False]),
-        ]
+        starts = {}
+        for state in states:
+            start = tuple(state.expected.get(index, True) for index in range(len(elements)))
+            starts.setdefault(start, []).append(state)
+        groups = [("_" + "_".join(f"{element.pair[0].lower()}{int(value)}" for element, value in zip(elements, start)),
+                   start, group) for start, group in starts.items()]
     nets = port_nets(entry)
-    stored_pair = tuple(nets[pin.lower()] for pin in spec[0]) if spec else None
+    stored_pairs = [element_nets(element, nets) for element in elements]
 
     # Lay out one run per temperature, supply and starting value
     runs = []
     for temperature in temperatures:
         for supply in supplies:
-            for suffix, stored, group in groups:
+            for suffix, start, group in groups:
                 deck, probes = build_deck(cell, entry, devices, group, header, netlists,
-                                          temperature, supply, stored)
+                                          temperature, supply, start)
                 folder = Path(workdir) / "vce" / f"t{temperature:g}_v{supply:.3f}{suffix}"
                 runs.append(Run(folder, deck, temperature, supply, group, devices, probes,
-                                nets, stored_pair, output_functions(entry)))
+                                nets, stored_pairs, output_functions(entry), elements))
     return runs
 
 

@@ -362,6 +362,182 @@ def test_clock_run_on_the_extracted_latch(tmp_path):
         ch.measure_edges(cell, tt, wrong, wrong_columns)
 
 
+# Flip-flops
+
+def flipflop_cell(next_state="D", clocked_on="CK", levels=OUTPUT_LEVELS):
+    entry = {"pins": {"D": {"direction": "input"}, "D_N": {"direction": "input"},
+                      "CK": {"direction": "input"}, "CK_N": {"direction": "input"},
+                      "Q": {"direction": "output"}, "Q_N": {"direction": "output"}},
+             "pairs": [["D", "D_N"], ["CK", "CK_N"], ["Q", "Q_N"]],
+             "liberty": {"ff": {"clocked_on": clocked_on, "next_state": next_state}, "Q": "IQ", "Q_N": "IQN"}}
+    return ch.Cell("dff", ["D", "D_N", "CK", "CK_N", "Q", "Q_N"], dict(levels), "", entry, 1.0)
+
+
+def divider_cell():
+    entry = {"pins": {"CK": {"direction": "input"}, "CK_N": {"direction": "input"},
+                      "Q": {"direction": "output"}, "Q_N": {"direction": "output"}},
+             "pairs": [["CK", "CK_N"], ["Q", "Q_N"]],
+             "liberty": {"ff": {"clocked_on": "CK", "next_state": "IQN"}, "Q": "IQ", "Q_N": "IQN"}}
+    return ch.Cell("div", ["CK", "CK_N", "Q", "Q_N"], dict(OUTPUT_LEVELS), "", entry, 1.0)
+
+
+def test_flipflop_pins_and_constraints():
+    print("flip-flop: clock, edge and data input from the ff group; a divider has no data input")
+    assert ch.ff_pins(flipflop_cell()) == ("CK", True, "D")
+    assert ch.ff_pins(flipflop_cell(clocked_on="!CK")) == ("CK", False, "D")
+    assert ch.ff_pins(divider_cell()) == ("CK", True, None)
+    assert flipflop_cell().kind == "flipflop" and flipflop_cell().clock == "CK"
+    assert flipflop_cell().constrained == ("D", "CK", True)
+    assert divider_cell().constrained is None
+    assert latch_cell().constrained == ("D", "CK", False)
+    assert buffer_cell().constrained is None and buffer_cell().clock is None
+
+
+@pytest.mark.parametrize("next_state, clocked_on, message", [
+    ("D", "CLK", "no clock input"),
+    ("D", "CK & D", "no clock input"),
+    ("D & E", "CK", "names E"),
+    ("D & CK", "CK", "one data input other than the clock"),
+    ("D", None, "needs clocked_on and next_state"),
+])
+def test_garbled_ff_group_fails(next_state, clocked_on, message):
+    print(f"flip-flop: clocked_on {clocked_on!r} and next_state {next_state!r} are refused")
+    cell = flipflop_cell(next_state, clocked_on)
+    with pytest.raises(SpiceError, match=message):
+        ch.ff_pins(cell)
+
+
+def test_flipflop_runs_store_the_other_value_first():
+    print("CK to Q: each run clocks in the other value, opens the master, changes D and clocks it in")
+    cell = flipflop_cell()
+    plans = dict(ch.ff_plan(cell))
+    assert set(plans) == {"CK_D0", "CK_D1"}
+    for label, new in (("CK_D0", False), ("CK_D1", True)):
+        assert len(plans[label]) == len(ch.SLEWS_PS) * len(ch.LOADS_FF)
+        for run in plans[label]:
+            assert run.initial == {"CK": False, "D": not new}
+            (load, loaded, _), (opening, opened, _), (capture, captured, ramp) = run.edges["CK"]
+            [(change, value, _)] = run.edges["D"]
+            assert (loaded, opened, value, captured) == (True, False, new, True)
+            assert load < opening < change < capture
+            [mark] = run.marks
+            assert (mark.pin, mark.start, mark.rising, mark.stored) == ("CK", capture, True, not new)
+
+
+def test_inverting_flipflop_takes_the_other_data_level():
+    print("CK to Q: with next_state !D, Q=1 is clocked in by D=0")
+    plans = dict(ch.ff_plan(flipflop_cell("!D")))
+    assert set(plans) == {"CK_D0", "CK_D1"}
+    run = plans["CK_D0"][0]
+    [(_, value, _)] = run.edges["D"]
+    assert value is False and run.marks[0].stored is False
+
+
+def test_divider_runs_time_both_directions():
+    print("CK to Q: a flip-flop without data times two successive edges in each run")
+    [(label, runs)] = ch.ff_plan(divider_cell())
+    assert label == "CK"
+    for run in runs:
+        rising = [start for start, value, _ in run.edges["CK"] if value]
+        assert [mark.start for mark in run.marks] == rising[1:]
+        assert all(mark.stored is None for mark in run.marks)
+
+
+@pytest.mark.parametrize("kind, rising, expected", [("setup", True, True), ("setup", False, False),
+                                                    ("hold", True, False), ("hold", False, True)])
+def test_flipflop_trial_timing(kind, rising, expected):
+    print(f"{kind} {'rise' if rising else 'fall'}: the data edge is 5 ps {'before' if kind == 'setup' else 'after'} "
+          f"the capturing edge, and Q must end at {int(expected)}")
+    run = ch.constraint_run(flipflop_cell(), kind, rising, 5.0, 10.0, 40.0)
+    assert run.initial == {"CK": False, "D": not rising}
+    [(start, value, ramp)] = run.edges["D"]
+    clock_start, clock_value, clock_ramp = run.edges["CK"][-1]
+    data_middle, clock_middle = start + ramp / 2, clock_start + clock_ramp / 2
+    assert value is rising and clock_value is True
+    assert clock_middle == pytest.approx(ch.CAPTURE_PS)
+    assert data_middle - clock_middle == pytest.approx(-5.0 if kind == "setup" else 5.0)
+    assert run.judged is expected
+    assert run.quiet_from == ch.OPEN_PS
+
+
+def stood(dip_at, dip=0.2):
+    """Q held at 2.5 V over 1 ns but for one dip, Q_N at 2.18 V."""
+    times = [float(time) for time in range(0, 1001, 10)]
+    q = [2.5 - (dip if time == dip_at else 0.0) for time in times]
+    return {"time": times, "v(q)": q, "v(q_n)": [2.18] * len(times)}
+
+
+@pytest.mark.parametrize("dip_at, expected", [(ch.OPEN_PS - 10.0, True), (ch.OPEN_PS + 10.0, False)])
+def test_flipflop_hold_stands_from_the_master_opening(dip_at, expected):
+    print(f"hold: a 0.2 V dip of Q at {dip_at:g} ps {'is before' if expected else 'is after'} the outputs must stand")
+    run = ch.constraint_run(flipflop_cell(), "hold", False, 5.0, 10.0, 10.0)
+    assert run.judged is True
+    assert ch.works(flipflop_cell(), corner(), stood(dip_at), run) is expected
+
+
+def test_flipflop_hold_on_a_short_waveform_fails():
+    print("hold: a waveform that ends before the outputs must stand cannot be judged")
+    run = ch.constraint_run(flipflop_cell(), "hold", False, 5.0, 10.0, 10.0)
+    columns = {"time": [0.0, 100.0], "v(q)": [2.5, 2.5], "v(q_n)": [2.18, 2.18]}
+    with pytest.raises(SpiceError, match="ends before"):
+        ch.works(flipflop_cell(), corner(), columns, run)
+
+
+def test_clock_edges_form_an_arc_each():
+    print("tables: rising and falling clock edges give a rising_edge and a falling_edge arc")
+    cell = divider_cell()
+    edges = []
+    for input_rising in (True, False):
+        for rising in (True, False):
+            for slew in ch.SLEWS_PS:
+                for load in ch.LOADS_FF:
+                    delay = 10.0 + (2.0 if input_rising else 0.0)
+                    edges.append(ch.Edge("Q", "CK", input_rising, rising, slew, load, "next", delay, 5.0))
+    arcs = ch.arc_tables(cell, edges)
+    assert [(output, pin, kind, sense) for output, pin, kind, sense, _ in arcs] == [
+        ("Q", "CK", "rising_edge", "non_unate"), ("Q", "CK", "falling_edge", "non_unate")]
+    assert arcs[0][4]["cell_rise"][0][0] == 12.0 and arcs[1][4]["cell_fall"][2][2] == 10.0
+
+
+def test_flipflop_liberty_round_trip():
+    print("liberty: a flip-flop's ff group, its clock arcs and its setup and hold on the rising edge")
+    cell = flipflop_cell()
+    tables = {name: [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0], [7.0, 8.0, 9.0]]
+              for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    constraints = {(kind, name): [[value, value + 1.0], [value + 2.0, value + 3.0]]
+                   for kind, value in (("setup", 8.0), ("hold", -4.0))
+                   for name in ("rise_constraint", "fall_constraint")}
+    figures = {"power_uw": 3000.0, "capacitance_ff": {"D": 7.0, "D_N": 7.0, "CK": 9.0, "CK_N": 9.0, "VB": 8.0},
+               "arcs": [("Q", "CK", "rising_edge", "non_unate", tables),
+                        ("Q_N", "CK", "rising_edge", "non_unate", tables)],
+               "constraints": constraints}
+    cell.entry["pins"]["VB"] = {"direction": "input"}
+    cell.ports.append("VB")
+    library = liberty.parse(liberty.write(corner(), [(cell, figures)], ch.grid()))
+    parsed = liberty.one(library, "cell", "dff")
+    ff = liberty.one(parsed, "ff")
+    assert ff.args == ["IQ", "IQN"]
+    assert (liberty.text(ff, "clocked_on"), liberty.text(ff, "next_state")) == ("CK", "D")
+    assert liberty.text(liberty.one(parsed, "pin", "Q"), "function") == "IQ"
+    timing = liberty.one(liberty.one(parsed, "pin", "Q_N"), "timing")
+    assert (liberty.text(timing, "related_pin"), liberty.text(timing, "timing_type")) == ("CK", "rising_edge")
+    kinds = {liberty.text(group, "timing_type"): group for group in liberty.one(parsed, "pin", "D").get_groups("timing")}
+    assert set(kinds) == {"setup_rising", "hold_rising"}
+    assert liberty.text(kinds["hold_rising"], "related_pin") == "CK"
+    assert liberty.values(liberty.one(kinds["hold_rising"], "fall_constraint"))[1][0] == pytest.approx(-0.002)
+    assert liberty.one(parsed, "pin", "CK").get_groups("timing") == []
+
+
+def test_flipflop_liberty_without_a_hold_table_fails():
+    print("liberty: a flip-flop whose hold was not measured is refused")
+    cell = flipflop_cell()
+    figures = {"power_uw": 3000.0, "capacitance_ff": {"D": 7.0, "D_N": 7.0, "CK": 9.0, "CK_N": 9.0},
+               "arcs": [], "constraints": {("setup", "rise_constraint"): [[1.0, 1.0], [1.0, 1.0]],
+                                           ("setup", "fall_constraint"): [[1.0, 1.0], [1.0, 1.0]]}}
+    with pytest.raises(SpiceError, match="no hold rise_constraint"):
+        liberty.write(corner(), [(cell, figures)], ch.grid())
+
+
 # Liberty text
 
 def test_liberty_round_trip():

@@ -217,7 +217,7 @@ LATCH = CASES / "vce_latch_schematic.spice"
 
 
 def latch_run(states):
-    return vce.Run(Path("."), "", 27.0, 2.5, states, [], ["out_q", "out_q_n"], {}, ("out_q", "out_q_n"))
+    return vce.Run(Path("."), "", 27.0, 2.5, states, [], ["out_q", "out_q_n"], {}, [("out_q", "out_q_n")])
 
 
 def test_latch_states_cover_both_stored_values():
@@ -236,7 +236,7 @@ def test_latch_states_cover_both_stored_values():
 ])
 def test_stored_value_bound(stored, difference, held):
     print(f"stored {int(stored)}, v(q) - v(q_n) = {difference} V")
-    run = latch_run([vce.State("D=1 CK=0 Q=1", {}, stored)])
+    run = latch_run([vce.State("D=1 CK=0 Q=1", {}, stored, {0: stored}, 0)])
     wrong = vce.check_stored(run, [[2.5, 2.5 - difference]])
     print("wrong", wrong)
     assert (wrong == []) == held
@@ -246,7 +246,7 @@ def test_stored_value_bound(stored, difference, held):
 @pytest.mark.parametrize("moved, settled", [(0.00099, True), (0.00101, False)])
 def test_settling_bound(moved, settled):
     print(f"a hold state that moved {1000 * moved:.2f} mV in its last 0.2 ns")
-    run = latch_run([vce.State("D=1 CK=0 Q=1", {}, True)])
+    run = latch_run([vce.State("D=1 CK=0 Q=1", {}, True, {0: True}, 0)])
     final, earlier = [[2.5, 2.18]], [[2.5 - moved, 2.18]]
     if settled:
         vce.check_settled(run, final, earlier)
@@ -268,6 +268,114 @@ def test_garbled_storage_entry(storage, message):
     print("storage", storage)
     with pytest.raises(SpiceError, match=message):
         vce.solved_states(entry)
+
+
+# Two storage elements
+
+def flipflop_entry(master_data=("D", "D_N"), master_inner=True):
+    """A master-slave flip-flop's table entry, the master's pair inside the cell."""
+    entry = {
+        "ports": ["D", "D_N", "CK", "CK_N", "Q", "Q_N", "VB", "VCC", "VEE"],
+        "pins": {"D": {"direction": "input", "level": "L0"}, "D_N": {"direction": "input", "level": "L0"},
+                 "CK": {"direction": "input", "level": "L1"}, "CK_N": {"direction": "input", "level": "L1"},
+                 "Q": {"direction": "output", "level": "L0"}, "Q_N": {"direction": "output", "level": "L0"},
+                 "VB": {"direction": "input", "level": "bias"}},
+        "pairs": [["D", "D_N"], ["CK", "CK_N"], ["Q", "Q_N"]],
+        "storage": [{"pair": ["QM", "QM_N"], "hold": {"CK": 1}, "data": list(master_data), "inner": master_inner},
+                    {"pair": ["Q", "Q_N"], "hold": {"CK": 0}, "data": ["QM", "QM_N"]}],
+    }
+    return entry
+
+
+def test_flipflop_states_hold_master_and_slave_either_way():
+    states = {state.label: state for state in vce.solved_states(flipflop_entry())}
+    print("states", sorted(states))
+    assert sorted(states) == sorted(f"D={data} CK={clock} {pin}={value}" for data in (0, 1)
+                                    for clock, pin in ((1, "QM"), (0, "Q")) for value in (0, 1))
+
+    # The slave follows a holding master; an open master follows D under a holding slave
+    assert states["D=0 CK=1 QM=1"].expected == {0: True, 1: True}
+    assert states["D=0 CK=1 QM=1"].holder == 0
+    assert states["D=1 CK=0 Q=0"].expected == {0: True, 1: False}
+    assert states["D=1 CK=0 Q=0"].holder == 1
+    assert {(state.expected[0], state.expected[1]) for state in states.values()} == {
+        (True, True), (False, False), (True, False), (False, True)}
+
+
+def test_divider_master_follows_the_inverted_slave():
+    entry = flipflop_entry(master_data=("Q_N", "Q"), master_inner=False)
+    entry["ports"] = ["CK", "CK_N", "Q", "Q_N", "QM", "QM_N", "VB", "VCC", "VEE"]
+    entry["pins"] = {pin: info for pin, info in entry["pins"].items() if not pin.startswith("D")}
+    entry["pins"] |= {"QM": {"direction": "output", "level": "L0"}, "QM_N": {"direction": "output", "level": "L0"}}
+    entry["pairs"] = [["CK", "CK_N"], ["Q", "Q_N"], ["QM", "QM_N"]]
+    states = {state.label: state for state in vce.solved_states(entry)}
+    print("states", {label: state.expected for label, state in states.items()})
+    assert states["CK=0 Q=1"].expected == {0: False, 1: True}
+    assert states["CK=1 QM=0"].expected == {0: False, 1: False}
+
+
+def test_both_elements_holding_at_once_fails():
+    entry = flipflop_entry()
+    entry["storage"][0]["hold"] = {"CK": 0}
+    print("master and slave both holding while CK is low")
+    with pytest.raises(SpiceError, match="2 storage elements hold at once"):
+        vce.solved_states(entry)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"data": ["D", "Q"]}, "neither an input pair nor another element"),
+    ({"data": ["QM", "QM_N"]}, "neither an input pair nor another element"),
+    ({"data": "D"}, "must name a pair"),
+    ({"inner": "yes"}, "is not true or false"),
+    ({"pair": ["D", "QM_N"]}, "no ports of the cell"),
+    ({"inner": False}, "must name two outputs"),
+])
+def test_garbled_storage_element(change, message):
+    entry = flipflop_entry()
+    entry["storage"][0].update(change)
+    print("master element", entry["storage"][0])
+    with pytest.raises(SpiceError, match=message):
+        vce.solved_states(entry)
+
+
+def test_same_pair_stored_twice_fails():
+    entry = flipflop_entry()
+    entry["storage"][1] = dict(entry["storage"][0])
+    print("two elements on QM")
+    with pytest.raises(SpiceError, match="same pair"):
+        vce.storage(entry)
+
+
+@pytest.mark.parametrize("master, slave, wrong", [
+    (0.30, 0.30, []),
+    (0.30, -0.30, ["Q does not follow QM"]),
+    (-0.30, 0.30, ["did not hold"]),
+    (0.159, 0.161, ["did not hold"]),
+    (0.161, 0.159, ["Q does not follow QM"]),
+])
+def test_holding_master_and_following_slave_bounds(master, slave, wrong):
+    print(f"master holding 1 at {master:+.3f} V, slave at {slave:+.3f} V")
+    elements = vce.storage(flipflop_entry())
+    state = vce.State("D=0 CK=1 QM=1", {}, True, {0: True, 1: True}, 0)
+    run = vce.Run(Path("."), "", 27.0, 2.5, [state], [], ["xdut.qm", "xdut.qm_n", "out_q", "out_q_n"], {},
+                  [("xdut.qm", "xdut.qm_n"), ("out_q", "out_q_n")], None, elements)
+    found = vce.check_stored(run, [[2.5, 2.5 - master, 2.5, 2.5 - slave]])
+    print("wrong", found)
+    assert len(found) == len(wrong)
+    assert all(text in message for text, message in zip(wrong, found))
+
+
+def test_flipflop_groups_start_inner_and_output_pairs(tmp_path):
+    entry = flipflop_entry()
+    devices = [vce.Device("XQT1", "t1", "bt1", "et1", "vee")]
+    states = [state for state in vce.solved_states(entry) if state.label == "D=1 CK=0 Q=0"]
+    deck, probes = vce.build_deck("dff", entry, devices, states, [], [Path("dff.spice")], 27.0, 2.5, (True, False))
+    print(deck)
+    assert ".ic v(xdut.qm)=2.5 v(xdut.qm_n)=2.18" in deck
+    assert ".ic v(out_q)=2.18 v(out_q_n)=2.5" in deck
+    assert probes[:4] == ["xdut.qm", "xdut.qm_n", "out_q", "out_q_n"]
+    with pytest.raises(SpiceError, match="1 start values for 2"):
+        vce.build_deck("dff", entry, devices, states, [], [Path("dff.spice")], 27.0, 2.5, (True,))
 
 
 def test_latch_holds_both_values_on_schematic(tmp_path):
