@@ -21,6 +21,7 @@ COMMANDS = {
     "toggle": "cmlcells.toggle",
     "vce": "cmlcells.vce",
     "verilog": "cmlcells.verilog",
+    "window": "cmlcells.window",
 }
 
 

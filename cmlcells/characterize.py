@@ -42,9 +42,12 @@ CLOSING_PS = 300.0
 TRIAL_WINDOW_PS = 300.0
 TRIAL_STEP_PS = 1.0
 # A flip-flop holds no defined state at its operating point, so each of its trials first
-# loads a value at LOAD_PS, opens its master at OPEN_PS and judges the edge at CAPTURE_PS
+# loads a value at LOAD_PS, opens its master at OPEN_PS and judges the edge at CAPTURE_PS.
+# Its outputs dip by some 50 mV as the slave closes at OPEN_PS, so a hold trial's outputs
+# must stand only from QUIET_PS.
 LOAD_PS = 300.0
 OPEN_PS = 600.0
+QUIET_PS = 800.0
 CAPTURE_PS = 900.0
 
 # Constraint search: both ends are tried first, then a fixed number of halvings
@@ -692,7 +695,7 @@ def ff_constraint_run(cell, kind, data_rising, offset, clock_slew, data_slew):
     run = Run(f"{kind} {'rise' if data_rising else 'fall'} {offset:+.3f} ps",
               {clock: not rising, data: old},
               {clock: edges, data: [(data_middle - data_ramp * MIDDLE, data_rising, data_ramp)]},
-              LOADS_FF[0], CAPTURE_PS + TRIAL_WINDOW_PS, step=TRIAL_STEP_PS, quiet_from=OPEN_PS)
+              LOADS_FF[0], CAPTURE_PS + TRIAL_WINDOW_PS, step=TRIAL_STEP_PS, quiet_from=QUIET_PS)
     run.judged = next_state(cell, data_rising if kind == "setup" else old, False)
     return run
 

@@ -118,16 +118,16 @@ def filter_size(rules, current_ma, sides):
     return length, fingers
 
 
-def filter_problems(devices, rules, cell, current_ma, sides):
-    """What differs between a cell's two filters and the rule, for a tail split in sides"""
+def filter_problems(devices, rules, cell, current_ma, sides, tails=1):
+    """What differs between a cell's filters and the rule, for tails split in sides, numbered tail by tail"""
     rule = rules["bias_filter"]
     length, fingers = filter_size(rules, current_ma, sides)
-    expected = {
-        "XRB1": ("rppd", {"w": rule["resistor_width"] * 1e-6, "l": length * 1e-6}),
-        "XRB2": ("rppd", {"w": rule["resistor_width"] * 1e-6, "l": length * 1e-6}),
-        "XMB1": ("sg13_lv_nmos", {"w": rule["finger_width"] * fingers * 1e-6, "l": rule["finger_length"] * 1e-6, "ng": fingers}),
-        "XMB2": ("sg13_lv_nmos", {"w": rule["finger_width"] * fingers * 1e-6, "l": rule["finger_length"] * 1e-6, "ng": fingers}),
-    }
+    expected = {}
+    for number in range(1, sides * tails + 1):
+        expected[f"XRB{number}"] = ("rppd", {"w": rule["resistor_width"] * 1e-6, "l": length * 1e-6})
+    for number in range(1, sides * tails + 1):
+        expected[f"XMB{number}"] = ("sg13_lv_nmos", {"w": rule["finger_width"] * fingers * 1e-6,
+                                                      "l": rule["finger_length"] * 1e-6, "ng": fingers})
     problems = []
     for name in sorted(set(devices) - set(expected)):
         problems.append(f"{cell}: {name} is not one of the filter devices {', '.join(expected)}")
@@ -221,6 +221,14 @@ def check(root=PROJECT):
         currents = {key for key in entry if key.endswith("_ma")}
         problems += [f"{cell}: {key} is used by no row or check" for key in sorted(currents - KNOWN)]
 
+        # A cell of several tails, each of tail_ma, names one tail device for each
+        tails = entry.get("tails", 1)
+        if isinstance(tails, bool) or not isinstance(tails, int) or tails < 1:
+            problems.append(f"{cell}: tails {tails!r} is not a whole number of tails")
+            continue
+        if tails > 1 and "tail_ma" not in entry:
+            problems.append(f"{cell}: tails {tails} without tail_ma")
+
         # Hold each tail and follower to its row and its devices
         sizes = None
         for key, suffix, devices_key in ROWS:
@@ -244,7 +252,10 @@ def check(root=PROJECT):
                 problems.append(f"{cell}: build/netlist/{cell}.cdl has no {', '.join(missing)}")
                 continue
             units = current / UNIT_MA
-            if key == "tail_ma":
+            if key == "tail_ma" and tails > 1 and len(devices) != tails:
+                problems.append(f"{cell}: {len(devices)} tail devices for {tails} tails")
+                continue
+            if key == "tail_ma" and tails == 1:
                 counts = {"+".join(devices): sum(sizes[device] for device in devices)}
             else:
                 counts = {device: sizes[device] for device in devices}
@@ -255,20 +266,20 @@ def check(root=PROJECT):
             checked.append(f"{cell} {', '.join(f'{device} Nx={nx}' for device, nx in counts.items())}")
 
         # Hold the base filters to the template's rule: two alike on a tail, one a follower source
-        for key, sides in (("tail_ma", 2), ("follower_ma", 1)):
+        for key, sides, count in (("tail_ma", 2, tails), ("follower_ma", 1, 1)):
             if key in entry:
                 devices = filter_devices(root / "build" / "netlist" / f"{cell}.cdl", cell)
-                found = filter_problems(devices, rules_table, cell, entry[key], sides)
+                found = filter_problems(devices, rules_table, cell, entry[key], sides, count)
                 problems += found
                 length, fingers = filter_size(rules_table, entry[key], sides)
                 checked.append(f"{cell} filters rppd l={length} um and {fingers} nmos fingers at {entry[key]} mA")
 
         # Add up the supply of a stack and its followers
         if "tail_ma" in entry or "follower_ma" in entry:
-            drawn = entry.get("tail_ma", 0) + 2 * entry.get("follower_ma", 0)
+            drawn = tails * entry.get("tail_ma", 0) + 2 * entry.get("follower_ma", 0)
             if not same(entry.get("supply_ma", -1), drawn):
-                problems.append(f"{cell}: supply_ma {entry.get('supply_ma')} is not tail_ma plus twice "
-                                f"follower_ma, {drawn:g} mA")
+                problems.append(f"{cell}: supply_ma {entry.get('supply_ma')} is not {tails if tails > 1 else ''}"
+                                f"{' times ' if tails > 1 else ''}tail_ma plus twice follower_ma, {drawn:g} mA")
             checked.append(f"{cell} supply_ma {entry.get('supply_ma')} mA")
 
         # Hold the mirror's reference to every source on its IREF pin

@@ -500,6 +500,16 @@ def wave_run(entry, folder, slews, loads):
         label = f"arcs_{functions['latch']['enable']}_{functions['latch']['data_in']}1"
         shows = (f"{functions['latch']['data_in']} changing while {functions['latch']['enable']} is low, "
                  f"and {functions['latch']['enable']} then opening the latch")
+    elif "ff" in functions:
+        clock = functions["ff"]["clocked_on"].lstrip("!").strip()
+        data = [pin for pin in inputs if pin in re.findall(r"[A-Za-z_]\w*", functions["ff"]["next_state"])]
+        if data:
+            label = f"arcs_{clock}_{data[0]}1"
+            shows = (f"{clock} storing {data[0]} = 0, {data[0]} rising while {clock} is low, and the next "
+                     f"edge of {clock} taking it")
+        else:
+            label = f"arcs_{clock}"
+            shows = f"{clock} running and the flip-flop taking its next state at each edge"
     else:
         found = sorted(Path(folder).glob(f"arcs_{inputs[0]}_*")) if inputs else []
         if not found:
@@ -592,8 +602,31 @@ def function_section(cell, entry, context):
                  f"The functions are those of {context.libraries['tt'].path.name}.")
     lines.append("")
     latches = liberty_cell.get_groups("latch")
+    flipflops = liberty_cell.get_groups("ff")
     rows = []
-    if latches:
+    if flipflops:
+        ff = flipflops[0]
+        clocked_on, next_state = liberty.text(ff, "clocked_on"), liberty.text(ff, "next_state")
+        clock = clocked_on.lstrip("!").strip()
+        edge = "falling" if clocked_on.strip().startswith("!") else "rising"
+        data = [pin for pin in inputs if pin in re.findall(r"[A-Za-z_]\w*", next_state)]
+        states = {ff.args[0]: lambda value: value, ff.args[1]: lambda value: not value}
+        if any(name not in states for name in outputs.values()):
+            raise DatasheetError(f"{cell}: an output's function is not {ff.args[0]} or {ff.args[1]}")
+        for bits in itertools.product((False, True), repeat=len(data)):
+            for stored in ((False, True) if not data else (False,)):
+                levels = dict(zip(data, bits), **{ff.args[0]: stored, ff.args[1]: not stored})
+                try:
+                    value = evaluate(next_state, levels)
+                except SpiceError as error:
+                    raise DatasheetError(f"{cell}: {error}") from None
+                before = [] if data else [int(stored)]
+                rows.append([edge] + [int(bit) for bit in bits] + before
+                            + [int(states[outputs[name]](value)) for name in outputs])
+        rows.append(["other"] + ["any" for _ in data] + ([] if data else ["any"]) + ["holds" for _ in outputs])
+        lines += markdown_table([clock] + data + ([] if data else [f"{next(iter(outputs))} before"])
+                                + list(outputs), rows)
+    elif latches:
         latch = latches[0]
         enable, data = liberty.text(latch, "enable"), liberty.text(latch, "data_in")
         states = {latch.args[0]: lambda value: value, latch.args[1]: lambda value: not value}
@@ -718,7 +751,8 @@ def conditions_section(cell, entry, context):
                      f"{number_list(slews)} ps and loads of {number_list(loads)} fF on each output. A delay runs from "
                      f"the input's {threshold:g} % point to the output's, and a slew from {lower:g} % to {upper:g} %, "
                      f"each of the pin's own settled levels in that run.")
-        if liberty.one(library.group, "cell", cell).get_groups("latch"):
+        liberty_cell = liberty.one(library.group, "cell", cell)
+        if liberty_cell.get_groups("latch") or liberty_cell.get_groups("ff"):
             clock, data = library.template("constraint_template", "related_pin_transition",
                                            "constrained_pin_transition")
             paragraph.append(f"Setup and hold are found at clock slews of "
@@ -769,8 +803,8 @@ def constraint_section(cell, context):
     clock = [value * library.units.time for value in clock]
     data = [value * library.units.time for value in data]
     lines = ["## Setup and hold", "",
-             "A negative hold lets the data change before the closing edge. Rows are the clock slew and columns the "
-             "data slew.", ""]
+             "A negative hold lets the data change before the clock edge that stores it. Rows are the clock slew and "
+             "columns the data slew.", ""]
     for (pin, related, kind), corners in sorted(found.items(), key=lambda item: item[0][2].startswith("hold")):
         check, edge = kind.split("_", 1)
         lines += [f"### {sentence(check)} of {pin} against the {edge} edge of {related} (ps)", ""]

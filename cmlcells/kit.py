@@ -69,12 +69,16 @@ class Arc:
 
 @dataclass(frozen=True)
 class Event:
-    """One internal-energy entry of the kit's Liberty, counted weight times a toggle cycle."""
+    """One internal-energy entry of the kit's Liberty, counted weight times a toggle cycle.
+
+    load, in F, reads the table at a load of its own, for an output that the bench leaves open.
+    """
     pin: str
     related: str
     when: str
     edge: str
     weight: float
+    load: float = None
 
 
 @dataclass(frozen=True)
@@ -92,6 +96,9 @@ class Pair:
     load_held: dict = field(default_factory=dict)
     data: str = None
     activity: str = ""
+    # The toggled input starts low and rises a quarter period in, as our flip-flop's CK does
+    rising_first: bool = False
+    load_state: str = ""
 
 
 # The latch runs as in our bench: the clock at the toggle rate, D at half of it, so Q
@@ -112,14 +119,35 @@ PAIRS = (
           Event("D", None, "(!GATE * !Q)", "rise", 0.5), Event("D", None, "(!GATE * Q)", "fall", 0.5)),
          0.5, load_held={"GATE": True}, data="D",
          activity="GATE runs at the rate and D at half of it, so Q changes at every opening edge, "
-                  "the closing edge leaves Q alone and D changes once a cycle while the latch is closed"),
+                  "the closing edge leaves Q alone and D changes once a cycle while the latch is closed",
+         load_state="the latch held transparent"),
     Pair("cml_mux2_x1", "sg13g2_mux2_1",
          (Arc("D to Y", "mux_delay.d_y_ps", ("Y", ("D0", "D1")), ("X", ("A0", "A1"))),
           Arc("S to Y", "mux_delay.s_y_ps", ("Y", ("S",)), ("X", ("S",)))),
          "mux_toggle.fmax_ghz", "S", "X", "A0",
          (Event("X", "S", "(!A0 * A1)", "rise", 1), Event("X", "S", "(!A0 * A1)", "fall", 1)), 1.0,
          held={"A0": False, "A1": True}, load_held={"A1": False, "S": False},
-         activity="S toggles with A0 low and A1 high, so X rises and falls once a cycle"),
+         activity="S toggles with A0 low and A1 high, so X rises and falls once a cycle",
+         load_state="the selector's S and A1 held low"),
+    # The flip-flop runs as our bench does: CLK rising a quarter period in, D at half the rate and
+    # crossing three quarters of a period before each rising edge. Every rising edge switches Q and
+    # Q_N, whose tables hold that energy while CLK's hold none, and finds D opposite Q, as does every
+    # falling edge. D changes while CLK is high. Q_N is left open, so its tables are read at their
+    # least load of 1 fF.
+    Pair("cml_dff_x1", "sg13g2_dfrbp_1",
+         (Arc("CK to Q", "dff_delay.ck_q_ps", ("Q", ("CK",)), ("Q", ("CLK",))),),
+         "dff_toggle.fmax_ghz", "CLK", "Q", "D",
+         (Event("Q", "CLK", None, "rise", 0.5), Event("Q", "CLK", None, "fall", 0.5),
+          Event("Q_N", "CLK", None, "rise", 0.5, 1e-15), Event("Q_N", "CLK", None, "fall", 0.5, 1e-15),
+          Event("CLK", None, "(D * RESET_B * !Q * Q_N)", "rise", 0.5),
+          Event("CLK", None, "(!D * RESET_B * Q * !Q_N)", "rise", 0.5),
+          Event("CLK", None, "(D * RESET_B * !Q * Q_N)", "fall", 0.5),
+          Event("CLK", None, "(!D * RESET_B * Q * !Q_N)", "fall", 0.5),
+          Event("D", None, "CLK", "rise", 0.5), Event("D", None, "CLK", "fall", 0.5)),
+         0.5, held={"RESET_B": True}, load_held={"CLK": False, "RESET_B": True}, data="D",
+         activity="CLK runs at the rate and D at half of it, so Q and Q_N change at every rising edge and D "
+                  "changes once a cycle while CLK is high",
+         rising_first=True, load_state="the flip-flop's CLK low and RESET_B high"),
 )
 
 
@@ -214,7 +242,15 @@ def grid(library, table, name):
 
 
 def lookup(library, table, slew, load=None):
-    """Value of a one- or two-dimensional table at slew (s) and load (F), in the table's units."""
+    """Value of a one- or two-dimensional table at slew (s) and load (F), in the table's units.
+
+    A table on Liberty's own scalar template holds one value whatever the slew and load.
+    """
+    if table.args and table.args[0] == "scalar":
+        rows = liberty.values(table)
+        if len(rows) != 1 or len(rows[0]) != 1:
+            raise SpiceError(f"{library.path.name}: scalar table {table.group_name} holds more than one value")
+        return rows[0][0]
     group = template(library, table)
     variables = [liberty.text(group, name) for name in ("variable_1", "variable_2", "variable_3") if name in group]
     if not variables:
@@ -290,7 +326,8 @@ def energy(library, cell, event, slew, load):
     tables = groups[0].get_groups(f"{event.edge}_power")
     if len(tables) != 1:
         raise SpiceError(f"{library.path.name}: {cell.args[0]} {event.pin} has no {event.edge}_power")
-    return lookup(library, tables[0], slew, load) * library.capacitance * library.voltage ** 2
+    return lookup(library, tables[0], slew, load if event.load is None else event.load) \
+        * library.capacitance * library.voltage ** 2
 
 
 def kit_power(library, cell, pair, supply, load, rate):
@@ -478,7 +515,8 @@ class KitBench(toggle.Bench):
         if self.pair.data:
             drives.append((self.pair.data, "data_frequency", True))
         for name, frequency, frozen in drives:
-            lines.append(f"bin_{name.lower()} {name.lower()} vss V = {half:g} + "
+            sign = "-" if self.pair.rising_first and name == self.pair.toggled else "+"
+            lines.append(f"bin_{name.lower()} {name.lower()} vss V = {half:g} {sign} "
                          f"{half:g}*cos({toggle.sine_argument(frequency, frozen)})")
         for name, high in self.pair.held.items():
             lines.append(f"vin_{name.lower()} {name.lower()} vss {supply if high else 0:g}")
@@ -649,8 +687,8 @@ def document(table, value_paths, our_libraries, kit_libraries, toggles):
         "kit's Liberty files and the kit toggle benches under `build/kit/`. Do not edit it. Run the command "
         "again after a sign-off run.",
         "",
-        "Each central cell of the library is set beside the kit's CMOS cell of the same function: cml_buf_x1 "
-        "beside sg13g2_buf_1, cml_latch_x1 beside sg13g2_dlhq_1 and cml_mux2_x1 beside sg13g2_mux2_1. Our "
+        "Each central cell of the library is set beside the kit's CMOS cell of the same function: "
+        f"{word_list([f'{pair.ours} beside {pair.kit}' for pair in PAIRS])}. Our "
         "cells are differential and run from 2.5 V with a constant supply current, and the kit's are "
         "single-ended, swing from rail to rail and draw little current except when they switch. Each of our "
         "CI corners is set against the kit's nearest characterised corner.",
@@ -722,7 +760,7 @@ def document(table, value_paths, our_libraries, kit_libraries, toggles):
         "Liberty figures are the larger of cell_rise and cell_fall over every timing group of the arc, at an "
         "input slew of 20 ps. Our Liberty is read at its grid point of 17 fF, about one cml_buf_x1 input and "
         "10 fF. The kit's Liberty is read at the input capacitance of the loading pin of the same kit cell "
-        "(A of sg13g2_buf_1, D of sg13g2_dlhq_1, A0 of sg13g2_mux2_1) plus 10 fF.",
+        f"({', '.join(f'{pair.load_pin} of {pair.kit}' for pair in PAIRS)}) plus 10 fF.",
         "",
         "The kit's tables are interpolated bilinearly in input slew and load between the four surrounding "
         "grid points of each table's own index, the way a timing tool reads them, and a point outside a grid "
@@ -757,12 +795,13 @@ def document(table, value_paths, our_libraries, kit_libraries, toggles):
         "Our rate comes from the toggle bench of the sign-off run, on the extracted netlist. The kit's comes "
         "from the kit's transistor netlist `sg13g2_stdcell.spice` with the kit's low-voltage MOS models, at "
         "the kit corner's supply and temperature. The toggled input is a sine from rail to rail, the output "
-        "is loaded by one more instance of the same kit cell on its loading pin (the latch held transparent, "
-        "the selector's S and A1 held low) and 10 fF, and the latch's D runs at half the clock rate as in our "
-        "bench. A run passes when the output reaches 10 % and 90 % of the rail in every judged cycle and its "
+        "is loaded by one more instance of the same kit cell on its loading pin "
+        f"({', '.join(pair.load_state for pair in PAIRS if pair.load_state)}) and 10 fF, and the D of the "
+        "latch and the flip-flop runs at half the clock rate as in our benches. The flip-flop's CLK rises a "
+        "quarter period in, as our flip-flop's CK does. A run passes when the output reaches 10 % and 90 % of the rail in every judged cycle and its "
         "transitions follow the cell's function in number, direction and spacing. The search is our own "
         "bisection in log f between 1 GHz and 200 GHz, with both ends run first and 12 simulations in all, "
-        "and the runs last as long as ours. For the latches the rate is that of the clock.",
+        "and the runs last as long as ours. For the latches and flip-flops the rate is that of the clock.",
         "",
         "| Kit cell | Kit corner | Highest pass (GHz) | Lowest fail (GHz) | Simulations | Run folder |",
         "|---|---|---|---|---|---|",
@@ -773,6 +812,11 @@ def document(table, value_paths, our_libraries, kit_libraries, toggles):
             lines.append(f"| {pair.kit} | {corner.kit} | {item.passed / 1e9:.3f} | {item.failed / 1e9:.3f} | "
                          f"{item.steps} | `{item.folder}` |")
     return "\n".join(lines) + "\n"
+
+
+def word_list(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
 # Command line

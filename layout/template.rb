@@ -388,14 +388,15 @@ module CmlTemplate
 
   # Place the series-gated stack about x: tail, lower pair, a row of four upper
   # devices and the two loads over the inner ones, with the tail wired up to the
-  # lower pair emitters and its base filtered from the bias track
-  def self.series_stack(cell, x, current_ma, load_length)
+  # lower pair emitters and its base filtered from the bias track at the sides of
+  # span, the cell's left and right edges unless given
+  def self.series_stack(cell, x, current_ma, load_length, span = nil)
     tail_device = tail(cell, x, current_ma)
     lower = [-0.5, 0.5].map { |offset| npn(cell, x + offset * STACK_PITCH, LOWER_Y) }
     upper = [-1.5, -0.5, 0.5, 1.5].map { |offset| npn(cell, x + offset * STACK_PITCH, UPPER_Y) }
     loads = upper[1..2].map { |device| rppd(cell, device.x, LOAD_Y, 1.0, load_length) }
 
-    tail_filters(cell, tail_device, current_ma)
+    tail_filters(cell, tail_device, current_ma, span)
     riser(cell, tail_device, LOWER_Y + 0.4, current_ma)
     wire(cell, 'Metal2', lower[0].x, LOWER_Y - 0.4, lower[1].x, LOWER_Y + 0.4)
     SeriesStack.new(tail_device, lower, upper, loads)
@@ -447,12 +448,12 @@ module CmlTemplate
     boxes.first.width
   end
 
-  # Filter a single tail's base on both sides of the cell
-  def self.tail_filters(cell, tail, current_ma)
+  # Filter a single tail's base on both sides of the cell, or of the span of a cell with several tails
+  def self.tail_filters(cell, tail, current_ma, span = nil)
     size = filter_size(current_ma, 2)
     edge = rules['bias_filter']['edge']
-    width = cell_width(cell)
-    [edge, width - edge].each { |x| bias_filter(cell, tail, x, size) }
+    left, right = span || [0.0, cell_width(cell)]
+    [left + edge, right - edge].each { |x| bias_filter(cell, tail, x, size) }
   end
 
   # Contacts along a gate bar, centred so that mirrored bars match

@@ -146,6 +146,7 @@ def test_ring_has_settled(printed):
     ("ef_dc.sp", 2, ("follower_ma", 4)),
     ("latch_dc.sp", 4, ("tail_ma", 2)),
     ("mux_dc.sp", 4, ("tail_ma", 2)),
+    ("dff_dc.sp", 4, ("tail_ma", 4)),
 ])
 def test_dc_bench_prints_every_output(deck, swings, currents):
     lines = [line.strip() for line in (ROOT / "benches" / deck).read_text().splitlines()]

@@ -8,6 +8,7 @@ import pytest
 from cmlcells import characterize as ch
 from cmlcells import liberty
 from cmlcells.spice import SpiceError
+import built
 
 
 def corner(**changes):
@@ -457,7 +458,7 @@ def test_flipflop_trial_timing(kind, rising, expected):
     assert clock_middle == pytest.approx(ch.CAPTURE_PS)
     assert data_middle - clock_middle == pytest.approx(-5.0 if kind == "setup" else 5.0)
     assert run.judged is expected
-    assert run.quiet_from == ch.OPEN_PS
+    assert run.quiet_from == ch.QUIET_PS
 
 
 def stood(dip_at, dip=0.2):
@@ -467,8 +468,8 @@ def stood(dip_at, dip=0.2):
     return {"time": times, "v(q)": q, "v(q_n)": [2.18] * len(times)}
 
 
-@pytest.mark.parametrize("dip_at, expected", [(ch.OPEN_PS - 10.0, True), (ch.OPEN_PS + 10.0, False)])
-def test_flipflop_hold_stands_from_the_master_opening(dip_at, expected):
+@pytest.mark.parametrize("dip_at, expected", [(ch.QUIET_PS - 10.0, True), (ch.QUIET_PS + 10.0, False)])
+def test_flipflop_hold_stands_after_the_slave_has_closed(dip_at, expected):
     print(f"hold: a 0.2 V dip of Q at {dip_at:g} ps {'is before' if expected else 'is after'} the outputs must stand")
     run = ch.constraint_run(flipflop_cell(), "hold", False, 5.0, 10.0, 10.0)
     assert run.judged is True
@@ -536,6 +537,76 @@ def test_flipflop_liberty_without_a_hold_table_fails():
                                            ("setup", "fall_constraint"): [[1.0, 1.0], [1.0, 1.0]]}}
     with pytest.raises(SpiceError, match="no hold rise_constraint"):
         liberty.write(corner(), [(cell, figures)], ch.grid())
+
+
+# Second method of the flip-flop's setup and hold
+
+def flipflop_trials(tmp_path, kind, offsets):
+    """Q - Q_N at the end of direct transients of the extracted flip-flop at tt, one run for each
+    offset of the D edge from the clock edge: before it for setup (D rising onto a stored 0),
+    after it for hold (D rising away from a captured 0). Both edges have 10 ps slews."""
+    cells = {cell.name: cell for cell in ch.read_cells()}
+    cell = cells["cml_dff_x1"]
+    tt = [item for item in ch.read_corners() if item.name == "tt"][0]
+    ramp = 10.0 / 0.6
+    lines = [f"* {cell.name} {kind} trials"] + ch.header(tt) + ch.netlist_includes(cell)
+    lines += [f"xdut d d_n ck ck_n q q_n vb vcc vee {cell.name}", f"vvcc vcc 0 {tt.vdd:g}", "vvee vee 0 0",
+              "cq q 0 5f", "cq_n q_n 0 5f"]
+    lines += [line for line in cell.fixture.splitlines() if line.strip()]
+
+    # Load 0 at 300 ps, open the master at 600 ps and clock at 900 ps, the edges' middles at those times
+    (d_low, d_high), (ck_low, ck_high) = ch.pin_drive(cell, tt, "D"), ch.pin_drive(cell, tt, "CK")
+    clock = [(0, ck_low), (300 - ramp / 2, ck_low), (300 + ramp / 2, ck_high), (600 - ramp / 2, ck_high),
+             (600 + ramp / 2, ck_low), (900 - ramp / 2, ck_low), (900 + ramp / 2, ck_high)]
+
+    def pwl(points, mirrored=None):
+        """PWL points, or the complement's between the two levels of mirrored"""
+        return " ".join(f"{time * 1e-12:.6e} {(sum(mirrored) - volts) if mirrored else volts:.4f}"
+                        for time, volts in points)
+
+    def rising(offset):
+        middle = 900 - offset if kind == "setup" else 900 + offset
+        return [(0, d_low), (middle - ramp / 2, d_low), (middle + ramp / 2, d_high)]
+
+    lines += [f"vck ck 0 pwl({pwl(clock)})", f"vck_n ck_n 0 pwl({pwl(clock, (ck_low, ck_high))})",
+              f"vd d 0 pwl({pwl(rising(offsets[0]))})", f"vd_n d_n 0 pwl({pwl(rising(offsets[0]), (d_low, d_high))})"]
+    lines += [ch.OPTIONS, ".control", "set num_threads=1"]
+    for index, offset in enumerate(offsets):
+        lines += [f"alter @vd[pwl] = [ {pwl(rising(offset))} ]",
+                  f"alter @vd_n[pwl] = [ {pwl(rising(offset), (d_low, d_high))} ]",
+                  "tran 0.5p 1200p 0 0.5p", f"let end{index} = v(q)[length(time) - 1] - v(q_n)[length(time) - 1]",
+                  f"print end{index}", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    output = ch.run_ngspice(tmp_path, "\n".join(lines))
+    ends = {}
+    for line in output.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 2 and words[0].startswith("end") and words[0][3:].isdigit():
+            ends[int(words[0][3:])] = float(words[1])
+    assert sorted(ends) == list(range(len(offsets))), f"ngspice printed {ends}"
+    return [ends[index] for index in range(len(offsets))]
+
+
+def short_of(value):
+    """An offset 30 % of the value short of it, and at least 1 ps, past the search's 0.31 ps steps."""
+    return value - max(0.3 * abs(value), 1.0)
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_flipflop_constraint_against_a_direct_transient(tmp_path, kind):
+    library = liberty.parse(built.liberty("tt")[0].read_text())
+    pin = liberty.one(liberty.one(library, "cell", "cml_dff_x1"), "pin", "D")
+    [group] = [item for item in pin.get_groups("timing") if liberty.text(item, "timing_type") == f"{kind}_rising"]
+    value = liberty.values(liberty.one(group, "rise_constraint"))[0][0] * 1000.0
+    offsets = [value, short_of(value)]
+    ends = flipflop_trials(tmp_path, kind, offsets)
+    print(f"{kind} of rising D at 10 ps slews from cml_tt.lib: {value:.3f} ps; Q - Q_N at the end "
+          f"{ends[0]:+.3f} V at it and {ends[1]:+.3f} V at {offsets[1]:.3f} ps")
+
+    # At the figure the new level is taken (setup) or the old one kept (hold); short of it, not
+    captured, kept = (0, 1) if kind == "setup" else (1, 0)
+    assert ends[captured] > ch.DECIDED_V
+    assert ends[kept] < -ch.DECIDED_V
 
 
 # Liberty text

@@ -24,6 +24,9 @@ MOVED = {"schematic": "build/netlist/{cell}.cdl", "lef": ["build/lef/{cell}.lef"
          "verilog": "build/verilog/{cell}.v"}
 MOVED_LIB = {"tt": ["build/lib/cml_tt.lib"], "ss": ["build/lib/cml_ss.lib"]}
 
+# Cells added to the table since 42a26a1, whose entries the comparison leaves out
+ADDED = {"cml_dff_x1"}
+
 
 def table_data():
     return yaml.safe_load(TABLE.read_text())
@@ -61,6 +64,9 @@ def test_generated_file_names_its_generator():
 def test_signoff_gets_the_entries_of_42a26a1():
     old, new = config.load(FROZEN), config.load(CONFIG)
     assert "cml.cells.toml" not in FROZEN.read_text()
+    assert ADDED <= set(new["library"]["cells"])
+    new["library"]["cells"] = [name for name in new["library"]["cells"] if name not in ADDED]
+    new["cell"] = [entry for entry in new["cell"] if entry["name"] not in ADDED]
     print(f"config: {len(old['cell'])} cell entries at 42a26a1, {len(new['cell'])} now")
 
     # Compare [library] key by key, the cells list included
@@ -100,7 +106,8 @@ def test_readers_take_the_entries_through_the_include():
     assert levels["cml_latch_x1"]["CK"] == ["vdd - vbe - 0.32", "vdd - vbe"]
     cells = characterize.read_cells(CONFIG, lef_folder=ROOT / "build" / "lef")
     print("config: characterised cells", [cell.name for cell in cells])
-    assert [cell.name for cell in cells] == ["cml_bias", "cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1"]
+    assert [cell.name for cell in cells] == ["cml_bias", "cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1",
+                                             "cml_dff_x1"]
     assert cells[1].fixture == "xbias IREF VB VCC VEE cml_bias\niref VCC IREF 100u"
     assert [corner.name for corner in characterize.read_corners(CONFIG)] == ["tt", "ss"]
 

@@ -26,6 +26,7 @@ CELLS = {
     "ef": ("cml_ef_x1", "a_y"),
     "latch": ("cml_latch_x1", "d_q"),
     "mux": ("cml_mux2_x1", "d0_y"),
+    "dff": ("cml_dff_x1", "ck_q"),
 }
 
 # Synthetic outputs: the signed DCD, high and low time that the bench must pick
@@ -177,9 +178,9 @@ def test_planted_offset_agrees_and_catches_a_swapped_edge(configured):
 
 def test_benches_share_one_measurement():
     measure = control("buf_dcd.sp")
-    for deck in ("ef_dcd.sp", "latch_dcd.sp", "mux_dcd.sp"):
+    for deck in ("ef_dcd.sp", "latch_dcd.sp", "mux_dcd.sp", "dff_dcd.sp"):
         text = control(deck)
-        if deck == "latch_dcd.sp":
+        if deck in ("latch_dcd.sp", "dff_dcd.sp"):
             text = text.replace("let q_diff = v(q) - v(q_n)", "let y_diff = v(y) - v(y_n)")
             text = text.replace("q_diff=0", "y_diff=0")
         print(f"{deck}: control section {'equals' if text == measure else 'differs from'} buf_dcd.sp's")

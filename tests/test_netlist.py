@@ -18,6 +18,7 @@ PORTS = {
     "cml_ef_x1": ["A", "A_N", "Y", "Y_N", "VB", "VCC", "VEE"],
     "cml_latch_x1": ["D", "D_N", "CK", "CK_N", "Q", "Q_N", "VB", "VCC", "VEE"],
     "cml_mux2_x1": ["D0", "D0_N", "D1", "D1_N", "S", "S_N", "Y", "Y_N", "VB", "VCC", "VEE"],
+    "cml_dff_x1": ["D", "D_N", "CK", "CK_N", "Q", "Q_N", "VB", "VCC", "VEE"],
 }
 
 MULTIPLIER = re.compile(r"(?:^|\s)m\s*=\s*(\S+)", re.IGNORECASE)

@@ -138,7 +138,7 @@ def entry(cell):
 def test_plans_come_from_the_cell_table():
     found = toggle.plans()
     print(f"toggle plans of {', '.join(sorted(found))}")
-    assert sorted(found) == ["cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1"]
+    assert sorted(found) == ["cml_buf_x1", "cml_dff_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1"]
     assert found["cml_mux2_x1"] == toggle.Plan(("S", "S_N"), ("Y", "Y_N"), "cml_buf_x1", ("A", "A_N"),
                                                {"D0": False, "D1": True})
     assert found["cml_latch_x1"].data == ("D", "D_N")
@@ -187,6 +187,25 @@ def test_latch_holds_data_at_closing_edges():
         assert abs(abs(data) - math.sqrt(0.5)) < 1e-9
         assert (data > 0) == value
     assert schedule.cycle == 2 * period
+
+
+def test_flipflop_takes_data_three_quarters_after_its_crossing():
+    plan = toggle.plans()["cml_dff_x1"]
+    assert plan.toggled == ("CK_N", "CK") and plan.data == ("D", "D_N")
+    frequency = 20e9
+    schedule = toggle.plan_run("cml_dff_x1", plan, entry("cml_dff_x1"), frequency)
+    period = schedule.period
+
+    # CK = middle - half cos(2 pi f t) rises at a quarter period, D crosses at half periods
+    for index in range(6):
+        rising = period / 4 + index * period
+        assert math.sin(2 * math.pi * frequency * rising) == pytest.approx(1.0)
+        crossing = rising - 3 * period / 4
+        print(f"CK rises at {rising * 1e12:.1f} ps, {(rising - crossing) * 1e12:.1f} ps after a data crossing")
+        assert toggle.data_wave(crossing, frequency, schedule.freeze) == pytest.approx(0.0, abs=1e-9)
+        data = toggle.data_wave(rising, frequency, schedule.freeze)
+        assert abs(abs(data) - math.sqrt(0.5)) < 1e-9
+    assert [value for _, value in schedule.changes[:4]] == [False, True, False, True]
 
 
 def waveform(schedule, swing, latency, invert=False):

@@ -10,9 +10,9 @@ from cmlcells.spice import SpiceError
 import built
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1"]
+CELLS = ["cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1", "cml_dff_x1"]
 PATH = re.compile(r"\((\w+) => (\w+)\) = \(([-\d.]+), ([-\d.]+)\);")
-CHECK = re.compile(r"\$setuphold\(negedge (\w+), (\w+), ([-\d.]+), ([-\d.]+)\);")
+CHECK = re.compile(r"\$setuphold\((posedge|negedge) (\w+), (\w+), ([-\d.]+), ([-\d.]+)\);")
 
 
 @pytest.fixture(scope="module")
@@ -52,14 +52,16 @@ def test_each_path_delay_is_the_specified_entry(library, cell):
             assert wanted in found, f"{cell} ({related} => {output}) {name} {value} ps is entry {found}"
 
 
-def test_latch_checks_are_the_largest_constraints(library):
-    print("verilog: the latch's $setuphold limits are the largest entries of its tables")
-    text = built.models("cml_latch_x1")[0].read_text()
+@pytest.mark.parametrize("cell, edge", [("cml_latch_x1", "falling"), ("cml_dff_x1", "rising")])
+def test_checks_are_the_largest_constraints(library, cell, edge):
+    print(f"verilog: the $setuphold limits of {cell} are the largest entries of its tables, on the {edge} edge")
+    text = built.models(cell)[0].read_text()
     checks = CHECK.findall(text)
     assert len(checks) == 1
-    clock, data, setup, hold = checks[0]
-    pin = liberty.one(liberty.one(library, "cell", "cml_latch_x1"), "pin", data)
-    for kind, value in (("setup_falling", float(setup)), ("hold_falling", float(hold))):
+    sense, clock, data, setup, hold = checks[0]
+    assert sense == ("posedge" if edge == "rising" else "negedge")
+    pin = liberty.one(liberty.one(library, "cell", cell), "pin", data)
+    for kind, value in ((f"setup_{edge}", float(setup)), (f"hold_{edge}", float(hold))):
         group = [item for item in pin.get_groups("timing") if liberty.text(item, "timing_type") == kind][0]
         assert liberty.text(group, "related_pin") == clock
         largest = max(entry for name in ("rise_constraint", "fall_constraint")

@@ -13,9 +13,10 @@ The cells are drawn from the kit's own PCells by KLayout Ruby macros, their sche
 | cml_ef_x1 | two emitter followers, 0.7 mA each, L0 in and L1 out | A, A_N to Y, Y_N | drawn, DRC and LVS clean, characterised |
 | cml_latch_x1 | series-gated D latch, 0.6 mA tail, transparent while CK is high | D, D_N, CK, CK_N to Q, Q_N | drawn, DRC and LVS clean, characterised |
 | cml_mux2_x1 | series-gated 2:1 selector, 1.0 mA tail, Y is D1 while S is high | D0, D0_N, D1, D1_N, S, S_N to Y, Y_N | drawn, DRC and LVS clean, characterised |
+| cml_dff_x1 | master-slave D flip-flop of two latch cores, two 0.6 mA tails, Q takes D at the rising edge of CK | D, D_N, CK, CK_N to Q, Q_N | drawn, DRC and LVS clean, characterised |
 | cml_fill_1, _2, _4, _8 | fillers of 1, 2, 4 and 8 sites: rails, ptap strip and bias track | none | drawn, DRC and LVS clean |
 
-Every cell also has VCC, VEE and VB. VB is the mirror's output and every other cell's bias input, and in a filler it is the bias track alone. Inputs and outputs at the collector level (L0) swing from VCC down by the swing. The follower's outputs and the clock and select inputs sit one VBE lower (L1). The cell table `cells/library.yml` lists each pin's level, and a pin must only be driven from its own level. The DC collector-emitter voltage of every device is listed in `doc/headroom.md`. Each cell's function, pin levels, corner conditions, timing tables, figures, power and pictures are on its page in `doc/datasheets/`, and `doc/kit_comparison.md` sets the buffer, latch and selector beside the kit's own cells. Every cell can be placed in either orientation of a row, so rows that share a rail can be filled. The later cells, rows and views of the specification are on the list of open items in `signoff/pending`.
+Every cell also has VCC, VEE and VB. VB is the mirror's output and every other cell's bias input, and in a filler it is the bias track alone. Inputs and outputs at the collector level (L0) swing from VCC down by the swing. The follower's outputs and the clock and select inputs sit one VBE lower (L1). The cell table `cells/library.yml` lists each pin's level, and a pin must only be driven from its own level. The DC collector-emitter voltage of every device is listed in `doc/headroom.md`. Each cell's function, pin levels, corner conditions, timing tables, figures, power and pictures are on its page in `doc/datasheets/`, and `doc/kit_comparison.md` sets the buffer, latch, selector and flip-flop beside the kit's own cells. Every cell can be placed in either orientation of a row, so rows that share a rail can be filled. The later cells, rows and views of the specification are on the list of open items in `signoff/pending`.
 
 An x1 cell meets its rows with each output driving the reference load of its level: one cml_buf_x1 input and 10 fF for an L0 output, and the CK input of a biased cml_latch_x1 and 10 fF for an L1 output. Each cell's tail and follower currents are the smallest whole number of 0.1 mA units that meet its rows at both corners, so the cells of one drive draw different currents. Tail devices run at the mirror's density, one emitter for every 0.1 mA, and each load resistor is the 320 mV swing over the tail current. `python3 -m cmlcells currents` (`make currents`) checks every current of the cell table against its spec row, the device sizes of the schematic and the 100 uA reference.
 
@@ -57,9 +58,9 @@ builds every cell from source into `build/`: the layouts from `cells/NAME/NAME.r
 | Table | Index |
 |---|---|
 | delay and slew | input slew 10, 20 and 40 ps by output load 5, 17 and 40 fF |
-| setup and hold of the latch | CK slew 10 and 40 ps by D slew 10 and 40 ps |
+| setup and hold of the latch and the flip-flop | CK slew 10 and 40 ps by D slew 10 and 40 ps |
 
-Every arc is measured single-ended on its own pin. A delay runs from the input's 50 % point to the output's 50 % point and a slew from 20 % to 80 %, each on that pin's settled levels in that run. The thresholds in the files are written the same way. Inputs are ramped between the levels that `signoff/cml.toml` gives each pin, and the differential partner moves the other way. Where another input picks the path (the selector), a table holds the slowest side state. Setup and hold are found by bisection in eight halvings of -40 ps to 40 ps, with the trials of each search in one ngspice process. A hold trial fails when an output that should stand moves by more than half its swing. Pin capacitance is the charge over swing at each edge, and the figure in the file is the geometric mean of its least and greatest value. A current-mode cell draws the same current whichever way it switches, so its power is given as `cell_leakage_power`, the cell's own static draw without the mirror's, and the files hold no `internal_power` tables.
+Every arc is measured single-ended on its own pin. A delay runs from the input's 50 % point to the output's 50 % point and a slew from 20 % to 80 %, each on that pin's settled levels in that run. The thresholds in the files are written the same way. Inputs are ramped between the levels that `signoff/cml.toml` gives each pin, and the differential partner moves the other way. Where another input picks the path (the selector), a table holds the slowest side state. Setup and hold are found by bisection in eight halvings of -40 ps to 40 ps, with the trials of each search in one ngspice process. A hold trial fails when an output that should stand moves by more than half its swing. The flip-flop has no defined state at its operating point, so each of its trials first clocks in the data's old level, and its outputs must stand from 100 ps before the capturing edge, after the dip that they show as the slave closes. Pin capacitance is the charge over swing at each edge, and the figure in the file is the geometric mean of its least and greatest value. A current-mode cell draws the same current whichever way it switches, so its power is given as `cell_leakage_power`, the cell's own static draw without the mirror's, and the files hold no `internal_power` tables.
 
 The files use the kit's units: 1 ns, 1 pF, 1 uA, 1 pW, 1 kohm and 1 V. OpenSTA takes the units of its commands from the first Liberty file that it reads, so a library in other units that is read first changes what every `set_load` or `set_input_transition` means, without a warning. With both files in the same units the order does not matter for the figures, but read the kit's file first all the same, as `doc/sta.tcl` does. Every output of a logic cell has a `max_capacitance` at the last load of its tables and every input a `max_transition` at the last input slew, so that STA reports a load or a slew beyond them instead of extrapolating. The bias pins (VB and IREF) carry no signal and have neither.
 
@@ -67,7 +68,7 @@ The levels of each corner are written as `input_voltage` and `output_voltage` gr
 
 `make sweep` also writes `lib/cml_fast_cold.lib` at the sweep's fast_cold corner (bcs models, -40 °C, 2.625 V), for hold analysis. Run `make sweep` and then `make libs` to bring it up to date. `tests/test_fast_lib.py` runs signoff's liberty and arcs checks on it at that corner.
 
-`python3 -m cmlcells verilog` (`make verilog`) writes each model in `verilog/` from its functional model in `cells/NAME/NAME.v` and adds a specify block from `lib/cml_tt.lib`. Path delays are the table entry at 20 ps and 17 fF, the load of one cml_buf_x1 input and 10 fF of wire. The latch's `$setuphold` takes the largest entry of each table.
+`python3 -m cmlcells verilog` (`make verilog`) writes each model in `verilog/` from its functional model in `cells/NAME/NAME.v` and adds a specify block from `lib/cml_tt.lib`. Path delays are the table entry at 20 ps and 17 fF, the load of one cml_buf_x1 input and 10 fF of wire. The `$setuphold` of the latch and of the flip-flop takes the largest entry of each table.
 
 ## Routed block
 
@@ -110,7 +111,7 @@ make test
 
 builds everything, runs the three template decks on every cell (`make decks`), the level, current, rail and output balance checks (`make levels currents rails balance`), the static timing of the block (`make sta`), `signoff run signoff/cml.toml` and then the unit tests with one test file a worker. The unit tests that compare figures of the real cells with a second method read the benches' logs of that sign-off run (`build/signoff/cml/spec/`), and fail when it is missing or when one of its inputs has changed since. The last line of the sign-off run gives the verdict. Only a last line of `SIGNOFF PASS` means the library is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, and `SIGNOFF FAIL` means something failed that is not listed.
 
-After a sign-off run, three commands write the generated documents from what the run left in `build/signoff/cml/`. `python3 -m cmlcells headroom` writes `doc/headroom.md` from the VCE tables of that run and of the corner sweep below (with `--no-sweep` the page says that no sweep was read), `python3 -m cmlcells datasheet` writes a page for every cell into `doc/datasheets/` from the run's report, its spec table and the Liberty files that it read, with a layout picture (PNG, drawn by KLayout) and a waveform (SVG) beside each page, and `python3 -m cmlcells kit` simulates the kit's sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_mux2_1 for their toggle rates and writes `doc/kit_comparison.md`. Each refuses a run whose inputs have changed since. The datasheet step also refuses a run whose corners or limits differ from the configuration, and a configuration file or cell table newer than the run's report. Commit the pages and pictures with the change that moved the figures.
+After a sign-off run, three commands write the generated documents from what the run left in `build/signoff/cml/`. `python3 -m cmlcells headroom` writes `doc/headroom.md` from the VCE tables of that run and of the corner sweep below (with `--no-sweep` the page says that no sweep was read), `python3 -m cmlcells datasheet` writes a page for every cell into `doc/datasheets/` from the run's report, its spec table and the Liberty files that it read, with a layout picture (PNG, drawn by KLayout) and a waveform (SVG) beside each page, and `python3 -m cmlcells kit` simulates the kit's sg13g2_buf_1, sg13g2_dlhq_1, sg13g2_mux2_1 and sg13g2_dfrbp_1 for their toggle rates and writes `doc/kit_comparison.md`. Each refuses a run whose inputs have changed since. The datasheet step also refuses a run whose corners or limits differ from the configuration, and a configuration file or cell table newer than the run's report. Commit the pages and pictures with the change that moved the figures.
 
 The spec benches in `benches/` and the toggle-rate search (`python3 -m cmlcells toggle`) print the swing, tail current, delay and maximum toggle rate of each cell, and signoff judges them against the specification's rows. The toggle rate is the highest frequency at which the output still swings 250 mV with the right sequence, found by bisection between 1 GHz and 200 GHz in 12 simulations. The simulations of one search run in one ngspice process, which sets each frequency with `alterparam` and `reset`, so that its start-up is paid once.
 
@@ -170,7 +171,7 @@ Release 1 is the bias mirror, the buffer, the follower, the latch, the selector 
 | `cells/NAME/` | schematic, symbol, layout macro and functional Verilog model of one cell |
 | `cells/library.yml` | the cell table |
 | `decks/` | KLayout decks for the bias track, the supply rails and the mirror symmetry of every cell |
-| `cmlcells/` | Python drivers (`python3 -m cmlcells characterize`, `verilog`, `toggle`, `vce`, `kick`, `lef`, `levels`, `rails`, `balance`, `currents`, `sta`, `headroom`, `datasheet`, `kit`) |
+| `cmlcells/` | Python drivers (`python3 -m cmlcells characterize`, `verilog`, `toggle`, `vce`, `kick`, `lef`, `levels`, `rails`, `balance`, `currents`, `sta`, `headroom`, `datasheet`, `kit`, `window`) |
 | `block/` | the routed block's netlist, OpenROAD script, GDS merge script and DEF layer map |
 | `layout/picture.py` | the KLayout script that draws a cell for its datasheet |
 | `xschemrc` | the project's xschem start-up file, which pins the kit |
