@@ -42,12 +42,11 @@ CLOSING_PS = 300.0
 TRIAL_WINDOW_PS = 300.0
 TRIAL_STEP_PS = 1.0
 # A flip-flop holds no defined state at its operating point, so each of its trials first
-# loads a value at LOAD_PS, opens its master at OPEN_PS and judges the edge at CAPTURE_PS.
-# Its outputs dip by some 50 mV as the slave closes at OPEN_PS, so a hold trial's outputs
-# must stand only from QUIET_PS.
+# loads a value at LOAD_PS, opens its master at OPEN_PS, sets the data by PRESET_PS and
+# judges the edge at CAPTURE_PS
 LOAD_PS = 300.0
 OPEN_PS = 600.0
-QUIET_PS = 800.0
+PRESET_PS = 750.0
 CAPTURE_PS = 900.0
 
 # Constraint search: both ends are tried first, then a fixed number of halvings
@@ -236,8 +235,6 @@ class Run:
     marks: list = field(default_factory=list)
     judged: tuple = None
     step: float = STEP_PS
-    # A hold trial's outputs must stand from this time on
-    quiet_from: float = 0.0
 
 
 def ramp_of(slew):
@@ -308,12 +305,15 @@ def netlist_includes(cell, folder=EXTRACTED):
     return lines
 
 
-def circuit(cell, corner, folder=EXTRACTED):
-    """The cell in its fixture, its VCC on a supply of its own so its power can be read."""
+def circuit(cell, corner, folder=EXTRACTED, includes=None):
+    """The cell in its fixture, its VCC on a supply of its own so its power can be read.
+
+    includes replaces the lines that include the extracted netlists of the folder.
+    """
     nodes = []
     for port in cell.ports:
         nodes.append("vccd" if port == "VCC" else port.lower())
-    lines = netlist_includes(cell, folder)
+    lines = netlist_includes(cell, folder) if includes is None else list(includes)
     lines.append(f"xdut {' '.join(nodes)} {cell.name}")
     lines.append(f"vvccd vccd 0 {corner.vdd:g}")
     lines.append(f"vvcc vcc 0 {corner.vdd:g}")
@@ -322,9 +322,14 @@ def circuit(cell, corner, folder=EXTRACTED):
     return lines
 
 
-def circuit_deck(cell, corner, run, folder=EXTRACTED):
-    """The deck up to its control block, with the sources of one run, which run_commands can change."""
-    lines = [f"* {cell.name} at {corner.name}"] + header(corner) + circuit(cell, corner, folder)
+def circuit_deck(cell, corner, run, folder=EXTRACTED, models=None, includes=None):
+    """The deck up to its control block, with the sources of one run, which run_commands can change.
+
+    models and includes replace the corner's model lines and the extracted netlists, for a bench
+    that simulates the sign-off's own.
+    """
+    lines = [f"* {cell.name} at {corner.name}"] + (header(corner) if models is None else list(models))
+    lines += circuit(cell, corner, folder, includes)
     for pin, series in waveforms(cell, corner, run).items():
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({pwl_text(series)})")
     for pin in cell.outputs:
@@ -683,8 +688,11 @@ def constraint_run(cell, kind, data_rising, offset, clock_slew, data_slew):
 def ff_constraint_run(cell, kind, data_rising, offset, clock_slew, data_slew):
     """One setup or hold trial of a flip-flop, the data edge offset from the capturing clock edge.
 
-    Both kinds first clock in the data's old level. A setup trial must then take the new
-    level at the capturing edge, and a hold trial must keep the old one, its outputs standing.
+    Each trial first clocks in the other value than the one that the capturing edge must take,
+    so that the slave switches at that edge as it does in the sign-off's trials. Its switching
+    couples back into the master through the slave's data pair, which moves the hold by some
+    2 ps against a trial in which the outputs stand. A setup trial must take the data's new
+    level; a hold trial sets the data's old level while the master is open and must keep it.
     """
     clock, rising, data = ff_pins(cell)
     lead, clock_ramp, data_ramp = ramp_of(LEAD_SLEW_PS), ramp_of(clock_slew), ramp_of(data_slew)
@@ -692,10 +700,13 @@ def ff_constraint_run(cell, kind, data_rising, offset, clock_slew, data_slew):
     old = not data_rising
     edges = [(LOAD_PS - lead * MIDDLE, rising, lead), (OPEN_PS - lead * MIDDLE, not rising, lead),
              (CAPTURE_PS - clock_ramp * MIDDLE, rising, clock_ramp)]
+    changes = [(data_middle - data_ramp * MIDDLE, data_rising, data_ramp)]
+    if kind == "hold":
+        changes.insert(0, (PRESET_PS - lead * MIDDLE, old, lead))
     run = Run(f"{kind} {'rise' if data_rising else 'fall'} {offset:+.3f} ps",
-              {clock: not rising, data: old},
-              {clock: edges, data: [(data_middle - data_ramp * MIDDLE, data_rising, data_ramp)]},
-              LOADS_FF[0], CAPTURE_PS + TRIAL_WINDOW_PS, step=TRIAL_STEP_PS, quiet_from=QUIET_PS)
+              {clock: not rising, data: old if kind == "setup" else not old},
+              {clock: edges, data: changes},
+              LOADS_FF[0], CAPTURE_PS + TRIAL_WINDOW_PS, step=TRIAL_STEP_PS)
     run.judged = next_state(cell, data_rising if kind == "setup" else old, False)
     return run
 
@@ -703,26 +714,20 @@ def ff_constraint_run(cell, kind, data_rising, offset, clock_slew, data_slew):
 def works(cell, corner, columns, run):
     """Whether the stored pair at the end of a trial holds the expected value.
 
-    In a hold trial the outputs must also stand: neither may stray from its
-    level at the run's quiet_from (its start, for a latch) by more than
-    STAND_SHARE of the swing at any time, nor by
+    In a latch's hold trial the outputs must also stand: neither may stray from
+    its starting level by more than STAND_SHARE of the swing at any time, nor by
     more than STAND_SHARE of its stated levels' swing from the stated level
     that it stands at.
     """
     true_pin, complement = cell.outputs[0], cell.outputs[1]
     first = columns[f"v({true_pin.lower()})"]
     second = columns[f"v({complement.lower()})"]
-    if run.quiet_from:
-        start = next((index for index, time in enumerate(columns["time"]) if time >= run.quiet_from), None)
-        if start is None:
-            raise SpiceError(f"{cell.name} {run.name}: the waveform ends before {run.quiet_from:g} ps")
-        first, second = first[start:], second[start:]
     difference = first[-1] - second[-1]
     if abs(difference) < DECIDED_V:
         return False
     if (difference > 0) != bool(run.judged):
         return False
-    if run.name.startswith("hold"):
+    if run.name.startswith("hold") and cell.kind == "latch":
         swing = abs(first[0] - second[0])
         for values in (first, second):
             if max(abs(value - values[0]) for value in values) > STAND_SHARE * swing:
@@ -778,9 +783,14 @@ def least_passing(passes):
 
 
 def constraint_job(job):
-    """The least passing offset, every trial a step of one ngspice process."""
-    kind, data_rising, clock_slew, data_slew = job.search
-    cell, corner = job.cell, job.corner
+    value = constraint_search(job.cell, job.corner, job.folder, job.search, job.label, job.extracted)
+    return {"constraint": (*job.search, value)}
+
+
+def constraint_search(cell, corner, folder, search, label, extracted=EXTRACTED, models=None, includes=None):
+    """The least passing offset of a setup or hold search, every trial a step of one ngspice process."""
+    kind, data_rising, clock_slew, data_slew = search
+    folder = Path(folder)
     steps = itertools.count()
 
     def trial_run(offset):
@@ -788,18 +798,17 @@ def constraint_job(job):
 
     def passes(offset):
         run = trial_run(offset)
-        wave = job.folder / f"step{next(steps)}.txt"
+        wave = folder / f"step{next(steps)}.txt"
         wave.unlink(missing_ok=True)
         session.step(["reset", *run_commands(cell, corner, run, wave.name)])
         return works(cell, corner, read_columns(wave), run)
 
-    deck = circuit_deck(cell, corner, trial_run(0.0), job.extracted) + [".endc", ".end", ""]
+    deck = circuit_deck(cell, corner, trial_run(0.0), extracted, models, includes) + [".endc", ".end", ""]
     try:
-        with Session(job.folder, "\n".join(deck)) as session:
-            value = least_passing(passes)
+        with Session(folder, "\n".join(deck)) as session:
+            return least_passing(passes)
     except SpiceError as error:
-        raise SpiceError(f"{cell.name} {corner.name} {job.label}: {error}") from None
-    return {"constraint": (kind, data_rising, clock_slew, data_slew, value)}
+        raise SpiceError(f"{cell.name} {corner.name} {label}: {error}") from None
 
 
 def capacitance_job(job):

@@ -118,14 +118,14 @@ def filter_size(rules, current_ma, sides):
     return length, fingers
 
 
-def filter_problems(devices, rules, cell, current_ma, sides, tails=1):
-    """What differs between a cell's filters and the rule, for tails split in sides, numbered tail by tail"""
+def filter_problems(devices, rules, cell, current_ma, sides, count=2):
+    """What differs between a cell's count filters alike and the rule, for a current split in sides"""
     rule = rules["bias_filter"]
     length, fingers = filter_size(rules, current_ma, sides)
     expected = {}
-    for number in range(1, sides * tails + 1):
+    for number in range(1, count + 1):
         expected[f"XRB{number}"] = ("rppd", {"w": rule["resistor_width"] * 1e-6, "l": length * 1e-6})
-    for number in range(1, sides * tails + 1):
+    for number in range(1, count + 1):
         expected[f"XMB{number}"] = ("sg13_lv_nmos", {"w": rule["finger_width"] * fingers * 1e-6,
                                                       "l": rule["finger_length"] * 1e-6, "ng": fingers})
     problems = []
@@ -266,7 +266,7 @@ def check(root=PROJECT):
             checked.append(f"{cell} {', '.join(f'{device} Nx={nx}' for device, nx in counts.items())}")
 
         # Hold the base filters to the template's rule: two alike on a tail, one a follower source
-        for key, sides, count in (("tail_ma", 2, tails), ("follower_ma", 1, 1)):
+        for key, sides, count in (("tail_ma", 2, 2 * tails), ("follower_ma", 1, 2)):
             if key in entry:
                 devices = filter_devices(root / "build" / "netlist" / f"{cell}.cdl", cell)
                 found = filter_problems(devices, rules_table, cell, entry[key], sides, count)

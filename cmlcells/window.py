@@ -1,127 +1,105 @@
-"""Setup plus hold of a cell's data pin, from the corner's Liberty file."""
+"""Setup plus hold bench of a cell's data pin."""
 
 import argparse
-import os
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
-from cmlcells import liberty
-from cmlcells.characterize import CONFIG, PROJECT, read_corners
+from cmlcells import characterize, config, table, vce
 from cmlcells.spice import SpiceError
 
-CONSTRAINTS = ("rise_constraint", "fall_constraint")
+PROJECT = Path(__file__).resolve().parent.parent
+CONFIG = PROJECT / "signoff" / "cml.toml"
+
+# The specification's input slew, on the clock and on the data
+SLEW_PS = 20.0
+KINDS = ("setup", "hold")
 
 
-@dataclass
-class Window:
-    pin: str
-    related: str
-    edge: str
-    clock_slew: float
-    data_slew: float
-    setup: float
-    hold: float
+def read_cell(name, config_path=CONFIG, table_path=None):
+    """The cell with its levels and fixture from the configuration and its entry from the cell table."""
+    entries = table.load(table_path)
+    if name not in entries:
+        raise SpiceError(f"cell {name} is not in the cell table")
+    described = {item.get("name"): item for item in config.load(config_path).get("cell", [])}
+    if name not in described:
+        raise SpiceError(f"{config_path} has no [[cell]] entry for {name}")
+    item = described[name]
+    cell = characterize.Cell(name, list(entries[name]["ports"]), dict(item.get("levels", {})),
+                             item.get("fixture", ""), entries[name], 0.0)
+    if not cell.constrained:
+        raise SpiceError(f"{name} has no data pin that a clock edge stores, so no setup and hold")
+    return cell
 
-    @property
-    def total(self):
-        return self.setup + self.hold
 
-
-def windows(library, cell_name):
-    """The setup plus hold of each constrained pin at each point of its tables, in ps.
-
-    At each point the larger of the rising and falling data's setup is added to the larger
-    of their holds, since a data bit may arrive on one edge and leave on the other.
-    """
-    scale = liberty.unit(library, "time_unit") / 1e-12
-    cells = library.get_groups("cell", cell_name)
-    if len(cells) != 1:
-        raise SpiceError(f"the Liberty file holds {len(cells)} cells named {cell_name}")
-    clock_slews = liberty.index(library, "constraint_template", "index_1")
-    data_slews = liberty.index(library, "constraint_template", "index_2")
-
-    # Collect the tables of each pin, clock pin and clock edge
+def search_all(cell, corner, models, includes, workdir, out=None):
+    """The least passing offset of setup and hold for rising and falling data, in ps."""
+    out = out or sys.stdout
     found = {}
-    for pin in cells[0].get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            kind = liberty.text(timing, "timing_type", "")
-            if not kind.startswith(("setup_", "hold_")):
-                continue
-            check, edge = kind.split("_", 1)
-            related = liberty.text(timing, "related_pin")
-            tables = [liberty.values(liberty.one(timing, name)) for name in CONSTRAINTS]
-            for table in tables:
-                if len(table) != len(clock_slews) or any(len(row) != len(data_slews) for row in table):
-                    raise SpiceError(f"{cell_name}: a {kind} table of {pin.args[0]} is not "
-                                     f"{len(clock_slews)} by {len(data_slews)}")
-            found.setdefault((pin.args[0], related, edge), {})[check] = tables
-    if not found:
-        raise SpiceError(f"{cell_name} has no setup or hold in the Liberty file")
-
-    result = []
-    for (pin, related, edge), checks in found.items():
-        if set(checks) != {"setup", "hold"}:
-            raise SpiceError(f"{cell_name}: {pin} has a {' '.join(checks)} against {related} without its partner")
-        for row, clock_slew in enumerate(clock_slews):
-            for column, data_slew in enumerate(data_slews):
-                setup = max(table[row][column] for table in checks["setup"])
-                hold = max(table[row][column] for table in checks["hold"])
-                result.append(Window(pin, related, edge, round(clock_slew * scale, 6), round(data_slew * scale, 6),
-                                     setup * scale, hold * scale))
-    return result
+    for kind in KINDS:
+        for rising in (True, False):
+            label = f"{kind}_{'rise' if rising else 'fall'}"
+            found[(kind, rising)] = characterize.constraint_search(
+                cell, corner, Path(workdir) / "window" / label, (kind, rising, SLEW_PS, SLEW_PS), label,
+                models=models, includes=includes)
+            print(f"* {label} {found[(kind, rising)]:.3f} ps", file=out, flush=True)
+    return found
 
 
-def widest(found):
-    if not found:
-        raise SpiceError("no setup and hold to add")
-    return max(found, key=lambda window: window.total)
+def window(found):
+    """The larger setup and the larger hold of the two data edges, and their sum.
+
+    A bit may arrive on one edge and leave on the other, so the two larger ones are added.
+    """
+    missing = [f"{kind} {'rise' if rising else 'fall'}" for kind in KINDS for rising in (True, False)
+               if (kind, rising) not in found]
+    if missing:
+        raise SpiceError(f"no {', '.join(missing)} was found")
+    setup = max(found[("setup", True)], found[("setup", False)])
+    hold = max(found[("hold", True)], found[("hold", False)])
+    return setup, hold, setup + hold
 
 
-def corner_library(config, corner_name, cell_name):
-    """Parse the Liberty file of the corner that holds the cell."""
-    corners = {corner.name: corner for corner in read_corners(config)}
-    if corner_name not in corners:
-        raise SpiceError(f"no corner {corner_name} in {config}")
-    holding = []
-    for name in corners[corner_name].lib:
-        path = Path(name) if Path(name).is_absolute() else PROJECT / name
-        try:
-            library = liberty.parse(path.read_text())
-        except OSError as error:
-            raise SpiceError(f"cannot read {path}: {error}") from None
-        if library.get_groups("cell", cell_name):
-            holding.append((path, library))
-    if len(holding) != 1:
-        raise SpiceError(f"{len(holding)} Liberty files of corner {corner_name} hold {cell_name}")
-    return holding[0]
-
-
-def report(found, out=sys.stdout):
-    window = widest(found)
-    print(f"setup_hold_ps = {window.total:.3f}", file=out)
-    print(f"setup_ps = {window.setup:.3f}", file=out)
-    print(f"hold_ps = {window.hold:.3f}", file=out)
-    print(f"* widest window of {window.pin} against the {window.edge} edge of {window.related} at "
-          f"{window.related} slew {window.clock_slew:g} ps and {window.pin} slew {window.data_slew:g} ps, "
-          f"of {len(found)} points", file=out, flush=True)
+def report(found, out=None):
+    out = out or sys.stdout
+    setup, hold, total = window(found)
+    for (kind, rising), value in sorted(found.items()):
+        print(f"{kind}_{'rise' if rising else 'fall'}_ps = {value:.3f}", file=out)
+    print(f"setup_ps = {setup:.3f}", file=out)
+    print(f"hold_ps = {hold:.3f}", file=out)
+    print(f"setup_hold_ps = {total:.3f}", file=out, flush=True)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cmlcells window",
-                                     description="Setup plus hold of a cell from the corner's Liberty file.")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m cmlcells window",
+        description="Setup plus hold of a cell's data pin at 20 ps slews, by the characteriser's searches.")
     parser.add_argument("--cell", required=True)
-    parser.add_argument("--corner", help="corner (default: $SIGNOFF_CORNER)")
-    parser.add_argument("--config", default=str(CONFIG), help="configuration that names each corner's Liberty")
+    parser.add_argument("--netlist", action="append", default=[],
+                        help="netlist file, repeatable (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--header", help="model header file (default: $SIGNOFF_HEADER)")
+    parser.add_argument("--workdir", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--corner", help="corner name (default: $SIGNOFF_CORNER)")
+    parser.add_argument("--vdd", type=float, help="corner supply (default: $SIGNOFF_VDD)")
+    parser.add_argument("--vbe", type=float, help="VBE of the L1 levels (default: $SIGNOFF_VBE)")
+    parser.add_argument("--config", default=str(CONFIG), help="sign-off configuration with the levels")
     options = parser.parse_args(argv)
     try:
-        corner = options.corner or os.environ.get("SIGNOFF_CORNER", "").strip()
-        if not corner:
-            raise SpiceError("no corner: give --corner or set SIGNOFF_CORNER")
-        path, library = corner_library(options.config, corner, options.cell)
-        print(f"* {options.cell} in {path}", flush=True)
-        report(windows(library, options.cell))
-    except SpiceError as error:
+        netlists = options.netlist or [vce.option_or_environment(None, "SIGNOFF_NETLIST", "netlist", "--netlist")]
+        header = vce.option_or_environment(options.header, "SIGNOFF_HEADER", "model header", "--header")
+        workdir = vce.option_or_environment(options.workdir, "SIGNOFF_DIR", "work folder", "--workdir")
+        name = vce.option_or_environment(options.corner, "SIGNOFF_CORNER", "corner", "--corner")
+        supply = vce.float_option(options.vdd, "SIGNOFF_VDD")
+        vbe = vce.float_option(options.vbe, "SIGNOFF_VBE")
+        if supply is None or vbe is None:
+            raise SpiceError("no corner supply or VBE: give --vdd and --vbe or set SIGNOFF_VDD and SIGNOFF_VBE")
+        paths, _ = vce.netlist_files(netlists)
+        cell = read_cell(options.cell, options.config)
+
+        # The header carries the corner's models and temperature, so the corner only sets the levels
+        corner = characterize.Corner(name, supply, 0.0, "", "", "", {"vbe": vbe})
+        includes = [f'.include "{path}"' for path in paths]
+        report(search_all(cell, corner, vce.header_lines(header), includes, workdir))
+    except (SpiceError, OSError) as error:
         print(f"window: {error}", file=sys.stderr)
         return 1
     return 0

@@ -448,40 +448,36 @@ def test_divider_runs_time_both_directions():
                                                     ("hold", True, False), ("hold", False, True)])
 def test_flipflop_trial_timing(kind, rising, expected):
     print(f"{kind} {'rise' if rising else 'fall'}: the data edge is 5 ps {'before' if kind == 'setup' else 'after'} "
-          f"the capturing edge, and Q must end at {int(expected)}")
+          f"the capturing edge, the other value stored before it, and Q must end at {int(expected)}")
     run = ch.constraint_run(flipflop_cell(), kind, rising, 5.0, 10.0, 40.0)
-    assert run.initial == {"CK": False, "D": not rising}
-    [(start, value, ramp)] = run.edges["D"]
     clock_start, clock_value, clock_ramp = run.edges["CK"][-1]
-    data_middle, clock_middle = start + ramp / 2, clock_start + clock_ramp / 2
-    assert value is rising and clock_value is True
-    assert clock_middle == pytest.approx(ch.CAPTURE_PS)
-    assert data_middle - clock_middle == pytest.approx(-5.0 if kind == "setup" else 5.0)
+    clock_middle = clock_start + clock_ramp / 2
+    assert clock_value is True and clock_middle == pytest.approx(ch.CAPTURE_PS)
+
+    # The load edge stores the data's initial level, the other one than Q ends at
+    assert run.initial == {"CK": False, "D": not expected}
+    *preset, (start, value, ramp) = run.edges["D"]
+    assert value is rising
+    assert start + ramp / 2 - clock_middle == pytest.approx(-5.0 if kind == "setup" else 5.0)
+    if kind == "hold":
+        [(preset_start, preset_value, preset_ramp)] = preset
+        assert preset_value is expected and ch.OPEN_PS < preset_start < preset_start + preset_ramp < start
+    else:
+        assert preset == []
     assert run.judged is expected
-    assert run.quiet_from == ch.QUIET_PS
 
 
-def stood(dip_at, dip=0.2):
-    """Q held at 2.5 V over 1 ns but for one dip, Q_N at 2.18 V."""
-    times = [float(time) for time in range(0, 1001, 10)]
-    q = [2.5 - (dip if time == dip_at else 0.0) for time in times]
-    return {"time": times, "v(q)": q, "v(q_n)": [2.18] * len(times)}
-
-
-@pytest.mark.parametrize("dip_at, expected", [(ch.QUIET_PS - 10.0, True), (ch.QUIET_PS + 10.0, False)])
-def test_flipflop_hold_stands_after_the_slave_has_closed(dip_at, expected):
-    print(f"hold: a 0.2 V dip of Q at {dip_at:g} ps {'is before' if expected else 'is after'} the outputs must stand")
+@pytest.mark.parametrize("end, dip, expected", [(2.5, 0.0, True), (2.5, 0.2, True), (2.331, 0.0, True),
+                                                (2.329, 0.0, False), (2.18, 0.0, False)])
+def test_flipflop_hold_judges_the_end(end, dip, expected):
+    print(f"hold: Q switching from 2.18 V at the capturing edge, dipping by {dip} V and ending at {end} V "
+          f"against Q_N at 2.18 V {'passes' if expected else 'fails'}")
     run = ch.constraint_run(flipflop_cell(), "hold", False, 5.0, 10.0, 10.0)
     assert run.judged is True
-    assert ch.works(flipflop_cell(), corner(), stood(dip_at), run) is expected
-
-
-def test_flipflop_hold_on_a_short_waveform_fails():
-    print("hold: a waveform that ends before the outputs must stand cannot be judged")
-    run = ch.constraint_run(flipflop_cell(), "hold", False, 5.0, 10.0, 10.0)
-    columns = {"time": [0.0, 100.0], "v(q)": [2.5, 2.5], "v(q_n)": [2.18, 2.18]}
-    with pytest.raises(SpiceError, match="ends before"):
-        ch.works(flipflop_cell(), corner(), columns, run)
+    times = [float(time) for time in range(0, 1201, 10)]
+    q = [2.18 if time < 920 else end - (dip if time == 1000 else 0.0) for time in times]
+    q_n = [2.5 if time < 920 else 2.18 for time in times]
+    assert ch.works(flipflop_cell(), corner(), {"time": times, "v(q)": q, "v(q_n)": q_n}, run) is expected
 
 
 def test_clock_edges_form_an_arc_each():
@@ -543,8 +539,9 @@ def test_flipflop_liberty_without_a_hold_table_fails():
 
 def flipflop_trials(tmp_path, kind, offsets):
     """Q - Q_N at the end of direct transients of the extracted flip-flop at tt, one run for each
-    offset of the D edge from the clock edge: before it for setup (D rising onto a stored 0),
-    after it for hold (D rising away from a captured 0). Both edges have 10 ps slews."""
+    offset of the D edge from the clock edge: before it for setup (D rising onto a stored 0), after
+    it for hold (D falling to 0 while the master is open and rising again after the capturing
+    edge, onto a stored 1). Both edges have 10 ps slews."""
     cells = {cell.name: cell for cell in ch.read_cells()}
     cell = cells["cml_dff_x1"]
     tt = [item for item in ch.read_corners() if item.name == "tt"][0]
@@ -554,7 +551,7 @@ def flipflop_trials(tmp_path, kind, offsets):
               "cq q 0 5f", "cq_n q_n 0 5f"]
     lines += [line for line in cell.fixture.splitlines() if line.strip()]
 
-    # Load 0 at 300 ps, open the master at 600 ps and clock at 900 ps, the edges' middles at those times
+    # Load at 300 ps, open the master at 600 ps and clock at 900 ps, the edges' middles at those times
     (d_low, d_high), (ck_low, ck_high) = ch.pin_drive(cell, tt, "D"), ch.pin_drive(cell, tt, "CK")
     clock = [(0, ck_low), (300 - ramp / 2, ck_low), (300 + ramp / 2, ck_high), (600 - ramp / 2, ck_high),
              (600 + ramp / 2, ck_low), (900 - ramp / 2, ck_low), (900 + ramp / 2, ck_high)]
@@ -565,8 +562,10 @@ def flipflop_trials(tmp_path, kind, offsets):
                         for time, volts in points)
 
     def rising(offset):
-        middle = 900 - offset if kind == "setup" else 900 + offset
-        return [(0, d_low), (middle - ramp / 2, d_low), (middle + ramp / 2, d_high)]
+        if kind == "setup":
+            return [(0, d_low), (900 - offset - ramp / 2, d_low), (900 - offset + ramp / 2, d_high)]
+        return [(0, d_high), (750 - ramp / 2, d_high), (750 + ramp / 2, d_low),
+                (900 + offset - ramp / 2, d_low), (900 + offset + ramp / 2, d_high)]
 
     lines += [f"vck ck 0 pwl({pwl(clock)})", f"vck_n ck_n 0 pwl({pwl(clock, (ck_low, ck_high))})",
               f"vd d 0 pwl({pwl(rising(offsets[0]))})", f"vd_n d_n 0 pwl({pwl(rising(offsets[0]), (d_low, d_high))})"]

@@ -21,6 +21,7 @@ BUFFER = TABLE["cml_buf_x1"]["tail_ma"]
 FOLLOWER = TABLE["cml_ef_x1"]["follower_ma"]
 LATCH = TABLE["cml_latch_x1"]["tail_ma"]
 SELECTOR = TABLE["cml_mux2_x1"]["tail_ma"]
+FLIPFLOP = TABLE["cml_dff_x1"]["tail_ma"]
 UNIT = 0.1
 
 
@@ -89,6 +90,7 @@ def test_project_passes():
     ("ef_follower", *bounds(FOLLOWER, 0.11)),
     ("bias_tail", *bounds(round(BUFFER + UNIT, 3))),
     ("latch_tail", *bounds(LATCH, 0.11)),
+    ("dff_tail", *bounds(FLIPFLOP, 0.11)),
 ])
 def test_row_past_its_limit_fails(tmp_path, name, low, high):
     print(f"currents: row {name} from {low} to {high} mA")
@@ -135,6 +137,36 @@ def test_disagreeing_entry_fails(tmp_path, cell, changes, expected):
     print(f"currents: {cell} with {changes}")
     edit_table(copy_project(tmp_path), cell, **changes)
     assert any(expected in problem for problem in problems_of(tmp_path))
+
+
+# A cell of two tails
+
+@pytest.mark.parametrize("changes, expected", [
+    ({"tail_device": ["XQT1"]}, "1 tail devices for 2 tails"),
+    ({"tail_device": ["XQT1", "XQT2", "XQC1"]}, "3 tail devices for 2 tails"),
+    ({"tails": "two"}, "is not a whole number of tails"),
+    ({"tails": 0}, "is not a whole number of tails"),
+    ({"tails": True}, "is not a whole number of tails"),
+    ({"supply_ma": FLIPFLOP}, f"supply_ma {FLIPFLOP:g} is not 2 times tail_ma"),
+    ({"tails": 1, "supply_ma": FLIPFLOP}, f"XQT1+XQT2 has Nx={2 * units(FLIPFLOP)}"),
+    ({"tails": 3, "supply_ma": round(3 * FLIPFLOP, 3)}, "has no filter device XRB5"),
+])
+def test_disagreeing_flipflop_fails(tmp_path, changes, expected):
+    print(f"currents: cml_dff_x1 with {changes}")
+    edit_table(copy_project(tmp_path), "cml_dff_x1", **changes)
+    assert any(expected in problem for problem in problems_of(tmp_path))
+
+
+@pytest.mark.parametrize("device, name", [("XQT2", "tail"), ("XRB3", "filter"), ("XMB4", "filter")])
+def test_second_tail_off_its_size_fails(tmp_path, device, name):
+    path = copy_project(tmp_path) / "build" / "netlist" / "cml_dff_x1.cdl"
+    line = next(line for line in path.read_text().splitlines() if line.startswith(device + " "))
+    changed = line.replace(f"Nx={units(FLIPFLOP)}", f"Nx={units(FLIPFLOP) - 1}").replace("l=4.27e-6", "l=4.28e-6") \
+        .replace("ng=3", "ng=2")
+    assert changed != line
+    path.write_text(path.read_text().replace(line, changed))
+    print(f"currents: the second tail's {name} device {device} as {changed}")
+    assert any(problem.startswith(f"cml_dff_x1: {device} has") for problem in problems_of(tmp_path))
 
 
 def test_netlist_with_other_nx_fails(tmp_path):

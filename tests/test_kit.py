@@ -119,6 +119,38 @@ def test_interpolation_of_the_kit_buffer():
     assert found == pytest.approx(82.5250e-12, abs=0.001e-12)
 
 
+def test_flipflop_energy_of_the_kit_tables():
+    print("kit power: sg13g2_dfrbp_1 events, the scalar zero of a switching CLK edge and Q_N at its least load")
+    library = kit_library()
+    cell = library.cell("sg13g2_dfrbp_1")
+    pair = next(item for item in kit.PAIRS if item.kit == "sg13g2_dfrbp_1")
+    rising_clock = [event for event in pair.events if event.pin == "CLK" and event.edge == "rise"]
+    assert [kit.energy(library, cell, event, kit.SLEW, 12e-15) for event in rising_clock] == [0.0, 0.0]
+
+    # Q_N is read at 1 fF whatever the load, the first point of its grid, where the table's entry stands
+    [q_n] = [event for event in pair.events if event.pin == "Q_N" and event.edge == "rise"]
+    table = liberty.one(liberty.one(kit.pin(library, cell, "Q_N"), "internal_power"), "rise_power")
+    assert kit.grid(library, table, "index_2")[0] * library.capacitance == pytest.approx(1e-15)
+    wanted = kit.lookup(library, table, kit.SLEW, 1e-15) * library.capacitance * library.voltage ** 2
+    assert kit.energy(library, cell, q_n, kit.SLEW, 40e-15) == pytest.approx(wanted, rel=1e-12)
+    assert kit.energy(library, cell, q_n, kit.SLEW, 12e-15) == pytest.approx(wanted, rel=1e-12)
+
+
+@pytest.mark.parametrize("values, good", [('"0.5"', True), ('"0.5, 0.6"', False), ('"0.5", "0.6"', False)])
+def test_scalar_table(tmp_path, values, good):
+    print(f"kit: a scalar table of values ({values})")
+    path = tmp_path / "small.lib"
+    path.write_text(SMALL_LIBRARY.replace('values ("0.001, 0.002", "0.003, 0.006");', f"values ({values});")
+                    .replace("cell_fall (delay_2x2)", "cell_fall (scalar)"))
+    library = kit.read_library(path)
+    table = liberty.one(liberty.one(kit.pin(library, library.cell("small_buf"), "X"), "timing"), "cell_fall")
+    if good:
+        assert kit.lookup(library, table, 15e-12, 2e-15) == pytest.approx(0.5)
+    else:
+        with pytest.raises(SpiceError, match="more than one value"):
+            kit.lookup(library, table, 15e-12, 2e-15)
+
+
 def test_outside_the_grid_is_refused(tmp_path):
     path = tmp_path / "small.lib"
     path.write_text(SMALL_LIBRARY)

@@ -1,4 +1,4 @@
-"""Setup plus hold from a Liberty file."""
+"""Setup plus hold bench."""
 
 import os
 import subprocess
@@ -10,125 +10,101 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cmlcells import liberty, window  # noqa: E402
+from cmlcells import characterize, liberty, window  # noqa: E402
 from cmlcells.spice import SpiceError  # noqa: E402
 import built  # noqa: E402
 
-
-def table(name, rows):
-    return f'{name} (constraint_template) {{ values ({", ".join(chr(34) + row + chr(34) for row in rows)}); }}'
-
-
-def library(setup_rise, setup_fall, hold_rise, hold_fall, unit="1ns", hold=True, index_1="0.01, 0.04"):
-    """A flip-flop's D with 2 by 2 setup and hold tables, each given as two rows of text."""
-    checks = [("setup_rising", setup_rise, setup_fall)]
-    if hold:
-        checks.append(("hold_rising", hold_rise, hold_fall))
-    timings = " ".join(f'timing () {{ related_pin : "CK"; timing_type : {kind}; '
-                       f'{table("rise_constraint", rise)} {table("fall_constraint", fall)} }}'
-                       for kind, rise, fall in checks)
-    return liberty.parse(
-        f'library (x) {{ time_unit : "{unit}"; '
-        f'lu_table_template (constraint_template) {{ index_1 ("{index_1}"); index_2 ("0.01, 0.04"); }} '
-        f'cell (dff) {{ pin (D) {{ direction : input; {timings} }} pin (CK) {{ direction : input; }} }} }}')
+# The bench at 20 ps slews must lie within the Liberty table's entries at 10 and 40 ps, widened by
+# one 0.31 ps step of the searches. The tables bend between their points, so reading them bilinearly
+# at 20 ps missed the bench's setup by 1.25 ps at tt.
+STEP_PS = 80.0 / 2 ** 8
 
 
-FLAT = ["0.010, 0.010", "0.010, 0.010"]
-NEGATIVE = ["-0.008, -0.008", "-0.008, -0.008"]
+def found(setup_rise=10.0, setup_fall=10.0, hold_rise=-8.0, hold_fall=-8.0):
+    return {("setup", True): setup_rise, ("setup", False): setup_fall,
+            ("hold", True): hold_rise, ("hold", False): hold_fall}
 
 
-def test_window_adds_setup_and_hold_in_ps():
-    found = window.windows(library(FLAT, FLAT, NEGATIVE, NEGATIVE), "dff")
-    print("windows", found)
-    assert len(found) == 4
-    assert all(item.total == pytest.approx(2.0) for item in found)
-    assert {(item.clock_slew, item.data_slew) for item in found} == {(10, 10), (10, 40), (40, 10), (40, 40)}
-
-
-@pytest.mark.parametrize("where, setup", [
-    ("first", ["0.014, 0.010", "0.010, 0.010"]),
-    ("last", ["0.010, 0.010", "0.010, 0.014"]),
+@pytest.mark.parametrize("values, expected", [
+    (found(), (10.0, -8.0, 2.0)),
+    (found(setup_rise=11.0), (11.0, -8.0, 3.0)),
+    (found(setup_fall=11.0), (11.0, -8.0, 3.0)),
+    (found(hold_rise=-7.0), (10.0, -7.0, 3.0)),
+    (found(hold_fall=-7.0), (10.0, -7.0, 3.0)),
 ])
-def test_widest_point_in_both_orders(where, setup):
-    print(f"the widest window at the {where} point of the tables")
-    found = window.widest(window.windows(library(setup, FLAT, NEGATIVE, NEGATIVE), "dff"))
-    assert found.total == pytest.approx(6.0)
-    assert (found.clock_slew, found.data_slew) == ((10, 10) if where == "first" else (40, 40))
+def test_larger_edge_of_each_is_added(values, expected):
+    print(f"searches {values}: setup, hold and window {expected}")
+    assert window.window(values) == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("larger", ["setup rise", "setup fall", "hold rise", "hold fall"])
-def test_larger_data_edge_is_taken(larger):
-    print(f"{larger} is 3 ps larger than its partner at every point")
-    tables = {"setup rise": FLAT, "setup fall": FLAT, "hold rise": NEGATIVE, "hold fall": NEGATIVE}
-    raised = {"setup rise": "0.013", "setup fall": "0.013", "hold rise": "-0.005", "hold fall": "-0.005"}[larger]
-    tables[larger] = [f"{raised}, {raised}"] * 2
-    found = window.widest(window.windows(library(*tables.values()), "dff"))
-    assert found.total == pytest.approx(5.0)
+def test_missing_search_fails():
+    values = found()
+    values.pop(("hold", False))
+    print("searches without the hold of falling data")
+    with pytest.raises(SpiceError, match="no hold fall"):
+        window.window(values)
 
 
-def test_other_time_unit_is_read():
-    print("tables in ps under a time_unit of 1ps")
-    found = window.widest(window.windows(
-        library(["10, 10", "10, 10"], ["9, 9", "9, 9"], ["-8, -8", "-8, -8"], ["-9, -9", "-9, -9"], unit="1ps",
-                index_1="10, 40"), "dff"))
-    assert found.total == pytest.approx(2.0)
+def test_report_prints_each_search(capsys):
+    window.report(found(setup_fall=11.5))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    print("printed", printed)
+    assert printed["setup_fall_ps"] == "11.500" and printed["setup_hold_ps"] == "3.500"
 
 
-def test_setup_without_hold_fails():
-    print("a setup table without its hold")
-    with pytest.raises(SpiceError, match="without its partner"):
-        window.windows(library(FLAT, FLAT, NEGATIVE, NEGATIVE, hold=False), "dff")
-
-
-@pytest.mark.parametrize("rows, message", [
-    (["0.010, 0.010"], "is not 2 by 2"),
-    (["0.010, 0.010, 0.010", "0.010, 0.010, 0.010"], "is not 2 by 2"),
-    (["0.010, x", "0.010, 0.010"], "cannot read the numbers"),
-])
-def test_garbled_table_fails(rows, message):
-    print("setup rise table", rows)
+@pytest.mark.parametrize("cell, message", [("cml_buf_x1", "no setup and hold"),
+                                           ("nokit_cell", "not in the cell table")])
+def test_cell_without_constraints_fails(cell, message):
     with pytest.raises(SpiceError, match=message):
-        window.windows(library(rows, FLAT, NEGATIVE, NEGATIVE), "dff")
-
-
-def test_cell_without_constraints_or_absent_fails():
-    text = library(FLAT, FLAT, NEGATIVE, NEGATIVE)
-    print("a combinational cell and a missing cell")
-    with pytest.raises(SpiceError, match="0 cells named other"):
-        window.windows(text, "other")
-    bare = liberty.parse('library (x) { time_unit : "1ns"; lu_table_template (constraint_template) '
-                         '{ index_1 ("0.01, 0.04"); index_2 ("0.01, 0.04"); } cell (buf) { pin (A) { } } }')
-    with pytest.raises(SpiceError, match="no setup or hold"):
-        window.windows(bare, "buf")
+        window.read_cell(cell)
 
 
 def run_command(*arguments):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    command = [sys.executable, "-m", "cmlcells", "window", *arguments]
+    command = [sys.executable, "-m", "cmlcells", "window", *map(str, arguments)]
     print("running", " ".join(command[1:]))
     completed = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     print(completed.stdout + completed.stderr, end="")
     return completed
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_command_on_the_built_library(corner):
-    path, = built.liberty(corner)
-    completed = run_command("--cell", "cml_dff_x1", "--corner", corner)
-    assert completed.returncode == 0
-    figures = dict(line.split(" = ") for line in completed.stdout.splitlines() if " = " in line)
-    found = window.widest(window.windows(liberty.parse(path.read_text()), "cml_dff_x1"))
-    assert float(figures["setup_hold_ps"]) == pytest.approx(found.total, abs=0.001)
-    assert float(figures["setup_ps"]) + float(figures["hold_ps"]) == pytest.approx(found.total, abs=0.002)
-
-
-@pytest.mark.parametrize("arguments, message", [
-    (["--cell", "cml_dff_x1"], "no corner"),
-    (["--cell", "cml_dff_x1", "--corner", "ff"], "no corner ff"),
-    (["--cell", "nokit_cell", "--corner", "tt"], "0 Liberty files of corner tt hold nokit_cell"),
-    (["--cell", "cml_buf_x1", "--corner", "tt"], "no setup or hold"),
-])
-def test_command_without_its_input_fails(arguments, message):
-    completed = run_command(*arguments)
+@pytest.mark.parametrize("drop, message", [("--netlist", "no netlist"), ("--header", "no model header"),
+                                           ("--vbe", "no corner supply or VBE"), ("--corner", "no corner")])
+def test_command_without_its_input_fails(tmp_path, drop, message):
+    arguments = {"--netlist": tmp_path / "cells.spice", "--header": tmp_path / "header.spice",
+                 "--workdir": tmp_path, "--corner": "tt", "--vdd": 2.5, "--vbe": 0.82}
+    arguments.pop(drop)
+    completed = run_command("--cell", "cml_dff_x1", *[item for pair in arguments.items() for item in pair])
     assert completed.returncode != 0
     assert message in completed.stderr
+
+
+def test_bench_against_the_liberty_tables(tmp_path):
+    print("window: the searches at 20 ps on the extracted flip-flop at tt against the entries of cml_tt.lib "
+          "at 10 and 40 ps")
+    tt = [corner for corner in characterize.read_corners() if corner.name == "tt"][0]
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(characterize.header(tt)) + "\n")
+    netlists = [item for path in built.extracted("cml_dff_x1", "cml_bias") for item in ("--netlist", path)]
+    completed = run_command("--cell", "cml_dff_x1", *netlists, "--header", header, "--workdir", tmp_path,
+                            "--corner", "tt", "--vdd", tt.vdd, "--vbe", tt.params["vbe"])
+    assert completed.returncode == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in completed.stdout.splitlines() if " = " in line)}
+
+    library = liberty.parse(built.liberty("tt")[0].read_text())
+    scale = liberty.unit(library, "time_unit") / 1e-12
+    slews = [value * scale for value in liberty.index(library, "constraint_template", "index_1")]
+    assert slews[0] < window.SLEW_PS < slews[-1]
+    pin = liberty.one(liberty.one(library, "cell", "cml_dff_x1"), "pin", "D")
+    compared = 0
+    for group in pin.get_groups("timing"):
+        kind = liberty.text(group, "timing_type").split("_")[0]
+        for name, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            entries = [value * scale for row in liberty.values(liberty.one(group, name)) for value in row]
+            bench = printed[f"{kind}_{edge}_ps"]
+            print(f"{kind} {edge}: bench {bench:.3f} ps, Liberty {min(entries):.3f} ps to {max(entries):.3f} ps")
+            assert min(entries) - STEP_PS <= bench <= max(entries) + STEP_PS
+            compared += 1
+    assert compared == 4
+    assert printed["setup_hold_ps"] == pytest.approx(printed["setup_ps"] + printed["hold_ps"], abs=0.002)

@@ -19,6 +19,6 @@ module cml_dff_x1 (D, D_N, CK, CK_N, Q, Q_N, VB);
   specify
     (CK => Q) = (14.575, 16.965);
     (CK => Q_N) = (14.617, 16.936);
-    $setuphold(posedge CK, D, 12.500, -5.000);
+    $setuphold(posedge CK, D, 12.500, -3.438);
   endspecify
 endmodule
