@@ -60,7 +60,7 @@ builds every cell from source into `build/`: the layouts from `cells/NAME/NAME.r
 | delay and slew | input slew 10, 20 and 40 ps by output load 5, 17 and 40 fF |
 | setup and hold of the latch and the flip-flop | CK slew 10 and 40 ps by D slew 10 and 40 ps |
 
-Every arc is measured single-ended on its own pin. A delay runs from the input's 50 % point to the output's 50 % point and a slew from 20 % to 80 %, each on that pin's settled levels in that run. The thresholds in the files are written the same way. Inputs are ramped between the levels that `signoff/cml.toml` gives each pin, and the differential partner moves the other way. Where another input picks the path (the selector), a table holds the slowest side state. Setup and hold are found by bisection in eight halvings of -40 ps to 40 ps, with the trials of each search in one ngspice process. A hold trial fails when an output that should stand moves by more than half its swing. The flip-flop has no defined state at its operating point, so each of its trials first clocks in the data's old level, and its outputs must stand from 100 ps before the capturing edge, after the dip that they show as the slave closes. Pin capacitance is the charge over swing at each edge, and the figure in the file is the geometric mean of its least and greatest value. A current-mode cell draws the same current whichever way it switches, so its power is given as `cell_leakage_power`, the cell's own static draw without the mirror's, and the files hold no `internal_power` tables.
+Every arc is measured single-ended on its own pin. A delay runs from the input's 50 % point to the output's 50 % point and a slew from 20 % to 80 %, each on that pin's settled levels in that run. The thresholds in the files are written the same way. Inputs are ramped between the levels that `signoff/cml.toml` gives each pin, and the differential partner moves the other way. Where another input picks the path (the selector), a table holds the slowest side state. Setup and hold are found by bisection in eight halvings of -40 ps to 40 ps, with the trials of each search in one ngspice process. A hold trial fails when an output that should stand moves by more than half its swing. The flip-flop has no defined state at its operating point, so each of its trials first clocks in the other value than the one that the capturing edge must take, as the sign-off's trials do, and the trial is judged by the value that Q ends at. Pin capacitance is the charge over swing at each edge, and the figure in the file is the geometric mean of its least and greatest value. A current-mode cell draws the same current whichever way it switches, so its power is given as `cell_leakage_power`, the cell's own static draw without the mirror's, and the files hold no `internal_power` tables.
 
 The files use the kit's units: 1 ns, 1 pF, 1 uA, 1 pW, 1 kohm and 1 V. OpenSTA takes the units of its commands from the first Liberty file that it reads, so a library in other units that is read first changes what every `set_load` or `set_input_transition` means, without a warning. With both files in the same units the order does not matter for the figures, but read the kit's file first all the same, as `doc/sta.tcl` does. Every output of a logic cell has a `max_capacitance` at the last load of its tables and every input a `max_transition` at the last input slew, so that STA reports a load or a slew beyond them instead of extrapolating. The bias pins (VB and IREF) carry no signal and have neither.
 
@@ -113,9 +113,9 @@ builds everything, runs the three template decks on every cell (`make decks`), t
 
 After a sign-off run, three commands write the generated documents from what the run left in `build/signoff/cml/`. `python3 -m cmlcells headroom` writes `doc/headroom.md` from the VCE tables of that run and of the corner sweep below (with `--no-sweep` the page says that no sweep was read), `python3 -m cmlcells datasheet` writes a page for every cell into `doc/datasheets/` from the run's report, its spec table and the Liberty files that it read, with a layout picture (PNG, drawn by KLayout) and a waveform (SVG) beside each page, and `python3 -m cmlcells kit` simulates the kit's sg13g2_buf_1, sg13g2_dlhq_1, sg13g2_mux2_1 and sg13g2_dfrbp_1 for their toggle rates and writes `doc/kit_comparison.md`. Each refuses a run whose inputs have changed since. The datasheet step also refuses a run whose corners or limits differ from the configuration, and a configuration file or cell table newer than the run's report. Commit the pages and pictures with the change that moved the figures.
 
-The spec benches in `benches/` and the toggle-rate search (`python3 -m cmlcells toggle`) print the swing, tail current, delay and maximum toggle rate of each cell, and signoff judges them against the specification's rows. The toggle rate is the highest frequency at which the output still swings 250 mV with the right sequence, found by bisection between 1 GHz and 200 GHz in 12 simulations. The simulations of one search run in one ngspice process, which sets each frequency with `alterparam` and `reset`, so that its start-up is paid once.
+The spec benches in `benches/` and the toggle-rate search (`python3 -m cmlcells toggle`) print the swing, tail current, delay and maximum toggle rate of each cell, and signoff judges them against the specification's rows. `python3 -m cmlcells window` searches the setup and hold of the flip-flop's D at 20 ps slews on the sign-off's netlist, with the characteriser's trials, and its row holds the larger setup of rising and falling D plus the larger hold. The toggle rate is the highest frequency at which the output still swings 250 mV with the right sequence, found by bisection between 1 GHz and 200 GHz in 12 simulations. The simulations of one search run in one ngspice process, which sets each frequency with `alterparam` and `reset`, so that its start-up is paid once.
 
-Two benches judge the cells together with their wiring. `bias_kick` puts eight cml_buf_x1 toggling in phase at 10 GHz and one quiet victim on one track fed by cml_bias, and `python3 -m cmlcells kick` reads the victim's tail ripple from the emitter resistor and again from the base ripple over RE + 1/gm, and fails when the two disagree by more than 25 %. The duty-cycle benches (`*_dcd.sp`) toggle one data input of each logic cell at 10 GHz and time the high and low halves of the differential output, and `tests/test_dcd.py` reads both benches' logs from the sign-off run and holds each DCD to twice the difference of the cell's falling and rising differential delays. `python3 -m cmlcells balance` (`make balance`) compares the extracted coupling of the two outputs of every pair, net by net, within 50 aF.
+Two benches judge the cells together with their wiring. `bias_kick` puts eight cml_buf_x1 toggling in phase at 10 GHz and one quiet victim on one track fed by cml_bias, and `python3 -m cmlcells kick` reads the victim's tail ripple from the emitter resistor and again from the base ripple over RE + 1/gm, and fails when the two disagree by more than 25 %. The duty-cycle benches (`*_dcd.sp`) toggle one data input of each logic cell at 10 GHz and time the high and low halves of the differential output, and `tests/test_dcd.py` reads both benches' logs from the sign-off run and holds each DCD to twice the difference of the cell's falling and rising differential delays. The flip-flop's bench runs CK at 20 GHz with D toggling at 10 GHz, so that Q toggles at 10 GHz, and its DCD is held to its CK to Q edges. `python3 -m cmlcells balance` (`make balance`) compares the extracted coupling of the two outputs of every pair, net by net, within 50 aF.
 
 `signoff/pending` holds every figure not yet met and every cell, bench, study and fault of the specification that is not built yet. CI prints it on every run. No release is cut while it holds a row.
 
