@@ -71,7 +71,7 @@ The levels of each corner are written as `input_voltage` and `output_voltage` gr
 
 ## Routed block
 
-`block/cml_block.v` is a half-rate 2:1 serialiser built from every logic cell of the library, 13 cells in all: cml_bias, four cml_buf_x1, two cml_ef_x1, five cml_latch_x1 and one cml_mux2_x1. The clock enters through a cml_buf_x1 and two cml_ef_x1 shift it to L1 for the latches and the selector. D0 and D1 each pass a cml_buf_x1 and a chain of latches, and the selector sends D1 of a pair while CK is high and then D0 while CK is low. The D0 chain has one latch more, so each selector input holds while it is selected. cml_bias feeds every tail. A cml_buf_x1 drives the output pair.
+`block/cml_block.v` is a half-rate 2:1 serialiser built from every logic cell of the library, 15 cells in all: cml_bias, four cml_buf_x1, four cml_ef_x1, five cml_latch_x1 and one cml_mux2_x1. The clock enters through a cml_buf_x1, three cml_ef_x1 shift it to L1 for the latches, two latch clocks to a follower, and a fourth shifts it for the selector. One follower for all five latch clocks drove about 55 fF, past the 40 fF at the end of its table. D0 and D1 each pass a cml_buf_x1 and a chain of latches, and the selector sends D1 of a pair while CK is high and then D0 while CK is low. The D0 chain has one latch more, so each selector input holds while it is selected. cml_bias feeds every tail. A cml_buf_x1 drives the output pair.
 
 | Port | Level | Function |
 |---|---|---|
@@ -81,7 +81,7 @@ The levels of each corner are written as `input_voltage` and `output_voltage` gr
 | IREF | current | 100 uA into the bias mirror |
 | VCC, VEE | supply | TopMetal1 straps |
 
-`make block` places and routes it with OpenROAD (`block/route.tcl`) into `build/block/` and merges the cells' GDS into the routed layout with KLayout (`block/merge.py`). The script lays three rows of 180 sites on a die of 197.76 µm by 138.36 µm, every second row flipped so that neighbouring rows share a rail, places the cells, closes every gap with fillers, and routes the signals on Metal2 to Metal5. The built `build/block/cml_block.def` holds 39 instances, the 13 cells and 26 fillers (twenty cml_fill_8, two cml_fill_4, three cml_fill_2 and one cml_fill_1). The rails are joined to vertical TopMetal1 straps by via stacks, one strap of each net every 10 um. The bias tracks of each row abut into one wire, and a Metal4 stripe joins the rows. signoff's `routed` check runs the kit's DRC and LVS on the merged GDS.
+`make block` places and routes it with OpenROAD (`block/route.tcl`) into `build/block/` and merges the cells' GDS into the routed layout with KLayout (`block/merge.py`). The script lays three rows of 180 sites on a die of 197.76 µm by 138.36 µm, every second row flipped so that neighbouring rows share a rail, places the cells, closes every gap with fillers, and routes the signals on Metal2 to Metal5. The built `build/block/cml_block.def` holds 32 instances, the 15 cells and 17 fillers (eleven cml_fill_8, five cml_fill_2 and one cml_fill_1). The rails are joined to vertical TopMetal1 straps by via stacks, one strap of each net every 10 um. The bias tracks of each row abut into one wire, and a Metal4 stripe joins the rows. signoff's `routed` check runs the kit's DRC and LVS on the merged GDS.
 
 Two checks of the project run on the block in `make test`:
 
@@ -139,7 +139,7 @@ The VCE bench solves -40 °C, 27 °C and 125 °C at both supply ends within each
 
 ## Release 1 status
 
-Release 1 is the bias mirror, the buffer, the follower, the latch, the selector and the four fillers, placed and routed in the block. Every spec row is met at tt and ss. It is not signed off yet, because two items stay open as tool problems, each with the project's own check in its place, and `signoff/pending` still lists the later cells, rows and views of the specification. The figures below come from one sign-off run, `signoff run signoff/cml.toml` of 2026-12-23 on `5e476b1` (verdict SIGNOFF OPEN), and from `make rails`, `make balance` and `make sweep` on the same commit. The datasheets name the same run.
+Release 1 is the bias mirror, the buffer, the follower, the latch, the selector and the four fillers, placed and routed in the block. Every spec row is met at tt and ss. It is not signed off yet, because two items stay open as tool problems, each with the project's own check in its place, and `signoff/pending` still lists the later cells, rows and views of the specification. The figures below come from one sign-off run, `signoff run signoff/cml.toml` of 2026-12-23 on `80f3450` (verdict SIGNOFF OPEN), and from `make rails`, `make balance`, `make sta` and `make sweep` on the same commit. The datasheets name the same run.
 
 | Item | Result |
 |---|---|
@@ -147,8 +147,9 @@ Release 1 is the bias mirror, the buffer, the follower, the latch, the selector 
 | abutment | pass: every pair of cells side by side in both flips, and above and below each cell with itself and a sample of the others |
 | LEF abstracts | 26 of 27 items pass. The antenna area of the latch's Q and Q_N is a tool row, and `tests/test_lef_antenna.py` checks it instead |
 | Liberty, arcs and logic | pass: 59, 312 and 34 items |
-| routed block | pass: 39 instances (13 cells and 26 fillers) on 197.76 um by 138.36 um, kit DRC and LVS clean |
-| rail segments | pass: worst 0.768 mA and 0.072 mV, against 0.9 mA and 5 mV |
+| routed block | pass: 32 instances (15 cells and 17 fillers) on 197.76 um by 138.36 um, kit DRC and LVS clean |
+| static timing of the block, CK at 20 GHz | pass: worst setup slack +2.5 ps and hold slack +14.6 ps, tightest load 39.0 fF (uckbuf Y_N) and slew 39.1 ps (umux D0_N) against 40 |
+| rail segments | pass: worst 0.768 mA and 0.138 mV, against 0.9 mA and 5 mV |
 | swing at tt and ss, -40 °C to 125 °C, 2.375 V to 2.625 V, each output | pass: 305.9 mV to 343.1 mV |
 | tail and follower currents, same points | pass: buffer 0.680 to 0.705 mA, latch 0.582 to 0.605 mA, selector 0.969 to 1.005 mA, follower 0.678 to 0.702 mA |
 | VB, the gate of the filter capacitors, same points | pass: 0.837 V to 1.019 V, against 1.2 V |
