@@ -29,7 +29,7 @@ command -v xschem >/dev/null || { echo "netlist.sh: xschem not found on PATH" >&
 [ -f "$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc" ] || \
     { echo "netlist.sh: kit xschemrc not found under $PDK_ROOT/ihp-sg13g2" >&2; exit 1; }
 
-# The project's xschemrc pins PDK to ihp-sg13g2 and sources the kit's, as it does for xschem started by hand
+# The project's xschemrc pins PDK to ihp-sg13g2 and sources the kit's, as it does for xschem started from the root
 rcfile="$root/xschemrc"
 
 # Check every cell before netlisting any

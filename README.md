@@ -31,7 +31,7 @@ python3 -m pip install pytest pytest-xdist pyyaml liberty-parser
 
 ### Tools
 
-Every tool but OpenROAD takes the kit from `$PDK_ROOT/ihp-sg13g2`. The Makefile exports `PDK=ihp-sg13g2` and `KLAYOUT_PATH` for every tool, so a shell whose `PDK` names another kit still builds the right thing. When you start a tool by hand, it needs the following.
+Every tool but OpenROAD takes the kit from `$PDK_ROOT/ihp-sg13g2`. The Makefile exports `PDK=ihp-sg13g2` and `KLAYOUT_PATH` for every tool, so a shell whose `PDK` names another kit still builds the right thing. When you start a tool outside the Makefile, it needs the following.
 
 | Tool | Needs |
 |---|---|
