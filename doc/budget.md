@@ -2,6 +2,26 @@
 
 CI must finish within 60 minutes, and the budget must close on a 2-core machine with 10 minutes to spare. Every step below was timed with `time` from a clean `build/`, once on the 8-core machine and once under `taskset -c 0,1`, in the order that `.ci/run` runs them.
 
+## Measured with the kit's units, the STA step and the fast-corner Liberty
+
+The Liberty files in the kit's units with their limits and level groups, `make sta` in `make test`, the fast-corner Liberty in `make sweep`, the datasheets with their pictures, and the block with three clock followers. Timed on 2026-12-23 on a clean clone of `29e6b5a` under `taskset -c 0,1`, one step after the other, in the order that `.ci/run` runs them. At the same time a whole `.ci/run` ran on another clean clone of the same commit under `taskset -c 6,7`, and two helpers' builds and simulations ran on four further cores.
+
+| Step | Command | 2 cores |
+|---|---|---|
+| layouts, netlists, extraction, LEF | `make -j2 netlists gds extract lef` | 18 s |
+| characterisation and Verilog | `make -j2 lib verilog` | 3 min 1 s |
+| routed block, OpenROAD and the GDS merge | `make block` | 4 s |
+| template decks | `make decks` | 6 s |
+| level, current, rail and balance checks | `make levels currents rails balance` | 1 s |
+| static timing of the block | `make sta` | 2 s |
+| sign-off | `signoff run signoff/cml.toml` | 8 min 14 s |
+| unit tests | `make unit` | 2 min 39 s |
+| total of the steps | | 14 min 25 s |
+| corner sweep with the fast-corner Liberty, outside CI | `make sweep` | 2 min 41 s |
+| whole `.ci/run` on a clean clone | `CI=true HOME=/nonexistent bash .ci/run` | 14 min 46 s on 2 cores |
+
+On 2 cores the sign-off's checks took, as it printed them: spec 456 s, arcs 93 s, logic 92 s, drc 68 s, routed 40 s, faults 38 s, abutment 38 s, lvs and pex 36 s each. The STA step costs 2 s. `make sweep` grew by the characterisation of `lib/cml_fast_cold.lib` at one corner, about 1 min 20 s. The whole `.ci/run` on 2 cores, the figure that the 60-minute bar is judged on, took 14 min 46 s with its set-up.
+
 ## Measured with one entry a cell and the shared readers
 
 The cell table as the one source of the sign-off cell entries, the one-way flow through `build/`, the rail check through OpenROAD's database, the level check through Yosys, Liberty through liberty-parser, one SPICE and wrdata reader and one bisection, one ngspice process a search, and the duty-cycle comparison reading the sign-off run's logs. Timed on 2026-12-23 on a clean clone of `bada4d4` under `taskset -c 0,1`, one step after the other, in the order that `.ci/run` runs them, which now puts the sign-off before the unit tests. The machine was loaded as for the rows below: a whole `.ci/run` on another clean clone under `taskset -c 2-5` and a sign-off run of another branch under `taskset -c 6,7` ran at the same time.
