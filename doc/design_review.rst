@@ -494,3 +494,21 @@ Changes during the build
      - With ``PDK=nokit`` the kit's xschemrc takes its models from ``$PDK_ROOT/nokit`` and stops at a Tcl_AppInit error, and xschem still exits 0.
      - A project ``xschemrc`` at the root sets PDK to ihp-sg13g2 and sources the kit's rc. ``scripts/netlist.sh`` uses it and fails on a Tcl_AppInit error.
      - ``tests/test_xschemrc.py`` (nokit in the environment and in a home rc gives the built netlist, the kit's rc alone shows the error, a missing ``PDK_ROOT``, a ``PDK_ROOT`` without the kit and a planted rc error each fail).
+   * - B50
+     - The flip-flop, the first Release 2 cell
+     - medium
+     - The characteriser knew latches only, and the VCE bench could hold one stored pair, where a master-slave cell stores two, one of them inside the cell.
+     - cml_dff_x1 is two latch cores on the template, master open while CK is low and slave while CK is high, each on its own 0.6 mA tail, the least that meets its rows. The characteriser writes an ``ff`` group with CK to Q arcs and setup and hold of D on the rising edge, and the VCE bench visits every state with master and slave each holding either value. In the sign-off run on ``97704aa`` its CK to Q is 15.88 ps at tt and 20.04 ps at ss (at most 30), setup plus hold 2.19 ps and 3.13 ps (at most 20), the clock rate with alternating data 26.18 GHz and 22.18 GHz (at least 20), the duty-cycle distortion 0.19 ps and 0.23 ps, the largest VCE 1.208 V, the swing 305.7 mV to 343.1 mV and each tail 0.582 mA to 0.602 mA.
+     - Spec rows ``dff_*`` at tt and ss, the checks ``liberty`` (70 items), ``arcs`` (369) and ``logic`` (42) of ``signoff run``, ``python3 -m cmlcells window`` for setup plus hold with the characteriser's trials, and the flip-flop's cases in ``tests/test_characterize.py``, ``tests/test_vce.py`` and ``tests/test_dcd.py``.
+   * - B51
+     - The flip-flop's input pins cannot be reached by the router
+     - high
+     - In a trial of the block with cml_dff_x1 as the D0 path's second and third latch, OpenROAD's detailed router stopped with DRT-0073, no access point for CK_N. Magic's ``lef write -hide`` draws one Metal3 obstruction over the bounding box of the cell's two inner Metal3 bars (11.17 um to 55.07 um by 9.85 um to 26.85 um), which covers D, D_N, CK and CK_N, and the Metal2 obstructions close round each pin at 0.21 um. The latch has no inner Metal3, so its pins stay open.
+     - Not fixed yet. The block does not place the flip-flop, which signoff's routed check reports and ``signoff/pending`` lists with this reason. Either the cell's inner Metal3 must stay clear of the band above its input pins or the abstract must carry that layer's obstruction shape by shape.
+     - The routed check's ``uses/cml_dff_x1`` item, open in ``signoff/pending``.
+   * - B52
+     - The divider's clock input is too heavy for one follower
+     - medium
+     - cml_div2_x1 divides 40 GHz at ss only at 2.3 mA a tail. In a trial of the block its CK input and wire loaded one cml_ef_x1 with 42 fF against the 40 fF at the end of the follower's table, and ``make balance`` found its Q 231.5 aF and QM 223.8 aF more coupled to VEE than their complements.
+     - The divider is not in the library yet. In the demonstrator the Cherry Hooper buffer drives it, and an x2 follower is the other way to drive it from L0.
+     - ``plan:cell:cml_div2_x1`` in ``signoff/pending``, with the measured values.
