@@ -137,8 +137,9 @@ def fixture_outliers(offsets, limit=FIXTURE_AGREEMENT):
 
 @pytest.fixture(scope="module")
 def checks():
-    built.extracted("cml_bias", "cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1")
-    return judge("fast_lib", FAST, ["cml_bias", "cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1"])
+    cells = ["cml_bias", "cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1", "cml_dff_x1"]
+    built.extracted(*cells)
+    return judge("fast_lib", FAST, cells)
 
 
 # The committed file
@@ -174,7 +175,7 @@ def test_fast_leakage_less_the_fixture(checks):
     offsets = leakage_offsets(checks["arcs"])
     for cell, offset in offsets.items():
         print(f"fast: {cell} ngspice less Liberty leakage {offset * 1e-6:.2f} uW")
-    assert set(offsets) == {"cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1"}
+    assert set(offsets) == {"cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1", "cml_dff_x1"}
     assert fixture_outliers(offsets) == []
 
 

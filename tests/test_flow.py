@@ -201,7 +201,7 @@ def test_characterised_area_follows_the_built_abstract(tmp_path):
     shutil.copytree(ROOT / "lef", tmp_path / "lef")
     folder = tmp_path / "build" / "lef"
     folder.mkdir(parents=True)
-    for path in built.abstracts("cml_bias", "cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1"):
+    for path in built.abstracts("cml_bias", "cml_buf_x1", "cml_ef_x1", "cml_latch_x1", "cml_mux2_x1", "cml_dff_x1"):
         shutil.copy(path, folder)
 
     # Widen the built buffer by two sites

@@ -129,7 +129,9 @@ def test_flipflop_energy_of_the_kit_tables():
 
     # Q_N is read at 1 fF whatever the load, the first point of its grid, where the table's entry stands
     [q_n] = [event for event in pair.events if event.pin == "Q_N" and event.edge == "rise"]
-    table = liberty.one(liberty.one(kit.pin(library, cell, "Q_N"), "internal_power"), "rise_power")
+    [group] = [item for item in kit.pin(library, cell, "Q_N").get_groups("internal_power")
+               if liberty.text(item, "related_pin") == "CLK"]
+    table = liberty.one(group, "rise_power")
     assert kit.grid(library, table, "index_2")[0] * library.capacitance == pytest.approx(1e-15)
     wanted = kit.lookup(library, table, kit.SLEW, 1e-15) * library.capacitance * library.voltage ** 2
     assert kit.energy(library, cell, q_n, kit.SLEW, 40e-15) == pytest.approx(wanted, rel=1e-12)
