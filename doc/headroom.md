@@ -4,7 +4,7 @@ Every npn13G2 of the library must stay at or below the specification's DC collec
 
 The least VCE shows how far a device is from saturation. A device that carries no current, such as a data device of a latch in hold, may sit lower without harm.
 
-The tables were printed by the VCE bench in the sign-off run `signoff run signoff/cml.toml` of 2026-12-23 (run folder `build/signoff/cml`, verdict OPEN), on the sources of `51e0200`, whose files equal those that the run read. This page is generated from them by `python3 -m cmlcells headroom`.
+The tables were printed by the VCE bench in the sign-off run `signoff run signoff/cml.toml` of 2026-12-23 (run folder `build/signoff/cml`, verdict OPEN), on the sources of `417a299`, whose files equal those that the run read. This page is generated from them by `python3 -m cmlcells headroom`.
 
 ## Summary
 
@@ -20,10 +20,12 @@ The tables were printed by the VCE bench in the sign-off run `signoff run signof
 | cml_latch_x1 | ss | 1.2089 | XQC2 | D=1 CK=1, -40 °C, VCC 2.375 V | 0.1219 | XQD2 | D=1 CK=0 Q=0, 125 °C, VCC 2.625 V |
 | cml_mux2_x1 | tt | 1.2006 | XQS1 | D0=1 D1=0 S=0, -40 °C, VCC 2.375 V | 0.1679 | XQ12 | D0=0 D1=1 S=0, 125 °C, VCC 2.625 V |
 | cml_mux2_x1 | ss | 1.2095 | XQS1 | D0=1 D1=0 S=0, -40 °C, VCC 2.375 V | 0.1613 | XQ12 | D0=0 D1=1 S=0, 125 °C, VCC 2.625 V |
+| cml_dff_x1 | tt | 1.2035 | XQC3 | D=1 CK=0 Q=0, -40 °C, VCC 2.375 V | 0.1337 | XQD4 | D=1 CK=0 Q=0, 125 °C, VCC 2.625 V |
+| cml_dff_x1 | ss | 1.2082 | XQC1 | D=1 CK=1 QM=0, -40 °C, VCC 2.375 V | 0.1227 | XQD2 | D=1 CK=1 QM=0, 125 °C, VCC 2.625 V |
 
 ## Corner sweep
 
-The corner sweep (`make sweep`) runs the same VCE bench and the swing and current benches at the corners below, each chosen for the extreme that it reaches. The VCE bench solves -40 °C, 27 °C and 125 °C at 2.375 V and 2.625 V within every corner's models, so corners that share their models give the same VCE. The figures were read from the sign-off run `signoff run signoff/sweep.toml --only spec` of 2026-12-23 (run folder `build/signoff/sweep`, verdict PARTIAL, spec check pass), on the sources of `51e0200`, whose files equal those that the run read. The verdict of a run of one check is PARTIAL at best, and the spec check's status is the sweep's result.
+The corner sweep (`make sweep`) runs the same VCE bench and the swing and current benches at the corners below, each chosen for the extreme that it reaches. The VCE bench solves -40 °C, 27 °C and 125 °C at 2.375 V and 2.625 V within every corner's models, so corners that share their models give the same VCE. The figures were read from the sign-off run `signoff run signoff/sweep.toml --only spec` of 2026-12-23 (run folder `build/signoff/sweep`, verdict PARTIAL, spec check pass), on the sources of `417a299`, whose files equal those that the run read. The verdict of a run of one check is PARTIAL at best, and the spec check's status is the sweep's result.
 
 | Corner | HBT | Resistors | Temperature (°C) | VCC (V) |
 |---|---|---|---|---|
@@ -159,3 +161,41 @@ Each figure is the least and the largest over the corners of every row that the 
 | XQ01 | 0.9439 | D0=0 D1=0 S=0, -40 °C, VCC 2.625 V | 0.1613 | D0=0 D1=1 S=1, 125 °C, VCC 2.625 V |
 | XQ11 | 0.9439 | D0=0 D1=0 S=1, -40 °C, VCC 2.625 V | 0.1613 | D0=1 D1=0 S=0, 125 °C, VCC 2.625 V |
 | XQ02 | 0.9439 | D0=1 D1=1 S=0, -40 °C, VCC 2.625 V | 0.1613 | D0=1 D1=0 S=1, 125 °C, VCC 2.625 V |
+
+## cml_dff_x1 at tt
+
+| Device | Largest VCE (V) | At | Least VCE (V) | At |
+|---|---|---|---|---|
+| XQD2 | 0.9057 | D=1 CK=0 Q=1, -40 °C, VCC 2.625 V | 0.1344 | D=1 CK=1 QM=0, 125 °C, VCC 2.625 V |
+| XQT1 | 0.9743 | D=1 CK=0 Q=1, 125 °C, VCC 2.625 V | 0.4434 | D=1 CK=1 QM=0, -40 °C, VCC 2.375 V |
+| XQD4 | 0.9062 | D=0 CK=1 QM=1, -40 °C, VCC 2.625 V | 0.1337 | D=1 CK=0 Q=0, 125 °C, VCC 2.625 V |
+| XQC1 | 1.2005 | D=0 CK=1 QM=1, -40 °C, VCC 2.375 V | 0.7338 | D=1 CK=0 Q=1, 125 °C, VCC 2.625 V |
+| XQH3 | 0.9057 | D=0 CK=0 Q=0, -40 °C, VCC 2.625 V | 0.1347 | D=1 CK=1 QM=1, 125 °C, VCC 2.625 V |
+| XQC3 | 1.2035 | D=1 CK=0 Q=0, -40 °C, VCC 2.375 V | 0.7321 | D=1 CK=1 QM=0, 125 °C, VCC 2.625 V |
+| XQC2 | 1.2031 | D=1 CK=0 Q=0, -40 °C, VCC 2.375 V | 0.7321 | D=0 CK=1 QM=1, 125 °C, VCC 2.625 V |
+| XQH1 | 0.9057 | D=1 CK=1 QM=0, -40 °C, VCC 2.625 V | 0.1346 | D=1 CK=0 Q=1, 125 °C, VCC 2.625 V |
+| XQT2 | 0.9743 | D=1 CK=0 Q=1, 125 °C, VCC 2.625 V | 0.4434 | D=1 CK=1 QM=0, -40 °C, VCC 2.375 V |
+| XQC4 | 1.2031 | D=0 CK=1 QM=1, -40 °C, VCC 2.375 V | 0.7329 | D=1 CK=0 Q=0, 125 °C, VCC 2.625 V |
+| XQD1 | 0.9057 | D=0 CK=0 Q=0, -40 °C, VCC 2.625 V | 0.1344 | D=0 CK=1 QM=1, 125 °C, VCC 2.625 V |
+| XQH4 | 0.9057 | D=1 CK=0 Q=1, -40 °C, VCC 2.625 V | 0.1348 | D=0 CK=1 QM=0, 125 °C, VCC 2.625 V |
+| XQH2 | 0.9057 | D=0 CK=1 QM=1, -40 °C, VCC 2.625 V | 0.1347 | D=0 CK=0 Q=0, 125 °C, VCC 2.625 V |
+| XQD3 | 0.9062 | D=1 CK=1 QM=0, -40 °C, VCC 2.625 V | 0.1337 | D=0 CK=0 Q=1, 125 °C, VCC 2.625 V |
+
+## cml_dff_x1 at ss
+
+| Device | Largest VCE (V) | At | Least VCE (V) | At |
+|---|---|---|---|---|
+| XQD2 | 0.9174 | D=1 CK=0 Q=1, -40 °C, VCC 2.625 V | 0.1227 | D=1 CK=1 QM=0, 125 °C, VCC 2.625 V |
+| XQT1 | 0.9341 | D=0 CK=0 Q=0, 125 °C, VCC 2.625 V | 0.4105 | D=1 CK=1 QM=1, -40 °C, VCC 2.375 V |
+| XQD4 | 0.9183 | D=1 CK=1 QM=1, -40 °C, VCC 2.625 V | 0.1266 | D=1 CK=0 Q=0, 125 °C, VCC 2.625 V |
+| XQC1 | 1.2082 | D=1 CK=1 QM=0, -40 °C, VCC 2.375 V | 0.7471 | D=1 CK=0 Q=1, 125 °C, VCC 2.625 V |
+| XQH3 | 0.9174 | D=1 CK=0 Q=0, -40 °C, VCC 2.625 V | 0.1271 | D=1 CK=1 QM=1, 125 °C, VCC 2.625 V |
+| XQC3 | 1.2044 | D=0 CK=0 Q=1, -40 °C, VCC 2.375 V | 0.7441 | D=0 CK=1 QM=1, 125 °C, VCC 2.625 V |
+| XQC2 | 1.2049 | D=0 CK=0 Q=1, -40 °C, VCC 2.375 V | 0.7441 | D=0 CK=1 QM=1, 125 °C, VCC 2.625 V |
+| XQH1 | 0.9174 | D=1 CK=1 QM=0, -40 °C, VCC 2.625 V | 0.1270 | D=1 CK=0 Q=0, 125 °C, VCC 2.625 V |
+| XQT2 | 0.9341 | D=0 CK=0 Q=0, 125 °C, VCC 2.625 V | 0.4105 | D=1 CK=1 QM=1, -40 °C, VCC 2.375 V |
+| XQC4 | 1.2049 | D=1 CK=1 QM=0, -40 °C, VCC 2.375 V | 0.7455 | D=1 CK=0 Q=0, 125 °C, VCC 2.625 V |
+| XQD1 | 0.9174 | D=0 CK=0 Q=0, -40 °C, VCC 2.625 V | 0.1228 | D=0 CK=1 QM=1, 125 °C, VCC 2.625 V |
+| XQH4 | 0.9174 | D=1 CK=0 Q=1, -40 °C, VCC 2.625 V | 0.1269 | D=0 CK=1 QM=0, 125 °C, VCC 2.625 V |
+| XQH2 | 0.9174 | D=1 CK=1 QM=1, -40 °C, VCC 2.625 V | 0.1268 | D=0 CK=0 Q=1, 125 °C, VCC 2.625 V |
+| XQD3 | 0.9183 | D=1 CK=1 QM=0, -40 °C, VCC 2.625 V | 0.1264 | D=0 CK=0 Q=1, 125 °C, VCC 2.625 V |
