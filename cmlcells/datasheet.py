@@ -13,9 +13,9 @@ import zlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cmlcells import config, liberty, table
+from cmlcells import characterize, config, liberty, table
 from cmlcells.runs import RunError, check_inputs, read_spec_table, source_version
-from cmlcells.spice import SpiceError, read_wrdata
+from cmlcells.spice import SpiceError
 from cmlcells.vce import evaluate
 
 PROJECT = Path(__file__).resolve().parent.parent
@@ -475,19 +475,12 @@ def flat_points(points):
     return kept
 
 
-def read_columns(path, scale_time=1.0):
-    """Columns of an ngspice wrdata file with its vector names in the first line."""
+def read_columns(path):
+    """Columns of an ngspice wrdata file by vector name, time in ps."""
     try:
-        text = Path(path).read_text()
-    except OSError:
-        raise DatasheetError(f"no waveform {path}") from None
-    try:
-        names, rows = read_wrdata(text)
+        return characterize.read_columns(path)
     except SpiceError as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    columns = {name: list(values) for name, values in zip(names, zip(*rows))}
-    columns["time"] = [time * scale_time for time in columns["time"]]
-    return columns
+        raise DatasheetError(str(error)) from None
 
 
 def wave_run(entry, folder, slews, loads):
@@ -974,7 +967,7 @@ def wave_for(cell, entry, context, run, out):
         return None
     if not entry.get("liberty"):
         source = Path(run) / "spec" / "bias_kick" / "tt" / "bias_kick.dat"
-        columns = read_columns(source, 1e12)
+        columns = read_columns(source)
         current = [value * 1e3 for value in columns.get("i(vvic)", [])]
         output = columns.get("v(y1)", [])
         if not current or not output:
@@ -996,7 +989,7 @@ def wave_for(cell, entry, context, run, out):
     if source.is_file() and source.stat().st_mtime > library.path.stat().st_mtime:
         raise DatasheetError(f"{source} is newer than {library.path}: it is not from the characterisation that the "
                              f"run read")
-    columns = read_columns(source, 1e12)
+    columns = read_columns(source)
     draw_wave(columns["time"], logic_panels(columns, entry), out, f"from {source.relative_to(PROJECT)}")
     return (f"{shows}, at tt with {WAVE_SLEW_PS:g} ps input slews and {WAVE_LOAD_FF:g} fF on each output, from the "
             f"characterisation run that wrote {library.path.relative_to(PROJECT)} "
