@@ -2,6 +2,17 @@
 
 CI must finish within 60 minutes, and the budget must close on a 2-core machine with 10 minutes to spare. Every step below was timed with `time` from a clean `build/`, once on the 8-core machine and once under `taskset -c 0,1`, in the order that `.ci/run` runs them.
 
+## Measured with the flip-flop
+
+cml_dff_x1 in the library (not yet in the block), timed on 2026-12-23 in a working tree of `97704aa` under `taskset -c 0,1,6,7` (4 cores), while two helpers' builds and simulations ran on the other four cores. These are 4-core figures; the 2-core steps of this cell are not timed yet.
+
+| Step | Command | 4 cores |
+|---|---|---|
+| sign-off | `signoff run signoff/cml.toml` | spec 397 s, arcs 231 s, logic 51 s, faults 48 s, abutment 26 s, drc 22 s, lvs and pex 13 s each, routed 7 s, as it printed them |
+| unit tests | `make unit` | 2 min 9 s |
+
+The arcs check grew from 93 s to 231 s with the flip-flop's 57 items, most of them its setup and hold trials at both corners, and the spec check by its eight rows, of which the toggle search and the window search take most.
+
 ## Measured with the kit's units, the STA step and the fast-corner Liberty
 
 The Liberty files in the kit's units with their limits and level groups, `make sta` in `make test`, the fast-corner Liberty in `make sweep`, the datasheets with their pictures, and the block with three clock followers. Timed on 2026-12-23 on a clean clone of `29e6b5a` under `taskset -c 0,1`, one step after the other, in the order that `.ci/run` runs them. At the same time a whole `.ci/run` ran on another clean clone of the same commit under `taskset -c 6,7`, and two helpers' builds and simulations ran on four further cores.
