@@ -512,3 +512,21 @@ Changes during the build
      - cml_div2_x1 divides 40 GHz at ss only at 2.3 mA a tail. In a trial of the block its CK input and wire loaded one cml_ef_x1 with 42 fF against the 40 fF at the end of the follower's table, and ``make balance`` found its Q 231.5 aF and QM 223.8 aF more coupled to VEE than their complements.
      - The divider is not in the library yet. In the demonstrator the Cherry Hooper buffer drives it, and an x2 follower is the other way to drive it from L0.
      - ``plan:cell:cml_div2_x1`` in ``signoff/pending``, with the measured values.
+   * - B53
+     - The flip-flop's hold trial let its outputs stand
+     - medium
+     - The slave switching at the capturing edge couples back into the master through its data pair, and a hold trial that did not store the other value first read the ss hold about 2 ps off the arcs check's.
+     - Each hold trial of a flip-flop first stores the other value, as the arcs check's trials do.
+     - Check ``arcs`` (369 items) and ``tests/test_characterize.py``.
+   * - B54
+     - Setup plus hold read from the Liberty file alone
+     - low
+     - signoff refuses a command bench that never reads the sign-off netlist, and a figure read from the Liberty tables has no simulation of its own.
+     - ``python3 -m cmlcells window`` runs the characteriser's setup and hold searches at 20 ps slews on the sign-off netlist, and its row takes the larger setup of rising and falling D plus the larger hold. A direct transient at tt captures at the Liberty's 10.94 ps setup and misses 30 % short of it.
+     - Spec row ``dff_setup_hold`` and ``tests/test_window.py``.
+   * - B55
+     - The flip-flop's inner hold bases faced each other across the gap of its cores
+     - low
+     - With the two latch cores 0 to 4 sites apart, the slave's Q hold base coupled to the master's QM_N, and Q and Q_N came 43 aF or more apart.
+     - The cores sit five sites apart, where the worst pair is 10.4 aF.
+     - ``make balance``.

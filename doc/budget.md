@@ -4,7 +4,7 @@ CI must finish within 60 minutes, and the budget must close on a 2-core machine 
 
 ## Measured with the flip-flop
 
-cml_dff_x1 in the library (not yet in the block), timed on 2026-12-23 in a working tree of `97704aa` under `taskset -c 0,1,6,7` (4 cores), while two helpers' builds and simulations ran on the other four cores. These are 4-core figures; the 2-core steps of this cell are not timed yet.
+cml_dff_x1 in the library (not yet in the block), timed on 2026-12-23 in a working tree of `97704aa` under `taskset -c 0,1,6,7` (4 cores), while two helpers' builds and simulations ran on the other four cores. On the flip-flop's branch under `taskset -c 2,3` (2 cores), with the machine shared as here, `make lib` took 7 min 52 s, the sign-off 13 min 46 s, `make sweep` 4 min 20 s, `python3 -m cmlcells kit` 3 min 8 s and the unit tests 4 min 20 s. The characterisation is now at its 8-minute row of the projection before the divider is added, and the sign-off at 13 min 46 s is half of the 26 minutes projected for Release 2 with two of its six cells in.
 
 | Step | Command | 4 cores |
 |---|---|---|
