@@ -509,7 +509,7 @@ Changes during the build
    * - B52
      - The divider's clock input is too heavy for one follower
      - medium
-     - cml_div2_x1 divides 40 GHz at ss only at 2.3 mA a tail. In a trial of the block its CK input and wire loaded one cml_ef_x1 with 42 fF against the 40 fF at the end of the follower's table, and ``make balance`` found its Q 231.5 aF and QM 223.8 aF more coupled to VEE than their complements.
+     - cml_div2_x1 divides 40 GHz at ss only at 2.3 mA a tail (40.64 GHz; 39.6 GHz at 2.2 mA). In a trial of the block its CK input and wire loaded one cml_ef_x1 with 42 fF against the 40 fF at the end of the follower's table, and ``make balance`` found its Q and QM about 224 aF more coupled to VEE than their complements, about 150 aF of it from the outer risers of the channel that joins its two latches. The two-emitter hold clock device that stops a 1 GHz sine from adding edges slows its free-running frequency to 8.3 GHz at tt, so the second method of the dividing range is missed.
      - The divider is not in the library yet. In the demonstrator the Cherry Hooper buffer drives it, and an x2 follower is the other way to drive it from L0.
      - ``plan:cell:cml_div2_x1`` in ``signoff/pending``, with the measured values.
    * - B53
