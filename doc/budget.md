@@ -11,6 +11,8 @@ cml_dff_x1 in the library (not yet in the block), timed on 2026-12-23 in a worki
 | sign-off | `signoff run signoff/cml.toml` | spec 397 s, arcs 231 s, logic 51 s, faults 48 s, abutment 26 s, drc 22 s, lvs and pex 13 s each, routed 7 s, as it printed them |
 | unit tests | `make unit` | 2 min 9 s |
 
+A whole `.ci/run` on a clean clone of `28c1967`, with the flip-flop in, took 9 min 43 s on 8 cores (`taskset -c 0-7`, nothing else running), its unit tests 1 min 41 s of it.
+
 The arcs check grew from 93 s to 231 s with the flip-flop's 57 items, most of them its setup and hold trials at both corners, and the spec check by its eight rows, of which the toggle search and the window search take most.
 
 ## Measured with the kit's units, the STA step and the fast-corner Liberty
