@@ -61,13 +61,21 @@ def plans(table=None):
         if given is None:
             continue
         try:
-            pins = {key: tuple(given[key]) for key in ("input", "output", "load_pins")}
-            data = tuple(given["data"]) if "data" in given else None
+            lists = {key: given[key] for key in ("input", "output", "load_pins")} | \
+                ({"data": given["data"]} if "data" in given else {})
+            if not all(isinstance(value, list) for value in lists.values()):
+                raise ValueError("a pin pair is not a list of two pins")
+            pins = {key: tuple(value) for key, value in lists.items() if key != "data"}
+            data = tuple(lists["data"]) if "data" in lists else None
             held = dict(given.get("held") or {})
             if not all(isinstance(value, bool) for value in held.values()):
                 raise ValueError("a held pin is not true or false")
             if any(len(pair) != 2 for pair in [*pins.values(), *([data] if data else [])]):
                 raise ValueError("a pin pair is not two pins")
+            ports = entry.get("ports") or []
+            unknown = [pin for pin in [*pins["input"], *pins["output"], *(data or ()), *held] if pin not in ports]
+            if unknown:
+                raise ValueError(f"{', '.join(map(str, unknown))} not among the ports")
             found[name] = Plan(pins["input"], pins["output"], str(given["load"]), pins["load_pins"], held, data)
         except (KeyError, TypeError, ValueError, AttributeError) as error:
             raise SpiceError(f"cell table: {name} has a garbled toggle plan ({error})") from None

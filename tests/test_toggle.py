@@ -148,7 +148,10 @@ def test_plans_come_from_the_cell_table():
     (lambda plan: plan.pop("load"), "garbled toggle plan"),
     (lambda plan: plan.update(input=["CK"]), "not two pins"),
     (lambda plan: plan.update(held={"D0": "low"}), "not true or false"),
-    (lambda plan: plan.update(data=7), "garbled toggle plan"),
+    (lambda plan: plan.update(data=7), "not a list of two pins"),
+    (lambda plan: plan.update(input="CK"), "not a list of two pins"),
+    (lambda plan: plan.update(output=["Q", "QX"]), "QX not among the ports"),
+    (lambda plan: plan.update(held={"DX": True}), "DX not among the ports"),
 ])
 def test_garbled_plan_fails(tmp_path, change, message):
     import yaml
