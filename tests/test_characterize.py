@@ -2,6 +2,7 @@
 
 import dataclasses
 import math
+import re
 
 import pytest
 
@@ -735,6 +736,42 @@ def test_bias_pin_capacitance_against_a_step(tmp_path):
     from_step = charge * 1e3 / 10e-3
     print(f"AC {from_ac:.2f} fF, step {from_step:.2f} fF")
     assert from_step == pytest.approx(from_ac, rel=0.2)
+
+
+# Second method of the mirror power
+
+def test_mirror_power_against_the_current_returned_to_vee(tmp_path):
+    print("mirror power: cml_bias at tt from the characteriser against VCC times the current returned to VEE")
+    cells = {cell.name: cell for cell in ch.read_cells()}
+    cell = cells[ch.MIRROR]
+    tt = [item for item in ch.read_corners() if item.name == "tt"][0]
+    reported = ch.mirror_power_job(ch.Job("mirror", cell, tt, tmp_path / "power", "power"))["power"][0][1]
+
+    # Feed the reference from VCC and read what leaves the cell at VEE
+    lines = [f"* {cell.name} current returned to VEE"] + ch.header(tt) + ch.netlist_includes(cell)
+    lines += [f"xdut {' '.join(port.lower() for port in cell.ports)} {cell.name}",
+              f"vvcc vcc 0 {tt.vdd:g}", "vvee vee 0 0", "iref vcc iref dc 100u"]
+    lines += [ch.OPTIONS, ".control", "set num_threads=1", "op", "let returned = i(vvee)", "print returned",
+              "let pinned = v(iref)", "print pinned", "quit", ".endc", ".end", ""]
+    output = ch.run_ngspice(tmp_path / "returned", "\n".join(lines))
+    printed = dict(re.findall(r"(?m)^(returned|pinned) = (\S+)\s*$", output))
+    returned, pinned = float(printed["returned"]), float(printed["pinned"])
+
+    # Every current that enters at VCC or IREF leaves at VEE, and the reference's own drop
+    # from VCC to IREF is spent outside the cell
+    from_vee = (tt.vdd * returned - (tt.vdd - pinned) * 100e-6) * 1e6
+    print(f"I(VEE) {returned * 1e6:.2f} uA, V(IREF) {pinned:.4f} V: characteriser {reported:.2f} uW, "
+          f"from I(VEE) {from_vee:.2f} uW")
+    assert reported == pytest.approx(from_vee, rel=2e-3)
+
+
+def test_mirror_power_without_its_netlist_fails(tmp_path):
+    print("mirror power: a folder without the extracted cml_bias is refused")
+    cells = {cell.name: cell for cell in ch.read_cells()}
+    tt = [item for item in ch.read_corners() if item.name == "tt"][0]
+    job = ch.Job("mirror", cells[ch.MIRROR], tt, tmp_path / "power", "power", extracted=tmp_path / "empty")
+    with pytest.raises(SpiceError, match="no extracted netlist"):
+        ch.mirror_power_job(job)
 
 
 def test_liberty_continuation_and_early_end():
