@@ -845,12 +845,19 @@ def capacitance_job(job):
 
 
 def mirror_power_job(job):
+    """Static power that enters the mirror at VCC and IREF, in uW, with VB unloaded.
+
+    The cell's VCC is on a supply of its own, apart from the one that feeds the reference,
+    so the reference current is counted once, at IREF.
+    """
     cell, corner = job.cell, job.corner
     lines = [f"* {cell.name} power at {corner.name}"] + header(corner) + netlist_includes(cell, job.extracted)
-    lines.append(f"xdut {' '.join(port.lower() for port in cell.ports)} {cell.name}")
-    lines += [f"vvcc vcc 0 {corner.vdd:g}", "vvee vee 0 0", "iref vcc iref dc 100u"]
+    nodes = ["vccd" if port == "VCC" else port.lower() for port in cell.ports]
+    lines.append(f"xdut {' '.join(nodes)} {cell.name}")
+    lines += [f"vvccd vccd 0 {corner.vdd:g}", f"vvcc vcc 0 {corner.vdd:g}", "vvee vee 0 0",
+              "iref vcc iref dc 100u"]
     lines += [OPTIONS, ".control", "set num_threads=1", "op",
-              f"let power = -{corner.vdd:g}*i(vvcc) + v(iref)*100u", "print power", "quit", ".endc", ".end", ""]
+              f"let power = -{corner.vdd:g}*i(vvccd) + v(iref)*100u", "print power", "quit", ".endc", ".end", ""]
     output = run_ngspice(job.folder, "\n".join(lines))
     for line in output.splitlines():
         tokens = line.replace("=", " ").split()

@@ -868,9 +868,10 @@ def power_section(cell, entry, context, area):
                       "current whichever way it switches, so the Liberty files hold no internal_power tables, and the "
                       "power of a block is the sum of its instances.", ""]
     else:
-        lines += ["", f"The static power is the mirror's own draw from VCC and from the {context.reference_ua:g} µA "
-                      f"reference at IREF, with VB unloaded. A block carries it once, beside the power of its "
-                      f"cells.", ""]
+        lines += ["", f"The static power is the power that enters the mirror at its pins with VB unloaded, which is "
+                      f"its own draw from VCC plus the {context.reference_ua:g} µA reference times the voltage at "
+                      f"IREF. The drop of the reference source from VCC to IREF is spent outside the cell. A block "
+                      f"carries the mirror once, beside the power of its cells.", ""]
     return lines
 
 

@@ -530,3 +530,9 @@ Changes during the build
      - With the two latch cores 0 to 4 sites apart, the slave's Q hold base coupled to the master's QM_N, and Q and Q_N came 43 aF or more apart.
      - The cores sit five sites apart, where the worst pair is 10.4 aF.
      - ``make balance``.
+   * - B56
+     - Mirror power counted the reference twice
+     - low
+     - The power run fed IREF from VCC, then added V(IREF) times 100 µA.
+     - The mirror's VCC gets its own supply in that run.
+     - ``tests/test_characterize.py``, against VCC times I(VEE).
