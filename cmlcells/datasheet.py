@@ -755,7 +755,8 @@ def conditions_section(cell, entry, context):
     lines += [" ".join(paragraph), "",
               "The figures under Performance are the project's benches on the extracted netlist, each output driving "
               "the reference load of its level: one cml_buf_x1 input and 10 fF for L0, and the CK input of a biased "
-              "cml_latch_x1 and 10 fF for L1.", ""]
+              "cml_latch_x1 and 10 fF for L1. The maximum toggle rate is found with ideal sine sources on the input "
+              "pins, with no source resistance.", ""]
     return lines
 
 
@@ -812,6 +813,14 @@ def constraint_section(cell, context):
     return lines
 
 
+# Rows whose figure a user can miss in a block, with the reason
+ROW_NOTES = {
+    "ef_toggle": "The maximum toggle rate of cml_ef_x1 holds for ideal sine sources on A and A_N. A follower has no "
+                 "gain, so the resistance of its source with its input capacitance cuts the output swing, and fed "
+                 "through the output resistance of a cml_buf_x1, cml_ef_x1 fails its row ({limit} {unit}) at ss.",
+}
+
+
 def performance_section(cell, entry, context):
     prefix = entry.get("rows")
     rows = cell_rows(context.rows, prefix) if prefix else []
@@ -828,7 +837,9 @@ def performance_section(cell, entry, context):
                           + [corner_text(corners.get(name)) for name in names]
                           + [row.get("unit", ""), status_text(context.status.get(row["name"]))])
     lines += markdown_table(["Figure", "Limit"] + names + ["Unit", "Status"], table_rows)
-    return lines + [""]
+    notes = [ROW_NOTES[row["name"]].format(limit=limit_text(row), unit=row.get("unit", ""))
+             for row in rows if row["name"] in ROW_NOTES]
+    return lines + [""] + [line for note in notes for line in (note, "")]
 
 
 def area_figures(cell, context, lef):

@@ -536,3 +536,9 @@ Changes during the build
      - The power run fed IREF from VCC, then added V(IREF) times 100 µA.
      - The mirror's VCC gets its own supply in that run.
      - ``tests/test_characterize.py``, against VCC times I(VEE).
+   * - B57
+     - No page said that toggle rates come from ideal sine sources
+     - low
+     - Fed through a cml_buf_x1's output resistance, cml_ef_x1 fails its 40 GHz row at ss.
+     - Every page and the README say so, beside the follower's figures too.
+     - The pages that ``python3 -m cmlcells datasheet`` writes.

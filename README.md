@@ -113,7 +113,7 @@ builds everything, runs the three template decks on every cell (`make decks`), t
 
 After a sign-off run, three commands write the generated documents from what the run left in `build/signoff/cml/`. `python3 -m cmlcells headroom` writes `doc/headroom.md` from the VCE tables of that run and of the corner sweep below (with `--no-sweep` the page says that no sweep was read), `python3 -m cmlcells datasheet` writes a page for every cell into `doc/datasheets/` from the run's report, its spec table and the Liberty files that it read, with a layout picture (PNG, drawn by KLayout) and a waveform (SVG) beside each page, and `python3 -m cmlcells kit` simulates the kit's sg13g2_buf_1, sg13g2_dlhq_1, sg13g2_mux2_1 and sg13g2_dfrbp_1 for their toggle rates and writes `doc/kit_comparison.md`. Each refuses a run whose inputs have changed since. The datasheet step also refuses a run whose corners or limits differ from the configuration, and a configuration file or cell table newer than the run's report. Commit the pages and pictures with the change that moved the figures.
 
-The spec benches in `benches/` and the toggle-rate search (`python3 -m cmlcells toggle`) print the swing, tail current, delay and maximum toggle rate of each cell, and signoff judges them against the specification's rows. `python3 -m cmlcells window` searches the setup and hold of the flip-flop's D at 20 ps slews on the sign-off's netlist, with the characteriser's trials, and its row holds the larger setup of rising and falling D plus the larger hold. The toggle rate is the highest frequency at which the output still swings 250 mV with the right sequence, found by bisection between 1 GHz and 200 GHz in 12 simulations. The simulations of one search run in one ngspice process, which sets each frequency with `alterparam` and `reset`, so that its start-up is paid once.
+The spec benches in `benches/` and the toggle-rate search (`python3 -m cmlcells toggle`) print the swing, tail current, delay and maximum toggle rate of each cell, and signoff judges them against the specification's rows. `python3 -m cmlcells window` searches the setup and hold of the flip-flop's D at 20 ps slews on the sign-off's netlist, with the characteriser's trials, and its row holds the larger setup of rising and falling D plus the larger hold. The toggle rate is the highest frequency at which the output still swings 250 mV with the right sequence, found by bisection between 1 GHz and 200 GHz in 12 simulations, with ideal sine sources on the input pins and no source resistance. The simulations of one search run in one ngspice process, which sets each frequency with `alterparam` and `reset`, so that its start-up is paid once.
 
 Two benches judge the cells together with their wiring. `bias_kick` puts eight cml_buf_x1 toggling in phase at 10 GHz and one quiet victim on one track fed by cml_bias, and `python3 -m cmlcells kick` reads the victim's tail ripple from the emitter resistor and again from the base ripple over RE + 1/gm, and fails when the two disagree by more than 25 %. The duty-cycle benches (`*_dcd.sp`) toggle one data input of each logic cell at 10 GHz and time the high and low halves of the differential output, and `tests/test_dcd.py` reads both benches' logs from the sign-off run and holds each DCD to twice the difference of the cell's falling and rising differential delays. The flip-flop's bench runs CK at 20 GHz with D toggling at 10 GHz, so that Q toggles at 10 GHz, and its DCD is held to its CK to Q edges. `python3 -m cmlcells balance` (`make balance`) compares the extracted coupling of the two outputs of every pair, net by net, within 50 aF.
 
@@ -140,7 +140,7 @@ The VCE bench solves -40 °C, 27 °C and 125 °C at both supply ends within each
 
 ## Release 1 status
 
-Release 1 is the bias mirror, the buffer, the follower, the latch, the selector and the four fillers, placed and routed in the block. Every spec row is met at tt and ss. It is not signed off yet, because two items stay open as tool problems, each with the project's own check in its place, and `signoff/pending` still lists the later cells, rows and views of the specification. The figures below come from one sign-off run, `signoff run signoff/cml.toml` of 2026-12-23 on `80f3450` (verdict SIGNOFF OPEN), and from `make rails`, `make balance`, `make sta` and `make sweep` on the same commit. The datasheets name the same run.
+Release 1 is the bias mirror, the buffer, the follower, the latch, the selector and the four fillers, placed and routed in the block. Every spec row is met at tt and ss. It is not signed off yet, because two items stay open as tool problems, each with the project's own check in its place, and `signoff/pending` still lists the later cells, rows and views of the specification. The figures below come from one sign-off run, `signoff run signoff/cml.toml` of 2026-12-23 on `80f3450` (verdict SIGNOFF OPEN), and from `make rails`, `make balance`, `make sta` and `make sweep` on the same commit. The datasheets name a later run of the same command, made with the flip-flop in the library.
 
 | Item | Result |
 |---|---|
@@ -157,7 +157,7 @@ Release 1 is the bias mirror, the buffer, the follower, the latch, the selector 
 | largest DC VCE at tt and ss | pass: 1.272 V (cml_ef_x1), against 1.40 V |
 | corner sweep, 20 rows | pass: swing 273.2 mV to 350.8 mV, largest VCE 1.341 V (cml_ef_x1 at bcs models), least selector tail 0.950 mA, VB at most 1.019 V |
 | delays at ss | pass: buffer 9.42 ps, follower 2.58 ps, latch D to Q 18.74 ps and CK to Q 19.01 ps, selector D to Y 8.67 ps and S to Y 12.14 ps |
-| toggle rates at tt and ss | pass: buffer 24.35 and 21.39 GHz, follower 53.74 and 42.80 GHz, latch 24.60 and 21.28 GHz, selector 24.73 and 21.62 GHz |
+| toggle rates at tt and ss | pass: buffer 24.35 and 21.39 GHz, follower 53.74 and 42.80 GHz (fed through the output resistance of a cml_buf_x1 instead, cml_ef_x1 fails the 40 GHz row at ss), latch 24.60 and 21.28 GHz, selector 24.73 and 21.62 GHz |
 | bias kick, a quiet buffer's tail ripple with eight toggling at 10 GHz | pass: 0.0066 % at tt and 0.0052 % at ss, against 5 % |
 | duty-cycle distortion at 10 GHz, tt and ss | pass: at most 0.04 ps (cml_ef_x1 at ss), against 2 ps |
 | output balance of the extracted cells | pass: every coupling and total of each output pair within 50 aF, worst 15.5 aF (the latch's totals) |
