@@ -2,6 +2,20 @@
 
 CI must finish within 60 minutes, and the budget must close on a 2-core machine with 10 minutes to spare. Every step below was timed with `time` from a clean `build/`, once on the 8-core machine and once under `taskset -c 0,1`, in the order that `.ci/run` runs them.
 
+## Measured with the mirror power counted once
+
+The mirror's power run with the reference counted once, and the pages that name the toggle sources, timed on 2026-12-23 on the 8-core machine with nothing else of the project running, except where a row says so. No simulation was added, so no step of the 2-core tables below was run again.
+
+| Step | Command | 8 cores |
+|---|---|---|
+| layouts, netlists, extraction, LEF | `make -j4 netlists gds extract lef` | 10 s |
+| characterisation, Verilog and the block | `make -j8 lib verilog block` | 2 min 23 s |
+| fast-corner Liberty, outside CI | `make build/lib/cml_fast_cold.lib` | 1 min 7 s |
+| the rest of `make test`, with the sign-off and the unit tests | `make test` | 6 min 3 s (spec 222 s, arcs 146 s) |
+| corner sweep, outside CI, beside `make test` | `make sweep` | 38 s |
+| datasheet pages | `python3 -m cmlcells datasheet` | 19 s |
+| whole `.ci/run` on a clean clone of `f311414` | `CI=true HOME=/nonexistent bash .ci/run` | 8 min 48 s |
+
 ## Measured with the flip-flop
 
 cml_dff_x1 in the library (not yet in the block), timed on 2026-12-23 in a working tree of `97704aa` under `taskset -c 0,1,6,7` (4 cores), while two helpers' builds and simulations ran on the other four cores. On the flip-flop's branch under `taskset -c 2,3` (2 cores), with the machine shared as here, `make lib` took 7 min 52 s, the sign-off 13 min 46 s, `make sweep` 4 min 20 s, `python3 -m cmlcells kit` 3 min 8 s and the unit tests 4 min 20 s. The characterisation is now at its 8-minute row of the projection before the divider is added, and the sign-off at 13 min 46 s is half of the 26 minutes projected for Release 2 with two of its six cells in.
