@@ -851,11 +851,8 @@ def mirror_power_job(job):
     so the reference current is counted once, at IREF.
     """
     cell, corner = job.cell, job.corner
-    lines = [f"* {cell.name} power at {corner.name}"] + header(corner) + netlist_includes(cell, job.extracted)
-    nodes = ["vccd" if port == "VCC" else port.lower() for port in cell.ports]
-    lines.append(f"xdut {' '.join(nodes)} {cell.name}")
-    lines += [f"vvccd vccd 0 {corner.vdd:g}", f"vvcc vcc 0 {corner.vdd:g}", "vvee vee 0 0",
-              "iref vcc iref dc 100u"]
+    lines = [f"* {cell.name} power at {corner.name}"] + header(corner) + circuit(cell, corner, job.extracted)
+    lines.append("iref vcc iref dc 100u")
     lines += [OPTIONS, ".control", "set num_threads=1", "op",
               f"let power = -{corner.vdd:g}*i(vvccd) + v(iref)*100u", "print power", "quit", ".endc", ".end", ""]
     output = run_ngspice(job.folder, "\n".join(lines))

@@ -11,7 +11,7 @@ The mirror's power run with the reference counted once, and the pages that name 
 | layouts, netlists, extraction, LEF | `make -j4 netlists gds extract lef` | 10 s |
 | characterisation, Verilog and the block | `make -j8 lib verilog block` | 2 min 23 s |
 | fast-corner Liberty, outside CI | `make build/lib/cml_fast_cold.lib` | 1 min 7 s |
-| the rest of `make test`, with the sign-off and the unit tests | `make test` | 6 min 3 s (spec 222 s, arcs 146 s) |
+| the rest of `make test`, with the sign-off and the unit tests, beside `make sweep` | `make test` | 6 min 3 s (spec 222 s, arcs 146 s) |
 | corner sweep, outside CI, beside `make test` | `make sweep` | 38 s |
 | datasheet pages | `python3 -m cmlcells datasheet` | 19 s |
 | whole `.ci/run` on a clean clone of `f311414` | `CI=true HOME=/nonexistent bash .ci/run` | 8 min 48 s |
